@@ -1,0 +1,1 @@
+"""Sound-step: a 14-bit two-step incremental and SAR converter on SKY130."""

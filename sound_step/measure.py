@@ -1,0 +1,72 @@
+"""Figures of the transistor conversions: codes read from ngspice, offset, gain error and current."""
+
+import math
+import re
+
+FULL_SCALE_V = 2.0
+LSB_V = FULL_SCALE_V / 2**14
+CODE_BITS = 16
+
+_VALUE = re.compile(r"^\s*([A-Za-z_]\w*)\s*=\s*(\S+)")
+
+
+class MeasurementError(ValueError):
+    pass
+
+
+def read_values(text, names):
+    """The named 'name = number' lines of a log; a missing, repeated-failed or garbled one raises."""
+    found = {}
+    for line in text.splitlines():
+        match = _VALUE.match(line)
+        if match and match[1].lower() in names:
+            try:
+                found[match[1].lower()] = float(match[2])
+            except ValueError:
+                raise MeasurementError(f"{match[1]} is not a number: {match[2]!r}") from None
+    missing = [name for name in names if name not in found]
+    if missing:
+        raise MeasurementError("not measured: " + ", ".join(missing))
+    bad = [name for name, value in found.items() if not math.isfinite(value)]
+    if bad:
+        raise MeasurementError("not finite: " + ", ".join(bad))
+    return found
+
+
+def code_from_levels(levels, high):
+    """Two's complement code from bit voltages, most significant first, each near 0 or near high."""
+    if len(levels) != CODE_BITS:
+        raise MeasurementError(f"{len(levels)} code bits, not {CODE_BITS}")
+    bits = []
+    for level in levels:
+        if level > 0.8 * high:
+            bits.append(1)
+        elif level < 0.2 * high:
+            bits.append(0)
+        else:
+            raise MeasurementError(f"a code bit sits at {level:g} V, neither 0 nor 1")
+    value = int("".join(map(str, bits)), 2)
+    return value - (1 << CODE_BITS) if bits[0] else value
+
+
+def code_to_volts(code, vref):
+    """Input at the middle of the code's bin, one count being vref/16384."""
+    return (code + 0.5) * vref / 2**14
+
+
+def offset_and_gain(points, vref):
+    """Offset in LSB and gain error in percent from the straight line through two (input, code) points."""
+    if len(points) != 2:
+        raise MeasurementError("offset and gain need exactly two conversions")
+    (vin_a, code_a), (vin_b, code_b) = points
+    if vin_a == vin_b:
+        raise MeasurementError("the two conversions have the same input")
+    out_a, out_b = code_to_volts(code_a, vref), code_to_volts(code_b, vref)
+    gain = (out_a - out_b) / (vin_a - vin_b)
+    offset = out_a - gain * vin_a
+    return offset / LSB_V, (gain - 1) * 100
+
+
+def offset_of_zero(code, vref):
+    """Offset in LSB of one conversion at 0 V."""
+    return code_to_volts(code, vref) / LSB_V

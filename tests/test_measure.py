@@ -1,0 +1,74 @@
+import pytest
+
+from sound_step import measure
+
+VREF = 1.2
+COUNT = VREF / 2**14
+
+
+def code_of(vin, offset_v=0.0, gain=1.0):
+    return int((vin * gain + offset_v) // COUNT)
+
+
+def test_ideal_pair_has_no_offset_or_gain_error():
+    points = [(0.9, code_of(0.9)), (-0.9, code_of(-0.9))]
+    offset, gain_error = measure.offset_and_gain(points, VREF)
+    assert abs(offset) < 0.7
+    assert abs(gain_error) < 0.01
+
+
+def test_known_offset_and_gain_with_sign():
+    offset_v, gain = 10 * measure.LSB_V, 1.01
+    points = [(0.9, code_of(0.9, offset_v, gain)), (-0.9, code_of(-0.9, offset_v, gain))]
+    offset, gain_error = measure.offset_and_gain(points, VREF)
+    assert offset == pytest.approx(10, abs=0.7)
+    assert gain_error == pytest.approx(1.0, abs=0.01)
+    swapped = measure.offset_and_gain(points[::-1], VREF)
+    assert swapped == pytest.approx((offset, gain_error))
+
+
+def test_negative_offset_and_gain():
+    offset_v, gain = -5 * measure.LSB_V, 0.98
+    points = [(-0.9, code_of(-0.9, offset_v, gain)), (0.9, code_of(0.9, offset_v, gain))]
+    offset, gain_error = measure.offset_and_gain(points, VREF)
+    assert offset == pytest.approx(-5, abs=0.7)
+    assert gain_error == pytest.approx(-2.0, abs=0.01)
+
+
+def test_zero_conversion_offset():
+    assert measure.offset_of_zero(-1, VREF) == pytest.approx(-0.5 * COUNT / measure.LSB_V)
+    assert measure.offset_of_zero(6, VREF) == pytest.approx(6.5 * 0.6, rel=1e-3)
+
+
+def test_code_from_levels_twos_complement():
+    high = 1.0
+    levels = [high * int(bit) for bit in format(0x8001, "016b")]
+    assert measure.code_from_levels(levels, high) == -32767
+    levels = [high * int(bit) for bit in format(300, "016b")]
+    assert measure.code_from_levels(levels, high) == 300
+
+
+def test_code_from_levels_rejects_a_middle_level_and_a_short_word():
+    levels = [0.0] * 15 + [0.5]
+    with pytest.raises(measure.MeasurementError):
+        measure.code_from_levels(levels, 1.0)
+    with pytest.raises(measure.MeasurementError):
+        measure.code_from_levels([0.0] * 15, 1.0)
+
+
+def test_read_values_needs_every_name():
+    text = "tdone = 3.95e-05\nivdda = -7.1e-05\n"
+    assert measure.read_values(text, ["tdone", "ivdda"]) == {"tdone": 3.95e-05, "ivdda": -7.1e-05}
+    with pytest.raises(measure.MeasurementError):
+        measure.read_values(text, ["tdone", "ivdda", "b0"])
+    with pytest.raises(measure.MeasurementError):
+        measure.read_values("tdone = failed\n", ["tdone"])
+    with pytest.raises(measure.MeasurementError):
+        measure.read_values("tdone = nan\n", ["tdone"])
+
+
+def test_pair_needs_two_distinct_inputs():
+    with pytest.raises(measure.MeasurementError):
+        measure.offset_and_gain([(0.9, 100)], VREF)
+    with pytest.raises(measure.MeasurementError):
+        measure.offset_and_gain([(0.9, 100), (0.9, 120)], VREF)
