@@ -4,9 +4,16 @@ XSCHEMRC := $(PDK_ROOT)/sky130A/libs.tech/xschem/xschemrc
 CELLS := $(basename $(notdir $(wildcard cells/*.sch)))
 NETLISTS := $(CELLS:%=build/cells/%.spice)
 
-.PHONY: all netlist rtl test clean
+.PHONY: all deps netlist rtl test convert clean
 
 all: netlist rtl
+
+deps: build/deps.stamp
+
+build/deps.stamp: requirements.txt
+	@mkdir -p build
+	$(PYTHON) -m pip install -q --disable-pip-version-check -r requirements.txt
+	@touch $@
 
 netlist: $(NETLISTS)
 
@@ -25,5 +32,9 @@ build/rtl/ss_control.vvp: rtl/ss_control.sv
 	@mkdir -p build/rtl
 	iverilog -g2012 -o $@ $<
 
-test: all
+test: deps all
 	$(PYTHON) -m pytest -q tests
+
+# one transistor conversion at each of +0.9 and -0.9 of full scale, typical corner
+convert: deps all
+	signoff sim signoff/sound_step.toml convert --corner tt

@@ -26,7 +26,7 @@ vclk clk_src 0 pulse(0 {vccd} 0 1n 1n 249n 500n)
 rclk clk_src clk 50
 vrst rst_src 0 pwl(0 0 500n 0 501n {vccd})
 rrst rst_src rst_n 50
-vstart start_src 0 pwl(0 0 1.2u 0 1.201u {vccd} 1.7u {vccd} 1.701u 0)
+vstart start_src 0 pwl(0 0 9.7u 0 9.701u {vccd} 10.2u {vccd} 10.201u 0)
 rstart start_src start 50
 rtrim3 trim3 0 1k
 rtrim2 trim2 0 1k
@@ -37,18 +37,20 @@ xdut vdda 0 vccd 0 vinp vinn vrefp vrefn clk rst_n start trim3 trim2 trim1 trim0
 + code15 code14 code13 code12 code11 code10 code9 code8 code7 code6 code5 code4 code3 code2 code1 code0 sound_step
 
 .save v(xdut.xanalog.xint.sump) v(xdut.xanalog.xint.sumn)
+.options klu
 .control
-tran 1n 6.1u
+* From every node at 0 V, like a power-up, with 20 idle cycles before the start at 10 us.
+tran 1n 14.6u 0 10n uic
 let cm = (v(xdut.xanalog.xint.sump) + v(xdut.xanalog.xint.sumn)) / 2
-* end of each integration phase, cycles 1 to 8 (cycle 0 starts at 1.5 us)
-meas tran cm1 find cm at=2.24u
-meas tran cm2 find cm at=2.74u
-meas tran cm3 find cm at=3.24u
-meas tran cm4 find cm at=3.74u
-meas tran cm5 find cm at=4.24u
-meas tran cm6 find cm at=4.74u
-meas tran cm7 find cm at=5.24u
-meas tran cm8 find cm at=5.74u
+* end of each integration phase, cycles 1 to 8
+meas tran cm1 find cm at=10.74u
+meas tran cm2 find cm at=11.24u
+meas tran cm3 find cm at=11.74u
+meas tran cm4 find cm at=12.24u
+meas tran cm5 find cm at=12.74u
+meas tran cm6 find cm at=13.24u
+meas tran cm7 find cm at=13.74u
+meas tran cm8 find cm at=14.24u
 let all = vector(8)
 let all[0] = cm1
 let all[1] = cm2

@@ -31,14 +31,17 @@ xtdp vdda vssa bdp rbp trk trk_b ss_tg
 xtdn vdda vssa bdn rbn trk trk_b ss_tg
 xpkd vdda vssa bdp bdn trk_b trk ss_tg
 
+* The three largest bits track through ss_tg_in, because ss_tg reaches 26 kOhm where the
+* residue passes 0.95 V at slow_cold.
+
 * bit 9, 512 units
 xdu8 vdda vssa vdda sar_up8 u8 u8_b ss_swdrv
 xdd8 vdda vssa vdda sar_dn8 d8 d8_b ss_swdrv
 xdp8 vdda vssa trk_b sar_pk8 k8 k8_b ss_swdrv
 xc8p tpp b8p sky130_fd_pr__cap_mim_m3_1 w=1.26 l=1.26 mult=512 m=512
 xc8n tpn b8n sky130_fd_pr__cap_mim_m3_1 w=1.26 l=1.26 mult=512 m=512
-xt8p vdda vssa b8p rbp trk trk_b ss_tg
-xt8n vdda vssa b8n rbn trk trk_b ss_tg
+xt8p vdda vssa b8p rbp trk trk_b ss_tg_in
+xt8n vdda vssa b8n rbn trk trk_b ss_tg_in
 xu8p vdda vssa b8p vrefp u8 u8_b ss_tg
 xu8n vdda vssa b8n vrefn u8 u8_b ss_tg
 xd8p vdda vssa b8p vrefn d8 d8_b ss_tg
@@ -51,8 +54,8 @@ xdd7 vdda vssa vdda sar_dn7 d7 d7_b ss_swdrv
 xdp7 vdda vssa trk_b sar_pk7 k7 k7_b ss_swdrv
 xc7p tpp b7p sky130_fd_pr__cap_mim_m3_1 w=1.26 l=1.26 mult=256 m=256
 xc7n tpn b7n sky130_fd_pr__cap_mim_m3_1 w=1.26 l=1.26 mult=256 m=256
-xt7p vdda vssa b7p rbp trk trk_b ss_tg
-xt7n vdda vssa b7n rbn trk trk_b ss_tg
+xt7p vdda vssa b7p rbp trk trk_b ss_tg_in
+xt7n vdda vssa b7n rbn trk trk_b ss_tg_in
 xu7p vdda vssa b7p vrefp u7 u7_b ss_tg
 xu7n vdda vssa b7n vrefn u7 u7_b ss_tg
 xd7p vdda vssa b7p vrefn d7 d7_b ss_tg
@@ -65,8 +68,8 @@ xdd6 vdda vssa vdda sar_dn6 d6 d6_b ss_swdrv
 xdp6 vdda vssa trk_b sar_pk6 k6 k6_b ss_swdrv
 xc6p tpp b6p sky130_fd_pr__cap_mim_m3_1 w=1.26 l=1.26 mult=128 m=128
 xc6n tpn b6n sky130_fd_pr__cap_mim_m3_1 w=1.26 l=1.26 mult=128 m=128
-xt6p vdda vssa b6p rbp trk trk_b ss_tg
-xt6n vdda vssa b6n rbn trk trk_b ss_tg
+xt6p vdda vssa b6p rbp trk trk_b ss_tg_in
+xt6n vdda vssa b6n rbn trk trk_b ss_tg_in
 xu6p vdda vssa b6p vrefp u6 u6_b ss_tg
 xu6n vdda vssa b6n vrefn u6 u6_b ss_tg
 xd6p vdda vssa b6p vrefn d6 d6_b ss_tg
