@@ -94,7 +94,18 @@ let loop_deg = 180 / pi * cph(loop)
 meas ac f_unity when loop_db=0 fall=1
 meas ac phase_unity find loop_deg at=f_unity
 meas ac loop_dc_db find loop_db at=10
-let pm_deg = 180 + phase_unity
+* The phase at the crossing is wrapped into (-360, 0], so a loop whose phase rises past +180
+* reads as the negative margin it has. At 10 Hz a negative-feedback loop sits near 0 deg.
+meas ac phase_dc find loop_deg at=10
+if abs(phase_dc) gt 45
+  echo "the loop gain is not positive at 10 Hz"
+  let phase_dc = no_negative_feedback
+end
+let phase_rel = phase_unity
+if phase_rel gt 0
+  let phase_rel = phase_rel - 360
+end
+let pm_deg = 180 + phase_rel
 let ugf_mhz = f_unity / 1e6
 print pm_deg ugf_mhz loop_dc_db
 .endc

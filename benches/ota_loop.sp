@@ -94,7 +94,18 @@ meas ac phase_unity find loop_deg at=f_unity
 let gain_ota_mag = abs(ac1.gain_ota)
 meas ac gain_100k find gain_ota_mag at=100k
 
-let pm_deg = 180 + phase_unity
+* The phase at the crossing is wrapped into (-360, 0], so a loop whose phase rises past +180
+* reads as the negative margin it has. At 10 Hz a negative-feedback loop sits near 0 deg.
+meas ac phase_dc find loop_deg at=10
+if abs(phase_dc) gt 45
+  echo "the loop gain is not positive at 10 Hz"
+  let phase_dc = no_negative_feedback
+end
+let phase_rel = phase_unity
+if phase_rel gt 0
+  let phase_rel = phase_rel - 360
+end
+let pm_deg = 180 + phase_rel
 let ugf_mhz = f_unity / 1e6
 let gbw_mhz = gain_100k * 0.1
 print pm_deg ugf_mhz gbw_mhz

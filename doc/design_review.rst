@@ -93,27 +93,33 @@ results in the README.
      - Budget 0.1 % (σ), taken from the kit.
      - Not yet: waits for the model's untrimmed seam.
    * - R13
-     - A 5/10 µm transmission gate measures 29 kΩ at 0.9 to 1.0 V at slow_cold, which the input
-       and residue switches pass.
+     - A 5/10 µm transmission gate measures 29 kΩ at 0.9 and 1.0 V at slow_cold (57 kΩ at
+       0.95 V), a range that the input and residue switches pass.
      - major
-     - The input switch is sized for its time constant at that point.
+     - The input switch (ss_tg_in, 40/60 µm) is sized for its time constant at that point, and so
+       are the residue switches of the three largest SAR bits.
      - ``switch_ron`` at every corner.
    * - S1
      - After a long idle at 85 °C the CMFB capacitors leak and both outputs can drift to 0 V.
        A reset that then pulls the summing nodes low could hold the NMOS pair off, and one CMFB
        refresh before integration is not enough.
      - serious
-     - In idle the control holds reset (Ci shorted, summing nodes switched to vcm) while the
-       phases keep running, so the CMFB is refreshed every cycle.
-     - ``ota_cm_start`` (recovery from discharged CMFB capacitors and low outputs) and
-       ``convert_cold`` (a conversion from an all-zero start).
+     - The phases run freely, so the CMFB is refreshed every cycle in idle, and the control holds
+       reset (Ci shorted) in idle. The summing nodes are not switched to vcm as well, because with
+       Ci shorted that ties the amplifier's outputs to the ladder tap (a design note has the run).
+       After power-up the datasheet asks 16 idle cycles before the first start.
+     - ``ota_cm_start`` (row ``cmfb_recovery``: common mode back within 20 mV of vcm from
+       discharged CMFB capacitors and low outputs) and ``convert_cold`` (row
+       ``cold_start_offset``: a conversion 16 cycles after every node was at 0 V).
    * - S2
-     - At slow_cold a PMOS with its source at 1.2 V and its well at 1.62 V may barely conduct,
-       so the top-plate reset and the vrefp switches would be too slow for the residue cycle.
-     - major
-     - See the switch sweep: the transmission gate's resistance at 1.2 V sets whether bootstrapped
-       switches are needed.
-     - ``switch_ron`` (``tg_ron_1v2_kohm``) at slow_cold.
+     - At slow_cold a PMOS with its source at 1.2 V and its well at 1.62 V was expected to barely
+       conduct, so the top-plate reset and the vrefp switches would be too slow for the residue
+       cycle.
+     - none
+     - The case does not hold. The ss_tg transmission gate measures 0.81 kΩ at 1.2 V at
+       slow_cold, so no bootstrapped switch is needed. Its weak point is near 0.95 V (25.6 kΩ),
+       so the residue switches of the three largest SAR bits use ss_tg_in (7.5 kΩ worst).
+     - ``switch_ron`` (rows ``switch_ron_vrefp``, ``switch_in_ron``, ``switch_ron_levels``).
    * - S3
      - Trimming again at each corner hides the drift of a part trimmed once in production.
      - major
