@@ -51,16 +51,16 @@ meas tran cm5 find cm at=12.74u
 meas tran cm6 find cm at=13.24u
 meas tran cm7 find cm at=13.74u
 meas tran cm8 find cm at=14.24u
-let all = vector(8)
-let all[0] = cm1
-let all[1] = cm2
-let all[2] = cm3
-let all[3] = cm4
-let all[4] = cm5
-let all[5] = cm6
-let all[6] = cm7
-let all[7] = cm8
-let sum_cm_dev_mv = 1e3 * vecmax(abs(all - 0.8))
+let cms = vector(8)
+let cms[0] = cm1
+let cms[1] = cm2
+let cms[2] = cm3
+let cms[3] = cm4
+let cms[4] = cm5
+let cms[5] = cm6
+let cms[6] = cm7
+let cms[7] = cm8
+let sum_cm_dev_mv = 1e3 * vecmax(abs(cms - 0.8))
 print sum_cm_dev_mv
 .endc
 .end
