@@ -31,18 +31,18 @@ cg2b g2_b 0 200f
 save clk ph1 ph1e ph2 stb vpg i(vpg)
 tran 0.05n 2.1u
 let half = v(vpg)[0] / 2
-meas tran ph2_delay_ns trig v(clk) val=$&half rise=1 td=1.05u targ v(ph2) val=$&half rise=1 td=1.05u
-meas tran ph1_delay_ns trig v(clk) val=$&half fall=1 td=1.3u targ v(ph1) val=$&half rise=1 td=1.3u
-meas tran ph1e_lead_ns trig v(ph1e) val=$&half fall=1 td=1.05u targ v(ph1) val=$&half fall=1 td=1.05u
-meas tran gap_rise_ns trig v(ph1) val=$&half fall=1 td=1.05u targ v(ph2) val=$&half rise=1 td=1.05u
-meas tran gap_fall_ns trig v(ph2) val=$&half fall=1 td=1.3u targ v(ph1) val=$&half rise=1 td=1.3u
-meas tran stb_delay_ns trig v(clk) val=$&half fall=1 td=1.3u targ v(stb) val=$&half rise=1 td=1.3u
+meas tran t_ph2_delay trig v(clk) val=$&half rise=1 td=1.05u targ v(ph2) val=$&half rise=1 td=1.05u
+meas tran t_ph1_delay trig v(clk) val=$&half fall=1 td=1.3u targ v(ph1) val=$&half rise=1 td=1.3u
+meas tran t_ph1e_lead trig v(ph1e) val=$&half fall=1 td=1.05u targ v(ph1) val=$&half fall=1 td=1.05u
+meas tran t_gap_rise trig v(ph1) val=$&half fall=1 td=1.05u targ v(ph2) val=$&half rise=1 td=1.05u
+meas tran t_gap_fall trig v(ph2) val=$&half fall=1 td=1.3u targ v(ph1) val=$&half rise=1 td=1.3u
+meas tran t_stb_delay trig v(clk) val=$&half fall=1 td=1.3u targ v(stb) val=$&half rise=1 td=1.3u
 meas tran ipg avg i(vpg) from=1.1u to=2.1u
-let ph2_delay_ns = ph2_delay_ns * 1e9
-let ph1_delay_ns = ph1_delay_ns * 1e9
-let ph1e_lead_ns = ph1e_lead_ns * 1e9
-let nonoverlap_ns = min(gap_fall_ns, gap_rise_ns) * 1e9
-let stb_delay_ns = stb_delay_ns * 1e9
+let ph2_delay_ns = t_ph2_delay * 1e9
+let ph1_delay_ns = t_ph1_delay * 1e9
+let ph1e_lead_ns = t_ph1e_lead * 1e9
+let nonoverlap_ns = min(t_gap_fall, t_gap_rise) * 1e9
+let stb_delay_ns = t_stb_delay * 1e9
 let iavg_ua = -ipg * 1e6
 echo "ph2_delay_ns = $&ph2_delay_ns"
 echo "ph1_delay_ns = $&ph1_delay_ns"

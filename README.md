@@ -13,20 +13,57 @@ Sound-step is a 14-bit extended-range analog-to-digital converter hard macro on 
 
 ## Results
 
-RESULTS_TABLE
+Every figure below comes from `signoff run signoff/sound_step.toml` in the CI run of commit 7635a56 (`.ci/run` on a clean clone), on the schematics with estimated wire loads. No layout is drawn and the error model is not built yet, so no figure comes from an extracted layout or from the model. Limits are the specification's. Rows marked as the project's own are checks of the design review and of the blocks.
+
+| Row | Figure | Limit | tt | slow_cold | fast_hot | Status |
+|---|---|---|---|---|---|---|
+| bias_startup | start-up after the supply ramp (µs) | ≤ 10 | 0.18 | 1.23 | 0.13 | met |
+| ota_dc_gain | OTA DC gain (dB) | ≥ 72 | 114.9 | 114.3 | 113.4 | met |
+| ota_pm | OTA loop phase margin, integration phase (°) | ≥ 55 | 62.4 | 63.5 | 61.9 | met on the schematic; the extracted layout is open |
+| ota_cm_pm | common-mode loop phase margin (°) | ≥ 45 | no value | no value | no value | open: the bench's loop sign is unresolved |
+| ota_residue_pm | OTA phase margin in the residue cycle (°) | ≥ 45 | 55.3 | 56.7 | 54.7 | met |
+| conv_offset | offset from ±0.9 of full scale (LSB) | ±16 | 0.0 | 0.9 | 0.0 | met |
+| conv_gain_error | gain error from ±0.9 of full scale (%) | ±2 | 0.045 | −0.081 | 0.110 | met |
+| supply_current | VDDA current over a conversion (µA) | ≤ 100 at tt | 72.8 | (49.2) | (119.2) | met |
+| conv_offset_mismatch | offset at 0 V, 8 mismatch samples at tt (LSB) | ±16 | −23.1, 3.9, −33.9, 12.3, 26.7, 20.7, −7.5, 22.5 | | | open: five of eight samples outside |
+| model_agreement, trim_seam, model_inl, model_dnl, model_seam, model_noise | | | | | | open: the model and the trim procedure are not built |
+| logic_checked, logic_failures, logic_reset | RTL conversions checked, failures, unknown bits after reset | ≥ 1000, 0, 0 | 1241, 0, 0 | | | met |
+| flow_violations, flow_setup_slack, flow_hold_slack | | | | | | open: the flow is not set up |
+| integrator_sum_cm (own) | summing-node common mode off 0.8 V, first 8 integrations, input common mode 0.5 and 0.7 V (mV) | ≤ 120 | | 78.6 (0.5 V), 75.2 (0.7 V) | | met |
+| cold_start_offset (own) | offset at 0 V, 16 cycles after an all-zero start (LSB) | ±16 | | | −0.3 | met |
+| cmfb_recovery (own) | common mode back within 20 mV from discharged CMFB capacitors (µs) | ≤ 8 | 4.33 | 8.74 | 2.76 | open: 17 cycles at slow_cold |
+| switch_in_ron (own) | ss_tg_in worst on-resistance, 0 to 1.2 V (kΩ) | ≤ 8 | 0.19 | 7.54 | 0.06 | met |
+| switch_ron_vrefp (own) | ss_tg at 1.2 V (kΩ) | ≤ 2 | 0.47 | 0.81 | 0.22 | met |
+| phase_nonoverlap (own) | ph1 to ph2 gap (ns) | ≥ 2 | 4.8 | 8.2 | 3.4 | met |
+| phase_ph2_delay, phase_ph1e_lead (own) | clk to ph2, ph1e ahead of ph1 (ns) | 5 to 15, 1 to 5 | 7.78, 2.06 | 12.49, 3.06 | 5.68, 1.57 | met after the fix below |
+| strongarm_threshold (own) | quantizer threshold of u (mV) | 340 to 380 | 363.7 | 363.7 | 363.7 | met |
+| cosim_code (own) | code of a replayed conversion through d_cosim | −5900 | −5900 | −5900 | −5900 | met |
+
+In that CI run the phase_gen testbench also printed its delays in seconds under the names in nanoseconds, so phase_ph2_delay and phase_ph1e_lead failed there. The deck was corrected afterwards, and the figures in their row come from `signoff sim signoff/sound_step.toml phase_gen` at each corner on the corrected deck.
+
+The transistor conversions at ±0.9 of full scale read 12293 and −12294 at tt, 12279 and −12277 at slow_cold and 12301 and −12302 at fast_hot, against an ideal ±12288, all at trim code 0000. The untrimmed seam, the trimmed figures and the model's agreement wait for the trim procedure and the model.
+
+### Run time
+
+One 38 µs conversion took 1588 s of CPU at tt and 1592 s at slow_cold (`convert`, CI run above, two conversions side by side with up to nine ngspice processes on eight cores). The budget for one conversion is 5 minutes, so it is missed about five times, and a whole `.ci/run` took 81 minutes instead of 30 (77 of them in the spec check). The converter holds about 970 transistors, which the kit's models turn into about 5,600 equations. The logic's XSPICE bridges make ngspice lower its truncation tolerance (trtol) from 7 to 1 for the whole circuit, and the comparators need it there: with 7 the StrongARM decisions came out wrong (design note on the converter time step). A scratch run of a 2 µs window at tt with these settings, taken with ngspice's `rusage` while other simulations ran, needed about 840 time points a microsecond at about 6 Newton iterations each and about 7 ms an iteration, two thirds of it in loading the device models.
+
+The loop gain of the OTA at tt is plotted in `doc/plots/ota_loop.png` (made by `doc/plots/ota_loop_plot.py` from the `ota_loop` testbench).
+
 
 ## Getting started
 
 The project needs the SKY130 PDK under `$PDK_ROOT`, ngspice, xschem, Icarus Verilog, Yosys and `signoff`, the project's sign-off tool (`signoff help`). Only a last line of `SIGNOFF PASS` from `signoff run` means signed off. `SIGNOFF OPEN` means that everything that failed is on the list of open items in `signoff/pending`, which is printed at the end of every CI run.
 
-Two commands set up a fresh machine and run the converter and the tests:
+On a fresh machine two commands do all the set-up, each installing the Python packages it needs and building the netlists and the logic first:
 
 ```
-bash .ci/run          # installs what is missing, builds, tests and runs signoff on every configuration
-make test             # netlists the cells, compiles the logic and runs the Python and RTL tests
+make convert          # one transistor conversion at each of +0.9 and -0.9 of full scale at tt; prints the codes (about 30 minutes)
+make test             # the Python and RTL tests
 ```
 
-`make convert` runs one conversion at +0.9 of full scale at the typical corner and prints its code. While designing, one bench at one corner is run with `signoff sim signoff/sound_step.toml BENCH --corner tt`.
+CI runs `bash .ci/run`, which also installs missing system packages, runs `make test` and then `signoff run` on every configuration in `signoff/`, and prints `signoff/pending`.
+
+While designing, one bench at one corner is run with `signoff sim signoff/sound_step.toml BENCH --corner tt`.
 
 ## Ports
 
