@@ -6,4 +6,4 @@ After the mirror change, `ota_dc` at tt printed a gain of -148 dB with the outpu
 
 ## Outputs tied to vcm in idle
 
-With Ci shorted and the summing nodes also switched to vcm, the OTA outputs are tied to the CMFB reference, so the CMFB has no error to act on and the output common-mode current flows into the vcm tap. Run 2 of `ota_cm_start` shows the tap (10 kOhm source) pulled by +161 mV at tt, +47 mV at slow_cold and -0.3 mV at fast_hot. `recover_us` is therefore taken in run 1, where only the reset switch is on, as at cycle 0. The integrator should not close the parking switches while Ci is shorted.
+With Ci shorted and the summing nodes also switched to vcm, the OTA outputs are tied to the CMFB reference, so the CMFB has no error to act on and the output common-mode current flows into the vcm tap. Run 2 of `ota_cm_start` shows the tap (10 kOhm source) pulled by +161 mV at tt, +47 mV at slow_cold and -0.3 mV at fast_hot. `recover_us` is therefore taken in run 1, where only the reset switch is on, as at cycle 0. The integrator therefore shorts only Ci in reset (see the note on the idle reset).
