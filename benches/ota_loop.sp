@@ -23,7 +23,21 @@ rph1 ph1_src ph1 1k
 vph1b ph1b_src 0 {vdd}
 rph1b ph1b_src ph1_b 1k
 
-xota vdda vssa ib_ota inp inn oap oan vcm ph1 ph1_b ph2 ph2_b ss_ota
+* chopper state, static: fold and sink choppers on chop, input chopper on chd or chx
+vchop chop_src 0 {chop_state * vdd}
+rchop chop_src chop 1k
+vchopb chopb_src 0 {(1 - chop_state) * vdd}
+rchopb chopb_src chop_b 1k
+vchd chd_src 0 {(1 - chop_state) * vdd}
+rchd chd_src chd 1k
+vchx chx_src 0 {chop_state * vdd}
+rchx chx_src chx 1k
+vpre pre_src 0 0
+rpre pre_src pre 1k
+.param chop_state=0
+
+* The CMFB senses the amplifier's own drains, as when cmsp and cmsn are tied to the outputs.
+xota vdda vssa ib_ota inp inn oap oan oap oan vcm ph1 ph1_b ph2 ph2_b chop chop_b chd chx pre ss_ota
 
 * loop break at the outputs: series voltage and shunt current injection, run one at a time
 vprobe_p outp oap dc 0 ac {inject_v}
@@ -50,9 +64,13 @@ rstb stb_src stb 1k
 xcmp_hi vdda vssa outp outn vthp vthn stb q_hi qb_hi ss_strongarm
 xcmp_lo vdda vssa outp outn vthn vthp stb q_lo qb_lo ss_strongarm
 
-* DC paths, open at every frequency of the analysis
-ldc_p outp inn 1e9
-ldc_n outn inp 1e9
+* DC paths, open at every frequency of the analysis. The series source puts the summing nodes
+* at sum_cm while the outputs sit at vcm, as Ci does when the input common mode moves them.
+ldc_p outp dcp 1e9
+vdc_p inn dcp {sum_cm - 2/3*vref}
+ldc_n outn dcn 1e9
+vdc_n inp dcn {sum_cm - 2/3*vref}
+.param sum_cm={2/3*vref}
 
 * The CMFB holds its control node on capacitors, which leaves it without a DC path while the
 * phases are static. This servo puts it where the running CMFB settles (outputs at vcm).
@@ -61,53 +79,74 @@ rservo servo servo_l 1meg
 lservo servo_l xota.cmc 1e9
 
 * starting point for the operating point; without it the solver falls back to a transient op
-.nodeset v(outp)=0.8 v(outn)=0.8 v(inp)=0.8 v(inn)=0.8 v(xota.cmc)=0.66 v(xota.fp)={vdd-0.3} v(xota.fn)={vdd-0.3}
-+ v(xota.xp)=0.66 v(xota.xn)=0.66 v(xota.tail)=0.3 v(xota.ncm)={vdd-1.12}
+.nodeset v(outp)=0.8 v(outn)=0.8 v(inp)={sum_cm} v(inn)={sum_cm} v(xota.cmc)=0.66 v(xota.fp)={vdd-0.3} v(xota.fn)={vdd-0.3}
++ v(xota.xp)=0.66 v(xota.xn)=0.66 v(xota.tail)={sum_cm-0.5} v(xota.ncm)={vdd-1.12}
++ v(xota.g1)={sum_cm} v(xota.g2)={sum_cm} v(xota.cp)={vdd-0.3} v(xota.cn)={vdd-0.3} v(xota.np)=0.25 v(xota.nn)=0.25
 
 .control
 save oap oan outp outn inp inn vcm vprobe_p#branch
-* a DC point that misses the servo or the DC feedback voids the run
-op
-let dc_miss = abs(v(outp) - v(inn)) + abs(v(outn) - v(inp)) + abs(0.5 * (v(outp) + v(outn)) - v(vcm))
-if dc_miss gt 5m
-  echo "no DC operating point at vcm"
-  let dc_miss = no_dc_point
+set state = 0
+while $state le 1
+  alterparam chop_state = $state
+  alterparam inject_v = 1
+  reset
+  * a DC point that misses the servo or the DC feedback voids the run
+  op
+  let dc_miss = abs(v(outp) - v(outn)) + abs(0.5 * (v(outp) + v(outn)) - v(vcm))
+  if dc_miss gt 5m
+    echo "no DC operating point at vcm"
+    let dc_miss = no_dc_point
+  end
+  let sum_cm_v = 0.5 * (v(inp) + v(inn))
+  set sum_cm_$state = "$&sum_cm_v"
+
+  ac dec 40 10 1g
+  let t_v = -(v(oap) - v(oan)) / (v(outp) - v(outn))
+  let gain_ota = (v(oap) - v(oan)) / (v(inp) - v(inn))
+  let gain_ota_mag = abs(gain_ota)
+  meas ac gain_100k find gain_ota_mag at=100k
+  set voltage_plot = $curplot
+
+  alterparam inject_v = 0
+  reset
+  ac dec 40 10 1g
+  let i_out = -i(vprobe_p)
+  let t_i = -i_out / (1 + i_out)
+
+  * loop gain from both injections
+  let loop = ({$voltage_plot}.t_v * t_i - 1) / ({$voltage_plot}.t_v + t_i + 2)
+  let loop_db = db(loop)
+  let loop_deg = 180 / pi * cph(loop)
+  meas ac f_unity when loop_db=0 fall=1
+  meas ac phase_unity find loop_deg at=f_unity
+
+  * The phase at the crossing is wrapped into (-360, 0], so a loop whose phase rises past +180
+  * reads as the negative margin it has. At 10 Hz a negative-feedback loop sits near 0 deg.
+  meas ac phase_dc find loop_deg at=10
+  if abs(phase_dc) gt 45
+    echo "the loop gain is not positive at 10 Hz"
+    let phase_dc = no_negative_feedback
+  end
+  let phase_rel = phase_unity
+  if phase_rel gt 0
+    let phase_rel = phase_rel - 360
+  end
+  let pm = 180 + phase_rel
+  let ugf = f_unity / 1e6
+  let gbw = {$voltage_plot}.gain_100k * 0.1
+  set pm_$state = "$&pm"
+  set ugf_$state = "$&ugf"
+  set gbw_$state = "$&gbw"
+  let state = $state + 1
+  set state = "$&state"
 end
 
-ac dec 40 10 1g
-let t_v = -(v(oap) - v(oan)) / (v(outp) - v(outn))
-let gain_ota = (v(oap) - v(oan)) / (v(inp) - v(inn))
-
-alterparam inject_v=0
-reset
-ac dec 40 10 1g
-let i_out = -i(vprobe_p)
-let t_i = -i_out / (1 + i_out)
-
-* loop gain from both injections
-let loop = (ac1.t_v * t_i - 1) / (ac1.t_v + t_i + 2)
-let loop_db = db(loop)
-let loop_deg = 180 / pi * cph(loop)
-meas ac f_unity when loop_db=0 fall=1
-meas ac phase_unity find loop_deg at=f_unity
-* gain-bandwidth product from the open-loop gain at 100 kHz, on its -20 dB/decade slope
-let gain_ota_mag = abs(ac1.gain_ota)
-meas ac gain_100k find gain_ota_mag at=100k
-
-* The phase at the crossing is wrapped into (-360, 0], so a loop whose phase rises past +180
-* reads as the negative margin it has. At 10 Hz a negative-feedback loop sits near 0 deg.
-meas ac phase_dc find loop_deg at=10
-if abs(phase_dc) gt 45
-  echo "the loop gain is not positive at 10 Hz"
-  let phase_dc = no_negative_feedback
-end
-let phase_rel = phase_unity
-if phase_rel gt 0
-  let phase_rel = phase_rel - 360
-end
-let pm_deg = 180 + phase_rel
-let ugf_mhz = f_unity / 1e6
-let gbw_mhz = gain_100k * 0.1
-print pm_deg ugf_mhz gbw_mhz
+let pm_chop0_deg = $pm_0
+let pm_chop1_deg = $pm_1
+let pm_deg = min(pm_chop0_deg, pm_chop1_deg)
+let ugf_mhz = min($ugf_0, $ugf_1)
+let gbw_mhz = min($gbw_0, $gbw_1)
+let sum_cm_v = $sum_cm_0
+print pm_deg pm_chop0_deg pm_chop1_deg ugf_mhz gbw_mhz sum_cm_v
 .endc
 .end

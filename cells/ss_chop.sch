@@ -1,0 +1,317 @@
+v {xschem version=3.4.7 file_version=1.2}
+G {}
+K {}
+V {}
+S {}
+E {}
+C {iopin.sym} -300 0 0 0 {name=p1 lab=vdda}
+C {iopin.sym} -300 20 0 0 {name=p2 lab=vssa}
+C {ipin.sym} -300 40 0 0 {name=p3 lab=req}
+C {ipin.sym} -300 60 0 0 {name=p4 lab=stb}
+C {ipin.sym} -300 80 0 0 {name=p5 lab=stb_b}
+C {opin.sym} -300 100 0 0 {name=p6 lab=chop}
+C {opin.sym} -300 120 0 0 {name=p7 lab=chop_b}
+C {opin.sym} -300 140 0 0 {name=p8 lab=chd}
+C {opin.sym} -300 160 0 0 {name=p9 lab=chx}
+T {retiming on the falling strobe, cleared by the request} 0 100 0 0 0.4 0.4 {}
+C {sky130_fd_pr/pfet_01v8.sym} 100 200 0 0 {name=MCMpa L=0.15 W=1 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
+C {lab_pin.sym} 120 170 2 1 {name=l1 sig_type=std_logic lab=vdda}
+C {lab_pin.sym} 120 230 2 1 {name=l2 sig_type=std_logic lab=CM_p}
+C {lab_pin.sym} 80 200 0 0 {name=l3 sig_type=std_logic lab=req}
+C {lab_pin.sym} 120 200 2 1 {name=l4 sig_type=std_logic lab=vdda}
+T {master, open while stb is high} 40 250 0 0 0.2 0.2 {}
+C {sky130_fd_pr/pfet_01v8.sym} 440 200 0 0 {name=MCMpb L=0.15 W=1 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
+C {lab_pin.sym} 460 170 2 1 {name=l5 sig_type=std_logic lab=CM_p}
+C {lab_pin.sym} 460 230 2 1 {name=l6 sig_type=std_logic lab=m_b}
+C {lab_pin.sym} 420 200 0 0 {name=l7 sig_type=std_logic lab=stb_b}
+C {lab_pin.sym} 460 200 2 1 {name=l8 sig_type=std_logic lab=vdda}
+C {sky130_fd_pr/nfet_01v8.sym} 780 200 0 0 {name=MCMnb L=0.15 W=0.5 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+C {lab_pin.sym} 800 170 2 1 {name=l9 sig_type=std_logic lab=m_b}
+C {lab_pin.sym} 800 230 2 1 {name=l10 sig_type=std_logic lab=CM_n}
+C {lab_pin.sym} 760 200 0 0 {name=l11 sig_type=std_logic lab=stb}
+C {lab_pin.sym} 800 200 2 1 {name=l12 sig_type=std_logic lab=vssa}
+C {sky130_fd_pr/nfet_01v8.sym} 1120 200 0 0 {name=MCMna L=0.15 W=0.5 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+C {lab_pin.sym} 1140 170 2 1 {name=l13 sig_type=std_logic lab=CM_n}
+C {lab_pin.sym} 1140 230 2 1 {name=l14 sig_type=std_logic lab=vssa}
+C {lab_pin.sym} 1100 200 0 0 {name=l15 sig_type=std_logic lab=req}
+C {lab_pin.sym} 1140 200 2 1 {name=l16 sig_type=std_logic lab=vssa}
+C {sky130_fd_pr/pfet_01v8.sym} 1460 200 0 0 {name=MIMp L=0.15 W=1 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
+C {lab_pin.sym} 1480 170 2 1 {name=l17 sig_type=std_logic lab=vdda}
+C {lab_pin.sym} 1480 230 2 1 {name=l18 sig_type=std_logic lab=m}
+C {lab_pin.sym} 1440 200 0 0 {name=l19 sig_type=std_logic lab=m_b}
+C {lab_pin.sym} 1480 200 2 1 {name=l20 sig_type=std_logic lab=vdda}
+C {sky130_fd_pr/nfet_01v8.sym} 1800 200 0 0 {name=MIMn L=0.15 W=0.5 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+C {lab_pin.sym} 1820 170 2 1 {name=l21 sig_type=std_logic lab=m}
+C {lab_pin.sym} 1820 230 2 1 {name=l22 sig_type=std_logic lab=vssa}
+C {lab_pin.sym} 1780 200 0 0 {name=l23 sig_type=std_logic lab=m_b}
+C {lab_pin.sym} 1820 200 2 1 {name=l24 sig_type=std_logic lab=vssa}
+C {sky130_fd_pr/pfet_01v8.sym} 2140 200 0 0 {name=MCKpa L=0.15 W=1 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
+C {lab_pin.sym} 2160 170 2 1 {name=l25 sig_type=std_logic lab=vdda}
+C {lab_pin.sym} 2160 230 2 1 {name=l26 sig_type=std_logic lab=CK_p}
+C {lab_pin.sym} 2120 200 0 0 {name=l27 sig_type=std_logic lab=m}
+C {lab_pin.sym} 2160 200 2 1 {name=l28 sig_type=std_logic lab=vdda}
+T {master keeper} 2080 250 0 0 0.2 0.2 {}
+C {sky130_fd_pr/pfet_01v8.sym} 2480 200 0 0 {name=MCKpb L=0.15 W=1 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
+C {lab_pin.sym} 2500 170 2 1 {name=l29 sig_type=std_logic lab=CK_p}
+C {lab_pin.sym} 2500 230 2 1 {name=l30 sig_type=std_logic lab=m_b}
+C {lab_pin.sym} 2460 200 0 0 {name=l31 sig_type=std_logic lab=stb}
+C {lab_pin.sym} 2500 200 2 1 {name=l32 sig_type=std_logic lab=vdda}
+C {sky130_fd_pr/nfet_01v8.sym} 100 440 0 0 {name=MCKnb L=0.15 W=0.5 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+C {lab_pin.sym} 120 410 2 1 {name=l33 sig_type=std_logic lab=m_b}
+C {lab_pin.sym} 120 470 2 1 {name=l34 sig_type=std_logic lab=CK_n}
+C {lab_pin.sym} 80 440 0 0 {name=l35 sig_type=std_logic lab=stb_b}
+C {lab_pin.sym} 120 440 2 1 {name=l36 sig_type=std_logic lab=vssa}
+C {sky130_fd_pr/nfet_01v8.sym} 440 440 0 0 {name=MCKna L=0.15 W=0.5 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+C {lab_pin.sym} 460 410 2 1 {name=l37 sig_type=std_logic lab=CK_n}
+C {lab_pin.sym} 460 470 2 1 {name=l38 sig_type=std_logic lab=vssa}
+C {lab_pin.sym} 420 440 0 0 {name=l39 sig_type=std_logic lab=m}
+C {lab_pin.sym} 460 440 2 1 {name=l40 sig_type=std_logic lab=vssa}
+C {sky130_fd_pr/pfet_01v8.sym} 780 440 0 0 {name=MCSpa L=0.15 W=1 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
+C {lab_pin.sym} 800 410 2 1 {name=l41 sig_type=std_logic lab=vdda}
+C {lab_pin.sym} 800 470 2 1 {name=l42 sig_type=std_logic lab=CS_p}
+C {lab_pin.sym} 760 440 0 0 {name=l43 sig_type=std_logic lab=m_b}
+C {lab_pin.sym} 800 440 2 1 {name=l44 sig_type=std_logic lab=vdda}
+T {slave, open while stb is low} 720 490 0 0 0.2 0.2 {}
+C {sky130_fd_pr/pfet_01v8.sym} 1120 440 0 0 {name=MCSpb L=0.15 W=1 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
+C {lab_pin.sym} 1140 410 2 1 {name=l45 sig_type=std_logic lab=CS_p}
+C {lab_pin.sym} 1140 470 2 1 {name=l46 sig_type=std_logic lab=s}
+C {lab_pin.sym} 1100 440 0 0 {name=l47 sig_type=std_logic lab=stb}
+C {lab_pin.sym} 1140 440 2 1 {name=l48 sig_type=std_logic lab=vdda}
+C {sky130_fd_pr/nfet_01v8.sym} 1460 440 0 0 {name=MCSnb L=0.15 W=0.5 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+C {lab_pin.sym} 1480 410 2 1 {name=l49 sig_type=std_logic lab=s}
+C {lab_pin.sym} 1480 470 2 1 {name=l50 sig_type=std_logic lab=CS_n}
+C {lab_pin.sym} 1440 440 0 0 {name=l51 sig_type=std_logic lab=stb_b}
+C {lab_pin.sym} 1480 440 2 1 {name=l52 sig_type=std_logic lab=vssa}
+C {sky130_fd_pr/nfet_01v8.sym} 1800 440 0 0 {name=MCSna L=0.15 W=0.5 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+C {lab_pin.sym} 1820 410 2 1 {name=l53 sig_type=std_logic lab=CS_n}
+C {lab_pin.sym} 1820 470 2 1 {name=l54 sig_type=std_logic lab=vssa}
+C {lab_pin.sym} 1780 440 0 0 {name=l55 sig_type=std_logic lab=m_b}
+C {lab_pin.sym} 1820 440 2 1 {name=l56 sig_type=std_logic lab=vssa}
+C {sky130_fd_pr/pfet_01v8.sym} 2140 440 0 0 {name=MISp L=0.15 W=1 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
+C {lab_pin.sym} 2160 410 2 1 {name=l57 sig_type=std_logic lab=vdda}
+C {lab_pin.sym} 2160 470 2 1 {name=l58 sig_type=std_logic lab=s_b}
+C {lab_pin.sym} 2120 440 0 0 {name=l59 sig_type=std_logic lab=s}
+C {lab_pin.sym} 2160 440 2 1 {name=l60 sig_type=std_logic lab=vdda}
+C {sky130_fd_pr/nfet_01v8.sym} 2480 440 0 0 {name=MISn L=0.15 W=0.5 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+C {lab_pin.sym} 2500 410 2 1 {name=l61 sig_type=std_logic lab=s_b}
+C {lab_pin.sym} 2500 470 2 1 {name=l62 sig_type=std_logic lab=vssa}
+C {lab_pin.sym} 2460 440 0 0 {name=l63 sig_type=std_logic lab=s}
+C {lab_pin.sym} 2500 440 2 1 {name=l64 sig_type=std_logic lab=vssa}
+C {sky130_fd_pr/pfet_01v8.sym} 100 680 0 0 {name=MCLpa L=0.15 W=1 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
+C {lab_pin.sym} 120 650 2 1 {name=l65 sig_type=std_logic lab=vdda}
+C {lab_pin.sym} 120 710 2 1 {name=l66 sig_type=std_logic lab=CL_p}
+C {lab_pin.sym} 80 680 0 0 {name=l67 sig_type=std_logic lab=s_b}
+C {lab_pin.sym} 120 680 2 1 {name=l68 sig_type=std_logic lab=vdda}
+T {slave keeper} 40 730 0 0 0.2 0.2 {}
+C {sky130_fd_pr/pfet_01v8.sym} 440 680 0 0 {name=MCLpb L=0.15 W=1 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
+C {lab_pin.sym} 460 650 2 1 {name=l69 sig_type=std_logic lab=CL_p}
+C {lab_pin.sym} 460 710 2 1 {name=l70 sig_type=std_logic lab=s}
+C {lab_pin.sym} 420 680 0 0 {name=l71 sig_type=std_logic lab=stb_b}
+C {lab_pin.sym} 460 680 2 1 {name=l72 sig_type=std_logic lab=vdda}
+C {sky130_fd_pr/nfet_01v8.sym} 780 680 0 0 {name=MCLnb L=0.15 W=0.5 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+C {lab_pin.sym} 800 650 2 1 {name=l73 sig_type=std_logic lab=s}
+C {lab_pin.sym} 800 710 2 1 {name=l74 sig_type=std_logic lab=CL_n}
+C {lab_pin.sym} 760 680 0 0 {name=l75 sig_type=std_logic lab=stb}
+C {lab_pin.sym} 800 680 2 1 {name=l76 sig_type=std_logic lab=vssa}
+C {sky130_fd_pr/nfet_01v8.sym} 1120 680 0 0 {name=MCLna L=0.15 W=0.5 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+C {lab_pin.sym} 1140 650 2 1 {name=l77 sig_type=std_logic lab=CL_n}
+C {lab_pin.sym} 1140 710 2 1 {name=l78 sig_type=std_logic lab=vssa}
+C {lab_pin.sym} 1100 680 0 0 {name=l79 sig_type=std_logic lab=s_b}
+C {lab_pin.sym} 1140 680 2 1 {name=l80 sig_type=std_logic lab=vssa}
+C {sky130_fd_pr/pfet_01v8.sym} 1460 680 0 0 {name=MNCpa L=0.15 W=1 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
+C {lab_pin.sym} 1480 650 2 1 {name=l81 sig_type=std_logic lab=vdda}
+C {lab_pin.sym} 1480 710 2 1 {name=l82 sig_type=std_logic lab=c_b}
+C {lab_pin.sym} 1440 680 0 0 {name=l83 sig_type=std_logic lab=s}
+C {lab_pin.sym} 1480 680 2 1 {name=l84 sig_type=std_logic lab=vdda}
+C {sky130_fd_pr/pfet_01v8.sym} 1800 680 0 0 {name=MNCpb L=0.15 W=1 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
+C {lab_pin.sym} 1820 650 2 1 {name=l85 sig_type=std_logic lab=vdda}
+C {lab_pin.sym} 1820 710 2 1 {name=l86 sig_type=std_logic lab=c_b}
+C {lab_pin.sym} 1780 680 0 0 {name=l87 sig_type=std_logic lab=req}
+C {lab_pin.sym} 1820 680 2 1 {name=l88 sig_type=std_logic lab=vdda}
+C {sky130_fd_pr/nfet_01v8.sym} 2140 680 0 0 {name=MNCna L=0.15 W=1 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+C {lab_pin.sym} 2160 650 2 1 {name=l89 sig_type=std_logic lab=c_b}
+C {lab_pin.sym} 2160 710 2 1 {name=l90 sig_type=std_logic lab=NC_m}
+C {lab_pin.sym} 2120 680 0 0 {name=l91 sig_type=std_logic lab=s}
+C {lab_pin.sym} 2160 680 2 1 {name=l92 sig_type=std_logic lab=vssa}
+C {sky130_fd_pr/nfet_01v8.sym} 2480 680 0 0 {name=MNCnb L=0.15 W=1 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+C {lab_pin.sym} 2500 650 2 1 {name=l93 sig_type=std_logic lab=NC_m}
+C {lab_pin.sym} 2500 710 2 1 {name=l94 sig_type=std_logic lab=vssa}
+C {lab_pin.sym} 2460 680 0 0 {name=l95 sig_type=std_logic lab=req}
+C {lab_pin.sym} 2500 680 2 1 {name=l96 sig_type=std_logic lab=vssa}
+C {sky130_fd_pr/pfet_01v8.sym} 100 920 0 0 {name=MICp L=0.15 W=1 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
+C {lab_pin.sym} 120 890 2 1 {name=l97 sig_type=std_logic lab=vdda}
+C {lab_pin.sym} 120 950 2 1 {name=l98 sig_type=std_logic lab=c}
+C {lab_pin.sym} 80 920 0 0 {name=l99 sig_type=std_logic lab=c_b}
+C {lab_pin.sym} 120 920 2 1 {name=l100 sig_type=std_logic lab=vdda}
+C {sky130_fd_pr/nfet_01v8.sym} 440 920 0 0 {name=MICn L=0.15 W=0.5 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+C {lab_pin.sym} 460 890 2 1 {name=l101 sig_type=std_logic lab=c}
+C {lab_pin.sym} 460 950 2 1 {name=l102 sig_type=std_logic lab=vssa}
+C {lab_pin.sym} 420 920 0 0 {name=l103 sig_type=std_logic lab=c_b}
+C {lab_pin.sym} 460 920 2 1 {name=l104 sig_type=std_logic lab=vssa}
+T {fold and sink chopper gates} 0 1060 0 0 0.4 0.4 {}
+C {sky130_fd_pr/pfet_01v8.sym} 100 1160 0 0 {name=MDBp L=0.15 W=2 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
+C {lab_pin.sym} 120 1130 2 1 {name=l105 sig_type=std_logic lab=vdda}
+C {lab_pin.sym} 120 1190 2 1 {name=l106 sig_type=std_logic lab=chop_b}
+C {lab_pin.sym} 80 1160 0 0 {name=l107 sig_type=std_logic lab=c}
+C {lab_pin.sym} 120 1160 2 1 {name=l108 sig_type=std_logic lab=vdda}
+T {drives 2 fold and 2 sink switch gates} 40 1210 0 0 0.2 0.2 {}
+C {sky130_fd_pr/nfet_01v8.sym} 440 1160 0 0 {name=MDBn L=0.15 W=1 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+C {lab_pin.sym} 460 1130 2 1 {name=l109 sig_type=std_logic lab=chop_b}
+C {lab_pin.sym} 460 1190 2 1 {name=l110 sig_type=std_logic lab=vssa}
+C {lab_pin.sym} 420 1160 0 0 {name=l111 sig_type=std_logic lab=c}
+C {lab_pin.sym} 460 1160 2 1 {name=l112 sig_type=std_logic lab=vssa}
+C {sky130_fd_pr/pfet_01v8.sym} 780 1160 0 0 {name=MDCp L=0.15 W=2 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
+C {lab_pin.sym} 800 1130 2 1 {name=l113 sig_type=std_logic lab=vdda}
+C {lab_pin.sym} 800 1190 2 1 {name=l114 sig_type=std_logic lab=chop}
+C {lab_pin.sym} 760 1160 0 0 {name=l115 sig_type=std_logic lab=c_b}
+C {lab_pin.sym} 800 1160 2 1 {name=l116 sig_type=std_logic lab=vdda}
+T {drives 2 fold and 2 sink switch gates} 720 1210 0 0 0.2 0.2 {}
+C {sky130_fd_pr/nfet_01v8.sym} 1120 1160 0 0 {name=MDCn L=0.15 W=1 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+C {lab_pin.sym} 1140 1130 2 1 {name=l117 sig_type=std_logic lab=chop}
+C {lab_pin.sym} 1140 1190 2 1 {name=l118 sig_type=std_logic lab=vssa}
+C {lab_pin.sym} 1100 1160 0 0 {name=l119 sig_type=std_logic lab=c_b}
+C {lab_pin.sym} 1140 1160 2 1 {name=l120 sig_type=std_logic lab=vssa}
+T {input chopper, after the inner ones, break before make} 0 1300 0 0 0.4 0.4 {}
+C {sky130_fd_pr/pfet_01v8.sym} 100 1400 0 0 {name=MD1p L=1 W=0.42 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
+C {lab_pin.sym} 120 1370 2 1 {name=l121 sig_type=std_logic lab=vdda}
+C {lab_pin.sym} 120 1430 2 1 {name=l122 sig_type=std_logic lab=d1_b}
+C {lab_pin.sym} 80 1400 0 0 {name=l123 sig_type=std_logic lab=c}
+C {lab_pin.sym} 120 1400 2 1 {name=l124 sig_type=std_logic lab=vdda}
+T {long channel sets the lag} 40 1450 0 0 0.2 0.2 {}
+C {sky130_fd_pr/nfet_01v8.sym} 440 1400 0 0 {name=MD1n L=1 W=0.42 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+C {lab_pin.sym} 460 1370 2 1 {name=l125 sig_type=std_logic lab=d1_b}
+C {lab_pin.sym} 460 1430 2 1 {name=l126 sig_type=std_logic lab=vssa}
+C {lab_pin.sym} 420 1400 0 0 {name=l127 sig_type=std_logic lab=c}
+C {lab_pin.sym} 460 1400 2 1 {name=l128 sig_type=std_logic lab=vssa}
+C {sky130_fd_pr/pfet_01v8.sym} 780 1400 0 0 {name=MD2p L=1 W=0.42 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
+C {lab_pin.sym} 800 1370 2 1 {name=l129 sig_type=std_logic lab=vdda}
+C {lab_pin.sym} 800 1430 2 1 {name=l130 sig_type=std_logic lab=cd}
+C {lab_pin.sym} 760 1400 0 0 {name=l131 sig_type=std_logic lab=d1_b}
+C {lab_pin.sym} 800 1400 2 1 {name=l132 sig_type=std_logic lab=vdda}
+C {sky130_fd_pr/nfet_01v8.sym} 1120 1400 0 0 {name=MD2n L=1 W=0.42 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+C {lab_pin.sym} 1140 1370 2 1 {name=l133 sig_type=std_logic lab=cd}
+C {lab_pin.sym} 1140 1430 2 1 {name=l134 sig_type=std_logic lab=vssa}
+C {lab_pin.sym} 1100 1400 0 0 {name=l135 sig_type=std_logic lab=d1_b}
+C {lab_pin.sym} 1140 1400 2 1 {name=l136 sig_type=std_logic lab=vssa}
+C {sky130_fd_pr/pfet_01v8.sym} 1460 1400 0 0 {name=MD3p L=1 W=0.42 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
+C {lab_pin.sym} 1480 1370 2 1 {name=l137 sig_type=std_logic lab=vdda}
+C {lab_pin.sym} 1480 1430 2 1 {name=l138 sig_type=std_logic lab=d3_b}
+C {lab_pin.sym} 1440 1400 0 0 {name=l139 sig_type=std_logic lab=cd}
+C {lab_pin.sym} 1480 1400 2 1 {name=l140 sig_type=std_logic lab=vdda}
+T {long channel sets the gap} 1400 1450 0 0 0.2 0.2 {}
+C {sky130_fd_pr/nfet_01v8.sym} 1800 1400 0 0 {name=MD3n L=1 W=0.42 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+C {lab_pin.sym} 1820 1370 2 1 {name=l141 sig_type=std_logic lab=d3_b}
+C {lab_pin.sym} 1820 1430 2 1 {name=l142 sig_type=std_logic lab=vssa}
+C {lab_pin.sym} 1780 1400 0 0 {name=l143 sig_type=std_logic lab=cd}
+C {lab_pin.sym} 1820 1400 2 1 {name=l144 sig_type=std_logic lab=vssa}
+C {sky130_fd_pr/pfet_01v8.sym} 2140 1400 0 0 {name=MD4p L=1 W=0.42 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
+C {lab_pin.sym} 2160 1370 2 1 {name=l145 sig_type=std_logic lab=vdda}
+C {lab_pin.sym} 2160 1430 2 1 {name=l146 sig_type=std_logic lab=cdd}
+C {lab_pin.sym} 2120 1400 0 0 {name=l147 sig_type=std_logic lab=d3_b}
+C {lab_pin.sym} 2160 1400 2 1 {name=l148 sig_type=std_logic lab=vdda}
+C {sky130_fd_pr/nfet_01v8.sym} 2480 1400 0 0 {name=MD4n L=1 W=0.42 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+C {lab_pin.sym} 2500 1370 2 1 {name=l149 sig_type=std_logic lab=cdd}
+C {lab_pin.sym} 2500 1430 2 1 {name=l150 sig_type=std_logic lab=vssa}
+C {lab_pin.sym} 2460 1400 0 0 {name=l151 sig_type=std_logic lab=d3_b}
+C {lab_pin.sym} 2500 1400 2 1 {name=l152 sig_type=std_logic lab=vssa}
+C {sky130_fd_pr/pfet_01v8.sym} 100 1640 0 0 {name=MNXpa L=0.15 W=1 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
+C {lab_pin.sym} 120 1610 2 1 {name=l153 sig_type=std_logic lab=vdda}
+C {lab_pin.sym} 120 1670 2 1 {name=l154 sig_type=std_logic lab=x_b}
+C {lab_pin.sym} 80 1640 0 0 {name=l155 sig_type=std_logic lab=cd}
+C {lab_pin.sym} 120 1640 2 1 {name=l156 sig_type=std_logic lab=vdda}
+C {sky130_fd_pr/pfet_01v8.sym} 440 1640 0 0 {name=MNXpb L=0.15 W=1 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
+C {lab_pin.sym} 460 1610 2 1 {name=l157 sig_type=std_logic lab=vdda}
+C {lab_pin.sym} 460 1670 2 1 {name=l158 sig_type=std_logic lab=x_b}
+C {lab_pin.sym} 420 1640 0 0 {name=l159 sig_type=std_logic lab=cdd}
+C {lab_pin.sym} 460 1640 2 1 {name=l160 sig_type=std_logic lab=vdda}
+C {sky130_fd_pr/nfet_01v8.sym} 780 1640 0 0 {name=MNXna L=0.15 W=1 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+C {lab_pin.sym} 800 1610 2 1 {name=l161 sig_type=std_logic lab=x_b}
+C {lab_pin.sym} 800 1670 2 1 {name=l162 sig_type=std_logic lab=NX_m}
+C {lab_pin.sym} 760 1640 0 0 {name=l163 sig_type=std_logic lab=cd}
+C {lab_pin.sym} 800 1640 2 1 {name=l164 sig_type=std_logic lab=vssa}
+C {sky130_fd_pr/nfet_01v8.sym} 1120 1640 0 0 {name=MNXnb L=0.15 W=1 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+C {lab_pin.sym} 1140 1610 2 1 {name=l165 sig_type=std_logic lab=NX_m}
+C {lab_pin.sym} 1140 1670 2 1 {name=l166 sig_type=std_logic lab=vssa}
+C {lab_pin.sym} 1100 1640 0 0 {name=l167 sig_type=std_logic lab=cdd}
+C {lab_pin.sym} 1140 1640 2 1 {name=l168 sig_type=std_logic lab=vssa}
+C {sky130_fd_pr/pfet_01v8.sym} 1460 1640 0 0 {name=MDXp L=0.15 W=2 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
+C {lab_pin.sym} 1480 1610 2 1 {name=l169 sig_type=std_logic lab=vdda}
+C {lab_pin.sym} 1480 1670 2 1 {name=l170 sig_type=std_logic lab=chx}
+C {lab_pin.sym} 1440 1640 0 0 {name=l171 sig_type=std_logic lab=x_b}
+C {lab_pin.sym} 1480 1640 2 1 {name=l172 sig_type=std_logic lab=vdda}
+T {drives 2 input switch gates} 1400 1690 0 0 0.2 0.2 {}
+C {sky130_fd_pr/nfet_01v8.sym} 1800 1640 0 0 {name=MDXn L=0.15 W=1 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+C {lab_pin.sym} 1820 1610 2 1 {name=l173 sig_type=std_logic lab=chx}
+C {lab_pin.sym} 1820 1670 2 1 {name=l174 sig_type=std_logic lab=vssa}
+C {lab_pin.sym} 1780 1640 0 0 {name=l175 sig_type=std_logic lab=x_b}
+C {lab_pin.sym} 1820 1640 2 1 {name=l176 sig_type=std_logic lab=vssa}
+C {sky130_fd_pr/pfet_01v8.sym} 2140 1640 0 0 {name=MNDpa L=0.15 W=2 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
+C {lab_pin.sym} 2160 1610 2 1 {name=l177 sig_type=std_logic lab=vdda}
+C {lab_pin.sym} 2160 1670 2 1 {name=l178 sig_type=std_logic lab=ND_m}
+C {lab_pin.sym} 2120 1640 0 0 {name=l179 sig_type=std_logic lab=cd}
+C {lab_pin.sym} 2160 1640 2 1 {name=l180 sig_type=std_logic lab=vdda}
+C {sky130_fd_pr/pfet_01v8.sym} 2480 1640 0 0 {name=MNDpb L=0.15 W=2 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
+C {lab_pin.sym} 2500 1610 2 1 {name=l181 sig_type=std_logic lab=ND_m}
+C {lab_pin.sym} 2500 1670 2 1 {name=l182 sig_type=std_logic lab=d_i}
+C {lab_pin.sym} 2460 1640 0 0 {name=l183 sig_type=std_logic lab=cdd}
+C {lab_pin.sym} 2500 1640 2 1 {name=l184 sig_type=std_logic lab=vdda}
+C {sky130_fd_pr/nfet_01v8.sym} 100 1880 0 0 {name=MNDna L=0.15 W=0.5 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+C {lab_pin.sym} 120 1850 2 1 {name=l185 sig_type=std_logic lab=d_i}
+C {lab_pin.sym} 120 1910 2 1 {name=l186 sig_type=std_logic lab=vssa}
+C {lab_pin.sym} 80 1880 0 0 {name=l187 sig_type=std_logic lab=cd}
+C {lab_pin.sym} 120 1880 2 1 {name=l188 sig_type=std_logic lab=vssa}
+C {sky130_fd_pr/nfet_01v8.sym} 440 1880 0 0 {name=MNDnb L=0.15 W=0.5 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+C {lab_pin.sym} 460 1850 2 1 {name=l189 sig_type=std_logic lab=d_i}
+C {lab_pin.sym} 460 1910 2 1 {name=l190 sig_type=std_logic lab=vssa}
+C {lab_pin.sym} 420 1880 0 0 {name=l191 sig_type=std_logic lab=cdd}
+C {lab_pin.sym} 460 1880 2 1 {name=l192 sig_type=std_logic lab=vssa}
+C {sky130_fd_pr/pfet_01v8.sym} 780 1880 0 0 {name=MDIp L=0.15 W=1 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
+C {lab_pin.sym} 800 1850 2 1 {name=l193 sig_type=std_logic lab=vdda}
+C {lab_pin.sym} 800 1910 2 1 {name=l194 sig_type=std_logic lab=d_ib}
+C {lab_pin.sym} 760 1880 0 0 {name=l195 sig_type=std_logic lab=d_i}
+C {lab_pin.sym} 800 1880 2 1 {name=l196 sig_type=std_logic lab=vdda}
+C {sky130_fd_pr/nfet_01v8.sym} 1120 1880 0 0 {name=MDIn L=0.15 W=0.5 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+C {lab_pin.sym} 1140 1850 2 1 {name=l197 sig_type=std_logic lab=d_ib}
+C {lab_pin.sym} 1140 1910 2 1 {name=l198 sig_type=std_logic lab=vssa}
+C {lab_pin.sym} 1100 1880 0 0 {name=l199 sig_type=std_logic lab=d_i}
+C {lab_pin.sym} 1140 1880 2 1 {name=l200 sig_type=std_logic lab=vssa}
+C {sky130_fd_pr/pfet_01v8.sym} 1460 1880 0 0 {name=MDDp L=0.15 W=2 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
+C {lab_pin.sym} 1480 1850 2 1 {name=l201 sig_type=std_logic lab=vdda}
+C {lab_pin.sym} 1480 1910 2 1 {name=l202 sig_type=std_logic lab=chd}
+C {lab_pin.sym} 1440 1880 0 0 {name=l203 sig_type=std_logic lab=d_ib}
+C {lab_pin.sym} 1480 1880 2 1 {name=l204 sig_type=std_logic lab=vdda}
+T {drives 2 input switch gates} 1400 1930 0 0 0.2 0.2 {}
+C {sky130_fd_pr/nfet_01v8.sym} 1800 1880 0 0 {name=MDDn L=0.15 W=1 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+C {lab_pin.sym} 1820 1850 2 1 {name=l205 sig_type=std_logic lab=chd}
+C {lab_pin.sym} 1820 1910 2 1 {name=l206 sig_type=std_logic lab=vssa}
+C {lab_pin.sym} 1780 1880 0 0 {name=l207 sig_type=std_logic lab=d_ib}
+C {lab_pin.sym} 1820 1880 2 1 {name=l208 sig_type=std_logic lab=vssa}
+T {estimated wiring} 0 2180 0 0 0.4 0.4 {}
+C {capa.sym} 100 2280 0 0 {name=Cwire_chop m=1 value=5f footprint=1206 device="ceramic capacitor"}
+C {lab_pin.sym} 100 2250 2 1 {name=l209 sig_type=std_logic lab=chop}
+C {lab_pin.sym} 100 2310 2 1 {name=l210 sig_type=std_logic lab=vssa}
+C {capa.sym} 440 2280 0 0 {name=Cwire_chop_b m=1 value=5f footprint=1206 device="ceramic capacitor"}
+C {lab_pin.sym} 440 2250 2 1 {name=l211 sig_type=std_logic lab=chop_b}
+C {lab_pin.sym} 440 2310 2 1 {name=l212 sig_type=std_logic lab=vssa}
+C {capa.sym} 780 2280 0 0 {name=Cwire_chd m=1 value=5f footprint=1206 device="ceramic capacitor"}
+C {lab_pin.sym} 780 2250 2 1 {name=l213 sig_type=std_logic lab=chd}
+C {lab_pin.sym} 780 2310 2 1 {name=l214 sig_type=std_logic lab=vssa}
+C {capa.sym} 1120 2280 0 0 {name=Cwire_chx m=1 value=5f footprint=1206 device="ceramic capacitor"}
+C {lab_pin.sym} 1120 2250 2 1 {name=l215 sig_type=std_logic lab=chx}
+C {lab_pin.sym} 1120 2310 2 1 {name=l216 sig_type=std_logic lab=vssa}
+C {capa.sym} 1460 2280 0 0 {name=Cwire_m_b m=1 value=1f footprint=1206 device="ceramic capacitor"}
+C {lab_pin.sym} 1460 2250 2 1 {name=l217 sig_type=std_logic lab=m_b}
+C {lab_pin.sym} 1460 2310 2 1 {name=l218 sig_type=std_logic lab=vssa}
+C {capa.sym} 1800 2280 0 0 {name=Cwire_s m=1 value=1f footprint=1206 device="ceramic capacitor"}
+C {lab_pin.sym} 1800 2250 2 1 {name=l219 sig_type=std_logic lab=s}
+C {lab_pin.sym} 1800 2310 2 1 {name=l220 sig_type=std_logic lab=vssa}
+C {capa.sym} 2140 2280 0 0 {name=Cwire_c m=1 value=1f footprint=1206 device="ceramic capacitor"}
+C {lab_pin.sym} 2140 2250 2 1 {name=l221 sig_type=std_logic lab=c}
+C {lab_pin.sym} 2140 2310 2 1 {name=l222 sig_type=std_logic lab=vssa}
+C {capa.sym} 2480 2280 0 0 {name=Cwire_cd m=1 value=1f footprint=1206 device="ceramic capacitor"}
+C {lab_pin.sym} 2480 2250 2 1 {name=l223 sig_type=std_logic lab=cd}
+C {lab_pin.sym} 2480 2310 2 1 {name=l224 sig_type=std_logic lab=vssa}
+T {The request is retimed on the falling strobe, after the quantizer has latched, and a low request clears at once.} 0 2440 0 0 0.3 0.3 {}
+T {The fold and sink choppers move first while the gates still sit on the summing nodes, then the input chopper} 0 2470 0 0 0.3 0.3 {}
+T {breaks and makes. The gates float only in that short gap, when nothing inside the amplifier moves, so no step} 0 2500 0 0 0.3 0.3 {}
+T {of the folding nodes is trapped on them through the pair's gate-drain capacitance.} 0 2530 0 0 0.3 0.3 {}
