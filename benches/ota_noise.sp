@@ -24,7 +24,20 @@ vph1b ph1b_src 0 {vdd}
 rph1b ph1b_src ph1_b 1k
 
 * noise reference in series with one OTA input, so the input-referred density is the OTA's own
-xota vdda vssa ib_ota inp inn outp outn vcm ph1 ph1_b ph2 ph2_b ss_ota
+* chopper state, static: fold and sink choppers on chop, input chopper on chd or chx
+vchop chop_src 0 {chop_state * vdd}
+rchop chop_src chop 1k
+vchopb chopb_src 0 {(1 - chop_state) * vdd}
+rchopb chopb_src chop_b 1k
+vchd chd_src 0 {(1 - chop_state) * vdd}
+rchd chd_src chd 1k
+vchx chx_src 0 {chop_state * vdd}
+rchx chx_src chx 1k
+vpre pre_src 0 0
+rpre pre_src pre 1k
+.param chop_state=0
+
+xota vdda vssa ib_ota inp inn outp outn outp outn vcm ph1 ph1_b ph2 ph2_b chop chop_b chd chx pre ss_ota
 vnoise_ref sum_n inn dc 0 ac 1
 
 * Cs (1 pF) and Ci (2 pF) per side
@@ -58,6 +71,7 @@ lservo servo_l xota.cmc 1e9
 * starting point for the operating point; without it the solver falls back to a transient op
 .nodeset v(outp)=0.8 v(outn)=0.8 v(inp)=0.8 v(inn)=0.8 v(xota.cmc)=0.66 v(xota.fp)={vdd-0.3} v(xota.fn)={vdd-0.3}
 + v(xota.xp)=0.66 v(xota.xn)=0.66 v(xota.tail)=0.3 v(xota.ncm)={vdd-1.12}
++ v(xota.g1)=0.8 v(xota.g2)=0.8 v(xota.cp)={vdd-0.3} v(xota.cn)={vdd-0.3} v(xota.np)=0.25 v(xota.nn)=0.25
 
 .control
 * a DC point that misses the servo or the DC feedback voids the run

@@ -24,7 +24,20 @@ vph1b ph1b_src 0 {vdd}
 rph1b ph1b_src ph1_b 1k
 
 vmeas_ota vdda vdda_ota 0
-xota vdda_ota vssa ib_ota inp inn outp outn vcm ph1 ph1_b ph2 ph2_b ss_ota
+* chopper state, static: fold and sink choppers on chop, input chopper on chd or chx
+vchop chop_src 0 {chop_state * vdd}
+rchop chop_src chop 1k
+vchopb chopb_src 0 {(1 - chop_state) * vdd}
+rchopb chopb_src chop_b 1k
+vchd chd_src 0 {(1 - chop_state) * vdd}
+rchd chd_src chd 1k
+vchx chx_src 0 {chop_state * vdd}
+rchx chx_src chx 1k
+vpre pre_src 0 0
+rpre pre_src pre 1k
+.param chop_state=0
+
+xota vdda_ota vssa ib_ota inp inn outp outn outp outn vcm ph1 ph1_b ph2 ph2_b chop chop_b chd chx pre ss_ota
 
 * Cs (1 pF) and Ci (2 pF) per side
 xcs_p incm inn sky130_fd_pr__cap_mim_m3_1 W=22.2 L=22.2 MF=1
@@ -58,24 +71,40 @@ lservo servo_l xota.cmc 1e9
 * starting point for the operating point; without it the solver falls back to a transient op
 .nodeset v(outp)=0.8 v(outn)=0.8 v(inp)=0.8 v(inn)=0.8 v(xota.cmc)=0.66 v(xota.fp)={vdd-0.3} v(xota.fn)={vdd-0.3}
 + v(xota.xp)=0.66 v(xota.xn)=0.66 v(xota.tail)=0.3 v(xota.ncm)={vdd-1.12}
++ v(xota.g1)=0.8 v(xota.g2)=0.8 v(xota.cp)={vdd-0.3} v(xota.cn)={vdd-0.3} v(xota.np)=0.25 v(xota.nn)=0.25
 
 .control
 save outp outn inp inn vcm vmeas_ota#branch
-op
-let dc_miss = abs(v(outp) - v(inn)) + abs(v(outn) - v(inp)) + abs(0.5 * (v(outp) + v(outn)) - v(vcm))
-if dc_miss gt 5m
-  echo "no DC operating point at vcm"
-  let dc_miss = no_dc_point
+set state = 0
+while $state le 1
+  alterparam chop_state = $state
+  reset
+  op
+  let dc_miss = abs(v(outp) - v(inn)) + abs(v(outn) - v(inp)) + abs(0.5 * (v(outp) + v(outn)) - v(vcm))
+  if dc_miss gt 5m
+    echo "no DC operating point at vcm"
+    let dc_miss = no_dc_point
+  end
+  * an offset that drives the pair out of its linear range is no offset figure
+  let vos = v(outp) - v(outn)
+  if abs(vos) gt 50m
+    echo "output difference beyond the linear range"
+    let vos = out_of_range
+  end
+  let vos_state = vos * 1e3
+  let idd_state = i(vmeas_ota) * 1e6
+  set vos_$state = "$&vos_state"
+  set idd_$state = "$&idd_state"
+  let state = $state + 1
+  set state = "$&state"
 end
 
-* an offset that drives the pair out of its linear range is no offset figure
-let vos = v(outp) - v(outn)
-if abs(vos) gt 50m
-  echo "output difference beyond the linear range"
-  let vos = out_of_range
-end
-let vos_mv = vos * 1e3
-let idd_ua = i(vmeas_ota) * 1e6
-print vos_mv idd_ua
+* The converter integrates half its cycles in each state, so the mean is what is left.
+let vos_chop0_mv = $vos_0
+let vos_chop1_mv = $vos_1
+let vos_mv = 0.5 * (vos_chop0_mv + vos_chop1_mv)
+let vos_lsb = vos_mv / 0.12207
+let idd_ua = $idd_0
+print vos_mv vos_chop0_mv vos_chop1_mv vos_lsb idd_ua
 .endc
 .end
