@@ -72,7 +72,8 @@ def run(work, count=CONVERSIONS, seed=SEED, rtl=RTL):
     written = write_vectors(vectors, count, seed)
 
     image = compile_bench(CONTROL_BENCH, rtl, work)
-    text = _run(["vvp", "-n", str(image), f"+vectors={vectors}", f"+seed={seed}"], work / "tb_control.log")
+    command = ["vvp", "-n", str(image), f"+vectors={vectors}", f"+seed={seed}", f"+chop_from={digital.CHOP_REQUEST_CYCLE}"]
+    text = _run(command, work / "tb_control.log")
     control = figures(text, ("checked", "failures"))
     if control["checked"] != written:
         raise BenchError(f"the bench checked {control['checked']} of {written} conversions")

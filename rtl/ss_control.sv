@@ -4,6 +4,8 @@
 // 77 clock cycles: a reset cycle, 64 integrations whose DAC steps follow the quantizer
 // decisions, one residue tracking cycle and 10 SAR comparisons. In the last cycle done is
 // high for one cycle and the sum D = 256*N + S - 512 is presented with its 14-bit rounding.
+// The chop request rises in cycle 32 so that the analog retimer can swap the amplifier at the end
+// of that cycle's strobe, ahead of the integration of cycle 33, and it falls in the last cycle.
 // Every output comes straight from a flip-flop, decoded from the next cycle number, to keep
 // decode glitches off the analog switch drivers.
 module ss_control (
@@ -28,11 +30,13 @@ module ss_control (
     output logic [15:0] code,
     output logic [13:0] dout14,
     output logic        ovr,
-    output logic        done
+    output logic        done,
+    output logic        chop
 );
 
   localparam logic [6:0] FIRST_INTEGRATION = 7'd1;
   localparam logic [6:0] FIRST_STEP        = 7'd2;
+  localparam logic [6:0] CHOP_REQUEST      = 7'd32;
   localparam logic [6:0] LAST_INTEGRATION  = 7'd64;
   localparam logic [6:0] RESIDUE           = 7'd65;
   localparam logic [6:0] FIRST_BIT         = 7'd67;
@@ -62,7 +66,7 @@ module ss_control (
     end
   end
 
-  logic in_reset, integrating, stepping, tracking, comparing, deciding, finishing;
+  logic in_reset, integrating, stepping, tracking, comparing, deciding, finishing, chopped;
 
   always_comb begin
     in_reset    = !next_busy || next_cycle == '0 || next_cycle == FINISH;
@@ -72,6 +76,7 @@ module ss_control (
     comparing   = next_busy && next_cycle >= RESIDUE && next_cycle < FINISH;
     deciding    = next_busy && next_cycle >= FIRST_BIT && next_cycle <= LAST_SAR;
     finishing   = next_busy && next_cycle == FINISH;
+    chopped     = next_busy && next_cycle >= CHOP_REQUEST && next_cycle < FINISH;
   end
 
   // result arithmetic, used at the edge that starts the last cycle
@@ -114,6 +119,7 @@ module ss_control (
       dout14  <= '0;
       ovr     <= 1'b0;
       done    <= 1'b0;
+      chop    <= 1'b0;
     end else begin
       busy  <= next_busy;
       cycle <= next_cycle;
@@ -126,6 +132,7 @@ module ss_control (
       dac_dn  <= stepping && lo && !hi;
       // a zero step shorts the DAC bottom plates
       dac_zr  <= integrating && !(stepping && hi != lo);
+      chop    <= chopped;
 
       // coarse count
       if (next_busy && next_cycle == '0)

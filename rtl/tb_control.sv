@@ -12,7 +12,7 @@ module tb_control;
   localparam int      REPORTED = 20;
 
   logic clk = 1'b0, rst_n, start = 1'b0, hi = 1'b0, lo = 1'b0, sar_q = 1'b0;
-  logic int_rst, int_smp, int_en, dac_up, dac_dn, dac_zr, sar_top, sar_trk, sar_en, ovr, done;
+  logic int_rst, int_smp, int_en, dac_up, dac_dn, dac_zr, sar_top, sar_trk, sar_en, ovr, done, chop;
   logic [8:0]  sar_up, sar_dn, sar_pk;
   logic [15:0] code;
   logic [13:0] dout14;
@@ -29,6 +29,7 @@ module tb_control;
   logic [13:0] vector_dout[MAX_VECTORS];
   logic        vector_ovr [MAX_VECTORS];
   int          count = 0;
+  int          chop_from = -1;
 
   task automatic load(input string path);
     int file, fields;
@@ -64,7 +65,7 @@ module tb_control;
     logic [8:0]  sar_up, sar_dn, sar_pk;
     logic [15:0] code;
     logic [13:0] dout14;
-    logic        ovr, done;
+    logic        ovr, done, chop;
   } outputs_t;
 
   function automatic logic applied(input logic h, input logic l, input logic sign);
@@ -84,6 +85,7 @@ module tb_control;
     e.sar_top = k <= 65 || k == FINISH;
     e.sar_trk = k == 65;
     e.sar_en  = k >= 65 && k < FINISH;
+    e.chop    = k >= chop_from && k < FINISH;
     if (k >= 2 && k <= 64) begin
       e.dac_up = applied(vector_hi[v][k - 2], vector_lo[v][k - 2], 1'b0);
       e.dac_dn = applied(vector_hi[v][k - 2], vector_lo[v][k - 2], 1'b1);
@@ -113,7 +115,7 @@ module tb_control;
 
   function automatic outputs_t observed();
     return {int_rst, int_smp, int_en, dac_up, dac_dn, dac_zr, sar_top, sar_trk, sar_en,
-            sar_up, sar_dn, sar_pk, code, dout14, ovr, done};
+            sar_up, sar_dn, sar_pk, code, dout14, ovr, done, chop};
   endfunction
 
   // cycle loop
@@ -147,6 +149,7 @@ module tb_control;
   initial begin
     if (!$value$plusargs("vectors=%s", path)) $fatal(1, "no +vectors=FILE");
     void'($value$plusargs("seed=%d", seed));
+    if (!$value$plusargs("chop_from=%d", chop_from)) $fatal(1, "no +chop_from=CYCLE");
     load(path);
 
     // rst_n starts unknown, so its fall is an edge that the asynchronous reset sees

@@ -6,15 +6,15 @@ module tb_reset;
   localparam realtime PERIOD = 500ns;
 
   logic clk = 1'b0, rst_n, start = 1'bx, hi = 1'bx, lo = 1'bx, sar_q = 1'bx;
-  logic int_rst, int_smp, int_en, dac_up, dac_dn, dac_zr, sar_top, sar_trk, sar_en, ovr, done;
+  logic int_rst, int_smp, int_en, dac_up, dac_dn, dac_zr, sar_top, sar_trk, sar_en, ovr, done, chop;
   logic [8:0]  sar_up, sar_dn, sar_pk;
   logic [15:0] code;
   logic [13:0] dout14;
 
   ss_control dut (.*);
 
-  localparam int WIDTH = 68;
-  localparam logic [WIDTH-1:0] IDLE = {9'b110000100, 9'b0, 9'b0, 9'h1ff, 16'b0, 14'b0, 1'b0, 1'b0};
+  localparam int WIDTH = 69;
+  localparam logic [WIDTH-1:0] IDLE = {9'b110000100, 9'b0, 9'b0, 9'h1ff, 16'b0, 14'b0, 1'b0, 1'b0, 1'b0};
 
   int unknowns = 0, wrong = 0, checks = 0;
   int seed = 7;
@@ -22,7 +22,7 @@ module tb_reset;
   task automatic check(input string when);
     logic [WIDTH-1:0] o;
     o = {int_rst, int_smp, int_en, dac_up, dac_dn, dac_zr, sar_top, sar_trk, sar_en,
-         sar_up, sar_dn, sar_pk, code, dout14, ovr, done};
+         sar_up, sar_dn, sar_pk, code, dout14, ovr, done, chop};
     checks++;
     for (int i = 0; i < WIDTH; i++) begin
       if (o[i] !== 1'b0 && o[i] !== 1'b1) begin

@@ -15,6 +15,8 @@ DOUT14_MAX = 8191
 OVERRANGE_LIMIT = 13653
 COARSE_RAIL = COARSE_CYCLES - 1
 QUANTIZER_THRESHOLD = 0.3
+CHOP_REQUEST_CYCLE = 32
+FINISH_CYCLE = 76
 
 
 class Decisions(NamedTuple):
@@ -86,6 +88,22 @@ def overrange(d, n):
     d = _integer(d, "D", -(1 << 15), (1 << 15) - 1)
     n = _integer(n, "N", -COARSE_RAIL, COARSE_RAIL)
     return d > OVERRANGE_LIMIT or d < -OVERRANGE_LIMIT or abs(n) == COARSE_RAIL
+
+
+def chop_request(cycle):
+    """The chop line of ss_control in a cycle (-1 for idle): high from cycle 32 until the last cycle."""
+    cycle = _integer(cycle, "cycle", -1, FINISH_CYCLE)
+    return CHOP_REQUEST_CYCLE <= cycle < FINISH_CYCLE
+
+
+def chopped_integration(cycle):
+    """Whether integration `cycle` (1 to 64) runs with the amplifier swapped.
+
+    The retimer passes the request on at the end of the strobe of the cycle in which it rises,
+    so the swap reaches the integration of the next cycle.
+    """
+    cycle = _integer(cycle, "cycle", 1, COARSE_CYCLES)
+    return chop_request(cycle - 1)
 
 
 def sar_search(u, vref):

@@ -119,3 +119,27 @@ def test_bench_conversions_cover_the_edges_and_repeat():
 def test_garbled_inputs_raise(call):
     with pytest.raises((TypeError, ValueError)):
         call()
+
+
+def test_chop_request_spans_the_second_half_and_the_sar():
+    high = [cycle for cycle in range(-1, digital.FINISH_CYCLE + 1) if digital.chop_request(cycle)]
+    assert high == list(range(32, 76))
+
+
+def test_half_the_integrations_are_chopped():
+    swapped = [cycle for cycle in range(1, 65) if digital.chopped_integration(cycle)]
+    assert swapped == list(range(33, 65))
+    # an offset that flips sign with the swap sums to zero over the conversion
+    assert sum(-1 if digital.chopped_integration(cycle) else 1 for cycle in range(1, 65)) == 0
+
+
+@pytest.mark.parametrize("cycle", [-2, 77, 1.5, None, True])
+def test_chop_request_rejects_a_bad_cycle(cycle):
+    with pytest.raises((TypeError, ValueError)):
+        digital.chop_request(cycle)
+
+
+@pytest.mark.parametrize("cycle", [0, 65])
+def test_chopped_integration_rejects_a_cycle_without_integration(cycle):
+    with pytest.raises(ValueError):
+        digital.chopped_integration(cycle)

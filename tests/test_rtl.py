@@ -39,15 +39,27 @@ def test_rtl_matches_the_model(tmp_path):
     ("next_cycle < LAST_INTEGRATION", "next_cycle <= LAST_INTEGRATION"),
     ("dac_zr  <= integrating &&", "dac_zr  <= stepping &&"),
     ("sar_pk <= tracking ? '0 : '1;", "sar_pk <= '1;"),
+    ("CHOP_REQUEST      = 7'd32", "CHOP_REQUEST      = 7'd33"),
+    ("next_cycle >= CHOP_REQUEST && next_cycle < FINISH", "next_cycle >= CHOP_REQUEST && next_cycle <= LAST_INTEGRATION"),
+    ("chop    <= chopped;", "chop    <= chopped || !next_busy;"),
 ])
 def test_bench_catches_a_slip(tmp_path, old, new):
     result = logic.run(tmp_path, count=COUNT, seed=5, rtl=mutant(tmp_path, old, new))
     assert result["failures"] > 0
 
 
-def test_reset_test_catches_a_register_without_reset(tmp_path):
-    rtl = mutant(tmp_path, "      ovr     <= 1'b0;\n", "")
+@pytest.mark.parametrize("line", ["      ovr     <= 1'b0;\n", "      chop    <= 1'b0;\n"])
+def test_reset_test_catches_a_register_without_reset(tmp_path, line):
+    rtl = mutant(tmp_path, line, "")
     assert logic.run(tmp_path, count=COUNT, seed=5, rtl=rtl)["reset_unknowns"] > 0
+
+
+def test_control_bench_needs_the_chop_cycle(tmp_path):
+    image = logic.compile_bench(logic.CONTROL_BENCH, logic.RTL, tmp_path)
+    vectors = tmp_path / "vectors.txt"
+    logic.write_vectors(vectors, count=2, seed=5)
+    with pytest.raises(logic.BenchError):
+        logic._run(["vvp", "-n", str(image), f"+vectors={vectors}"], tmp_path / "run.log")
 
 
 def test_missing_rtl_fails(tmp_path):
