@@ -288,14 +288,14 @@ C {sky130_fd_pr/cap_mim_m3_1.sym} 1540 2540 0 0 {name=CCN model=cap_mim_m3_1 W=7
 C {lab_pin.sym} 1540 2510 2 1 {name=l173 sig_type=std_logic lab=cmsn}
 C {lab_pin.sym} 1540 2570 2 1 {name=l174 sig_type=std_logic lab=cmc}
 T {cm sense} 1480 2590 0 0 0.2 0.2 {}
-C {sky130_fd_pr/cap_mim_m3_1.sym} 1900 2540 0 0 {name=CSP model=cap_mim_m3_1 W=5 L=5 MF=1 spiceprefix=X}
+C {sky130_fd_pr/cap_mim_m3_1.sym} 1900 2540 0 0 {name=CSP model=cap_mim_m3_1 W=10 L=10 MF=1 spiceprefix=X}
 C {lab_pin.sym} 1900 2510 2 1 {name=l175 sig_type=std_logic lab=ap}
 C {lab_pin.sym} 1900 2570 2 1 {name=l176 sig_type=std_logic lab=bp}
-T {refresh, half of CCP} 1840 2590 0 0 0.2 0.2 {}
-C {sky130_fd_pr/cap_mim_m3_1.sym} 2260 2540 0 0 {name=CSN model=cap_mim_m3_1 W=5 L=5 MF=1 spiceprefix=X}
+T {refresh, twice CCP, for a quick cold start} 1840 2590 0 0 0.2 0.2 {}
+C {sky130_fd_pr/cap_mim_m3_1.sym} 2260 2540 0 0 {name=CSN model=cap_mim_m3_1 W=10 L=10 MF=1 spiceprefix=X}
 C {lab_pin.sym} 2260 2510 2 1 {name=l177 sig_type=std_logic lab=an}
 C {lab_pin.sym} 2260 2570 2 1 {name=l178 sig_type=std_logic lab=bn}
-T {refresh, half of CCN} 2200 2590 0 0 0.2 0.2 {}
+T {refresh, twice CCN, for a quick cold start} 2200 2590 0 0 0.2 0.2 {}
 C {sky130_fd_pr/nfet_01v8_lvt.sym} 2620 2540 0 0 {name=MS1P L=0.15 W=1 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8_lvt spiceprefix=X}
 C {lab_pin.sym} 2640 2510 2 1 {name=l179 sig_type=std_logic lab=ap}
 C {lab_pin.sym} 2640 2570 2 1 {name=l180 sig_type=std_logic lab=vcm}
@@ -393,79 +393,79 @@ C {lab_pin.sym} 120 3830 2 1 {name=l301 sig_type=std_logic lab=inp}
 C {lab_pin.sym} 120 3890 2 1 {name=l302 sig_type=std_logic lab=g1}
 C {lab_pin.sym} 80 3860 0 0 {name=l303 sig_type=std_logic lab=chd}
 C {lab_pin.sym} 120 3860 2 1 {name=l304 sig_type=std_logic lab=vssa}
-T {input chopper, direct; a} 40 3910 0 0 0.2 0.2 {}
+T {input chopper, direct; W=60 keeps the gate pole clear of the crossing at 0.9 V, slow_cold} 40 3910 0 0 0.2 0.2 {}
 C {sky130_fd_pr/nfet_01v8_lvt.sym} 460 3860 0 0 {name=CHI2 L=0.15 W=60 nf=4 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8_lvt spiceprefix=X}
 C {lab_pin.sym} 480 3830 2 1 {name=l305 sig_type=std_logic lab=inn}
 C {lab_pin.sym} 480 3890 2 1 {name=l306 sig_type=std_logic lab=g2}
 C {lab_pin.sym} 440 3860 0 0 {name=l307 sig_type=std_logic lab=chd}
 C {lab_pin.sym} 480 3860 2 1 {name=l308 sig_type=std_logic lab=vssa}
-T {input chopper, direct; a} 400 3910 0 0 0.2 0.2 {}
+T {input chopper, direct; W=60 keeps the gate pole clear of the crossing at 0.9 V, slow_cold} 400 3910 0 0 0.2 0.2 {}
 C {sky130_fd_pr/nfet_01v8_lvt.sym} 820 3860 0 0 {name=CHI3 L=0.15 W=60 nf=4 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8_lvt spiceprefix=X}
 C {lab_pin.sym} 840 3830 2 1 {name=l309 sig_type=std_logic lab=inp}
 C {lab_pin.sym} 840 3890 2 1 {name=l310 sig_type=std_logic lab=g2}
 C {lab_pin.sym} 800 3860 0 0 {name=l311 sig_type=std_logic lab=chx}
 C {lab_pin.sym} 840 3860 2 1 {name=l312 sig_type=std_logic lab=vssa}
-T {input chopper, crossed; a} 760 3910 0 0 0.2 0.2 {}
+T {input chopper, crossed; W=60 keeps the gate pole clear of the crossing at 0.9 V, slow_cold} 760 3910 0 0 0.2 0.2 {}
 C {sky130_fd_pr/nfet_01v8_lvt.sym} 1180 3860 0 0 {name=CHI4 L=0.15 W=60 nf=4 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8_lvt spiceprefix=X}
 C {lab_pin.sym} 1200 3830 2 1 {name=l313 sig_type=std_logic lab=inn}
 C {lab_pin.sym} 1200 3890 2 1 {name=l314 sig_type=std_logic lab=g1}
 C {lab_pin.sym} 1160 3860 0 0 {name=l315 sig_type=std_logic lab=chx}
 C {lab_pin.sym} 1200 3860 2 1 {name=l316 sig_type=std_logic lab=vssa}
-T {input chopper, crossed; a} 1120 3910 0 0 0.2 0.2 {}
+T {input chopper, crossed; W=60 keeps the gate pole clear of the crossing at 0.9 V, slow_cold} 1120 3910 0 0 0.2 0.2 {}
 C {sky130_fd_pr/pfet_01v8.sym} 1540 3860 0 0 {name=CHF1 L=0.15 W=10 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
 C {lab_pin.sym} 1560 3830 2 1 {name=l317 sig_type=std_logic lab=fp}
 C {lab_pin.sym} 1560 3890 2 1 {name=l318 sig_type=std_logic lab=cp}
 C {lab_pin.sym} 1520 3860 0 0 {name=l319 sig_type=std_logic lab=chop}
 C {lab_pin.sym} 1560 3860 2 1 {name=l320 sig_type=std_logic lab=vdda}
-T {fold chopper, direct; b} 1480 3910 0 0 0.2 0.2 {}
+T {fold chopper, direct; W=10 gives about 200 ohm at 1.4 V} 1480 3910 0 0 0.2 0.2 {}
 C {sky130_fd_pr/pfet_01v8.sym} 1900 3860 0 0 {name=CHF2 L=0.15 W=10 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
 C {lab_pin.sym} 1920 3830 2 1 {name=l321 sig_type=std_logic lab=fn}
 C {lab_pin.sym} 1920 3890 2 1 {name=l322 sig_type=std_logic lab=cn}
 C {lab_pin.sym} 1880 3860 0 0 {name=l323 sig_type=std_logic lab=chop}
 C {lab_pin.sym} 1920 3860 2 1 {name=l324 sig_type=std_logic lab=vdda}
-T {fold chopper, direct; b} 1840 3910 0 0 0.2 0.2 {}
+T {fold chopper, direct; W=10 gives about 200 ohm at 1.4 V} 1840 3910 0 0 0.2 0.2 {}
 C {sky130_fd_pr/pfet_01v8.sym} 2260 3860 0 0 {name=CHF3 L=0.15 W=10 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
 C {lab_pin.sym} 2280 3830 2 1 {name=l325 sig_type=std_logic lab=fp}
 C {lab_pin.sym} 2280 3890 2 1 {name=l326 sig_type=std_logic lab=cn}
 C {lab_pin.sym} 2240 3860 0 0 {name=l327 sig_type=std_logic lab=chop_b}
 C {lab_pin.sym} 2280 3860 2 1 {name=l328 sig_type=std_logic lab=vdda}
-T {fold chopper, crossed; b} 2200 3910 0 0 0.2 0.2 {}
+T {fold chopper, crossed; W=10 gives about 200 ohm at 1.4 V} 2200 3910 0 0 0.2 0.2 {}
 C {sky130_fd_pr/pfet_01v8.sym} 2620 3860 0 0 {name=CHF4 L=0.15 W=10 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
 C {lab_pin.sym} 2640 3830 2 1 {name=l329 sig_type=std_logic lab=fn}
 C {lab_pin.sym} 2640 3890 2 1 {name=l330 sig_type=std_logic lab=cp}
 C {lab_pin.sym} 2600 3860 0 0 {name=l331 sig_type=std_logic lab=chop_b}
 C {lab_pin.sym} 2640 3860 2 1 {name=l332 sig_type=std_logic lab=vdda}
-T {fold chopper, crossed; b} 2560 3910 0 0 0.2 0.2 {}
+T {fold chopper, crossed; W=10 gives about 200 ohm at 1.4 V} 2560 3910 0 0 0.2 0.2 {}
 C {sky130_fd_pr/nfet_01v8.sym} 100 4120 0 0 {name=CHS1 L=0.15 W=5 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
 C {lab_pin.sym} 120 4090 2 1 {name=l333 sig_type=std_logic lab=sp}
 C {lab_pin.sym} 120 4150 2 1 {name=l334 sig_type=std_logic lab=np}
 C {lab_pin.sym} 80 4120 0 0 {name=l335 sig_type=std_logic lab=chop_b}
 C {lab_pin.sym} 120 4120 2 1 {name=l336 sig_type=std_logic lab=vssa}
-T {sink chopper, direct; c} 40 4170 0 0 0.2 0.2 {}
+T {sink chopper, direct; W=5 is plenty at 0.3 V} 40 4170 0 0 0.2 0.2 {}
 C {sky130_fd_pr/nfet_01v8.sym} 460 4120 0 0 {name=CHS2 L=0.15 W=5 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
 C {lab_pin.sym} 480 4090 2 1 {name=l337 sig_type=std_logic lab=sn}
 C {lab_pin.sym} 480 4150 2 1 {name=l338 sig_type=std_logic lab=nn}
 C {lab_pin.sym} 440 4120 0 0 {name=l339 sig_type=std_logic lab=chop_b}
 C {lab_pin.sym} 480 4120 2 1 {name=l340 sig_type=std_logic lab=vssa}
-T {sink chopper, direct; c} 400 4170 0 0 0.2 0.2 {}
+T {sink chopper, direct; W=5 is plenty at 0.3 V} 400 4170 0 0 0.2 0.2 {}
 C {sky130_fd_pr/nfet_01v8.sym} 820 4120 0 0 {name=CHS3 L=0.15 W=5 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
 C {lab_pin.sym} 840 4090 2 1 {name=l341 sig_type=std_logic lab=sp}
 C {lab_pin.sym} 840 4150 2 1 {name=l342 sig_type=std_logic lab=nn}
 C {lab_pin.sym} 800 4120 0 0 {name=l343 sig_type=std_logic lab=chop}
 C {lab_pin.sym} 840 4120 2 1 {name=l344 sig_type=std_logic lab=vssa}
-T {sink chopper, crossed; c} 760 4170 0 0 0.2 0.2 {}
+T {sink chopper, crossed; W=5 is plenty at 0.3 V} 760 4170 0 0 0.2 0.2 {}
 C {sky130_fd_pr/nfet_01v8.sym} 1180 4120 0 0 {name=CHS4 L=0.15 W=5 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
 C {lab_pin.sym} 1200 4090 2 1 {name=l345 sig_type=std_logic lab=sn}
 C {lab_pin.sym} 1200 4150 2 1 {name=l346 sig_type=std_logic lab=np}
 C {lab_pin.sym} 1160 4120 0 0 {name=l347 sig_type=std_logic lab=chop}
 C {lab_pin.sym} 1200 4120 2 1 {name=l348 sig_type=std_logic lab=vssa}
-T {sink chopper, crossed; c} 1120 4170 0 0 0.2 0.2 {}
+T {sink chopper, crossed; W=5 is plenty at 0.3 V} 1120 4170 0 0 0.2 0.2 {}
 C {sky130_fd_pr/nfet_01v8_lvt.sym} 1540 4120 0 0 {name=MPRE L=0.15 W=1 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8_lvt spiceprefix=X}
 C {lab_pin.sym} 1560 4090 2 1 {name=l349 sig_type=std_logic lab=cmc}
 C {lab_pin.sym} 1560 4150 2 1 {name=l350 sig_type=std_logic lab=vbcm}
 C {lab_pin.sym} 1520 4120 0 0 {name=l351 sig_type=std_logic lab=pre}
 C {lab_pin.sym} 1560 4120 2 1 {name=l352 sig_type=std_logic lab=vssa}
-T {presets cmc to its replica level; minimum, on only in reset} 1480 4170 0 0 0.2 0.2 {}
+T {cmc preset to the replica level, held off by the integrator; minimum size} 1480 4170 0 0 0.2 0.2 {}
 T {estimated wiring, chopper nodes} 0 4460 0 0 0.4 0.4 {}
 C {capa.sym} 100 4560 0 0 {name=Cwire_g1 m=1 value=5f footprint=1206 device="ceramic capacitor"}
 C {lab_pin.sym} 100 4530 2 1 {name=l353 sig_type=std_logic lab=g1}

@@ -6,6 +6,7 @@
 .subckt ss_integrator vdda vssa ibias vinp vinn vrefp vrefn vcm outp outn
 + ph1 ph1_b ph1e ph1e_b ph2 ph2_b
 + int_rst int_smp int_en dac_up dac_dn dac_zr trim3 trim2 trim1 trim0
++ chop chop_b chd chx
 
 * switch drivers
 xdsmp vdda vssa ph1 int_smp smp smp_b ss_swdrv
@@ -82,8 +83,10 @@ xtv2n vdda vssa tb2n vcm t2_b t2 ss_tg
 xtv1n vdda vssa tb1n vcm t1_b t1 ss_tg
 xtv0n vdda vssa tb0n vcm t0_b t0 ss_tg
 
-* amplifier
-xota vdda vssa ibias sump sumn outp outn vcm ph1 ph1_b ph2 ph2_b ss_ota
+* amplifier, CMFB sensing its own outputs
+* The CMFB preset stays off: held on its replica level, cmc lets the idle common-mode loop
+* through the shorted Ci run the outputs to a rail, and the larger refresh capacitors recover in time.
+xota vdda vssa ibias sump sumn outp outn outp outn vcm ph1 ph1_b ph2 ph2_b chop chop_b chd chx vssa ss_ota
 
 * estimated wiring
 cwire_sump sump vssa 20f
