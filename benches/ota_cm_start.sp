@@ -20,8 +20,7 @@ xphase vdda vssa clk ph1 ph1_b ph1e ph1e_b ph2 ph2_b stb stb_b ss_phase_gen
 
 * the OTA's own supply current is read in vmeas_ota
 vmeas_ota vdda vdda_ota 0
-* chopper at rest; the preset holds cmc on its replica level while rst_n is low, here for the
-* first reset_ns after power-up
+* chopper at rest; the CMFB preset is held off, as in the integrator
 vchop chop_src 0 0
 rchop chop_src chop 1k
 vchopb chopb_src 0 {vdd}
@@ -30,9 +29,7 @@ vchd chd_src 0 {vdd}
 rchd chd_src chd 1k
 vchx chx_src 0 0
 rchx chx_src chx 1k
-vpre pre_src 0 pwl(0 {vdd} {reset_ns * 1n} {vdd} {reset_ns * 1n + 1n} 0)
-rpre pre_src pre 1k
-.param reset_ns=500
+vpre pre 0 0
 
 xota vdda_ota vssa ib_ota inp inn outp outn outp outn vcm ph1 ph1_b ph2 ph2_b chop chop_b chd chx pre ss_ota
 

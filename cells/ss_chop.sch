@@ -18,11 +18,13 @@ C {lab_pin.sym} 120 170 2 1 {name=l1 sig_type=std_logic lab=vdda}
 C {lab_pin.sym} 120 230 2 1 {name=l2 sig_type=std_logic lab=ds0}
 C {lab_pin.sym} 80 200 0 0 {name=l3 sig_type=std_logic lab=stb}
 C {lab_pin.sym} 120 200 2 1 {name=l4 sig_type=std_logic lab=vdda}
+T {twice the nfet for even edges} 40 250 0 0 0.2 0.2 {}
 C {sky130_fd_pr/nfet_01v8.sym} 440 200 0 0 {name=MS1n L=0.15 W=0.5 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
 C {lab_pin.sym} 460 170 2 1 {name=l5 sig_type=std_logic lab=ds0}
 C {lab_pin.sym} 460 230 2 1 {name=l6 sig_type=std_logic lab=vssa}
 C {lab_pin.sym} 420 200 0 0 {name=l7 sig_type=std_logic lab=stb}
 C {lab_pin.sym} 460 200 2 1 {name=l8 sig_type=std_logic lab=vssa}
+T {small logic load} 380 250 0 0 0.2 0.2 {}
 C {sky130_fd_pr/res_high_po.sym} 780 200 0 0 {name=RDS W=0.35 L=220 model=res_high_po spiceprefix=X mult=1}
 C {lab_pin.sym} 780 170 2 1 {name=l9 sig_type=std_logic lab=ds0}
 C {lab_pin.sym} 780 230 2 1 {name=l10 sig_type=std_logic lab=ds1}
@@ -42,16 +44,19 @@ C {lab_pin.sym} 1820 170 2 1 {name=l18 sig_type=std_logic lab=dstb}
 C {lab_pin.sym} 1820 230 2 1 {name=l19 sig_type=std_logic lab=vssa}
 C {lab_pin.sym} 1780 200 0 0 {name=l20 sig_type=std_logic lab=ds1}
 C {lab_pin.sym} 1820 200 2 1 {name=l21 sig_type=std_logic lab=vssa}
+T {small logic load} 1740 250 0 0 0.2 0.2 {}
 C {sky130_fd_pr/pfet_01v8.sym} 2140 200 0 0 {name=MS3p L=0.15 W=1 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
 C {lab_pin.sym} 2160 170 2 1 {name=l22 sig_type=std_logic lab=vdda}
 C {lab_pin.sym} 2160 230 2 1 {name=l23 sig_type=std_logic lab=dstb_b}
 C {lab_pin.sym} 2120 200 0 0 {name=l24 sig_type=std_logic lab=dstb}
 C {lab_pin.sym} 2160 200 2 1 {name=l25 sig_type=std_logic lab=vdda}
+T {twice the nfet for even edges} 2080 250 0 0 0.2 0.2 {}
 C {sky130_fd_pr/nfet_01v8.sym} 2480 200 0 0 {name=MS3n L=0.15 W=0.5 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
 C {lab_pin.sym} 2500 170 2 1 {name=l26 sig_type=std_logic lab=dstb_b}
 C {lab_pin.sym} 2500 230 2 1 {name=l27 sig_type=std_logic lab=vssa}
 C {lab_pin.sym} 2460 200 0 0 {name=l28 sig_type=std_logic lab=dstb}
 C {lab_pin.sym} 2500 200 2 1 {name=l29 sig_type=std_logic lab=vssa}
+T {small logic load} 2420 250 0 0 0.2 0.2 {}
 T {retiming on the delayed strobe, cleared by the request} 0 340 0 0 0.4 0.4 {}
 C {sky130_fd_pr/pfet_01v8.sym} 100 440 0 0 {name=MCMpa L=0.15 W=1 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
 C {lab_pin.sym} 120 410 2 1 {name=l30 sig_type=std_logic lab=vdda}
@@ -64,26 +69,31 @@ C {lab_pin.sym} 460 410 2 1 {name=l34 sig_type=std_logic lab=CM_p}
 C {lab_pin.sym} 460 470 2 1 {name=l35 sig_type=std_logic lab=m_b}
 C {lab_pin.sym} 420 440 0 0 {name=l36 sig_type=std_logic lab=dstb}
 C {lab_pin.sym} 460 440 2 1 {name=l37 sig_type=std_logic lab=vdda}
+T {clock gate of the stack} 380 490 0 0 0.2 0.2 {}
 C {sky130_fd_pr/nfet_01v8.sym} 780 440 0 0 {name=MCMnb L=0.15 W=0.5 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
 C {lab_pin.sym} 800 410 2 1 {name=l38 sig_type=std_logic lab=m_b}
 C {lab_pin.sym} 800 470 2 1 {name=l39 sig_type=std_logic lab=CM_n}
 C {lab_pin.sym} 760 440 0 0 {name=l40 sig_type=std_logic lab=dstb_b}
 C {lab_pin.sym} 800 440 2 1 {name=l41 sig_type=std_logic lab=vssa}
+T {clock gate of the stack} 720 490 0 0 0.2 0.2 {}
 C {sky130_fd_pr/nfet_01v8.sym} 1120 440 0 0 {name=MCMna L=0.15 W=0.5 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
 C {lab_pin.sym} 1140 410 2 1 {name=l42 sig_type=std_logic lab=CM_n}
 C {lab_pin.sym} 1140 470 2 1 {name=l43 sig_type=std_logic lab=vssa}
 C {lab_pin.sym} 1100 440 0 0 {name=l44 sig_type=std_logic lab=req}
 C {lab_pin.sym} 1140 440 2 1 {name=l45 sig_type=std_logic lab=vssa}
+T {latch, light load} 1060 490 0 0 0.2 0.2 {}
 C {sky130_fd_pr/pfet_01v8.sym} 1460 440 0 0 {name=MIMp L=0.15 W=1 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
 C {lab_pin.sym} 1480 410 2 1 {name=l46 sig_type=std_logic lab=vdda}
 C {lab_pin.sym} 1480 470 2 1 {name=l47 sig_type=std_logic lab=m}
 C {lab_pin.sym} 1440 440 0 0 {name=l48 sig_type=std_logic lab=m_b}
 C {lab_pin.sym} 1480 440 2 1 {name=l49 sig_type=std_logic lab=vdda}
+T {twice the nfet for even edges} 1400 490 0 0 0.2 0.2 {}
 C {sky130_fd_pr/nfet_01v8.sym} 1800 440 0 0 {name=MIMn L=0.15 W=0.5 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
 C {lab_pin.sym} 1820 410 2 1 {name=l50 sig_type=std_logic lab=m}
 C {lab_pin.sym} 1820 470 2 1 {name=l51 sig_type=std_logic lab=vssa}
 C {lab_pin.sym} 1780 440 0 0 {name=l52 sig_type=std_logic lab=m_b}
 C {lab_pin.sym} 1820 440 2 1 {name=l53 sig_type=std_logic lab=vssa}
+T {small logic load} 1740 490 0 0 0.2 0.2 {}
 C {sky130_fd_pr/pfet_01v8.sym} 2140 440 0 0 {name=MCKpa L=0.15 W=1 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
 C {lab_pin.sym} 2160 410 2 1 {name=l54 sig_type=std_logic lab=vdda}
 C {lab_pin.sym} 2160 470 2 1 {name=l55 sig_type=std_logic lab=CK_p}
@@ -95,16 +105,19 @@ C {lab_pin.sym} 2500 410 2 1 {name=l58 sig_type=std_logic lab=CK_p}
 C {lab_pin.sym} 2500 470 2 1 {name=l59 sig_type=std_logic lab=m_b}
 C {lab_pin.sym} 2460 440 0 0 {name=l60 sig_type=std_logic lab=dstb_b}
 C {lab_pin.sym} 2500 440 2 1 {name=l61 sig_type=std_logic lab=vdda}
+T {clock gate of the stack} 2420 490 0 0 0.2 0.2 {}
 C {sky130_fd_pr/nfet_01v8.sym} 100 680 0 0 {name=MCKnb L=0.15 W=0.5 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
 C {lab_pin.sym} 120 650 2 1 {name=l62 sig_type=std_logic lab=m_b}
 C {lab_pin.sym} 120 710 2 1 {name=l63 sig_type=std_logic lab=CK_n}
 C {lab_pin.sym} 80 680 0 0 {name=l64 sig_type=std_logic lab=dstb}
 C {lab_pin.sym} 120 680 2 1 {name=l65 sig_type=std_logic lab=vssa}
+T {clock gate of the stack} 40 730 0 0 0.2 0.2 {}
 C {sky130_fd_pr/nfet_01v8.sym} 440 680 0 0 {name=MCKna L=0.15 W=0.5 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
 C {lab_pin.sym} 460 650 2 1 {name=l66 sig_type=std_logic lab=CK_n}
 C {lab_pin.sym} 460 710 2 1 {name=l67 sig_type=std_logic lab=vssa}
 C {lab_pin.sym} 420 680 0 0 {name=l68 sig_type=std_logic lab=m}
 C {lab_pin.sym} 460 680 2 1 {name=l69 sig_type=std_logic lab=vssa}
+T {latch, light load} 380 730 0 0 0.2 0.2 {}
 C {sky130_fd_pr/pfet_01v8.sym} 780 680 0 0 {name=MCSpa L=0.15 W=1 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
 C {lab_pin.sym} 800 650 2 1 {name=l70 sig_type=std_logic lab=vdda}
 C {lab_pin.sym} 800 710 2 1 {name=l71 sig_type=std_logic lab=CS_p}
@@ -116,26 +129,31 @@ C {lab_pin.sym} 1140 650 2 1 {name=l74 sig_type=std_logic lab=CS_p}
 C {lab_pin.sym} 1140 710 2 1 {name=l75 sig_type=std_logic lab=s}
 C {lab_pin.sym} 1100 680 0 0 {name=l76 sig_type=std_logic lab=dstb_b}
 C {lab_pin.sym} 1140 680 2 1 {name=l77 sig_type=std_logic lab=vdda}
+T {clock gate of the stack} 1060 730 0 0 0.2 0.2 {}
 C {sky130_fd_pr/nfet_01v8.sym} 1460 680 0 0 {name=MCSnb L=0.15 W=0.5 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
 C {lab_pin.sym} 1480 650 2 1 {name=l78 sig_type=std_logic lab=s}
 C {lab_pin.sym} 1480 710 2 1 {name=l79 sig_type=std_logic lab=CS_n}
 C {lab_pin.sym} 1440 680 0 0 {name=l80 sig_type=std_logic lab=dstb}
 C {lab_pin.sym} 1480 680 2 1 {name=l81 sig_type=std_logic lab=vssa}
+T {clock gate of the stack} 1400 730 0 0 0.2 0.2 {}
 C {sky130_fd_pr/nfet_01v8.sym} 1800 680 0 0 {name=MCSna L=0.15 W=0.5 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
 C {lab_pin.sym} 1820 650 2 1 {name=l82 sig_type=std_logic lab=CS_n}
 C {lab_pin.sym} 1820 710 2 1 {name=l83 sig_type=std_logic lab=vssa}
 C {lab_pin.sym} 1780 680 0 0 {name=l84 sig_type=std_logic lab=m_b}
 C {lab_pin.sym} 1820 680 2 1 {name=l85 sig_type=std_logic lab=vssa}
+T {latch, light load} 1740 730 0 0 0.2 0.2 {}
 C {sky130_fd_pr/pfet_01v8.sym} 2140 680 0 0 {name=MISp L=0.15 W=1 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
 C {lab_pin.sym} 2160 650 2 1 {name=l86 sig_type=std_logic lab=vdda}
 C {lab_pin.sym} 2160 710 2 1 {name=l87 sig_type=std_logic lab=s_b}
 C {lab_pin.sym} 2120 680 0 0 {name=l88 sig_type=std_logic lab=s}
 C {lab_pin.sym} 2160 680 2 1 {name=l89 sig_type=std_logic lab=vdda}
+T {twice the nfet for even edges} 2080 730 0 0 0.2 0.2 {}
 C {sky130_fd_pr/nfet_01v8.sym} 2480 680 0 0 {name=MISn L=0.15 W=0.5 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
 C {lab_pin.sym} 2500 650 2 1 {name=l90 sig_type=std_logic lab=s_b}
 C {lab_pin.sym} 2500 710 2 1 {name=l91 sig_type=std_logic lab=vssa}
 C {lab_pin.sym} 2460 680 0 0 {name=l92 sig_type=std_logic lab=s}
 C {lab_pin.sym} 2500 680 2 1 {name=l93 sig_type=std_logic lab=vssa}
+T {small logic load} 2420 730 0 0 0.2 0.2 {}
 C {sky130_fd_pr/pfet_01v8.sym} 100 920 0 0 {name=MCLpa L=0.15 W=1 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
 C {lab_pin.sym} 120 890 2 1 {name=l94 sig_type=std_logic lab=vdda}
 C {lab_pin.sym} 120 950 2 1 {name=l95 sig_type=std_logic lab=CL_p}
@@ -147,46 +165,55 @@ C {lab_pin.sym} 460 890 2 1 {name=l98 sig_type=std_logic lab=CL_p}
 C {lab_pin.sym} 460 950 2 1 {name=l99 sig_type=std_logic lab=s}
 C {lab_pin.sym} 420 920 0 0 {name=l100 sig_type=std_logic lab=dstb}
 C {lab_pin.sym} 460 920 2 1 {name=l101 sig_type=std_logic lab=vdda}
+T {clock gate of the stack} 380 970 0 0 0.2 0.2 {}
 C {sky130_fd_pr/nfet_01v8.sym} 780 920 0 0 {name=MCLnb L=0.15 W=0.5 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
 C {lab_pin.sym} 800 890 2 1 {name=l102 sig_type=std_logic lab=s}
 C {lab_pin.sym} 800 950 2 1 {name=l103 sig_type=std_logic lab=CL_n}
 C {lab_pin.sym} 760 920 0 0 {name=l104 sig_type=std_logic lab=dstb_b}
 C {lab_pin.sym} 800 920 2 1 {name=l105 sig_type=std_logic lab=vssa}
+T {clock gate of the stack} 720 970 0 0 0.2 0.2 {}
 C {sky130_fd_pr/nfet_01v8.sym} 1120 920 0 0 {name=MCLna L=0.15 W=0.5 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
 C {lab_pin.sym} 1140 890 2 1 {name=l106 sig_type=std_logic lab=CL_n}
 C {lab_pin.sym} 1140 950 2 1 {name=l107 sig_type=std_logic lab=vssa}
 C {lab_pin.sym} 1100 920 0 0 {name=l108 sig_type=std_logic lab=s_b}
 C {lab_pin.sym} 1140 920 2 1 {name=l109 sig_type=std_logic lab=vssa}
+T {latch, light load} 1060 970 0 0 0.2 0.2 {}
 C {sky130_fd_pr/pfet_01v8.sym} 1460 920 0 0 {name=MNCpa L=0.15 W=1 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
 C {lab_pin.sym} 1480 890 2 1 {name=l110 sig_type=std_logic lab=vdda}
 C {lab_pin.sym} 1480 950 2 1 {name=l111 sig_type=std_logic lab=c_b}
 C {lab_pin.sym} 1440 920 0 0 {name=l112 sig_type=std_logic lab=s}
 C {lab_pin.sym} 1480 920 2 1 {name=l113 sig_type=std_logic lab=vdda}
+T {nand, light load} 1400 970 0 0 0.2 0.2 {}
 C {sky130_fd_pr/pfet_01v8.sym} 1800 920 0 0 {name=MNCpb L=0.15 W=1 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
 C {lab_pin.sym} 1820 890 2 1 {name=l114 sig_type=std_logic lab=vdda}
 C {lab_pin.sym} 1820 950 2 1 {name=l115 sig_type=std_logic lab=c_b}
 C {lab_pin.sym} 1780 920 0 0 {name=l116 sig_type=std_logic lab=req}
 C {lab_pin.sym} 1820 920 2 1 {name=l117 sig_type=std_logic lab=vdda}
+T {nand, light load} 1740 970 0 0 0.2 0.2 {}
 C {sky130_fd_pr/nfet_01v8.sym} 2140 920 0 0 {name=MNCna L=0.15 W=1 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
 C {lab_pin.sym} 2160 890 2 1 {name=l118 sig_type=std_logic lab=c_b}
 C {lab_pin.sym} 2160 950 2 1 {name=l119 sig_type=std_logic lab=NC_m}
 C {lab_pin.sym} 2120 920 0 0 {name=l120 sig_type=std_logic lab=s}
 C {lab_pin.sym} 2160 920 2 1 {name=l121 sig_type=std_logic lab=vssa}
+T {stacked, twice the inverter nfet} 2080 970 0 0 0.2 0.2 {}
 C {sky130_fd_pr/nfet_01v8.sym} 2480 920 0 0 {name=MNCnb L=0.15 W=1 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
 C {lab_pin.sym} 2500 890 2 1 {name=l122 sig_type=std_logic lab=NC_m}
 C {lab_pin.sym} 2500 950 2 1 {name=l123 sig_type=std_logic lab=vssa}
 C {lab_pin.sym} 2460 920 0 0 {name=l124 sig_type=std_logic lab=req}
 C {lab_pin.sym} 2500 920 2 1 {name=l125 sig_type=std_logic lab=vssa}
+T {stacked, twice the inverter nfet} 2420 970 0 0 0.2 0.2 {}
 C {sky130_fd_pr/pfet_01v8.sym} 100 1160 0 0 {name=MICp L=0.15 W=1 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
 C {lab_pin.sym} 120 1130 2 1 {name=l126 sig_type=std_logic lab=vdda}
 C {lab_pin.sym} 120 1190 2 1 {name=l127 sig_type=std_logic lab=c}
 C {lab_pin.sym} 80 1160 0 0 {name=l128 sig_type=std_logic lab=c_b}
 C {lab_pin.sym} 120 1160 2 1 {name=l129 sig_type=std_logic lab=vdda}
+T {twice the nfet for even edges} 40 1210 0 0 0.2 0.2 {}
 C {sky130_fd_pr/nfet_01v8.sym} 440 1160 0 0 {name=MICn L=0.15 W=0.5 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
 C {lab_pin.sym} 460 1130 2 1 {name=l130 sig_type=std_logic lab=c}
 C {lab_pin.sym} 460 1190 2 1 {name=l131 sig_type=std_logic lab=vssa}
 C {lab_pin.sym} 420 1160 0 0 {name=l132 sig_type=std_logic lab=c_b}
 C {lab_pin.sym} 460 1160 2 1 {name=l133 sig_type=std_logic lab=vssa}
+T {small logic load} 380 1210 0 0 0.2 0.2 {}
 T {fold and sink chopper gates} 0 1300 0 0 0.4 0.4 {}
 C {sky130_fd_pr/pfet_01v8.sym} 100 1400 0 0 {name=MDBp L=0.15 W=2 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
 C {lab_pin.sym} 120 1370 2 1 {name=l134 sig_type=std_logic lab=vdda}
@@ -199,6 +226,7 @@ C {lab_pin.sym} 460 1370 2 1 {name=l138 sig_type=std_logic lab=chop_b}
 C {lab_pin.sym} 460 1430 2 1 {name=l139 sig_type=std_logic lab=vssa}
 C {lab_pin.sym} 420 1400 0 0 {name=l140 sig_type=std_logic lab=c}
 C {lab_pin.sym} 460 1400 2 1 {name=l141 sig_type=std_logic lab=vssa}
+T {small logic load} 380 1450 0 0 0.2 0.2 {}
 C {sky130_fd_pr/pfet_01v8.sym} 780 1400 0 0 {name=MDCp L=0.15 W=2 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
 C {lab_pin.sym} 800 1370 2 1 {name=l142 sig_type=std_logic lab=vdda}
 C {lab_pin.sym} 800 1430 2 1 {name=l143 sig_type=std_logic lab=chop}
@@ -210,6 +238,7 @@ C {lab_pin.sym} 1140 1370 2 1 {name=l146 sig_type=std_logic lab=chop}
 C {lab_pin.sym} 1140 1430 2 1 {name=l147 sig_type=std_logic lab=vssa}
 C {lab_pin.sym} 1100 1400 0 0 {name=l148 sig_type=std_logic lab=c_b}
 C {lab_pin.sym} 1140 1400 2 1 {name=l149 sig_type=std_logic lab=vssa}
+T {small logic load} 1060 1450 0 0 0.2 0.2 {}
 T {input chopper, after the inner ones: two NOR gates with opposite edges, break before make} 0 1540 0 0 0.4 0.4 {}
 C {sky130_fd_pr/pfet_01v8.sym} 100 1640 0 0 {name=MD1p L=0.35 W=0.42 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
 C {lab_pin.sym} 120 1610 2 1 {name=l150 sig_type=std_logic lab=vdda}
@@ -222,16 +251,19 @@ C {lab_pin.sym} 460 1610 2 1 {name=l154 sig_type=std_logic lab=d1_b}
 C {lab_pin.sym} 460 1670 2 1 {name=l155 sig_type=std_logic lab=vssa}
 C {lab_pin.sym} 420 1640 0 0 {name=l156 sig_type=std_logic lab=c}
 C {lab_pin.sym} 460 1640 2 1 {name=l157 sig_type=std_logic lab=vssa}
+T {small logic load} 380 1690 0 0 0.2 0.2 {}
 C {sky130_fd_pr/pfet_01v8.sym} 780 1640 0 0 {name=MD2p L=0.35 W=0.42 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
 C {lab_pin.sym} 800 1610 2 1 {name=l158 sig_type=std_logic lab=vdda}
 C {lab_pin.sym} 800 1670 2 1 {name=l159 sig_type=std_logic lab=cd}
 C {lab_pin.sym} 760 1640 0 0 {name=l160 sig_type=std_logic lab=d1_b}
 C {lab_pin.sym} 800 1640 2 1 {name=l161 sig_type=std_logic lab=vdda}
+T {twice the nfet for even edges} 720 1690 0 0 0.2 0.2 {}
 C {sky130_fd_pr/nfet_01v8.sym} 1120 1640 0 0 {name=MD2n L=0.35 W=0.42 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
 C {lab_pin.sym} 1140 1610 2 1 {name=l162 sig_type=std_logic lab=cd}
 C {lab_pin.sym} 1140 1670 2 1 {name=l163 sig_type=std_logic lab=vssa}
 C {lab_pin.sym} 1100 1640 0 0 {name=l164 sig_type=std_logic lab=d1_b}
 C {lab_pin.sym} 1140 1640 2 1 {name=l165 sig_type=std_logic lab=vssa}
+T {small logic load} 1060 1690 0 0 0.2 0.2 {}
 C {sky130_fd_pr/pfet_01v8.sym} 1460 1640 0 0 {name=MD3p L=0.15 W=1 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
 C {lab_pin.sym} 1480 1610 2 1 {name=l166 sig_type=std_logic lab=vdda}
 C {lab_pin.sym} 1480 1670 2 1 {name=l167 sig_type=std_logic lab=d3_b}
@@ -243,56 +275,67 @@ C {lab_pin.sym} 1820 1610 2 1 {name=l170 sig_type=std_logic lab=d3_b}
 C {lab_pin.sym} 1820 1670 2 1 {name=l171 sig_type=std_logic lab=vssa}
 C {lab_pin.sym} 1780 1640 0 0 {name=l172 sig_type=std_logic lab=cd}
 C {lab_pin.sym} 1820 1640 2 1 {name=l173 sig_type=std_logic lab=vssa}
+T {small logic load} 1740 1690 0 0 0.2 0.2 {}
 C {sky130_fd_pr/pfet_01v8.sym} 2140 1640 0 0 {name=MD4p L=0.15 W=1 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
 C {lab_pin.sym} 2160 1610 2 1 {name=l174 sig_type=std_logic lab=vdda}
 C {lab_pin.sym} 2160 1670 2 1 {name=l175 sig_type=std_logic lab=cdd}
 C {lab_pin.sym} 2120 1640 0 0 {name=l176 sig_type=std_logic lab=d3_b}
 C {lab_pin.sym} 2160 1640 2 1 {name=l177 sig_type=std_logic lab=vdda}
+T {twice the nfet for even edges} 2080 1690 0 0 0.2 0.2 {}
 C {sky130_fd_pr/nfet_01v8.sym} 2480 1640 0 0 {name=MD4n L=0.15 W=0.5 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
 C {lab_pin.sym} 2500 1610 2 1 {name=l178 sig_type=std_logic lab=cdd}
 C {lab_pin.sym} 2500 1670 2 1 {name=l179 sig_type=std_logic lab=vssa}
 C {lab_pin.sym} 2460 1640 0 0 {name=l180 sig_type=std_logic lab=d3_b}
 C {lab_pin.sym} 2500 1640 2 1 {name=l181 sig_type=std_logic lab=vssa}
+T {small logic load} 2420 1690 0 0 0.2 0.2 {}
 C {sky130_fd_pr/pfet_01v8.sym} 100 1880 0 0 {name=MNDpa L=0.15 W=6 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
 C {lab_pin.sym} 120 1850 2 1 {name=l182 sig_type=std_logic lab=vdda}
 C {lab_pin.sym} 120 1910 2 1 {name=l183 sig_type=std_logic lab=ND_m}
 C {lab_pin.sym} 80 1880 0 0 {name=l184 sig_type=std_logic lab=cd}
 C {lab_pin.sym} 120 1880 2 1 {name=l185 sig_type=std_logic lab=vdda}
+T {stacked, drives two 60 um switch gates} 40 1930 0 0 0.2 0.2 {}
 C {sky130_fd_pr/pfet_01v8.sym} 440 1880 0 0 {name=MNDpb L=0.15 W=6 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
 C {lab_pin.sym} 460 1850 2 1 {name=l186 sig_type=std_logic lab=ND_m}
 C {lab_pin.sym} 460 1910 2 1 {name=l187 sig_type=std_logic lab=chd}
 C {lab_pin.sym} 420 1880 0 0 {name=l188 sig_type=std_logic lab=cdd}
 C {lab_pin.sym} 460 1880 2 1 {name=l189 sig_type=std_logic lab=vdda}
+T {stacked, drives two 60 um switch gates} 380 1930 0 0 0.2 0.2 {}
 C {sky130_fd_pr/nfet_01v8.sym} 780 1880 0 0 {name=MNDna L=0.15 W=1.5 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
 C {lab_pin.sym} 800 1850 2 1 {name=l190 sig_type=std_logic lab=chd}
 C {lab_pin.sym} 800 1910 2 1 {name=l191 sig_type=std_logic lab=vssa}
 C {lab_pin.sym} 760 1880 0 0 {name=l192 sig_type=std_logic lab=cd}
 C {lab_pin.sym} 800 1880 2 1 {name=l193 sig_type=std_logic lab=vssa}
+T {drives two 60 um switch gates} 720 1930 0 0 0.2 0.2 {}
 C {sky130_fd_pr/nfet_01v8.sym} 1120 1880 0 0 {name=MNDnb L=0.15 W=1.5 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
 C {lab_pin.sym} 1140 1850 2 1 {name=l194 sig_type=std_logic lab=chd}
 C {lab_pin.sym} 1140 1910 2 1 {name=l195 sig_type=std_logic lab=vssa}
 C {lab_pin.sym} 1100 1880 0 0 {name=l196 sig_type=std_logic lab=cdd}
 C {lab_pin.sym} 1140 1880 2 1 {name=l197 sig_type=std_logic lab=vssa}
+T {drives two 60 um switch gates} 1060 1930 0 0 0.2 0.2 {}
 C {sky130_fd_pr/pfet_01v8.sym} 1460 1880 0 0 {name=MNXpa L=0.15 W=6 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
 C {lab_pin.sym} 1480 1850 2 1 {name=l198 sig_type=std_logic lab=vdda}
 C {lab_pin.sym} 1480 1910 2 1 {name=l199 sig_type=std_logic lab=NX_m}
 C {lab_pin.sym} 1440 1880 0 0 {name=l200 sig_type=std_logic lab=d1_b}
 C {lab_pin.sym} 1480 1880 2 1 {name=l201 sig_type=std_logic lab=vdda}
+T {stacked, drives two 60 um switch gates} 1400 1930 0 0 0.2 0.2 {}
 C {sky130_fd_pr/pfet_01v8.sym} 1800 1880 0 0 {name=MNXpb L=0.15 W=6 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
 C {lab_pin.sym} 1820 1850 2 1 {name=l202 sig_type=std_logic lab=NX_m}
 C {lab_pin.sym} 1820 1910 2 1 {name=l203 sig_type=std_logic lab=chx}
 C {lab_pin.sym} 1780 1880 0 0 {name=l204 sig_type=std_logic lab=d3_b}
 C {lab_pin.sym} 1820 1880 2 1 {name=l205 sig_type=std_logic lab=vdda}
+T {stacked, drives two 60 um switch gates} 1740 1930 0 0 0.2 0.2 {}
 C {sky130_fd_pr/nfet_01v8.sym} 2140 1880 0 0 {name=MNXna L=0.15 W=1.5 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
 C {lab_pin.sym} 2160 1850 2 1 {name=l206 sig_type=std_logic lab=chx}
 C {lab_pin.sym} 2160 1910 2 1 {name=l207 sig_type=std_logic lab=vssa}
 C {lab_pin.sym} 2120 1880 0 0 {name=l208 sig_type=std_logic lab=d1_b}
 C {lab_pin.sym} 2160 1880 2 1 {name=l209 sig_type=std_logic lab=vssa}
+T {drives two 60 um switch gates} 2080 1930 0 0 0.2 0.2 {}
 C {sky130_fd_pr/nfet_01v8.sym} 2480 1880 0 0 {name=MNXnb L=0.15 W=1.5 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
 C {lab_pin.sym} 2500 1850 2 1 {name=l210 sig_type=std_logic lab=chx}
 C {lab_pin.sym} 2500 1910 2 1 {name=l211 sig_type=std_logic lab=vssa}
 C {lab_pin.sym} 2460 1880 0 0 {name=l212 sig_type=std_logic lab=d3_b}
 C {lab_pin.sym} 2500 1880 2 1 {name=l213 sig_type=std_logic lab=vssa}
+T {drives two 60 um switch gates} 2420 1930 0 0 0.2 0.2 {}
 T {estimated wiring} 0 2180 0 0 0.4 0.4 {}
 C {capa.sym} 100 2280 0 0 {name=Cwire_chop m=1 value=5f footprint=1206 device="ceramic capacitor"}
 C {lab_pin.sym} 100 2250 2 1 {name=l214 sig_type=std_logic lab=chop}

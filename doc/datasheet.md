@@ -19,7 +19,7 @@ A conversion starts at the rising clock edge where `start` is high while the con
 | 66 to 75 | one SAR decision a cycle, most significant bit first |
 | 76 | `done`; code, ovr (and dout14 inside the logic) are valid |
 
-The clock must run continuously, because the amplifier's switched-capacitor common-mode feedback is refreshed by the clock phases in idle too. After power-up, or after the clock was stopped, 16 idle cycles must pass before the first start. At −40 °C the common-mode feedback needs 8.7 µs (about 17 cycles) to settle from discharged capacitors, so the 16 cycles are not yet enough there, and this stands as an open item. A start during a conversion is ignored, and the earliest next start is one cycle after `done`.
+The clock must run continuously, because the amplifier's switched-capacitor common-mode feedback is refreshed by the clock phases in idle too. After power-up, or after the clock was stopped, 16 idle cycles must pass before the first start. From discharged capacitors the common-mode feedback settles within 20 mV in 7.3 µs at −40 °C (`ota_cm_start`, slow_cold, schematic), inside the 8 µs of 16 cycles. A start during a conversion is ignored, and the earliest next start is one cycle after `done`.
 
 The clock phases are made from `clk` by ss_phase_gen. ph2 (integrate) rises about 8 ns after the rising edge and falls at the falling edge. ph1e and ph1 (sample) rise about 8 ns after the falling edge. ph1e opens the summing-node side of Cs at the next rising edge and ph1 opens the input side about 2 ns later, which is the early bottom-plate sampling. The comparators strobe about 20 ns after the falling edge.
 
