@@ -100,7 +100,7 @@ while $level le 2
   end
   alterparam swap = 1
   reset
-  tran 1n 5.61u
+  tran 1n 5.64u
   let u = v(outp) - v(outn)
   meas tran u_held avg u from=5.30u to=5.36u
   meas tran u_swapped avg u from=5.57u to=5.60u
@@ -109,12 +109,12 @@ while $level le 2
   meas tran t_chop when v(chop)=$&half rise=1
   meas tran t_chd when v(chd)=$&half fall=1
   meas tran t_chx when v(chx)=$&half rise=1
-  meas tran t_ph2 when v(ph2)=$&half rise=last
+  meas tran t_ph2 when v(ph2)=$&half rise=1 td=5.5u
   set swap_plot = $curplot
 
   alterparam swap = 0
   reset
-  tran 1n 5.61u
+  tran 1n 5.64u
   let u = v(outp) - v(outn)
   meas tran u_held avg u from=5.30u to=5.36u
   meas tran u_swapped avg u from=5.57u to=5.60u

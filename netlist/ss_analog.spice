@@ -14,7 +14,7 @@ xladder vrefp vrefn vthp vcm vthn vssa ss_ladder
 * clock phases
 xphase vdda vssa clk ph1 ph1_b ph1e ph1e_b ph2 ph2_b stb stb_b ss_phase_gen
 
-* chop request retimed to the end of the strobe
+* chop request, retimed on the delayed strobe
 xchop vdda vssa chop stb ota_chop ota_chop_b ota_chd ota_chx ss_chop
 
 * coarse loop

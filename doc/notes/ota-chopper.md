@@ -24,17 +24,17 @@ The logic raises `chop` in cycle 32 and drops it in cycle 76, in idle and in res
 
 At the swap the fold and sink choppers move first, with complementary gates. The input chopper follows about 1 ns later: chd falls while chx rises, one inverter apart, so it breaks before it makes and the feedthrough of the two pairs cancels. The gates therefore stay on the summing nodes while the inner nodes jump, and they float only for the input chopper's own gap of about 70 ps.
 
-| Figure (ota_swap, tt, work tree) | Value |
-|---|---|
-| strobe rise to swap | 63.7 ns |
-| swap to the next ph2 | 174.3 ns |
-| fold and sink choppers to the input chopper | 0.94 ns |
-| chd falling to chx rising, at mid-supply | 0.07 ns |
-| step of the held output at u = +0.88 V | +0.041 count |
-| step at u = 0 | 0.000 count |
-| step at u = -0.88 V | -0.041 count |
+| Figure (ota_swap, work tree) | tt | slow_cold | fast_hot |
+|---|---|---|---|
+| strobe rise to swap (ns) | 63.7 | 92.7 | 48.9 |
+| swap to the next ph2 (ns) | 174.3 | 138.2 | 192.1 |
+| fold and sink choppers to the input chopper (ns) | 0.94 | 1.38 | 0.72 |
+| chd falling to chx rising, at mid-supply (ns) | 0.07 | 0.21 | 0.02 |
+| step of the held output at u = +0.88 V (count) | +0.041 | +0.018 | +0.037 |
+| step at u = 0 (count) | 0.000 | 0.000 | 0.000 |
+| step at u = -0.88 V (count) | -0.041 | -0.018 | -0.041 |
 
-One count of u is 2.34 mV. `ota_swap` holds u on 2 pF Ci with 1 pF Cs per side, built from the unit cell as in ss_integrator, with the real ss_chop, ss_phase_gen and comparators, and compares each swap with a run whose request stays low. The residual step follows u, about 0.05 count per volt, from the summing-node difference that remains at the swap.
+One count of u is 2.34 mV. `ota_swap` holds u on 2 pF Ci with 1 pF Cs per side, built from the unit cell as in ss_integrator, with the real ss_chop, ss_phase_gen and comparators, and compares each swap with a run whose request stays low. The residual step follows u, about 0.05 count per volt, from the summing-node difference that remains at the swap. At slow_cold the testbench first stopped 2 ns before ph2 and took the previous ph2 for the timing figure; the 138.2 ns above is read from the same run (ph2 rises 12.5 ns after the clock edge at 5.6 us, the swap came at 5.474 us), and the testbench now runs past ph2.
 
 ## Phase margins
 
@@ -58,6 +58,13 @@ All figures are from the schematic with estimated wire loads (`signoff sim signo
 
 | Sample | chop 0 (mV) | chop 1 (mV) | mean (mV) | mean (LSB) |
 |---|---|---|---|---|
-RESULT_OFFSET_TABLE
+| 1 | +1.041 | -0.919 | +0.061 | +0.50 |
+| 2 | -2.886 | +3.069 | +0.092 | +0.75 |
+| 3 | -0.526 | +0.446 | -0.040 | -0.33 |
+| 4 | +3.111 | -3.007 | +0.052 | +0.43 |
+| 5 | -1.134 | +1.315 | +0.091 | +0.74 |
+| 6 | +3.136 | -3.084 | +0.026 | +0.21 |
+| 7 | +0.059 | -0.124 | -0.032 | -0.27 |
+| 8 | -2.595 | +2.371 | -0.112 | -0.92 |
 
-The fast estimate of the converter's offset is the mean plus the swap step. The swap step under mismatch was not run; the whole-converter run (`convert_zero`) is the check.
+The means do not cancel to zero because the PMOS cascodes and the output stage sit after the fold chopper, so their offset (0.07 mV rms in the offset note) is not swapped. The fast estimate of the converter's offset is the mean plus the swap step. The swap step under mismatch was not run; the whole-converter run (`convert_zero`) is the check.
