@@ -22,7 +22,15 @@ ss_ota also brings out the CMFB sense plates (cmsp, cmsn), which the integrator 
 
 The logic raises `chop` in cycle 32 and drops it in cycle 76, in idle and in reset. ss_chop (between ss_control's line and ss_integrator) retimes the rising request on a copy of the strobe delayed by about 80 ns, so the swap comes after the quantizer has latched the decision of cycle 32 and after the comparators' kickback has settled, and about 170 ns before ph2 of cycle 33. A falling request clears the chopper at once.
 
-At the swap the fold and sink choppers move first, with complementary gates. The input chopper follows about 1 ns later: chd falls while chx rises, one inverter apart, so it breaks before it makes and the feedthrough of the two pairs cancels. The gates therefore stay on the summing nodes while the inner nodes jump, and they float only for the input chopper's own gap of about 70 ps.
+| ss_chop pin | Direction | Description |
+|---|---|---|
+| vdda, vssa | supply | analog supply |
+| req | in | `chop` from ss_control through its ss_dbuf |
+| stb | in | strobe from ss_phase_gen |
+| chop, chop_b | out | fold and sink chopper gates |
+| chd, chx | out | input chopper gates, direct and crossed |
+
+At the swap the fold and sink choppers move first, with complementary gates. The input chopper follows about 1 ns later: chd falls while chx rises, one inverter apart, so it breaks before it makes and the feedthrough of the two pairs cancels. The gates therefore stay on the summing nodes while the inner nodes jump, and they float only for the input chopper's own gap of about 70 ps. The plan's section Chopping (Sound-step architecture) has the input chopper open first and close last, which would leave the gates floating for the whole inner swap; we keep them on the summing nodes instead.
 
 | Figure (ota_swap, work tree) | tt | slow_cold | fast_hot |
 |---|---|---|---|
@@ -34,7 +42,7 @@ At the swap the fold and sink choppers move first, with complementary gates. The
 | step at u = 0 (count) | 0.000 | 0.000 | 0.000 |
 | step at u = -0.88 V (count) | -0.041 | -0.018 | -0.041 |
 
-One count of u is 2.34 mV. `ota_swap` holds u on 2 pF Ci with 1 pF Cs per side, built from the unit cell as in ss_integrator, with the real ss_chop, ss_phase_gen and comparators, and compares each swap with a run whose request stays low. The residual step follows u, about 0.05 count per volt, from the summing-node difference that remains at the swap. At slow_cold the testbench first stopped 2 ns before ph2 and took the previous ph2 for the timing figure; the 138.2 ns above is read from the same run (ph2 rises 12.5 ns after the clock edge at 5.6 us, the swap came at 5.474 us), and the testbench now runs past ph2.
+One count of u is 2.34 mV. `ota_swap` holds u on 2 pF Ci with 1 pF Cs per side, built from the unit cell as in ss_integrator, with the real ss_chop, ss_phase_gen and comparators, and compares each swap with a run whose request stays low. The residual step follows u, about 0.05 count per volt, from the summing-node difference that remains at the swap. At slow_cold ph2 rises 12.5 ns after the clock edge, so the testbench runs to 5.64 us, past that ph2.
 
 ## Phase margins
 
