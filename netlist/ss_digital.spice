@@ -1,4 +1,4 @@
-* ss_control in Icarus through d_cosim, with a transistor buffer on every control line
+* ss_control in Icarus through d_cosim; its bridges drive the switch drivers of the analog blocks
 
 .subckt ss_digital vccd vssd clk rst_n start hi lo sar_q
 + int_rst int_smp int_en dac_up dac_dn dac_zr sar_top sar_trk sar_en
@@ -35,52 +35,17 @@ acontrol [d_clk d_rst_n d_start d_hi d_lo d_sar_q]
 + d_ovr d_done] ss_control_logic
 
 * control lines to the analog
+* Each line goes straight to its switch driver in the analog blocks, which is the one buffer
+* between a flip-flop and its switches.
 aanalog [d_int_rst d_int_smp d_int_en d_dac_up d_dac_dn d_dac_zr d_sar_top d_sar_trk d_sar_en
 + d_sar_up8 d_sar_up7 d_sar_up6 d_sar_up5 d_sar_up4 d_sar_up3 d_sar_up2 d_sar_up1 d_sar_up0
 + d_sar_dn8 d_sar_dn7 d_sar_dn6 d_sar_dn5 d_sar_dn4 d_sar_dn3 d_sar_dn2 d_sar_dn1 d_sar_dn0
 + d_sar_pk8 d_sar_pk7 d_sar_pk6 d_sar_pk5 d_sar_pk4 d_sar_pk3 d_sar_pk2 d_sar_pk1 d_sar_pk0]
-+ [l_int_rst l_int_smp l_int_en l_dac_up l_dac_dn l_dac_zr l_sar_top l_sar_trk l_sar_en
-+ l_sar_up8 l_sar_up7 l_sar_up6 l_sar_up5 l_sar_up4 l_sar_up3 l_sar_up2 l_sar_up1 l_sar_up0
-+ l_sar_dn8 l_sar_dn7 l_sar_dn6 l_sar_dn5 l_sar_dn4 l_sar_dn3 l_sar_dn2 l_sar_dn1 l_sar_dn0
-+ l_sar_pk8 l_sar_pk7 l_sar_pk6 l_sar_pk5 l_sar_pk4 l_sar_pk3 l_sar_pk2 l_sar_pk1 l_sar_pk0]
++ [int_rst int_smp int_en dac_up dac_dn dac_zr sar_top sar_trk sar_en
++ sar_up8 sar_up7 sar_up6 sar_up5 sar_up4 sar_up3 sar_up2 sar_up1 sar_up0
++ sar_dn8 sar_dn7 sar_dn6 sar_dn5 sar_dn4 sar_dn3 sar_dn2 sar_dn1 sar_dn0
++ sar_pk8 sar_pk7 sar_pk6 sar_pk5 sar_pk4 sar_pk3 sar_pk2 sar_pk1 sar_pk0]
 + ss_digital_out
-
-xbuf_int_rst vccd vssd l_int_rst int_rst ss_dbuf
-xbuf_int_smp vccd vssd l_int_smp int_smp ss_dbuf
-xbuf_int_en vccd vssd l_int_en int_en ss_dbuf
-xbuf_dac_up vccd vssd l_dac_up dac_up ss_dbuf
-xbuf_dac_dn vccd vssd l_dac_dn dac_dn ss_dbuf
-xbuf_dac_zr vccd vssd l_dac_zr dac_zr ss_dbuf
-xbuf_sar_top vccd vssd l_sar_top sar_top ss_dbuf
-xbuf_sar_trk vccd vssd l_sar_trk sar_trk ss_dbuf
-xbuf_sar_en vccd vssd l_sar_en sar_en ss_dbuf
-xbuf_sar_up8 vccd vssd l_sar_up8 sar_up8 ss_dbuf
-xbuf_sar_up7 vccd vssd l_sar_up7 sar_up7 ss_dbuf
-xbuf_sar_up6 vccd vssd l_sar_up6 sar_up6 ss_dbuf
-xbuf_sar_up5 vccd vssd l_sar_up5 sar_up5 ss_dbuf
-xbuf_sar_up4 vccd vssd l_sar_up4 sar_up4 ss_dbuf
-xbuf_sar_up3 vccd vssd l_sar_up3 sar_up3 ss_dbuf
-xbuf_sar_up2 vccd vssd l_sar_up2 sar_up2 ss_dbuf
-xbuf_sar_up1 vccd vssd l_sar_up1 sar_up1 ss_dbuf
-xbuf_sar_up0 vccd vssd l_sar_up0 sar_up0 ss_dbuf
-xbuf_sar_dn8 vccd vssd l_sar_dn8 sar_dn8 ss_dbuf
-xbuf_sar_dn7 vccd vssd l_sar_dn7 sar_dn7 ss_dbuf
-xbuf_sar_dn6 vccd vssd l_sar_dn6 sar_dn6 ss_dbuf
-xbuf_sar_dn5 vccd vssd l_sar_dn5 sar_dn5 ss_dbuf
-xbuf_sar_dn4 vccd vssd l_sar_dn4 sar_dn4 ss_dbuf
-xbuf_sar_dn3 vccd vssd l_sar_dn3 sar_dn3 ss_dbuf
-xbuf_sar_dn2 vccd vssd l_sar_dn2 sar_dn2 ss_dbuf
-xbuf_sar_dn1 vccd vssd l_sar_dn1 sar_dn1 ss_dbuf
-xbuf_sar_dn0 vccd vssd l_sar_dn0 sar_dn0 ss_dbuf
-xbuf_sar_pk8 vccd vssd l_sar_pk8 sar_pk8 ss_dbuf
-xbuf_sar_pk7 vccd vssd l_sar_pk7 sar_pk7 ss_dbuf
-xbuf_sar_pk6 vccd vssd l_sar_pk6 sar_pk6 ss_dbuf
-xbuf_sar_pk5 vccd vssd l_sar_pk5 sar_pk5 ss_dbuf
-xbuf_sar_pk4 vccd vssd l_sar_pk4 sar_pk4 ss_dbuf
-xbuf_sar_pk3 vccd vssd l_sar_pk3 sar_pk3 ss_dbuf
-xbuf_sar_pk2 vccd vssd l_sar_pk2 sar_pk2 ss_dbuf
-xbuf_sar_pk1 vccd vssd l_sar_pk1 sar_pk1 ss_dbuf
-xbuf_sar_pk0 vccd vssd l_sar_pk0 sar_pk0 ss_dbuf
 
 * result, read by testbenches only; dout14 stays inside
 aresult [d_done d_ovr d_code15 d_code14 d_code13 d_code12 d_code11 d_code10 d_code9 d_code8

@@ -14,14 +14,14 @@ xdint vdda vssa ph2 int_en itg itg_b ss_swdrv
 xdup vdda vssa ph2 dac_up up up_b ss_swdrv
 xddn vdda vssa ph2 dac_dn dn dn_b ss_swdrv
 xdzr vdda vssa ph2 dac_zr zr zr_b ss_swdrv
-xdrst vdda vssa vdda int_rst rst rst_b ss_swdrv
+xdrst vdda vssa int_rst rst rst_b ss_swbuf
 
 * trim decode
 * Bit 3 is inverted so that code 0000 engages 8 of the 15 trim units, the middle of the range.
-xdt3 vdda vssa vdda trim3 t3_b t3 ss_swdrv
-xdt2 vdda vssa vdda trim2 t2 t2_b ss_swdrv
-xdt1 vdda vssa vdda trim1 t1 t1_b ss_swdrv
-xdt0 vdda vssa vdda trim0 t0 t0_b ss_swdrv
+xdt3 vdda vssa trim3 t3_b t3 ss_swbuf
+xdt2 vdda vssa trim2 t2 t2_b ss_swbuf
+xdt1 vdda vssa trim1 t1 t1_b ss_swbuf
+xdt0 vdda vssa trim0 t0 t0_b ss_swbuf
 
 * sampling, P side
 xsinp vdda vssa vinp csp_l smp smp_b ss_tg_in

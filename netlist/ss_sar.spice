@@ -13,11 +13,13 @@ xrsp outp rbp vssa sky130_fd_pr__res_high_po w=0.35 l=9.15
 xrsn outn rbn vssa sky130_fd_pr__res_high_po w=0.35 l=9.15
 
 * top-plate reset and tracking drivers
-xdtop vdda vssa vdda sar_top top top_b ss_swdrv
+* Static lines take the two-inverter ss_swbuf, the parking lines the gated ss_swgate, and the
+* tracking line keeps ss_swdrv for its 23 switches.
+xdtop vdda vssa sar_top top top_b ss_swbuf
 * Two extra stages hold the bottom plates on the amplifier until the top plates have opened,
 * and the parking short waits for the tracking switches to open.
-xdtrk0 vdda vssa vdda sar_trk trk0 trk0_b ss_swdrv
-xdtrk1 vdda vssa vdda trk0 trk1 trk1_b ss_swdrv
+xdtrk0 vdda vssa sar_trk trk0 trk0_b ss_swbuf
+xdtrk1 vdda vssa trk0 trk1 trk1_b ss_swbuf
 xdtrk vdda vssa vdda trk1 trk trk_b ss_swdrv
 
 * top plates
@@ -35,9 +37,9 @@ xpkd vdda vssa bdp bdn trk_b trk ss_tg
 * residue passes 0.95 V at slow_cold.
 
 * bit 9, 512 units
-xdu8 vdda vssa vdda sar_up8 u8 u8_b ss_swdrv
-xdd8 vdda vssa vdda sar_dn8 d8 d8_b ss_swdrv
-xdp8 vdda vssa trk_b sar_pk8 k8 k8_b ss_swdrv
+xdu8 vdda vssa sar_up8 u8 u8_b ss_swbuf
+xdd8 vdda vssa sar_dn8 d8 d8_b ss_swbuf
+xdp8 vdda vssa trk_b sar_pk8 k8 k8_b ss_swgate
 xc8p tpp b8p sky130_fd_pr__cap_mim_m3_1 w=1.26 l=1.26 mult=512 m=512
 xc8n tpn b8n sky130_fd_pr__cap_mim_m3_1 w=1.26 l=1.26 mult=512 m=512
 xt8p vdda vssa b8p rbp trk trk_b ss_tg_in
@@ -49,9 +51,9 @@ xd8n vdda vssa b8n vrefp d8 d8_b ss_tg
 xk8 vdda vssa b8p b8n k8 k8_b ss_tg
 
 * bit 8, 256 units
-xdu7 vdda vssa vdda sar_up7 u7 u7_b ss_swdrv
-xdd7 vdda vssa vdda sar_dn7 d7 d7_b ss_swdrv
-xdp7 vdda vssa trk_b sar_pk7 k7 k7_b ss_swdrv
+xdu7 vdda vssa sar_up7 u7 u7_b ss_swbuf
+xdd7 vdda vssa sar_dn7 d7 d7_b ss_swbuf
+xdp7 vdda vssa trk_b sar_pk7 k7 k7_b ss_swgate
 xc7p tpp b7p sky130_fd_pr__cap_mim_m3_1 w=1.26 l=1.26 mult=256 m=256
 xc7n tpn b7n sky130_fd_pr__cap_mim_m3_1 w=1.26 l=1.26 mult=256 m=256
 xt7p vdda vssa b7p rbp trk trk_b ss_tg_in
@@ -63,9 +65,9 @@ xd7n vdda vssa b7n vrefp d7 d7_b ss_tg
 xk7 vdda vssa b7p b7n k7 k7_b ss_tg
 
 * bit 7, 128 units
-xdu6 vdda vssa vdda sar_up6 u6 u6_b ss_swdrv
-xdd6 vdda vssa vdda sar_dn6 d6 d6_b ss_swdrv
-xdp6 vdda vssa trk_b sar_pk6 k6 k6_b ss_swdrv
+xdu6 vdda vssa sar_up6 u6 u6_b ss_swbuf
+xdd6 vdda vssa sar_dn6 d6 d6_b ss_swbuf
+xdp6 vdda vssa trk_b sar_pk6 k6 k6_b ss_swgate
 xc6p tpp b6p sky130_fd_pr__cap_mim_m3_1 w=1.26 l=1.26 mult=128 m=128
 xc6n tpn b6n sky130_fd_pr__cap_mim_m3_1 w=1.26 l=1.26 mult=128 m=128
 xt6p vdda vssa b6p rbp trk trk_b ss_tg_in
@@ -77,9 +79,9 @@ xd6n vdda vssa b6n vrefp d6 d6_b ss_tg
 xk6 vdda vssa b6p b6n k6 k6_b ss_tg
 
 * bit 6, 64 units
-xdu5 vdda vssa vdda sar_up5 u5 u5_b ss_swdrv
-xdd5 vdda vssa vdda sar_dn5 d5 d5_b ss_swdrv
-xdp5 vdda vssa trk_b sar_pk5 k5 k5_b ss_swdrv
+xdu5 vdda vssa sar_up5 u5 u5_b ss_swbuf
+xdd5 vdda vssa sar_dn5 d5 d5_b ss_swbuf
+xdp5 vdda vssa trk_b sar_pk5 k5 k5_b ss_swgate
 xc5p tpp b5p sky130_fd_pr__cap_mim_m3_1 w=1.26 l=1.26 mult=64 m=64
 xc5n tpn b5n sky130_fd_pr__cap_mim_m3_1 w=1.26 l=1.26 mult=64 m=64
 xt5p vdda vssa b5p rbp trk trk_b ss_tg
@@ -91,9 +93,9 @@ xd5n vdda vssa b5n vrefp d5 d5_b ss_tg
 xk5 vdda vssa b5p b5n k5 k5_b ss_tg
 
 * bit 5, 32 units
-xdu4 vdda vssa vdda sar_up4 u4 u4_b ss_swdrv
-xdd4 vdda vssa vdda sar_dn4 d4 d4_b ss_swdrv
-xdp4 vdda vssa trk_b sar_pk4 k4 k4_b ss_swdrv
+xdu4 vdda vssa sar_up4 u4 u4_b ss_swbuf
+xdd4 vdda vssa sar_dn4 d4 d4_b ss_swbuf
+xdp4 vdda vssa trk_b sar_pk4 k4 k4_b ss_swgate
 xc4p tpp b4p sky130_fd_pr__cap_mim_m3_1 w=1.26 l=1.26 mult=32 m=32
 xc4n tpn b4n sky130_fd_pr__cap_mim_m3_1 w=1.26 l=1.26 mult=32 m=32
 xt4p vdda vssa b4p rbp trk trk_b ss_tg
@@ -105,9 +107,9 @@ xd4n vdda vssa b4n vrefp d4 d4_b ss_tg
 xk4 vdda vssa b4p b4n k4 k4_b ss_tg
 
 * bit 4, 16 units
-xdu3 vdda vssa vdda sar_up3 u3 u3_b ss_swdrv
-xdd3 vdda vssa vdda sar_dn3 d3 d3_b ss_swdrv
-xdp3 vdda vssa trk_b sar_pk3 k3 k3_b ss_swdrv
+xdu3 vdda vssa sar_up3 u3 u3_b ss_swbuf
+xdd3 vdda vssa sar_dn3 d3 d3_b ss_swbuf
+xdp3 vdda vssa trk_b sar_pk3 k3 k3_b ss_swgate
 xc3p tpp b3p sky130_fd_pr__cap_mim_m3_1 w=1.26 l=1.26 mult=16 m=16
 xc3n tpn b3n sky130_fd_pr__cap_mim_m3_1 w=1.26 l=1.26 mult=16 m=16
 xt3p vdda vssa b3p rbp trk trk_b ss_tg
@@ -119,9 +121,9 @@ xd3n vdda vssa b3n vrefp d3 d3_b ss_tg
 xk3 vdda vssa b3p b3n k3 k3_b ss_tg
 
 * bit 3, 8 units
-xdu2 vdda vssa vdda sar_up2 u2 u2_b ss_swdrv
-xdd2 vdda vssa vdda sar_dn2 d2 d2_b ss_swdrv
-xdp2 vdda vssa trk_b sar_pk2 k2 k2_b ss_swdrv
+xdu2 vdda vssa sar_up2 u2 u2_b ss_swbuf
+xdd2 vdda vssa sar_dn2 d2 d2_b ss_swbuf
+xdp2 vdda vssa trk_b sar_pk2 k2 k2_b ss_swgate
 xc2p tpp b2p sky130_fd_pr__cap_mim_m3_1 w=1.26 l=1.26 mult=8 m=8
 xc2n tpn b2n sky130_fd_pr__cap_mim_m3_1 w=1.26 l=1.26 mult=8 m=8
 xt2p vdda vssa b2p rbp trk trk_b ss_tg
@@ -133,9 +135,9 @@ xd2n vdda vssa b2n vrefp d2 d2_b ss_tg
 xk2 vdda vssa b2p b2n k2 k2_b ss_tg
 
 * bit 2, 4 units
-xdu1 vdda vssa vdda sar_up1 u1 u1_b ss_swdrv
-xdd1 vdda vssa vdda sar_dn1 d1 d1_b ss_swdrv
-xdp1 vdda vssa trk_b sar_pk1 k1 k1_b ss_swdrv
+xdu1 vdda vssa sar_up1 u1 u1_b ss_swbuf
+xdd1 vdda vssa sar_dn1 d1 d1_b ss_swbuf
+xdp1 vdda vssa trk_b sar_pk1 k1 k1_b ss_swgate
 xc1p tpp b1p sky130_fd_pr__cap_mim_m3_1 w=1.26 l=1.26 mult=4 m=4
 xc1n tpn b1n sky130_fd_pr__cap_mim_m3_1 w=1.26 l=1.26 mult=4 m=4
 xt1p vdda vssa b1p rbp trk trk_b ss_tg
@@ -147,9 +149,9 @@ xd1n vdda vssa b1n vrefp d1 d1_b ss_tg
 xk1 vdda vssa b1p b1n k1 k1_b ss_tg
 
 * bit 1, 2 units
-xdu0 vdda vssa vdda sar_up0 u0 u0_b ss_swdrv
-xdd0 vdda vssa vdda sar_dn0 d0 d0_b ss_swdrv
-xdp0 vdda vssa trk_b sar_pk0 k0 k0_b ss_swdrv
+xdu0 vdda vssa sar_up0 u0 u0_b ss_swbuf
+xdd0 vdda vssa sar_dn0 d0 d0_b ss_swbuf
+xdp0 vdda vssa trk_b sar_pk0 k0 k0_b ss_swgate
 xc0p tpp b0p sky130_fd_pr__cap_mim_m3_1 w=1.26 l=1.26 mult=2 m=2
 xc0n tpn b0n sky130_fd_pr__cap_mim_m3_1 w=1.26 l=1.26 mult=2 m=2
 xt0p vdda vssa b0p rbp trk trk_b ss_tg

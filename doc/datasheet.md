@@ -44,4 +44,4 @@ The results, each with its limit, corners and the run that made it, are in the r
 
 ## Conditions of the benches
 
-Every bench drives its supplies, reference, input and clock through a source resistance, the clock and logic inputs with 1 ns edges. The reference comes through 20 Ω, the input through 200 Ω on each side and the clock through 50 Ω. The logic runs in Icarus inside ngspice (d_cosim), and each of its outputs enters the analog through a transistor buffer (ss_dbuf). Schematics carry junction areas on every transistor and estimated wire loads (the capacitors named Cwire).
+Every bench drives its supplies, reference, input and clock through a source resistance, the clock and logic inputs with 1 ns edges. The reference comes through 20 Ω, the input through 200 Ω on each side and the clock through 50 Ω. The logic runs in Icarus inside ngspice (d_cosim), and each control output drives the switch driver of its line in the analog blocks (ss_swdrv on the clocked lines and the tracking line, ss_swbuf on the other static lines). Schematics carry junction areas on every transistor and estimated wire loads (the capacitors named Cwire).
