@@ -70,3 +70,45 @@ def offset_and_gain(points, vref):
 def offset_of_zero(code, vref):
     """Offset in LSB of one conversion at 0 V."""
     return code_to_volts(code, vref) / LSB_V
+
+
+def raw_point(text, at, tolerance=1e-12):
+    """Node voltages of an ASCII ngspice raw file at the point whose time is at, by node name."""
+    header, found, body = text.partition("\nValues:\n")
+    if not found:
+        raise MeasurementError("no Values section in the raw file")
+    names = []
+    in_variables = False
+    for line in header.splitlines():
+        if line.startswith("Variables:"):
+            in_variables = True
+        elif in_variables:
+            fields = line.split()
+            if len(fields) != 3 or not fields[0].isdigit() or int(fields[0]) != len(names):
+                raise MeasurementError(f"garbled variable line: {line!r}")
+            names.append((fields[1], fields[2]))
+    if not names or names[0][0] != "time":
+        raise MeasurementError("the raw file does not start with time")
+    numbers = body.split()
+    width = len(names) + 1
+    if not numbers or len(numbers) % width:
+        raise MeasurementError("the raw file's values do not fill whole points")
+    best = None
+    for start in range(0, len(numbers), width):
+        try:
+            row = [float(number) for number in numbers[start + 1:start + width]]
+        except ValueError:
+            raise MeasurementError(f"garbled value at point {numbers[start]}") from None
+        if best is None or abs(row[0] - at) < abs(best[0] - at):
+            best = row
+    if abs(best[0] - at) > tolerance:
+        raise MeasurementError(f"no point at {at:g} s; the nearest is at {best[0]:g} s")
+    voltages = {}
+    for (name, kind), value in zip(names[1:], best[1:]):
+        if kind == "voltage" and name.startswith("v(") and name.endswith(")"):
+            if not math.isfinite(value):
+                raise MeasurementError(f"{name} is not finite")
+            voltages[name[2:-1]] = value
+    if not voltages:
+        raise MeasurementError("the raw file holds no node voltage")
+    return voltages

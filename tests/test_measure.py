@@ -1,3 +1,5 @@
+from pathlib import Path
+
 import pytest
 
 from sound_step import measure
@@ -72,3 +74,28 @@ def test_pair_needs_two_distinct_inputs():
         measure.offset_and_gain([(0.9, 100)], VREF)
     with pytest.raises(measure.MeasurementError):
         measure.offset_and_gain([(0.9, 100), (0.9, 120)], VREF)
+
+
+CASES = Path(__file__).resolve().parent / "cases"
+
+
+def test_raw_point_reads_the_node_voltages_at_a_time():
+    text = (CASES / "seed_point.txt").read_text()
+    point = measure.raw_point(text, 12e-6)
+    assert point == {"vdda": 1.8, "xdut.outp": 0.8046, "xdut.x1.cmc": 0.8438}
+    assert measure.raw_point(text, 6e-6)["xdut.outp"] == pytest.approx(0.825)
+    assert measure.raw_point(text, 0.0)["xdut.outp"] == pytest.approx(1.62)
+
+
+def test_raw_point_fails_off_the_grid_or_garbled():
+    text = (CASES / "seed_point.txt").read_text()
+    with pytest.raises(measure.MeasurementError):
+        measure.raw_point(text, 9e-6)
+    with pytest.raises(measure.MeasurementError):
+        measure.raw_point(text.replace("8.250000000000000e-01", "8.25e-0x"), 12e-6)
+    with pytest.raises(measure.MeasurementError):
+        measure.raw_point(text.rsplit("\n", 3)[0], 12e-6)
+    with pytest.raises(measure.MeasurementError):
+        measure.raw_point(text.split("Values:")[0], 12e-6)
+    with pytest.raises(measure.MeasurementError):
+        measure.raw_point(text.replace("\t2\tv(xdut.outp)", "\t7\tv(xdut.outp)"), 12e-6)
