@@ -4,7 +4,7 @@ XSCHEMRC := $(PDK_ROOT)/sky130A/libs.tech/xschem/xschemrc
 CELLS := $(basename $(notdir $(wildcard cells/*.sch)))
 NETLISTS := $(CELLS:%=build/cells/%.spice)
 
-.PHONY: all deps netlist rtl test convert clean
+.PHONY: all deps netlist rtl test convert window convert-tight clean
 
 all: netlist rtl
 
@@ -38,3 +38,11 @@ test: deps all
 # one transistor conversion at each of +0.9 and -0.9 of full scale, typical corner
 convert: deps all
 	signoff sim signoff/sound_step.toml convert --corner tt
+
+# the first 8 cycles at +0.9 of full scale with fast and with tight step control, at each corner
+window: deps all
+	for corner in tt slow_cold fast_hot; do signoff sim signoff/reference/sound_step_reference.toml window --corner $$corner || exit 1; done
+
+# one conversion at +0.9 of full scale with tight step control, typical corner (about an hour)
+convert-tight: deps all
+	signoff sim signoff/reference/sound_step_reference.toml convert_tight --corner tt

@@ -4,7 +4,6 @@
 import argparse
 import os
 import re
-import resource
 import subprocess
 import sys
 import time
@@ -13,16 +12,31 @@ from pathlib import Path
 ROOT = Path(__file__).resolve().parent.parent
 sys.path.insert(0, str(ROOT))
 
-from sound_step import measure  # noqa: E402
+from sound_step import decisions, measure  # noqa: E402
 
 LEVELS = ["ss_integrator", "ss_quantizer", "ss_sar", "ss_analog", "ss_digital", "sound_step"]
 PERIOD = 500e-9
-# A warm start begins with the CMFB at its balance and idles 3 cycles; a cold start begins with
-# every node at 0 V and idles 16 cycles, which the datasheet asks after power-up.
+CYCLES = 76
+# Conversions start 3 cycles into a run that is seeded from the idle state. A cold start begins
+# with every node at 0 V and idles 16 cycles, which the datasheet asks after power-up.
 WARM_START = 3 * PERIOD
 COLD_START = 16 * PERIOD
+IDLE = 24 * PERIOD
+WINDOW_CYCLES = 8
+QUANTIZER_CYCLES = range(1, 64)
+SAR_CYCLES = range(66, 76)
 CMFB = "xdut.xanalog.xint.xota"
+OUTP, OUTN = "xdut.xanalog.outp", "xdut.xanalog.outn"
+STROBE = "xdut.xanalog.stb"
 CODE = [f"code{bit}" for bit in range(15, -1, -1)]
+
+# Step control. XSPICE devices lower trtol to 1 for the whole circuit unless xtrtol restores it.
+# Every strobe gets breakpoints a fraction of a nanosecond apart, so that no step crosses a
+# regeneration. They span the strobe's own timing error in the run (the strobe comes from RC
+# delays, which a fast run places up to 2 ns off) and 2.5 ns of regeneration after it.
+FAST = {"name": "fast", "xtrtol": 7, "reltol": 1e-3, "max_step": 20e-9, "spacing": 0.5e-9}
+TIGHT = {"name": "tight", "xtrtol": 1, "reltol": 1e-4, "max_step": 10e-9, "spacing": 0.2e-9}
+REGENERATION = 2.5e-9
 
 
 def environment():
@@ -50,16 +64,101 @@ def levels_text(folder):
     return "\n".join(parts)
 
 
-def deck(env, vin, start, balance=None):
-    done_edge = start + 76 * PERIOD
-    saves = " ".join(f"v({node})" for node in ["done"] + CODE)
-    measures = "\n".join(f"meas tran {node} find v({node}) at={done_edge + 0.3 * PERIOD:.4g}" for node in CODE)
-    initial = f".ic v({CMFB}.cmc)={balance:.6f}" if balance is not None else ""
-    analysis = f"tran 1n {done_edge + 0.6 * PERIOD:.4g} 0 10n" + ("" if balance is not None else " uic")
-    return f"""* sound-step conversion at {vin:+.4f} V
-.include "{env['header']}"
+def run(folder, name, text):
+    """Start ngspice on one deck, one thread."""
+    (folder / f"{name}.sp").write_text(text)
+    log = open(folder / f"{name}.log", "w")
+    process = subprocess.Popen(["ngspice", "-b", f"{name}.sp"], cwd=folder, stdout=log, stderr=subprocess.STDOUT,
+                               env=dict(os.environ, OMP_NUM_THREADS="1"))
+    return name, log, process
+
+
+def finish(folder, started):
+    """Wait for the runs; return each log's text and CPU seconds, failing on any ngspice error."""
+    results = {}
+    for name, log, process in started:
+        _, status, usage = os.wait4(process.pid, 0)
+        process.returncode = os.waitstatus_to_exitcode(status)
+        log.close()
+        if process.returncode != 0:
+            raise SystemExit(f"convert: ngspice failed on {name}.sp (exit {process.returncode})")
+        results[name] = ((folder / f"{name}.log").read_text(errors="replace"), usage.ru_utime + usage.ru_stime)
+    return results
+
+
+def header(env):
+    return f""".include "{env['header']}"
 .include "{env['netlist']}"
-.include "levels.spice"
+"""
+
+
+def strobe_timing(env, folder):
+    """Delay from the clock's falling edge to the strobes, from ss_phase_gen driving the comparators at this corner."""
+    vdd = float(env["vdd"])
+    text = f"""* strobe timing at the corner
+{header(env)}
+vvdda vdda 0 dc {{vdd}}
+vclk clk_src 0 pulse(0 {{vccd}} 0 1n 1n {PERIOD / 2 - 1e-9:.4g} {PERIOD:.4g})
+rclk clk_src clk 50
+xphase vdda 0 clk ph1 ph1_b ph1e ph1e_b ph2 ph2_b stb stb_b ss_phase_gen
+vcm cm 0 dc 0.8
+vref ref 0 dc 0.62
+vrefp refp 0 dc 0.98
+xhi vdda 0 cm cm refp ref stb hi hi_b ss_strongarm
+xlo vdda 0 cm cm refp ref stb lo lo_b ss_strongarm
+ib vdda ibias dc 2u
+xsar vdda 0 ibias vdda cm cm stb q q_b ss_sar_comp
+.control
+set num_threads=1
+save v(clk) v(stb) v(xsar.stbi)
+tran 0.02n {3 * PERIOD:.4g} 0 0.1n
+meas tran tstb when v(stb)={vdd / 2:.4g} rise=2
+meas tran tstbi when v(xsar.stbi)={vdd / 2:.4g} rise=2
+.endc
+.end
+"""
+    results = finish(folder, [run(folder, "strobe", text)])
+    values = measure.read_values(results["strobe"][0], ["tstb", "tstbi"])
+    fall = PERIOD + PERIOD / 2
+    delays = (values["tstb"] - fall, values["tstbi"] - fall)
+    if not all(5e-9 < delay < 0.2 * PERIOD for delay in delays):
+        raise SystemExit(f"convert: strobe delays of {delays[0] * 1e9:.2f} and {delays[1] * 1e9:.2f} ns are not plausible")
+    return delays
+
+
+def strobe_span(delays):
+    """Earliest and latest strobe that the breakpoints cover, after the clock's falling edge."""
+    first, last = delays
+    return first - max(3e-9, 0.15 * first), last + max(0.6e-9, 0.05 * last)
+
+
+def breakpoints(settings, delays, moments):
+    """A PWL source whose corners sit across each strobe at the given clock falling edges; it drives a
+    resistor that touches no circuit node."""
+    early, late = strobe_span(delays)
+    count = int((late + REGENERATION - early) / settings["spacing"]) + 1
+    offsets = [early + settings["spacing"] * step for step in range(count + 1)]
+    times = [moment + offset for moment in sorted(moments) for offset in offsets]
+    pairs = [f"{moment:.5e} {index % 2}" for index, moment in enumerate(times)]
+    lines = [" ".join(pairs[at:at + 8]) for at in range(0, len(pairs), 8)]
+    return "vstep step_src 0 pwl(0 0\n+ " + "\n+ ".join(lines) + ")\nrstep step_src 0 1k"
+
+
+def falling_edges(start, cycles):
+    """Clock falling edges of the cycles whose decisions are judged."""
+    return [start + cycle * PERIOD + PERIOD / 2 for cycle in list(cycles["quantizer"]) + list(cycles["sar"])]
+
+
+def circuit(env, vin, start, settings, delays, stop, hold_reset=False, moments=()):
+    """The converter with its bench: supplies, input, clock, reset, start and trim through real sources."""
+    reset = "0" if hold_reset else f"pwl(0 0 {PERIOD:.4g} 0 {PERIOD + 1e-9:.4g} {{vccd}})"
+    if hold_reset:
+        start_pulse = "0"
+    else:
+        start_pulse = (f"pwl(0 0 {start - 0.6 * PERIOD:.4g} 0 {start - 0.6 * PERIOD + 1e-9:.4g} {{vccd}}\n"
+                       f"+ {start + 0.4 * PERIOD:.4g} {{vccd}} {start + 0.4 * PERIOD + 1e-9:.4g} 0)")
+    return f"""* sound-step conversion at {vin:+.4f} V
+{header(env)}.include "levels.spice"
 
 * supplies and reference through their source resistance
 vvdda vdda_src 0 dc {{vdd}}
@@ -79,10 +178,9 @@ rvinn vinn_src vinn 200
 * clock, reset and start, 1 ns edges through 50 ohm
 vclk clk_src 0 pulse(0 {{vccd}} 0 1n 1n {PERIOD / 2 - 1e-9:.4g} {PERIOD:.4g})
 rclk clk_src clk 50
-vrst rst_src 0 pwl(0 0 {PERIOD:.4g} 0 {PERIOD + 1e-9:.4g} {{vccd}})
+vrst rst_src 0 {reset}
 rrst rst_src rst_n 50
-vstart start_src 0 pwl(0 0 {start - 0.6 * PERIOD:.4g} 0 {start - 0.6 * PERIOD + 1e-9:.4g} {{vccd}}
-+ {start + 0.4 * PERIOD:.4g} {{vccd}} {start + 0.4 * PERIOD + 1e-9:.4g} 0)
+vstart start_src 0 {start_pulse}
 rstart start_src start 50
 
 * trim at 0000, the middle of the range, until the trim procedure sets it
@@ -94,92 +192,292 @@ rtrim0 trim0 0 1k
 xdut vdda 0 vccd 0 vinp vinn vrefp vrefn clk rst_n start trim3 trim2 trim1 trim0 done ovr
 + {' '.join(CODE)} sound_step
 
-.save {saves} i(vvdda)
-{initial}
+{"* forced time points across every judged strobe" if moments else ""}
+{breakpoints(settings, delays, moments) if moments else ""}
 .options klu
-.control
-{analysis}
-meas tran tdone when v(done)={float(env["vccd"]) / 2:.4g} rise=1
-meas tran ivdda avg i(vvdda) from={start:.4g} to={done_edge:.4g}
-{measures}
-.endc
-.end
 """
 
 
-def cmfb_balance(env, folder):
-    """The CMFB control level at balance, from an operating point of the same circuit."""
-    text = deck(env, 0.0, WARM_START).split(".save")[0] + f"""
-.options klu
+def step_control(settings, stop, extra="", step=1e-9):
+    return f"""set num_threads=1
+set xtrtol={settings['xtrtol']}
+option reltol={settings['reltol']:g}
+tran {step:.6g} {stop:.6g} 0 {settings['max_step']:.3g} {extra}"""
+
+
+def cmfb_balance(env, folder, delays):
+    """The CMFB control level at balance, from an operating point of the same circuit, to start the idle run near it."""
+    text = circuit(env, 0.0, WARM_START, FAST, delays, IDLE, hold_reset=True) + f"""
 .control
+set num_threads=1
 op
 print v({CMFB}.vbcm)
 .endc
 .end
 """
-    (folder / "balance.sp").write_text(text)
-    log = folder / "balance.log"
-    with open(log, "w") as output:
-        subprocess.run(["ngspice", "-b", "balance.sp"], cwd=folder, stdout=output, stderr=subprocess.STDOUT, check=True)
+    log = finish(folder, [run(folder, "balance", text)])["balance"][0]
     name = f"v({CMFB}.vbcm)".lower()
-    for line in log.read_text(errors="replace").splitlines():
+    for line in log.splitlines():
         if line.strip().lower().startswith(name):
             return float(line.split("=")[1])
-    raise SystemExit(f"convert: no {name} in {log}")
+    raise SystemExit(f"convert: no {name} in balance.log")
 
 
-def convert(env, folder, vins, tag, cold=False):
-    """Run one conversion for each input side by side, one ngspice thread each; return codes and currents."""
+def idle_seed(env, folder, delays):
+    """Idle the converter in reset for 24 cycles and return every node voltage at the end, which seeds the conversions."""
+    balance = cmfb_balance(env, folder, delays)
+    # No decision of the idle run is read, so it runs without forced time points.
+    text = circuit(env, 0.0, WARM_START, FAST, delays, IDLE, hold_reset=True) + f"""
+.ic v({CMFB}.cmc)={balance:.6f}
+.options interp
+.control
+{step_control(FAST, IDLE + PERIOD, step=IDLE / 4)}
+set filetype=ascii
+write seed.raw
+.endc
+.end
+"""
+    results = finish(folder, [run(folder, "seed", text)])
+    voltages = measure.raw_point((folder / "seed.raw").read_text(), IDLE, tolerance=1e-12)
+    inner = {node: value for node, value in voltages.items() if node.startswith("xdut.")}
+    if f"{CMFB}.cmc" not in inner or OUTP not in inner:
+        raise SystemExit("convert: the idle run did not return the amplifier's nodes")
+    lines = [f".ic v({node})={value:.9g}" for node, value in sorted(inner.items())]
+    (folder / "seed.ic").write_text("\n".join(lines) + "\n")
+    return results["seed"][1], len(lines)
+
+
+def strobe_measures(start, cycles, delays, vdd):
+    """Per strobe: its time, the comparator inputs at it and the decision latched before the next clock edge."""
+    lines = []
+    for cycle in cycles["quantizer"]:
+        strobe = start + cycle * PERIOD + PERIOD / 2 + delays[0]
+        latched = start + (cycle + 1) * PERIOD - 1e-9
+        lines += [
+            f"meas tran ts{cycle} when v({STROBE})={vdd / 2:.4g} rise=1 td={strobe - 5e-9:.6e}",
+            f"meas tran qp{cycle} find v({OUTP}) at={strobe:.6e}",
+            f"meas tran qn{cycle} find v({OUTN}) at={strobe:.6e}",
+            f"meas tran qtp{cycle} find v(xdut.xanalog.vthp) at={strobe:.6e}",
+            f"meas tran qtn{cycle} find v(xdut.xanalog.vthn) at={strobe:.6e}",
+            f"meas tran qh{cycle} find v(xdut.hi) at={latched:.6e}",
+            f"meas tran ql{cycle} find v(xdut.lo) at={latched:.6e}",
+        ]
+    for cycle in cycles["sar"]:
+        strobe = start + cycle * PERIOD + PERIOD / 2 + delays[1]
+        latched = start + (cycle + 1) * PERIOD - 1e-9
+        lines += [
+            f"meas tran ts{cycle} when v({STROBE})={vdd / 2:.4g} rise=1 td={strobe - 5e-9:.6e}",
+            f"meas tran sn{cycle} find v(xdut.xanalog.xsar.tpn) at={strobe:.6e}",
+            f"meas tran sp{cycle} find v(xdut.xanalog.xsar.tpp) at={strobe:.6e}",
+            f"meas tran sq{cycle} find v(xdut.sar_q) at={latched:.6e}",
+        ]
+    return lines
+
+
+def conversion(env, vin, start, settings, delays, cycles, seeded, stop=None):
+    """A conversion deck that measures the code, the supply current, the start state and every strobe."""
+    vdd = float(env["vdd"])
+    done_edge = start + CYCLES * PERIOD
+    whole = stop is None
+    stop = stop if stop is not None else done_edge + 0.6 * PERIOD
+    saves = [OUTP, OUTN, "xdut.xanalog.vcm", "xdut.xanalog.vthp", "xdut.xanalog.vthn", STROBE,
+             "xdut.hi", "xdut.lo", "xdut.sar_q", "xdut.xanalog.xsar.tpp", "xdut.xanalog.xsar.tpn"]
+    if whole:
+        saves += ["done"] + CODE
+    before = start - 5e-9
+    measures = [
+        f"meas tran startp find v({OUTP}) at={before:.6e}",
+        f"meas tran startn find v({OUTN}) at={before:.6e}",
+        f"meas tran startcm find v(xdut.xanalog.vcm) at={before:.6e}",
+        f"meas tran earlyp find v({OUTP}) at={before - PERIOD:.6e}",
+        f"meas tran earlyn find v({OUTN}) at={before - PERIOD:.6e}",
+    ]
+    measures += strobe_measures(start, cycles, delays, vdd)
+    if whole:
+        measures += [f"meas tran tdone when v(done)={float(env['vccd']) / 2:.4g} rise=1",
+                     f"meas tran ivdda avg i(vvdda) from={start:.4g} to={done_edge:.4g}"]
+        measures += [f"meas tran {node} find v({node}) at={done_edge + 0.3 * PERIOD:.4g}" for node in CODE]
+    else:
+        measures += [f"meas tran endp find v({OUTP}) at={stop - 1e-9:.6e}",
+                     f"meas tran endn find v({OUTN}) at={stop - 1e-9:.6e}"]
+    initial = '.include "seed.ic"' if seeded else ""
+    return circuit(env, vin, start, settings, delays, stop, moments=falling_edges(start, cycles)) + f"""
+.save {' '.join(f'v({node})' for node in saves)} i(vvdda)
+{initial}
+.control
+{step_control(settings, stop, "" if seeded else "uic")}
+{chr(10).join(measures)}
+rusage all
+.endc
+.end
+"""
+
+
+def check_strobes(values, start, cycles, delays):
+    """Every strobe must rise inside the span of breakpoints, or a step may have crossed its regeneration."""
+    early, late = strobe_span(delays)
+    for cycle in list(cycles["quantizer"]) + list(cycles["sar"]):
+        offset = values[f"ts{cycle}"] - (start + cycle * PERIOD + PERIOD / 2)
+        if not early <= offset <= late:
+            raise SystemExit(f"convert: the strobe of cycle {cycle} rose {offset * 1e9:.3f} ns after the clock's falling edge, "
+                             f"outside the breakpoints at {early * 1e9:.3f} to {late * 1e9:.3f} ns")
+
+
+def strobe_names(cycles):
+    names = []
+    for cycle in cycles["quantizer"]:
+        names += [f"ts{cycle}"] + decisions.quantizer_names(cycle)
+    for cycle in cycles["sar"]:
+        names += [f"ts{cycle}"] + decisions.sar_names(cycle)
+    return names
+
+
+def judge(values, cycles, high):
+    """Wrong decisions of one run, with the closest call of each comparator."""
+    quantizer = decisions.quantizer_decisions(values, cycles["quantizer"])
+    sar = decisions.sar_decisions(values, cycles["sar"]) if cycles["sar"] else []
+    found = decisions.wrong(quantizer, high, decisions.QUANTIZER_OVERDRIVE_V)
+    if sar:
+        found += decisions.wrong(sar, high, decisions.SAR_OVERDRIVE_V)
+    return found, quantizer, sar
+
+
+def run_statistics(text):
+    """Time points, rejections and iterations from ngspice's rusage."""
+    names = {"accepted": "Accepted timepoints", "rejected": "Rejected timepoints",
+             "iterations": "Transient iterations", "analysis": "Transient analysis time",
+             "load": "Transient load time"}
+    found = {}
+    for key, label in names.items():
+        match = re.search(rf"^{label} = (\S+)", text, flags=re.M)
+        if not match:
+            raise measure.MeasurementError(f"no '{label}' in the rusage report")
+        found[key] = float(match[1])
+    return found
+
+
+def start_figures(values):
+    p, n, vcm = values["startp"], values["startn"], values["startcm"]
+    early = (values["earlyp"] + values["earlyn"]) / 2
+    return {"cm": ((p + n) / 2 - vcm) * 1e3, "diff": (p - n) * 1e3, "drift": ((p + n) / 2 - early) * 1e3}
+
+
+def convert(env, folder, vins, tag, cold=False, settings=FAST):
+    """Run one conversion for each input side by side, one ngspice thread each."""
     (folder / "levels.spice").write_text(levels_text(folder))
-    start = COLD_START if cold else WARM_START
-    balance = None if cold else cmfb_balance(env, folder)
-    done_edge = start + 76 * PERIOD
-    runs = []
     started = time.time()
-    for index, vin in enumerate(vins):
-        path = folder / f"{tag}{index}.sp"
-        path.write_text(deck(env, vin, start, balance))
-        log = open(folder / f"{tag}{index}.log", "w")
-        runs.append((vin, path, log, subprocess.Popen(["ngspice", "-b", path.name], cwd=folder, stdout=log, stderr=subprocess.STDOUT)))
+    delays = strobe_timing(env, folder)
+    print(f"# strobe {delays[0] * 1e9:.2f} ns and SAR strobe {delays[1] * 1e9:.2f} ns after the clock's falling edge")
+    overhead = 0.0
+    if cold:
+        start = COLD_START
+    else:
+        start = WARM_START
+        overhead, nodes = idle_seed(env, folder, delays)
+        print(f"# idle run seeded {nodes} nodes in {overhead:.0f} s of CPU")
+    cycles = {"quantizer": QUANTIZER_CYCLES, "sar": SAR_CYCLES}
+    done_edge = start + CYCLES * PERIOD
+    runs = [run(folder, f"{tag}{index}", conversion(env, vin, start, settings, delays, cycles, not cold))
+            for index, vin in enumerate(vins)]
+    logs = finish(folder, runs)
+    high = float(env["vccd"])
     results = []
-    for vin, path, log, process in runs:
-        process.wait()
-        log.close()
-        text = (folder / f"{path.stem}.log").read_text(errors="replace")
-        if process.returncode != 0:
-            raise SystemExit(f"convert: ngspice failed on {path.name} (exit {process.returncode})")
-        values = measure.read_values(text, ["tdone", "ivdda"] + CODE)
+    for (vin, (name, (text, cpu))) in zip(vins, logs.items()):
+        values = measure.read_values(text, ["tdone", "ivdda", "startp", "startn", "startcm", "earlyp", "earlyn"]
+                                     + CODE + strobe_names(cycles))
         if abs(values["tdone"] - done_edge) > 0.2 * PERIOD:
             raise SystemExit(f"convert: done rose at {values['tdone'] * 1e6:.3f} us, not {done_edge * 1e6:.3f} us")
-        code = measure.code_from_levels([values[name] for name in CODE], float(env["vccd"]))
-        results.append((vin, code, -values["ivdda"]))
-        print(f"# {path.stem}: vin = {vin:+.4f} V, code = {code}, ivdda = {-values['ivdda'] * 1e6:.2f} uA")
-    usage = resource.getrusage(resource.RUSAGE_CHILDREN)
-    print(f"# cpu {usage.ru_utime + usage.ru_stime:.0f} s for {len(vins)} conversions, wall {time.time() - started:.0f} s")
-    print(f"cpu_per_conversion_s = {(usage.ru_utime + usage.ru_stime) / len(vins):.0f}")
+        check_strobes(values, start, cycles, delays)
+        code = measure.code_from_levels([values[bit] for bit in CODE], high)
+        found, quantizer, sar = judge(values, cycles, high)
+        figures = start_figures(values)
+        stats = run_statistics(text)
+        near_q, near_s = decisions.closest_call(quantizer), decisions.closest_call(sar)
+        print(f"# {name}: vin = {vin:+.4f} V, code = {code}, ivdda = {-values['ivdda'] * 1e6:.2f} uA, cpu {cpu:.0f} s")
+        print(f"#   start: common mode {figures['cm']:+.2f} mV off vcm, differential {figures['diff']:+.2f} mV, "
+              f"common mode moved {figures['drift']:+.2f} mV over the last idle cycle")
+        print(f"#   {len(quantizer)} quantizer and {len(sar)} SAR decisions, {len(found)} wrong"
+              + "".join(f"; {item.name} on {item.drive * 1e3:+.1f} mV read {item.level:.2f} V" for item in found))
+        print(f"#   closest calls: {near_q.name} on {near_q.drive * 1e3:+.2f} mV, {near_s.name} on {near_s.drive * 1e3:+.2f} mV")
+        print(f"#   {stats['accepted']:.0f} points, {stats['rejected']:.0f} rejected, "
+              f"{stats['iterations'] / stats['accepted']:.2f} iterations a point, "
+              f"load {100 * stats['load'] / stats['analysis']:.0f}% of the analysis")
+        results.append({"vin": vin, "code": code, "current": -values["ivdda"], "wrong": len(found),
+                        "start": figures, "cpu": cpu})
+    total = overhead + sum(item["cpu"] for item in results)
+    print(f"# cpu {total:.0f} s in all for {len(vins)} conversions, wall {time.time() - started:.0f} s")
+    print(f"cpu_per_conversion_s = {total / len(vins):.0f}")
+    print(f"wrong_decisions = {sum(item['wrong'] for item in results)}")
+    print(f"start_cm_mv = {max((item['start']['cm'] for item in results), key=abs):.3f}")
+    print(f"start_diff_mv = {max((item['start']['diff'] for item in results), key=abs):.3f}")
+    print(f"start_drift_mv = {max((item['start']['drift'] for item in results), key=abs):.3f}")
     return results
+
+
+def window(env, folder):
+    """The first 8 cycles of a conversion at +0.9 of full scale, with fast and tight step control side by side."""
+    (folder / "levels.spice").write_text(levels_text(folder))
+    delays = strobe_timing(env, folder)
+    idle_seed(env, folder, delays)
+    start = WARM_START
+    stop = start + WINDOW_CYCLES * PERIOD
+    cycles = {"quantizer": range(1, WINDOW_CYCLES), "sar": range(0)}
+    settings = [FAST, TIGHT]
+    runs = [run(folder, f"window_{item['name']}", conversion(env, 0.9, start, item, delays, cycles, True, stop))
+            for item in settings]
+    logs = finish(folder, runs)
+    high = float(env["vccd"])
+    seen = {}
+    for item in settings:
+        text, cpu = logs[f"window_{item['name']}"]
+        values = measure.read_values(text, ["endp", "endn"] + strobe_names(cycles))
+        values["endu"] = values["endp"] - values["endn"]
+        check_strobes(values, start, cycles, delays)
+        found, quantizer, _ = judge(values, cycles, high)
+        stats = run_statistics(text)
+        span = (stop) * 1e6
+        bits = "".join("1" if decision.level > high / 2 else "0" for decision in quantizer)
+        seen[item["name"]] = (values["endu"], bits)
+        print(f"# {item['name']}: cpu {cpu:.0f} s, {stats['accepted'] / span:.0f} points and {stats['rejected'] / span:.0f} "
+              f"rejected a microsecond, {stats['iterations'] / stats['accepted']:.2f} iterations a point, "
+              f"{1e3 * stats['analysis'] / stats['iterations']:.2f} ms an iteration, load {100 * stats['load'] / stats['analysis']:.0f}%")
+        print(f"# {item['name']}: decisions hi/lo {bits}, u at the end {values['endu'] * 1e3:.3f} mV, {len(found)} wrong")
+        print(f"window_{item['name']}_cpu_s = {cpu:.1f}")
+        print(f"window_{item['name']}_wrong_decisions = {len(found)}")
+    differing = sum(a != b for a, b in zip(seen["fast"][1], seen["tight"][1]))
+    print(f"window_decisions_differing = {differing}")
+    print(f"window_u_error_mv = {(seen['fast'][0] - seen['tight'][0]) * 1e3:.4f}")
 
 
 def main():
     parser = argparse.ArgumentParser()
     parser.add_argument("--zero", action="store_true", help="one conversion at 0 V")
     parser.add_argument("--cold", action="store_true", help="start from every node at 0 V")
+    parser.add_argument("--window", action="store_true", help="the first 8 cycles, fast against tight step control")
+    parser.add_argument("--tight", action="store_true", help="one conversion at +0.9 of full scale with tight step control")
     args = parser.parse_args()
     env = environment()
     folder = Path(env["dir"])
     vref = float(env["vref"])
+    if args.window:
+        window(env, folder)
+        return
+    if args.tight:
+        (result,) = convert(env, folder, [0.9], "tight", settings=TIGHT)
+        print(f"code_pos = {result['code']}")
+        return
     if args.zero:
-        (vin, code, current), = convert(env, folder, [0.0], "zero", args.cold)
-        print(f"offset_lsb = {measure.offset_of_zero(code, vref):.3f}")
-        print(f"code = {code}")
+        (result,) = convert(env, folder, [0.0], "zero", args.cold)
+        print(f"offset_lsb = {measure.offset_of_zero(result['code'], vref):.3f}")
+        print(f"code = {result['code']}")
         return
     results = convert(env, folder, [0.9, -0.9], "fs", args.cold)
-    offset, gain_error = measure.offset_and_gain([(vin, code) for vin, code, _ in results], vref)
+    offset, gain_error = measure.offset_and_gain([(item["vin"], item["code"]) for item in results], vref)
     print(f"offset_lsb = {offset:.3f}")
     print(f"gain_error_pct = {gain_error:.4f}")
-    print(f"ivdda_ua = {max(current for _, _, current in results) * 1e6:.2f}")
-    print(f"code_pos = {results[0][1]}")
-    print(f"code_neg = {results[1][1]}")
+    print(f"ivdda_ua = {max(item['current'] for item in results) * 1e6:.2f}")
+    print(f"code_pos = {results[0]['code']}")
+    print(f"code_neg = {results[1]['code']}")
 
 
 if __name__ == "__main__":
