@@ -41,11 +41,23 @@ Every figure below comes from `signoff run signoff/sound_step.toml` in the CI ru
 
 In that CI run the phase_gen testbench also printed its delays in seconds under the names in nanoseconds, so phase_ph2_delay and phase_ph1e_lead failed there. The deck was corrected afterwards, and the figures in their row come from `signoff sim signoff/sound_step.toml phase_gen` at each corner on the corrected deck.
 
-The transistor conversions at ±0.9 of full scale read 12293 and −12294 at tt, 12279 and −12277 at slow_cold and 12301 and −12302 at fast_hot, against an ideal ±12288, all at trim code 0000. The untrimmed seam, the trimmed figures and the model's agreement wait for the trim procedure and the model.
+The transistor conversions at ±0.9 of full scale read 12293 and −12294 at tt, 12279 and −12277 at slow_cold and 12301 and −12302 at fast_hot in that CI run, against an ideal ±12288, all at trim code 0000. The slow_cold pair was 12 counts low because the warm start began far from the idle state. The benches now start from an idle run at their corner and check every comparator decision, and they read the figures in the table below (`signoff sim` of each bench on the work tree, schematics). The untrimmed seam, the trimmed figures and the model's agreement wait for the trim procedure and the model.
 
 ### Run time
 
-One 38 µs conversion took 1588 s of CPU at tt and 1592 s at slow_cold (`convert`, CI run above, two conversions side by side with up to nine ngspice processes on eight cores). The budget for one conversion is 5 minutes, so it is missed about five times, and a whole `.ci/run` took 81 minutes instead of 30 (77 of them in the spec check). The converter holds about 970 transistors, which the kit's models turn into about 5,600 equations. The logic's XSPICE bridges make ngspice lower its truncation tolerance (trtol) from 7 to 1 for the whole circuit, and the comparators need it there: with 7 the StrongARM decisions came out wrong (design note on the converter time step). A scratch run of a 2 µs window at tt with these settings, taken with ngspice's `rusage` while other simulations ran, needed about 840 time points a microsecond at about 6 Newton iterations each and about 7 ms an iteration, two thirds of it in loading the device models.
+| Bench, corner | Codes | Wrong decisions | Start cm, diff, drift (mV) | CPU a conversion with its seed share (s) |
+|---|---|---|---|---|
+| convert, tt | 12294, −12295 | 0 | +5.72, 0.00, +0.18 | 448 |
+| convert, slow_cold | 12291, −12292 | 0 | +19.94, 0.00, +0.12 | 504 |
+| convert, fast_hot | 12299, −12300 | 0 | −12.70, 0.00, +0.15 | 466 |
+| convert_zero, tt, mismatch samples 1 and 2 | −16 and 48 | 0 and 0 | +35.98, −1.07, +0.07 and +15.75, +3.24, −0.03 | 483 and 483 |
+| convert_cold, slow_cold | −1 | 0 | +20.33, 0.00, −0.16 | 468 |
+| convert_cold, fast_hot | −1 | 0 | −12.76, 0.00, 0.00 | 415 |
+| convert_tight (reference), tt | 12293 | 0 | +4.92, 0.00, 0.00 | 2280 |
+
+The own rows convert_decisions, convert_zero_decisions and convert_cold_decisions (at most 0) hold all of them, and convert_start_cm (±30 mV), convert_start_diff (±2 mV) and convert_start_drift (±1 mV) hold the start of `convert`, which has no mismatch. The start figures are taken 5 ns before cycle 0; the common mode sits where the running CMFB balances it at each corner.
+
+A conversion costs 377 to 450 s of CPU (one ngspice thread, measured inside the bench), 415 to 504 s with its share of the idle seed, against a target of 300 s. The first cut took 1588 s. The converter holds 650 transistors (986 in the first cut) after the logic lost its output buffers and the static SAR and trim lines got light drivers. The benches run trapezoidal integration at trtol 7, a 20 ns step ceiling and forced steps across every strobe whose decision is judged, start from an idle run at their corner and count the comparator decisions that disagree with the comparator input. The settings, the comparison with tight tolerances, where the time goes and every attempt are in the converter run-time document (`doc/convert-runtime.md`). `make window` and `make convert-tight` rerun the references.
 
 The loop gain of the OTA at tt is plotted in `doc/plots/ota_loop.png` (made by `doc/plots/ota_loop_plot.py` from the `ota_loop` testbench).
 
@@ -57,7 +69,7 @@ The project needs the SKY130 PDK under `$PDK_ROOT`, ngspice, xschem, Icarus Veri
 On a fresh machine two commands do all the set-up, each installing the Python packages it needs and building the netlists and the logic first:
 
 ```
-make convert          # one transistor conversion at each of +0.9 and -0.9 of full scale at tt; prints the codes (about 30 minutes)
+make convert          # one transistor conversion at each of +0.9 and -0.9 of full scale at tt; prints the codes (about 12 minutes)
 make test             # the Python and RTL tests
 ```
 

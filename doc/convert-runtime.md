@@ -1,0 +1,133 @@
+# Converter runs: step control, decisions and run time
+
+The transistor conversions (`convert`, `convert_zero`, `convert_cold`) run the whole converter in ngspice with ss_control in d_cosim. This document describes how each run is started, how its time step is controlled and checked, and what a conversion costs. Every figure below comes from the schematics with estimated wire loads, run through `signoff sim` in the work tree of the branch that added this document, unless it names another run. None comes from the model or from an extracted layout.
+
+## How a conversion runs
+
+Each bench runs three steps at its corner, all through `$SIGNOFF_HEADER` and `$SIGNOFF_NETLIST`.
+
+1. Strobe timing. A 1.5 µs run of ss_phase_gen, its strobe loading both StrongARMs and ss_sar_comp, gives the delay from the clock's falling edge to the strobe and to the SAR comparator's inner strobe (19.87 and 19.97 ns at tt, 31.44 and 31.58 ns at slow_cold).
+2. Idle seed. An operating point gives a first guess of the CMFB control node, and the converter then idles in reset for 24 cycles. Every node voltage at the end is written as `.ic` for the conversions. A cold start skips this step and starts from 0 V with `uic`.
+3. Conversions. Each starts from the seed, leaves reset after one cycle and takes its start pulse at 1.5 µs. `convert` runs its two conversions side by side, one ngspice thread each.
+
+The seed matters at slow_cold. There the operating-point guess puts the outputs near the rail, and the output common mode comes down to 118 mV off vcm after 3 µs, 30 mV after 6 µs and 20.1 mV after 12 µs, where the running CMFB holds it (`window` at slow_cold, seed run). The balance sits 20 mV above vcm at slow_cold and 5 mV at tt.
+
+Each conversion prints where it started, measured 5 ns before the clock edge that starts cycle 0:
+
+| Figure | Meaning |
+|---|---|
+| `start_cm_mv` | output common mode off vcm |
+| `start_diff_mv` | differential output (Ci is shorted in idle) |
+| `start_drift_mv` | change of the output common mode over the last idle cycle |
+
+## Step control
+
+| Setting | Fast (benches) | Tight (references) |
+|---|---|---|
+| integration | trapezoidal | trapezoidal |
+| trtol | 7 (`set xtrtol=7`) | 1 (the XSPICE default) |
+| reltol | 1e-3 | 1e-4 |
+| step ceiling | 20 ns | 10 ns |
+| breakpoints across each judged strobe | 0.5 ns apart | 0.2 ns apart |
+
+The d_cosim model and its bridges make ngspice lower trtol to 1 for the whole circuit, and `set xtrtol=7` restores the default. At trtol 7 a regenerating comparator can be crossed in one step, so each strobe whose decision is judged gets breakpoints from a bench-only PWL source into a resistor that touches no circuit node. After each breakpoint ngspice takes a step of a tenth of the gap to the next one, so no step inside the span is longer than about 0.25 ns.
+
+In a fast run the strobe itself lands up to 2.3 ns early, because it comes out of RC delay stages that large steps integrate loosely (see the design note on the strobe timing). The span therefore starts 15% of the delay (at least 3 ns) before the predicted strobe and ends 5% of it (at least 0.6 ns) plus 2.5 ns of regeneration after the SAR comparator's strobe. Each conversion measures every judged strobe and stops with an error when one rose outside the span.
+
+Gear integration, `bypass` and reltol 2e-3 are not used. They moved a comparator threshold or put glitches on the decisions in the design review's runs.
+
+## Decision check
+
+At each judged strobe the bench reads the comparator's input and the decision that the logic will take at the next rising clock edge (1 ns before it):
+
+| Comparator | Cycles | Input | Decision | Overdrive |
+|---|---|---|---|---|
+| quantizer, hi | 1 to 63 | (outp − outn) − (vthp − vthn) | hi | 40 mV |
+| quantizer, lo | 1 to 63 | −(outp − outn) − (vthp − vthn) | lo | 40 mV |
+| SAR | 66 to 75 | tpn − tpp | sar_q | 15 mV |
+
+A decision is wrong when it disagrees with the sign of an input larger than the overdrive, or when its level is neither low nor high. The quantizer's overdrive covers the threshold shift with the output common mode (tens of millivolts, design review D7); the SAR's is three times the comparator's 5 mV (sigma) offset under mismatch. `wrong_decisions` is the count over the bench's conversions, and each conversion also prints its closest call. A measure that fails, or a value that is missing or not a number, stops the bench. The check is `sound_step/decisions.py`.
+
+## Results
+
+Conversions with the fast settings, one `signoff sim` run each on the work tree at the final settings. The CPU time is that of one ngspice process, and the last column adds the bench's share of its idle seed (97 to 112 s, shared by the two conversions of `convert`).
+
+| Bench, corner | Input | Code | Wrong decisions | Start cm (mV) | Start diff (mV) | Drift (mV) | CPU (s) | CPU with seed (s) |
+|---|---|---|---|---|---|---|---|---|
+| convert, tt | +0.9 | 12294 | 0 of 136 | +5.72 | 0.00 | +0.18 | 409 | 448 |
+| convert, tt | −0.9 | −12295 | 0 of 136 | +5.72 | 0.00 | +0.18 | 397 | 448 |
+| convert, slow_cold | +0.9 | 12291 | 0 of 136 | +19.94 | 0.00 | +0.12 | 446 | 504 |
+| convert, slow_cold | −0.9 | −12292 | 0 of 136 | +19.93 | 0.00 | +0.10 | 450 | 504 |
+| convert, fast_hot | +0.9 | 12299 | 0 of 136 | −12.64 | 0.00 | +0.12 | 413 | 466 |
+| convert, fast_hot | −0.9 | −12300 | 0 of 136 | −12.70 | 0.00 | +0.15 | 411 | 466 |
+| convert_zero, tt, mismatch sample 1 | 0 | −16 | 0 of 136 | +35.98 | −1.07 | +0.07 | 380 | 483 |
+| convert_zero, tt, mismatch sample 2 | 0 | 48 | 0 of 136 | +15.75 | +3.24 | −0.03 | 377 | 483 |
+| convert_cold, slow_cold | 0 | −1 | 0 of 136 | +20.33 | 0.00 | −0.16 | 468 | 468 |
+| convert_cold, fast_hot | 0 | −1 | 0 of 136 | −12.76 | 0.00 | 0.00 | 415 | 415 |
+
+The ideal codes are ±12288 at ±0.9 of full scale and −1 or 0 at 0 V. The two mismatch samples (`--samples 2`) carry the OTA's offset, which the chopper is meant to remove; their draws differ from the first cut's samples because the device list changed, so they do not compare sample by sample. The first cut read 12279 and −12277 at slow_cold, where its warm start carried −12 counts into the first integrations (design review D2). Each conversion judges 126 quantizer and 10 SAR decisions. The closest judged calls were 34.5 mV below the quantizer's threshold (fast_hot, cycle 62) and 0.4 to 1.0 mV on the SAR's last bits, which the 15 mV overdrive leaves unjudged.
+
+The failing case of design review D1 (−0.4321 V at slow_cold, −5953 against −5900) reads −5903 with no wrong decision (scratch run of the bench's deck with signoff's `.spiceinit`, 50 ns step ceiling, 456 s). The cold starts are settled by cycle 0 at both corners: their common mode sits where the seeded runs start, and it moved by less than 0.2 mV over the last idle cycle.
+
+The target of 300 s a conversion is missed by about half at every corner. The best figures are 377 to 468 s for the conversion itself and 415 to 504 s with the seed's share. For the whole `.ci/run` we estimate 16 conversions in 13 bench runs of 8 to 11 minutes each, which take about 40 minutes on 4 signoff jobs (`.ci/run` gives signoff one job for every two cores, because `convert` runs two ngspice processes). No CI run was made with these settings.
+
+## Fast against tight on one window
+
+`make window` runs the first 8 cycles of a conversion at +0.9 of full scale from the same seed with both settings side by side, at each corner. It prints both runs' decisions, the differential output at the end of cycle 7 and the CPU time.
+
+| Corner | Fast CPU (s) | Tight CPU (s) | Decisions that differ | u, fast less tight (mV) | Fast points a µs | Tight points a µs |
+|---|---|---|---|---|---|---|
+| tt | 64 | 311 | 0 of 14 | +0.09 | 355 | 2058 |
+| slow_cold | 59 | 291 | 0 of 14 | +2.41 | 423 | 2265 |
+| fast_hot | 60 | 279 | 0 of 14 | −0.50 | 331 | 2011 |
+
+Both settings decided hi in cycles 1, 3, 4, 5 and 7 and nothing in cycles 2 and 6 at every corner, with no wrong decision. u is the differential output at the end of cycle 7, about 751 mV. The slow_cold row ran with the earlier 50 ns step ceiling. With 20 ns the fast run came within 0.87 mV of the tight one there, and with 10 ns within 0.56 mV, at about the same CPU time (scratch runs of the same deck with signoff's `.spiceinit`). One count of the final code is about 2.4 mV of u (a coarse step of 0.6 V is 256 counts), so with the 20 ns ceiling the fast settings keep the integrator within 0.4 count of the tight run over the window. The windows ran from `make window`'s bench through `signoff sim` on the work tree, each corner as its own run.
+
+## One tight conversion
+
+`make convert-tight` runs one conversion at +0.9 of full scale at tt with the tight settings.
+
+| Run | Code | Wrong decisions | Time points | Rejected | CPU (s) |
+|---|---|---|---|---|---|
+| tight, tt, +0.9 | 12293 | 0 of 136 | 86,385 | 29,946 | 2182 (2280 with the seed) |
+| fast, tt, +0.9 (from `convert`) | 12294 | 0 of 136 | 15,354 | 3,149 | 409 (448 with the seed) |
+
+The fast conversion reads one count above the tight one. The tight run took 97 s for its seed and 2347 s of wall time (`convert_tight` at tt, work tree; its deck placed the 0.2 ns breakpoints in every cycle, since it started before the breakpoints were limited to judged cycles).
+
+## Where the time goes
+
+A fast conversion takes about 17,000 accepted and 3,300 rejected time points, about 5 Newton iterations a point and 4.4 to 5.5 ms an iteration, depending on how loaded the machine is. About 76% of the analysis time goes into loading the device models of the 650 transistors; the XSPICE logic costs little. The time points of a coarse cycle fall like this (first 8 cycles at tt, 0.3 ns breakpoints, scratch run of the window deck):
+
+| Part of the 500 ns cycle | Time points a cycle |
+|---|---|
+| strobe span, about 7 ns | 115 |
+| first 20 ns after the rising clock edge (logic outputs, switch drivers, start of ph2) | 59 |
+| 15 ns around the falling clock edge (end of ph2, start of ph1) | 30 |
+| the rest of both halves | 24 |
+
+Points in the strobe span are cheap, because only the comparators move there: going from 8 to 23 breakpoints a strobe added 38% of the points but only 11% of the analysis time. With 0.5 ns between breakpoints the span takes about 60 points a cycle. The idle seed costs another 100 to 140 s of CPU a bench, which the two conversions of `convert` share.
+
+The SAR's switches and drivers and the trim, about half of the transistors, are static in the coarse cycles and still cost their full load time at every iteration. The first cut fed every control line through ss_dbuf into ss_swdrv, two buffers in series. The logic's bridges now drive the switch drivers directly, the static lines of the SAR and the trim use ss_swbuf (two inverters, 4 transistors), and the SAR's parking lines, gated by tracking, use ss_swgate (NAND and inverter, 6 transistors). ss_swdrv stays on the clocked lines of the integrator and on the SAR's tracking line, which drives 23 switches. That took the converter from 986 to 650 transistors.
+
+## Attempts
+
+Each attempt was run on the window deck (5.5 µs, first 8 cycles at +0.9 of full scale, scratch copies under build/) unless it says otherwise. CPU times were taken while other simulations shared the machine, so they compare only within a row's run.
+
+| Attempt | CPU | Result |
+|---|---|---|
+| first cut, trtol 1, 10 ns ceiling, no forced steps (CI run of commit 7635a56, whole conversion) | 1588 s | wrong SAR decision at slow_cold, −5953 instead of −5900 at −0.4321 V (design review D1) |
+| 650 transistors, trtol 7, 50 ns ceiling, 8 breakpoints from −0.3 to +2.5 ns of the predicted strobe, tt | 47 s | decisions right, but strobes landed up to 1.86 ns before the first breakpoint |
+| 23 breakpoints 0.3 ns apart over the strobe's spread, tt (a) | 52 s | strobes inside the span, decisions as the tight run |
+| the same, 0.5 ns apart, tt (a) | 45 s | decisions unchanged, u within 0.03 mV of the 0.3 ns run |
+| 0.5 ns apart and abstol 1e-10, tt (a) | 52 s | no gain |
+| a bench-only element reading the strobe node instead of breakpoints, tt (a) | 44 s | fewer time points than the 8 breakpoints and wrong quantizer decisions; dropped, also because it reads a circuit node |
+| 50 ns step ceiling, slow_cold | 59 s | u off the tight run by 2.41 mV at the end of cycle 7 |
+| 20 ns step ceiling, slow_cold | 60 s | 0.87 mV off; adopted |
+| 10 ns step ceiling, slow_cold | 62 s | 0.56 mV off |
+| whole conversion at tt, 0.3 ns breakpoints in every cycle, 50 ns ceiling | 480 s | 12291 and −12292, no wrong decision |
+| whole conversion at slow_cold, −0.4321 V, 0.5 ns breakpoints in judged cycles, 50 ns ceiling | 456 s | −5903, no wrong decision (the case of design review D1) |
+| final settings, whole conversions at each corner | see Results | |
+
+Two attempts are left for later. The idle seed could stop once the common mode stops moving instead of running 24 cycles at every corner, and the forced steps could follow the strobe more tightly if the phase generator's delay stages were integrated more accurately in the fast runs, which would cut the strobe span from about 6 ns at tt and 9 ns at slow_cold to about 3 ns.
+
+Scratch decks run outside signoff miss its `.spiceinit` (found through `SPICE_USERINIT_DIR`), which sets `ngbehavior=hsa`. Without it the seeded state did not hold: the output common mode jumped by 45 mV after the start and was still 13 mV off 1.5 µs later. The rows marked (a) were run that way. Their CPU times and time points compare among themselves, but their decisions and outputs are not taken as results. Every other figure here comes from runs with that setting.
