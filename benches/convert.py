@@ -31,9 +31,9 @@ STROBE = "xdut.xanalog.stb"
 CODE = [f"code{bit}" for bit in range(15, -1, -1)]
 
 # Step control. XSPICE devices lower trtol to 1 for the whole circuit unless xtrtol restores it.
-# Every strobe gets breakpoints a fraction of a nanosecond apart, so that no step crosses a
+# Every judged strobe gets breakpoints a fraction of a nanosecond apart, so that no step crosses a
 # regeneration. They span the strobe's own timing error in the run (the strobe comes from RC
-# delays, which a fast run places up to 2 ns off) and 2.5 ns of regeneration after it.
+# delays, which a fast run places up to 2.3 ns early) and 2.5 ns of regeneration after it.
 FAST = {"name": "fast", "xtrtol": 7, "reltol": 1e-3, "max_step": 20e-9, "spacing": 0.5e-9}
 TIGHT = {"name": "tight", "xtrtol": 1, "reltol": 1e-4, "max_step": 10e-9, "spacing": 0.2e-9}
 REGENERATION = 2.5e-9
