@@ -78,10 +78,10 @@ The target of 300 s a conversion is missed by about half at every corner. The be
 | Corner | Fast CPU (s) | Tight CPU (s) | Decisions that differ | u, fast less tight (mV) | Fast points a µs | Tight points a µs |
 |---|---|---|---|---|---|---|
 | tt | 64 | 311 | 0 of 14 | +0.09 | 355 | 2058 |
-| slow_cold | 59 | 291 | 0 of 14 | +2.41 | 423 | 2265 |
+| slow_cold | 61 | 305 | 0 of 14 | +0.90 | 379 | 2138 |
 | fast_hot | 60 | 279 | 0 of 14 | −0.50 | 331 | 2011 |
 
-Both settings decided hi in cycles 1, 3, 4, 5 and 7 and nothing in cycles 2 and 6 at every corner, with no wrong decision. u is the differential output at the end of cycle 7, about 751 mV. The slow_cold row ran with the earlier 50 ns step ceiling. With 20 ns the fast run came within 0.87 mV of the tight one there, and with 10 ns within 0.56 mV, at about the same CPU time (scratch runs of the same deck with signoff's `.spiceinit`). One count of the final code is about 2.4 mV of u (a coarse step of 0.6 V is 256 counts), so with the 20 ns ceiling the fast settings keep the integrator within 0.4 count of the tight run over the window. The windows ran from `make window`'s bench through `signoff sim` on the work tree, each corner as its own run.
+Both settings decided hi in cycles 1, 3, 4, 5 and 7 and nothing in cycles 2 and 6 at every corner, with no wrong decision. u is the differential output at the end of cycle 7, about 751 mV. With the earlier 50 ns step ceiling the slow_cold window was 2.41 mV off (59 s), and with 10 ns it was 0.56 mV off (62 s, scratch run of the same deck with signoff's `.spiceinit`). One count of the final code is about 2.4 mV of u (a coarse step of 0.6 V is 256 counts), so with the 20 ns ceiling the fast settings keep the integrator within 0.4 count of the tight run over the window. The windows ran from `make window`'s bench through `signoff sim` on the work tree, each corner as its own run.
 
 ## One tight conversion
 
