@@ -96,7 +96,7 @@ The fast conversion reads one count above the tight one. The tight run took 97 s
 
 ## Where the time goes
 
-A fast conversion takes about 17,000 accepted and 3,300 rejected time points, about 5 Newton iterations a point and 4.4 to 5.5 ms an iteration, depending on how loaded the machine is. About 76% of the analysis time goes into loading the device models of the 650 transistors; the XSPICE logic costs little. The time points of a coarse cycle fall like this (first 8 cycles at tt, 0.3 ns breakpoints, scratch run of the window deck):
+A fast conversion takes 14,000 to 17,000 accepted and about 3,000 rejected time points, about 5 Newton iterations a point and 4.4 to 7.9 ms an iteration, depending on how loaded the machine is. About 76% of the analysis time goes into loading the device models of the 650 transistors; the XSPICE logic costs little. The time points of a coarse cycle fall like this (first 8 cycles at tt, 0.3 ns breakpoints, scratch run of the window deck):
 
 | Part of the 500 ns cycle | Time points a cycle |
 |---|---|
