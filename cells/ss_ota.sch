@@ -11,11 +11,18 @@ C {ipin.sym} -300 60 0 0 {name=p4 lab=inp}
 C {ipin.sym} -300 80 0 0 {name=p5 lab=inn}
 C {opin.sym} -300 100 0 0 {name=p6 lab=outp}
 C {opin.sym} -300 120 0 0 {name=p7 lab=outn}
-C {ipin.sym} -300 140 0 0 {name=p8 lab=vcm}
-C {ipin.sym} -300 160 0 0 {name=p9 lab=ph1}
-C {ipin.sym} -300 180 0 0 {name=p10 lab=ph1_b}
-C {ipin.sym} -300 200 0 0 {name=p11 lab=ph2}
-C {ipin.sym} -300 220 0 0 {name=p12 lab=ph2_b}
+C {ipin.sym} -300 140 0 0 {name=p8 lab=cmsp}
+C {ipin.sym} -300 160 0 0 {name=p9 lab=cmsn}
+C {ipin.sym} -300 180 0 0 {name=p10 lab=vcm}
+C {ipin.sym} -300 200 0 0 {name=p11 lab=ph1}
+C {ipin.sym} -300 220 0 0 {name=p12 lab=ph1_b}
+C {ipin.sym} -300 240 0 0 {name=p13 lab=ph2}
+C {ipin.sym} -300 260 0 0 {name=p14 lab=ph2_b}
+C {ipin.sym} -300 280 0 0 {name=p15 lab=chop}
+C {ipin.sym} -300 300 0 0 {name=p16 lab=chop_b}
+C {ipin.sym} -300 320 0 0 {name=p17 lab=chd}
+C {ipin.sym} -300 340 0 0 {name=p18 lab=chx}
+C {ipin.sym} -300 360 0 0 {name=p19 lab=pre}
 T {bias from ib_ota} 0 360 0 0 0.4 0.4 {}
 C {sky130_fd_pr/nfet_01v8.sym} 100 460 0 0 {name=MB0 L=2 W=2.5 nf=1 mult=2 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
 C {lab_pin.sym} 120 430 2 1 {name=l1 sig_type=std_logic lab=ibias}
@@ -80,13 +87,13 @@ T {input pair and folded cascode} 0 880 0 0 0.4 0.4 {}
 C {sky130_fd_pr/nfet_01v8_lvt.sym} 100 980 0 0 {name=M1 L=2.5 W=100 nf=10 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8_lvt spiceprefix=X}
 C {lab_pin.sym} 120 950 2 1 {name=l40 sig_type=std_logic lab=fp}
 C {lab_pin.sym} 120 1010 2 1 {name=l41 sig_type=std_logic lab=tail}
-C {lab_pin.sym} 80 980 0 0 {name=l42 sig_type=std_logic lab=inp}
+C {lab_pin.sym} 80 980 0 0 {name=l42 sig_type=std_logic lab=g1}
 C {lab_pin.sym} 120 980 2 1 {name=l43 sig_type=std_logic lab=vssa}
 T {250 um2 for 0.5 mV offset sigma} 40 1030 0 0 0.2 0.2 {}
 C {sky130_fd_pr/nfet_01v8_lvt.sym} 460 980 0 0 {name=M2 L=2.5 W=100 nf=10 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8_lvt spiceprefix=X}
 C {lab_pin.sym} 480 950 2 1 {name=l44 sig_type=std_logic lab=fn}
 C {lab_pin.sym} 480 1010 2 1 {name=l45 sig_type=std_logic lab=tail}
-C {lab_pin.sym} 440 980 0 0 {name=l46 sig_type=std_logic lab=inn}
+C {lab_pin.sym} 440 980 0 0 {name=l46 sig_type=std_logic lab=g2}
 C {lab_pin.sym} 480 980 2 1 {name=l47 sig_type=std_logic lab=vssa}
 T {250 um2 for 0.5 mV offset sigma} 400 1030 0 0 0.2 0.2 {}
 C {sky130_fd_pr/nfet_01v8.sym} 820 980 0 0 {name=MT L=2 W=2.5 nf=1 mult=6 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
@@ -108,26 +115,26 @@ C {lab_pin.sym} 1520 980 0 0 {name=l58 sig_type=std_logic lab=ncm}
 C {lab_pin.sym} 1560 980 2 1 {name=l59 sig_type=std_logic lab=vdda}
 T {fold source 12 uA, set by the cmfb} 1480 1030 0 0 0.2 0.2 {}
 C {sky130_fd_pr/pfet_01v8.sym} 1900 980 0 0 {name=MPCP L=0.5 W=10 nf=2 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
-C {lab_pin.sym} 1920 950 2 1 {name=l60 sig_type=std_logic lab=fp}
+C {lab_pin.sym} 1920 950 2 1 {name=l60 sig_type=std_logic lab=cp}
 C {lab_pin.sym} 1920 1010 2 1 {name=l61 sig_type=std_logic lab=xp}
 C {lab_pin.sym} 1880 980 0 0 {name=l62 sig_type=std_logic lab=vbpc}
 C {lab_pin.sym} 1920 980 2 1 {name=l63 sig_type=std_logic lab=vdda}
 T {pcas} 1840 1030 0 0 0.2 0.2 {}
 C {sky130_fd_pr/pfet_01v8.sym} 2260 980 0 0 {name=MPCN L=0.5 W=10 nf=2 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
-C {lab_pin.sym} 2280 950 2 1 {name=l64 sig_type=std_logic lab=fn}
+C {lab_pin.sym} 2280 950 2 1 {name=l64 sig_type=std_logic lab=cn}
 C {lab_pin.sym} 2280 1010 2 1 {name=l65 sig_type=std_logic lab=xn}
 C {lab_pin.sym} 2240 980 0 0 {name=l66 sig_type=std_logic lab=vbpc}
 C {lab_pin.sym} 2280 980 2 1 {name=l67 sig_type=std_logic lab=vdda}
 T {pcas} 2200 1030 0 0 0.2 0.2 {}
 C {sky130_fd_pr/nfet_01v8.sym} 2620 980 0 0 {name=MNCP L=1 W=10 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
 C {lab_pin.sym} 2640 950 2 1 {name=l68 sig_type=std_logic lab=xp}
-C {lab_pin.sym} 2640 1010 2 1 {name=l69 sig_type=std_logic lab=sp}
+C {lab_pin.sym} 2640 1010 2 1 {name=l69 sig_type=std_logic lab=np}
 C {lab_pin.sym} 2600 980 0 0 {name=l70 sig_type=std_logic lab=vbnc}
 C {lab_pin.sym} 2640 980 2 1 {name=l71 sig_type=std_logic lab=vssa}
 T {ncas} 2560 1030 0 0 0.2 0.2 {}
 C {sky130_fd_pr/nfet_01v8.sym} 100 1240 0 0 {name=MNCN L=1 W=10 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
 C {lab_pin.sym} 120 1210 2 1 {name=l72 sig_type=std_logic lab=xn}
-C {lab_pin.sym} 120 1270 2 1 {name=l73 sig_type=std_logic lab=sn}
+C {lab_pin.sym} 120 1270 2 1 {name=l73 sig_type=std_logic lab=nn}
 C {lab_pin.sym} 80 1240 0 0 {name=l74 sig_type=std_logic lab=vbnc}
 C {lab_pin.sym} 120 1240 2 1 {name=l75 sig_type=std_logic lab=vssa}
 T {ncas} 40 1290 0 0 0.2 0.2 {}
@@ -241,11 +248,11 @@ C {lab_pin.sym} 480 2020 2 1 {name=l151 sig_type=std_logic lab=vssa}
 T {split compensation} 0 2180 0 0 0.4 0.4 {}
 C {sky130_fd_pr/cap_mim_m3_1.sym} 100 2280 0 0 {name=CCFP model=cap_mim_m3_1 W=21 L=21 MF=1 spiceprefix=X}
 C {lab_pin.sym} 100 2250 2 1 {name=l152 sig_type=std_logic lab=outp}
-C {lab_pin.sym} 100 2310 2 1 {name=l153 sig_type=std_logic lab=fp}
+C {lab_pin.sym} 100 2310 2 1 {name=l153 sig_type=std_logic lab=cp}
 T {2/3 of Cc to the folding node} 40 2330 0 0 0.2 0.2 {}
 C {sky130_fd_pr/cap_mim_m3_1.sym} 460 2280 0 0 {name=CCFN model=cap_mim_m3_1 W=21 L=21 MF=1 spiceprefix=X}
 C {lab_pin.sym} 460 2250 2 1 {name=l154 sig_type=std_logic lab=outn}
-C {lab_pin.sym} 460 2310 2 1 {name=l155 sig_type=std_logic lab=fn}
+C {lab_pin.sym} 460 2310 2 1 {name=l155 sig_type=std_logic lab=cn}
 T {2/3 of Cc to the folding node} 400 2330 0 0 0.2 0.2 {}
 C {sky130_fd_pr/cap_mim_m3_1.sym} 820 2280 0 0 {name=CCMP model=cap_mim_m3_1 W=15 L=15 MF=1 spiceprefix=X}
 C {lab_pin.sym} 820 2250 2 1 {name=l156 sig_type=std_logic lab=outp}
@@ -274,11 +281,11 @@ C {lab_pin.sym} 800 2540 0 0 {name=l169 sig_type=std_logic lab=ncm}
 C {lab_pin.sym} 840 2540 2 1 {name=l170 sig_type=std_logic lab=vdda}
 T {one fold unit} 760 2590 0 0 0.2 0.2 {}
 C {sky130_fd_pr/cap_mim_m3_1.sym} 1180 2540 0 0 {name=CCP model=cap_mim_m3_1 W=7 L=7 MF=1 spiceprefix=X}
-C {lab_pin.sym} 1180 2510 2 1 {name=l171 sig_type=std_logic lab=outp}
+C {lab_pin.sym} 1180 2510 2 1 {name=l171 sig_type=std_logic lab=cmsp}
 C {lab_pin.sym} 1180 2570 2 1 {name=l172 sig_type=std_logic lab=cmc}
 T {cm sense} 1120 2590 0 0 0.2 0.2 {}
 C {sky130_fd_pr/cap_mim_m3_1.sym} 1540 2540 0 0 {name=CCN model=cap_mim_m3_1 W=7 L=7 MF=1 spiceprefix=X}
-C {lab_pin.sym} 1540 2510 2 1 {name=l173 sig_type=std_logic lab=outn}
+C {lab_pin.sym} 1540 2510 2 1 {name=l173 sig_type=std_logic lab=cmsn}
 C {lab_pin.sym} 1540 2570 2 1 {name=l174 sig_type=std_logic lab=cmc}
 T {cm sense} 1480 2590 0 0 0.2 0.2 {}
 C {sky130_fd_pr/cap_mim_m3_1.sym} 1900 2540 0 0 {name=CSP model=cap_mim_m3_1 W=5 L=5 MF=1 spiceprefix=X}
@@ -306,11 +313,11 @@ C {lab_pin.sym} 440 2800 0 0 {name=l189 sig_type=std_logic lab=ph1}
 C {lab_pin.sym} 480 2800 2 1 {name=l190 sig_type=std_logic lab=vssa}
 C {sky130_fd_pr/nfet_01v8_lvt.sym} 820 2800 0 0 {name=MS3P L=0.15 W=1 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8_lvt spiceprefix=X}
 C {lab_pin.sym} 840 2770 2 1 {name=l191 sig_type=std_logic lab=ap}
-C {lab_pin.sym} 840 2830 2 1 {name=l192 sig_type=std_logic lab=outp}
+C {lab_pin.sym} 840 2830 2 1 {name=l192 sig_type=std_logic lab=cmsp}
 C {lab_pin.sym} 800 2800 0 0 {name=l193 sig_type=std_logic lab=ph2}
 C {lab_pin.sym} 840 2800 2 1 {name=l194 sig_type=std_logic lab=vssa}
 C {sky130_fd_pr/pfet_01v8.sym} 1180 2800 0 0 {name=MS3PP L=0.15 W=2 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
-C {lab_pin.sym} 1200 2770 2 1 {name=l195 sig_type=std_logic lab=outp}
+C {lab_pin.sym} 1200 2770 2 1 {name=l195 sig_type=std_logic lab=cmsp}
 C {lab_pin.sym} 1200 2830 2 1 {name=l196 sig_type=std_logic lab=ap}
 C {lab_pin.sym} 1160 2800 0 0 {name=l197 sig_type=std_logic lab=ph2_b}
 C {lab_pin.sym} 1200 2800 2 1 {name=l198 sig_type=std_logic lab=vdda}
@@ -336,11 +343,11 @@ C {lab_pin.sym} 2600 2800 0 0 {name=l213 sig_type=std_logic lab=ph1}
 C {lab_pin.sym} 2640 2800 2 1 {name=l214 sig_type=std_logic lab=vssa}
 C {sky130_fd_pr/nfet_01v8_lvt.sym} 100 3060 0 0 {name=MS3N L=0.15 W=1 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8_lvt spiceprefix=X}
 C {lab_pin.sym} 120 3030 2 1 {name=l215 sig_type=std_logic lab=an}
-C {lab_pin.sym} 120 3090 2 1 {name=l216 sig_type=std_logic lab=outn}
+C {lab_pin.sym} 120 3090 2 1 {name=l216 sig_type=std_logic lab=cmsn}
 C {lab_pin.sym} 80 3060 0 0 {name=l217 sig_type=std_logic lab=ph2}
 C {lab_pin.sym} 120 3060 2 1 {name=l218 sig_type=std_logic lab=vssa}
 C {sky130_fd_pr/pfet_01v8.sym} 460 3060 0 0 {name=MS3NP L=0.15 W=2 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
-C {lab_pin.sym} 480 3030 2 1 {name=l219 sig_type=std_logic lab=outn}
+C {lab_pin.sym} 480 3030 2 1 {name=l219 sig_type=std_logic lab=cmsn}
 C {lab_pin.sym} 480 3090 2 1 {name=l220 sig_type=std_logic lab=an}
 C {lab_pin.sym} 440 3060 0 0 {name=l221 sig_type=std_logic lab=ph2_b}
 C {lab_pin.sym} 480 3060 2 1 {name=l222 sig_type=std_logic lab=vdda}
@@ -349,34 +356,82 @@ C {lab_pin.sym} 840 3030 2 1 {name=l223 sig_type=std_logic lab=bn}
 C {lab_pin.sym} 840 3090 2 1 {name=l224 sig_type=std_logic lab=cmc}
 C {lab_pin.sym} 800 3060 0 0 {name=l225 sig_type=std_logic lab=ph2}
 C {lab_pin.sym} 840 3060 2 1 {name=l226 sig_type=std_logic lab=vssa}
-T {estimated wiring} 0 3220 0 0 0.4 0.4 {}
-C {capa.sym} 100 3320 0 0 {name=Cwire_fp m=1 value=10f footprint=1206 device="ceramic capacitor"}
-C {lab_pin.sym} 100 3290 2 1 {name=l227 sig_type=std_logic lab=fp}
-C {lab_pin.sym} 100 3350 2 1 {name=l228 sig_type=std_logic lab=vssa}
-C {capa.sym} 460 3320 0 0 {name=Cwire_fn m=1 value=10f footprint=1206 device="ceramic capacitor"}
-C {lab_pin.sym} 460 3290 2 1 {name=l229 sig_type=std_logic lab=fn}
-C {lab_pin.sym} 460 3350 2 1 {name=l230 sig_type=std_logic lab=vssa}
-C {capa.sym} 820 3320 0 0 {name=Cwire_xp m=1 value=5f footprint=1206 device="ceramic capacitor"}
-C {lab_pin.sym} 820 3290 2 1 {name=l231 sig_type=std_logic lab=xp}
-C {lab_pin.sym} 820 3350 2 1 {name=l232 sig_type=std_logic lab=vssa}
-C {capa.sym} 1180 3320 0 0 {name=Cwire_xn m=1 value=5f footprint=1206 device="ceramic capacitor"}
-C {lab_pin.sym} 1180 3290 2 1 {name=l233 sig_type=std_logic lab=xn}
-C {lab_pin.sym} 1180 3350 2 1 {name=l234 sig_type=std_logic lab=vssa}
-C {capa.sym} 1540 3320 0 0 {name=Cwire_outp m=1 value=10f footprint=1206 device="ceramic capacitor"}
-C {lab_pin.sym} 1540 3290 2 1 {name=l235 sig_type=std_logic lab=outp}
-C {lab_pin.sym} 1540 3350 2 1 {name=l236 sig_type=std_logic lab=vssa}
-C {capa.sym} 1900 3320 0 0 {name=Cwire_outn m=1 value=10f footprint=1206 device="ceramic capacitor"}
-C {lab_pin.sym} 1900 3290 2 1 {name=l237 sig_type=std_logic lab=outn}
-C {lab_pin.sym} 1900 3350 2 1 {name=l238 sig_type=std_logic lab=vssa}
-C {capa.sym} 2260 3320 0 0 {name=Cwire_gp m=1 value=5f footprint=1206 device="ceramic capacitor"}
-C {lab_pin.sym} 2260 3290 2 1 {name=l239 sig_type=std_logic lab=gp}
-C {lab_pin.sym} 2260 3350 2 1 {name=l240 sig_type=std_logic lab=vssa}
-C {capa.sym} 2620 3320 0 0 {name=Cwire_gn m=1 value=5f footprint=1206 device="ceramic capacitor"}
-C {lab_pin.sym} 2620 3290 2 1 {name=l241 sig_type=std_logic lab=gn}
-C {lab_pin.sym} 2620 3350 2 1 {name=l242 sig_type=std_logic lab=vssa}
-C {capa.sym} 100 3580 0 0 {name=Cwire_cmc m=1 value=5f footprint=1206 device="ceramic capacitor"}
-C {lab_pin.sym} 100 3550 2 1 {name=l243 sig_type=std_logic lab=cmc}
-C {lab_pin.sym} 100 3610 2 1 {name=l244 sig_type=std_logic lab=vssa}
-C {capa.sym} 460 3580 0 0 {name=Cwire_ncm m=1 value=10f footprint=1206 device="ceramic capacitor"}
-C {lab_pin.sym} 460 3550 2 1 {name=l245 sig_type=std_logic lab=ncm}
-C {lab_pin.sym} 460 3610 2 1 {name=l246 sig_type=std_logic lab=vssa}
+T {chopper and cmfb preset} 0 3220 0 0 0.4 0.4 {}
+C {sky130_fd_pr/nfet_01v8_lvt.sym} 100 3320 0 0 {name=CHI1 L=0.15 W=10 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8_lvt spiceprefix=X}
+C {lab_pin.sym} 120 3290 2 1 {name=l300 sig_type=std_logic lab=inp}
+C {lab_pin.sym} 120 3350 2 1 {name=l301 sig_type=std_logic lab=g1}
+C {lab_pin.sym} 80 3320 0 0 {name=l302 sig_type=std_logic lab=chd}
+C {lab_pin.sym} 120 3320 2 1 {name=l303 sig_type=std_logic lab=vssa}
+T {input chopper, direct; 10 um keeps its noise under the pair} 40 3370 0 0 0.2 0.2 {}
+C {sky130_fd_pr/nfet_01v8_lvt.sym} 460 3320 0 0 {name=CHI2 L=0.15 W=10 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8_lvt spiceprefix=X}
+C {lab_pin.sym} 480 3290 2 1 {name=l304 sig_type=std_logic lab=inn}
+C {lab_pin.sym} 480 3350 2 1 {name=l305 sig_type=std_logic lab=g2}
+C {lab_pin.sym} 440 3320 0 0 {name=l306 sig_type=std_logic lab=chd}
+C {lab_pin.sym} 480 3320 2 1 {name=l307 sig_type=std_logic lab=vssa}
+T {input chopper, direct} 400 3370 0 0 0.2 0.2 {}
+C {sky130_fd_pr/nfet_01v8_lvt.sym} 820 3320 0 0 {name=CHI3 L=0.15 W=10 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8_lvt spiceprefix=X}
+C {lab_pin.sym} 840 3290 2 1 {name=l308 sig_type=std_logic lab=inp}
+C {lab_pin.sym} 840 3350 2 1 {name=l309 sig_type=std_logic lab=g2}
+C {lab_pin.sym} 800 3320 0 0 {name=l310 sig_type=std_logic lab=chx}
+C {lab_pin.sym} 840 3320 2 1 {name=l311 sig_type=std_logic lab=vssa}
+T {input chopper, crossed} 760 3370 0 0 0.2 0.2 {}
+C {sky130_fd_pr/nfet_01v8_lvt.sym} 1180 3320 0 0 {name=CHI4 L=0.15 W=10 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8_lvt spiceprefix=X}
+C {lab_pin.sym} 1200 3290 2 1 {name=l312 sig_type=std_logic lab=inn}
+C {lab_pin.sym} 1200 3350 2 1 {name=l313 sig_type=std_logic lab=g1}
+C {lab_pin.sym} 1160 3320 0 0 {name=l314 sig_type=std_logic lab=chx}
+C {lab_pin.sym} 1200 3320 2 1 {name=l315 sig_type=std_logic lab=vssa}
+T {input chopper, crossed} 1120 3370 0 0 0.2 0.2 {}
+C {sky130_fd_pr/pfet_01v8.sym} 1540 3320 0 0 {name=CHF1 L=0.15 W=10 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
+C {lab_pin.sym} 1560 3290 2 1 {name=l316 sig_type=std_logic lab=cp}
+C {lab_pin.sym} 1560 3350 2 1 {name=l317 sig_type=std_logic lab=fp}
+C {lab_pin.sym} 1520 3320 0 0 {name=l318 sig_type=std_logic lab=chop}
+C {lab_pin.sym} 1560 3320 2 1 {name=l319 sig_type=std_logic lab=vdda}
+T {fold chopper, direct, on while chop is low} 1480 3370 0 0 0.2 0.2 {}
+C {sky130_fd_pr/pfet_01v8.sym} 1900 3320 0 0 {name=CHF2 L=0.15 W=10 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
+C {lab_pin.sym} 1920 3290 2 1 {name=l320 sig_type=std_logic lab=cn}
+C {lab_pin.sym} 1920 3350 2 1 {name=l321 sig_type=std_logic lab=fn}
+C {lab_pin.sym} 1880 3320 0 0 {name=l322 sig_type=std_logic lab=chop}
+C {lab_pin.sym} 1920 3320 2 1 {name=l323 sig_type=std_logic lab=vdda}
+T {fold chopper, direct} 1840 3370 0 0 0.2 0.2 {}
+C {sky130_fd_pr/pfet_01v8.sym} 2260 3320 0 0 {name=CHF3 L=0.15 W=10 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
+C {lab_pin.sym} 2280 3290 2 1 {name=l324 sig_type=std_logic lab=cn}
+C {lab_pin.sym} 2280 3350 2 1 {name=l325 sig_type=std_logic lab=fp}
+C {lab_pin.sym} 2240 3320 0 0 {name=l326 sig_type=std_logic lab=chop_b}
+C {lab_pin.sym} 2280 3320 2 1 {name=l327 sig_type=std_logic lab=vdda}
+T {fold chopper, crossed} 2200 3370 0 0 0.2 0.2 {}
+C {sky130_fd_pr/pfet_01v8.sym} 2620 3320 0 0 {name=CHF4 L=0.15 W=10 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
+C {lab_pin.sym} 2640 3290 2 1 {name=l328 sig_type=std_logic lab=cp}
+C {lab_pin.sym} 2640 3350 2 1 {name=l329 sig_type=std_logic lab=fn}
+C {lab_pin.sym} 2600 3320 0 0 {name=l330 sig_type=std_logic lab=chop_b}
+C {lab_pin.sym} 2640 3320 2 1 {name=l331 sig_type=std_logic lab=vdda}
+T {fold chopper, crossed} 2560 3370 0 0 0.2 0.2 {}
+C {sky130_fd_pr/nfet_01v8.sym} 100 3580 0 0 {name=CHS1 L=0.15 W=5 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+C {lab_pin.sym} 120 3550 2 1 {name=l332 sig_type=std_logic lab=np}
+C {lab_pin.sym} 120 3610 2 1 {name=l333 sig_type=std_logic lab=sp}
+C {lab_pin.sym} 80 3580 0 0 {name=l334 sig_type=std_logic lab=chop_b}
+C {lab_pin.sym} 120 3580 2 1 {name=l335 sig_type=std_logic lab=vssa}
+T {sink chopper, direct; small drop at 0.3 V} 40 3630 0 0 0.2 0.2 {}
+C {sky130_fd_pr/nfet_01v8.sym} 460 3580 0 0 {name=CHS2 L=0.15 W=5 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+C {lab_pin.sym} 480 3550 2 1 {name=l336 sig_type=std_logic lab=nn}
+C {lab_pin.sym} 480 3610 2 1 {name=l337 sig_type=std_logic lab=sn}
+C {lab_pin.sym} 440 3580 0 0 {name=l338 sig_type=std_logic lab=chop_b}
+C {lab_pin.sym} 480 3580 2 1 {name=l339 sig_type=std_logic lab=vssa}
+T {sink chopper, direct} 400 3630 0 0 0.2 0.2 {}
+C {sky130_fd_pr/nfet_01v8.sym} 820 3580 0 0 {name=CHS3 L=0.15 W=5 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+C {lab_pin.sym} 840 3550 2 1 {name=l340 sig_type=std_logic lab=nn}
+C {lab_pin.sym} 840 3610 2 1 {name=l341 sig_type=std_logic lab=sp}
+C {lab_pin.sym} 800 3580 0 0 {name=l342 sig_type=std_logic lab=chop}
+C {lab_pin.sym} 840 3580 2 1 {name=l343 sig_type=std_logic lab=vssa}
+T {sink chopper, crossed} 760 3630 0 0 0.2 0.2 {}
+C {sky130_fd_pr/nfet_01v8.sym} 1180 3580 0 0 {name=CHS4 L=0.15 W=5 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+C {lab_pin.sym} 1200 3550 2 1 {name=l344 sig_type=std_logic lab=np}
+C {lab_pin.sym} 1200 3610 2 1 {name=l345 sig_type=std_logic lab=sn}
+C {lab_pin.sym} 1160 3580 0 0 {name=l346 sig_type=std_logic lab=chop}
+C {lab_pin.sym} 1200 3580 2 1 {name=l347 sig_type=std_logic lab=vssa}
+T {sink chopper, crossed} 1120 3630 0 0 0.2 0.2 {}
+C {sky130_fd_pr/nfet_01v8_lvt.sym} 1540 3580 0 0 {name=MPRE L=0.15 W=1 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8_lvt spiceprefix=X}
+C {lab_pin.sym} 1560 3550 2 1 {name=l348 sig_type=std_logic lab=cmc}
+C {lab_pin.sym} 1560 3610 2 1 {name=l349 sig_type=std_logic lab=vbcm}
+C {lab_pin.sym} 1520 3580 0 0 {name=l350 sig_type=std_logic lab=pre}
+C {lab_pin.sym} 1560 3580 2 1 {name=l351 sig_type=std_logic lab=vssa}
+T {cmfb preset, as the refresh switches} 1480 3630 0 0 0.2 0.2 {}
