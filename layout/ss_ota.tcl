@@ -32,13 +32,15 @@ set res_l 108
 # grid
 set riser 0.6
 set gap 0.4
-set track_pitch 0.8
-set track_width 0.4
+set track_pitch 0.85
+set track_width 0.5
 
 # nets
+# The resistors' tracks sit lowest, so that their metal 4 risers from below stop short of
+# every metal 4 riser that comes down from the top row.
 set tracks {
-    vssa ibias tail g1 g2 inp inn sp sn np nn chd chx
-    vbnc xp xn outp outn vbp scm scmr ncm cmc vbcm pre
+    vssa scm scmr ibias tail g1 g2 inp inn sp sn np nn chd chx
+    vbnc xp xn outp outn vbp ncm cmc vbcm pre
     ph1 ph2 ap bp an bn cmsp cmsn vcm ph1_b ph2_b gp gn
     fp fn cp cn chop chop_b vbpc vdda
 }
@@ -104,8 +106,10 @@ set cursor(-1) 0.0
 set cursor(1) 0.0
 set edge(-1) 0.0
 set edge(1) 0.0
+set reach(-1) 0.0
+set reach(1) 0.0
 proc mos {side model w l left gate right} {
-    global cursor edge riser gap
+    global cursor edge riser gap reach
     set half [expr {$l / 2.0 + 0.145 + $riser + 0.25 + $gap / 2.0}]
     set x [expr {$cursor($side) + $half}]
     set cursor($side) [expr {$cursor($side) + 2 * $half}]
@@ -130,6 +134,7 @@ proc mos {side model w l left gate right} {
     }
     place $cell $x $y
     set top [expr {$side < 0 ? 2 : 4}]
+    if {$side * $far > $side * $reach($side)} { set reach($side) $far }
 
     # gate
     pad metal1 $x $gy 0.5
@@ -191,14 +196,14 @@ proc ring {x1 y1 x2 y2 diff cont} {
 
 # channel
 set ntracks [llength $tracks]
-set channel_top [expr {$ntracks * $track_pitch + 0.4}]
-set edge(-1) -1.0
+set channel_top [expr {$ntracks * $track_pitch + 0.45}]
+set edge(-1) -2.5
 set edge(1) [expr {$channel_top + 2.5}]
 proc track_y {net} {
     global tracks track_pitch
     set i [lsearch $tracks $net]
     if {$i < 0} { error "no track for $net" }
-    return [expr {0.6 + $i * $track_pitch}]
+    return [expr {0.65 + $i * $track_pitch}]
 }
 
 # bottom row, mirrored about the middle of the input pair
@@ -263,6 +268,7 @@ nmos $nl $sw_w $sw_l cmc ph2 bn
 nmos $nl $sw_w $sw_l bn ph1 vbcm
 nmos $nl $sw_w $sw_l cmsn ph2 an
 nmos $nl $sw_w $sw_l an ph1 vcm
+skip -1 2.0
 set bottom_end $cursor(-1)
 
 # top row: p-channel devices in one n-well
@@ -301,6 +307,8 @@ pmos $p $swp_w $swp_l cmsn ph2_b an
 pmos $p $swp_w $swp_l an ph1_b vcm
 skip 1 2.0
 set nwell_x2 $cursor(1)
+skip 1 1.4
+set chain_x1 $cursor(1)
 skip 1 2.0
 
 # pseudo-resistor chains, n-channel, outside the well
@@ -312,15 +320,25 @@ set chain [list vbp rn0 rn1 rn2 rn3 rn4 gn]
 for {set i 0} {$i < $pres_units} {incr i} {
     mos 1 $n $pres_w $pres_l [lindex $chain $i] vdda [lindex $chain [expr {$i + 1}]]
 }
+skip 1 2.0
 set top_end $cursor(1)
 
 # n-well and its tap ring around the p-channel devices
 set well_y1 [expr {$channel_top + 0.5}]
-set well_y2 [expr {$edge(1) + 13.5}]
+set well_y2 [expr {$reach(1) + 1.5}]
 rect nwell [expr {$nwell_x1 - 0.4}] [expr {$well_y1 - 0.4}] [expr {$nwell_x2 + 0.4}] [expr {$well_y2 + 0.4}]
 ring $nwell_x1 $well_y1 $nwell_x2 $well_y2 nsubdiff nsubdiffcont
 stack [expr {$nwell_x1 + 0.5}] [expr {$well_y1 + 0.5}] 1 4
 tap vdda [expr {$nwell_x1 + 0.5}] [expr {$well_y1 + 0.5}] 4
+
+# substrate taps along both rows of n-channel devices
+set sub_low [expr {$reach(-1) - 1.5}]
+ring 0.0 $sub_low $bottom_end -0.5 psubdiff psubdiffcont
+stack 0.5 -1.0 1 2
+tap vssa 0.5 -1.0 2
+ring $chain_x1 $well_y1 $top_end $well_y2 psubdiff psubdiffcont
+stack [expr {$chain_x1 + 0.5}] [expr {$well_y1 + 0.5}] 1 4
+tap vssa [expr {$chain_x1 + 0.5}] [expr {$well_y1 + 0.5}] 4
 
 # Capacitors at the right end: the outp side above the channel, the outn side mirrored below.
 # Those above are taken down on metal 4; those below come up on metal 2 like the bottom row.
@@ -341,9 +359,9 @@ proc cap {c top bottom side} {
         rect metal4 [expr {$xb - 0.24}] [expr {$cy - $h}] [expr {$xb + 0.24}] [expr {$cy - $h - 0.2}]
         tap $bottom $xb [expr {$cy - $h - 0.2}] 4
     } else {
-        set cy [expr {$edge(-1) - 1.0 - $h - 0.2}]
+        set cy [expr {$edge(-1) - 2.2 - $h - 0.2}]
         place $cell $cx $cy
-        set ys [expr {$cy + $h + 0.2 + 0.65}]
+        set ys [expr {$cy + $h + 0.2 + 1.8}]
         rect metal4 [expr {$xt - 0.5}] [expr {$cy + $h - 0.5}] [expr {$xt + 0.5}] [expr {$ys + 0.25}]
         stack $xt $ys 2 4
         tap $top $xt $ys 2
@@ -367,7 +385,7 @@ cap $ccs cmsn cmc -1
 cap $csr an bn -1
 
 # poly resistors along the bottom, taken up on metal 4 across the bottom row
-set res_y [expr {$edge(-1) - 16.0}]
+set res_y [expr {$sub_low - 3.0}]
 set res_cell [gen sky130_fd_pr__res_high_po_0p35 w 0.35 l $res_l guard 0 nx 1]
 set res_half [expr {$res_l / 2.0 + 1.0}]
 set rx 4.0
@@ -383,7 +401,7 @@ foreach hot {scmr scm} {
 
 # substrate ring around the whole cell, joined to vssa at the left end of its track
 set sub_x1 -3.0
-set sub_y1 [expr {min($res_y - 3.0, $edge(-1) - $ccf - 5.0)}]
+set sub_y1 [expr {min($res_y - 3.0, $edge(-1) - $ccf - 6.0)}]
 set sub_x2 [expr {$cap_end + 1.0}]
 set sub_y2 [expr {$edge(1) + $ccf + 3.0}]
 if {$well_y2 + 2.0 > $sub_y2} { set sub_y2 [expr {$well_y2 + 2.0}] }
@@ -392,11 +410,20 @@ stack [expr {$sub_x1 + 0.5}] [track_y vssa] 1 3
 tap vssa [expr {$sub_x1 + 0.5}] [track_y vssa] 3
 
 # channel: one metal 3 track a net, risers of 0.3 um, vias at the track
+set risers {}
 foreach t $taps {
     lassign $t net x y layer
     set yt [track_y $net]
     lappend span($net) $x
     if {$layer == 3} continue
+    foreach r $risers {
+        lassign $r net2 x2 y2 yt2 layer2
+        if {$layer2 != $layer || $net2 eq $net || abs($x2 - $x) >= 0.8} continue
+        if {min($y, $yt) - 0.55 < max($y2, $yt2) && min($y2, $yt2) - 0.55 < max($y, $yt)} {
+            error "risers of $net and $net2 meet at x = $x on metal $layer"
+        }
+    }
+    lappend risers [list $net $x $y $yt $layer]
     rect metal$layer [expr {$x - 0.15}] $y [expr {$x + 0.15}] $yt
     if {$layer == 2} { stack $x $yt 2 3 } else { stack $x $yt 3 4 }
 }
