@@ -20,7 +20,7 @@ xphase vdda vssa clk ph1 ph1_b ph1e ph1e_b ph2 ph2_b stb stb_b ss_phase_gen
 
 * the OTA's own supply current is read in vmeas_ota
 vmeas_ota vdda vdda_ota 0
-xota vdda_ota vssa ib_ota inp inn outp outn vcm ph1 ph1_b ph2 ph2_b ss_ota
+xota vdda_ota vssa ib_ota inp inn outp outn outp outn vcm ph1 ph1_b ph2 ph2_b vssa vdda_ota vdda_ota vssa vssa ss_ota
 
 * idle: Ci shorted by its reset switch; the parking switches to vcm are on only in run 2
 ven en_src 0 {vdd}

@@ -25,7 +25,7 @@ rph1b ph1b_src ph1_b 1k
 
 * the OTA's own supply current is read in vmeas_ota
 vmeas_ota vdda vdda_ota 0
-xota vdda_ota vssa ib_ota inp inn outp outn vcm ph1 ph1_b ph2 ph2_b ss_ota
+xota vdda_ota vssa ib_ota inp inn outp outn outp outn vcm ph1 ph1_b ph2 ph2_b vssa vdda_ota vdda_ota vssa vssa ss_ota
 
 * Cs (1 pF) and Ci (2 pF) per side, with a differential test signal on the Cs input plates
 vsig_p sig_p incm dc 0 ac 0.5

@@ -24,7 +24,7 @@ vph1b ph1b_src 0 {vdd}
 rph1b ph1b_src ph1_b 1k
 
 * noise reference in series with one OTA input, so the input-referred density is the OTA's own
-xota vdda vssa ib_ota inp inn outp outn vcm ph1 ph1_b ph2 ph2_b ss_ota
+xota vdda vssa ib_ota inp inn outp outn outp outn vcm ph1 ph1_b ph2 ph2_b vssa vdda vdda vssa vssa ss_ota
 vnoise_ref sum_n inn dc 0 ac 1
 
 * Cs (1 pF) and Ci (2 pF) per side

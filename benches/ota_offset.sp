@@ -24,7 +24,7 @@ vph1b ph1b_src 0 {vdd}
 rph1b ph1b_src ph1_b 1k
 
 vmeas_ota vdda vdda_ota 0
-xota vdda_ota vssa ib_ota inp inn outp outn vcm ph1 ph1_b ph2 ph2_b ss_ota
+xota vdda_ota vssa ib_ota inp inn outp outn outp outn vcm ph1 ph1_b ph2 ph2_b vssa vdda_ota vdda_ota vssa vssa ss_ota
 
 * Cs (1 pF) and Ci (2 pF) per side
 xcs_p incm inn sky130_fd_pr__cap_mim_m3_1 W=22.2 L=22.2 MF=1

@@ -22,7 +22,7 @@ rph1 ph1_src ph1 1k
 vph1b ph1b_src 0 {vdd}
 rph1b ph1b_src ph1_b 1k
 
-xota vdda vssa ib_ota inp inn oap oan vcm ph1 ph1_b ph2 ph2_b ss_ota
+xota vdda vssa ib_ota inp inn oap oan oap oan vcm ph1 ph1_b ph2 ph2_b vssa vdda vdda vssa vssa ss_ota
 
 * loop break at the outputs: series voltage and shunt current injection, run one at a time
 vprobe_p outp oap dc 0 ac {inject_v}

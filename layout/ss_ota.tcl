@@ -206,7 +206,8 @@ proc track_y {net} {
     return [expr {0.65 + $i * $track_pitch}]
 }
 
-# bottom row, mirrored about the middle of the input pair
+# Bottom row: bias, sinks, tail halves either side of the input pair, cascodes and output
+# devices next to the capacitors, CMFB switches last, beside their capacitors.
 proc nmos {args} { mos -1 {*}$args }
 proc pmos {args} { mos 1 {*}$args }
 set n nfet_01v8
@@ -219,16 +220,8 @@ foreach u {1 2} { nmos $n $bias_w $bias_l vssa ibias vbp }
 nmos $n $bias_w $bias_l vssa ibias vbpc
 nmos $n $nb2_w $nb2_l vssa vbnc vbnc
 nmos $nl $cmr_w $cmr_l scmr vbcm vbcm
-nmos $nl $cmr_w $cmr_l scm cmc ncm
-nmos $nl $pre_w $pre_l vbcm pre cmc
 
-# cmfb switches, outp side
-nmos $nl $sw_w $sw_l vcm ph1 ap
-nmos $nl $sw_w $sw_l ap ph2 cmsp
-nmos $nl $sw_w $sw_l vbcm ph1 bp
-nmos $nl $sw_w $sw_l bp ph2 cmc
-
-# sinks and tail, interleaved, with the sink chopper
+# sinks interleaved, then the sink chopper
 ndummy -1 $n $sink_w $sink_l
 for {set i 0} {$i < $sink_units} {incr i} {
     nmos $n $sink_w $sink_l vssa ibias sp
@@ -239,18 +232,20 @@ nmos $n $chs_w $chs_l sp chop_b np
 nmos $n $chs_w $chs_l sp chop nn
 nmos $n $chs_w $chs_l sn chop np
 nmos $n $chs_w $chs_l sn chop_b nn
-for {set i 0} {$i < $tail_units / 2} {incr i} { nmos $n $tail_w $tail_l vssa ibias tail }
 
-# input chopper and pair, common centroid (ABBA)
+# input pair, common centroid (ABBA), between the tail halves and the input chopper
+for {set i 0} {$i < $tail_units / 2} {incr i} { nmos $n $tail_w $tail_l vssa ibias tail }
 nmos $nl $chi_w $chi_l inp chd g1
 nmos $nl $chi_w $chi_l inn chx g1
 ndummy -1 $nl $pair_w $pair_l
+set pair_x1 $cursor(-1)
 for {set i 0} {$i < $pair_units / 2} {incr i} {
     nmos $nl $pair_w $pair_l fp g1 tail
     nmos $nl $pair_w $pair_l tail g2 fn
     nmos $nl $pair_w $pair_l fn g2 tail
     nmos $nl $pair_w $pair_l tail g1 fp
 }
+set pair_x2 $cursor(-1)
 ndummy -1 $nl $pair_w $pair_l
 nmos $nl $chi_w $chi_l g2 chx inp
 nmos $nl $chi_w $chi_l g2 chd inn
@@ -259,11 +254,17 @@ for {set i 0} {$i < $tail_units / 2} {incr i} { nmos $n $tail_w $tail_l tail ibi
 # cascodes and output devices, common centroid
 nmos $n $ncas_w $ncas_l np vbnc xp
 nmos $n $ncas_w $ncas_l xn vbnc nn
-for {set i 0} {$i < $nout_units / 2} {incr i} { nmos $n [expr {$nout_w}] $nout_l vssa xp outp }
-for {set i 0} {$i < $nout_units} {incr i} { nmos $n [expr {$nout_w}] $nout_l vssa xn outn }
-for {set i 0} {$i < $nout_units / 2} {incr i} { nmos $n [expr {$nout_w}] $nout_l vssa xp outp }
+for {set i 0} {$i < $nout_units / 2} {incr i} { nmos $n $nout_w $nout_l vssa xp outp }
+for {set i 0} {$i < $nout_units} {incr i} { nmos $n $nout_w $nout_l vssa xn outn }
+for {set i 0} {$i < $nout_units / 2} {incr i} { nmos $n $nout_w $nout_l vssa xp outp }
 
-# cmfb switches, outn side
+# CMFB: control device, preset and the switches of both sides, mirrored
+nmos $nl $cmr_w $cmr_l scm cmc ncm
+nmos $nl $pre_w $pre_l vbcm pre cmc
+nmos $nl $sw_w $sw_l vcm ph1 ap
+nmos $nl $sw_w $sw_l ap ph2 cmsp
+nmos $nl $sw_w $sw_l vbcm ph1 bp
+nmos $nl $sw_w $sw_l bp ph2 cmc
 nmos $nl $sw_w $sw_l cmc ph2 bn
 nmos $nl $sw_w $sw_l bn ph1 vbcm
 nmos $nl $sw_w $sw_l cmsn ph2 an
@@ -271,19 +272,42 @@ nmos $nl $sw_w $sw_l an ph1 vcm
 skip -1 2.0
 set bottom_end $cursor(-1)
 
-# top row: p-channel devices in one n-well
+# Top row: bias p-channel devices in a well of their own, the pseudo-resistor chains,
+# then one well over the fold sources, fold chopper, cascodes and output devices.
+set wells {}
+set subs {}
 skip 1 2.0
-set nwell_x1 $cursor(1)
+set x1 $cursor(1)
 skip 1 2.0
 foreach u {1 2} { pmos $p $pb_w $pb_l vdda vbp vbp }
 pmos $p $pb_w $pb_l vdda vbp vbnc
 pmos $p $pb_w $pb_l vdda vbp vbcm
 pmos $p $pb3_w $pb3_l vdda vbpc vbpc
-pmos $p $pcm_w $pcm_l vdda ncm ncm
-pmos $p $swp_w $swp_l vcm ph1_b ap
-pmos $p $swp_w $swp_l ap ph2_b cmsp
+skip 1 2.0
+lappend wells $x1 $cursor(1)
 
-# fold sources, interleaved, then the fold chopper and the cascodes
+skip 1 1.4
+set x1 $cursor(1)
+skip 1 2.0
+set chain [list vbp rp0 rp1 rp2 rp3 rp4 gp]
+for {set i 0} {$i < $pres_units} {incr i} {
+    mos 1 $n $pres_w $pres_l [lindex $chain $i] vdda [lindex $chain [expr {$i + 1}]]
+}
+set chain [list vbp rn0 rn1 rn2 rn3 rn4 gn]
+for {set i 0} {$i < $pres_units} {incr i} {
+    mos 1 $n $pres_w $pres_l [lindex $chain $i] vdda [lindex $chain [expr {$i + 1}]]
+}
+skip 1 2.0
+lappend subs $x1 $cursor(1)
+
+# fold sources over the input pair where there is room, the CMFB's fold replica beside them
+skip 1 1.4
+set fold_half [expr {($fold_units * 2 + 3) * ($fold_l + 2.39) / 2.0}]
+set target [expr {($pair_x1 + $pair_x2) / 2.0 - $fold_half - 2.0}]
+if {$cursor(1) < $target} { set cursor(1) $target }
+set x1 $cursor(1)
+skip 1 2.0
+pmos $p $pcm_w $pcm_l vdda ncm ncm
 pdummy 1 $p $fold_w $fold_l
 for {set i 0} {$i < $fold_units} {incr i} {
     pmos $p $fold_w $fold_l vdda ncm fp
@@ -294,51 +318,39 @@ pmos $p $chf_w $chf_l fp chop cp
 pmos $p $chf_w $chf_l fp chop_b cn
 pmos $p $chf_w $chf_l fn chop_b cp
 pmos $p $chf_w $chf_l fn chop cn
-for {set i 0} {$i < $pcas_units / 2} {incr i} { pmos $p [expr {$pcas_w}] $pcas_l cp vbpc xp }
-for {set i 0} {$i < $pcas_units} {incr i} { pmos $p [expr {$pcas_w}] $pcas_l cn vbpc xn }
-for {set i 0} {$i < $pcas_units / 2} {incr i} { pmos $p [expr {$pcas_w}] $pcas_l cp vbpc xp }
-
-# output devices
+for {set i 0} {$i < $pcas_units / 2} {incr i} { pmos $p $pcas_w $pcas_l cp vbpc xp }
+for {set i 0} {$i < $pcas_units} {incr i} { pmos $p $pcas_w $pcas_l cn vbpc xn }
+for {set i 0} {$i < $pcas_units / 2} {incr i} { pmos $p $pcas_w $pcas_l cp vbpc xp }
 for {set i 0} {$i < $pout_units} {incr i} {
     pmos $p $pout_w $pout_l vdda gp outp
     pmos $p $pout_w $pout_l vdda gn outn
 }
+pmos $p $swp_w $swp_l vcm ph1_b ap
+pmos $p $swp_w $swp_l ap ph2_b cmsp
 pmos $p $swp_w $swp_l cmsn ph2_b an
 pmos $p $swp_w $swp_l an ph1_b vcm
 skip 1 2.0
-set nwell_x2 $cursor(1)
-skip 1 1.4
-set chain_x1 $cursor(1)
-skip 1 2.0
-
-# pseudo-resistor chains, n-channel, outside the well
-set chain [list vbp rp0 rp1 rp2 rp3 rp4 gp]
-for {set i 0} {$i < $pres_units} {incr i} {
-    mos 1 $n $pres_w $pres_l [lindex $chain $i] vdda [lindex $chain [expr {$i + 1}]]
-}
-set chain [list vbp rn0 rn1 rn2 rn3 rn4 gn]
-for {set i 0} {$i < $pres_units} {incr i} {
-    mos 1 $n $pres_w $pres_l [lindex $chain $i] vdda [lindex $chain [expr {$i + 1}]]
-}
-skip 1 2.0
+lappend wells $x1 $cursor(1)
 set top_end $cursor(1)
 
-# n-well and its tap ring around the p-channel devices
+# n-wells with their tap rings, substrate ring around the chains and along the bottom row
 set well_y1 [expr {$channel_top + 0.5}]
 set well_y2 [expr {$reach(1) + 1.5}]
-rect nwell [expr {$nwell_x1 - 0.4}] [expr {$well_y1 - 0.4}] [expr {$nwell_x2 + 0.4}] [expr {$well_y2 + 0.4}]
-ring $nwell_x1 $well_y1 $nwell_x2 $well_y2 nsubdiff nsubdiffcont
-stack [expr {$nwell_x1 + 0.5}] [expr {$well_y1 + 0.5}] 1 4
-tap vdda [expr {$nwell_x1 + 0.5}] [expr {$well_y1 + 0.5}] 4
-
-# substrate taps along both rows of n-channel devices
+foreach {x1 x2} $wells {
+    rect nwell [expr {$x1 - 0.4}] [expr {$well_y1 - 0.4}] [expr {$x2 + 0.4}] [expr {$well_y2 + 0.4}]
+    ring $x1 $well_y1 $x2 $well_y2 nsubdiff nsubdiffcont
+    stack [expr {$x1 + 0.5}] [expr {$well_y1 + 0.5}] 1 4
+    tap vdda [expr {$x1 + 0.5}] [expr {$well_y1 + 0.5}] 4
+}
+foreach {x1 x2} $subs {
+    ring $x1 $well_y1 $x2 $well_y2 psubdiff psubdiffcont
+    stack [expr {$x1 + 0.5}] [expr {$well_y1 + 0.5}] 1 4
+    tap vssa [expr {$x1 + 0.5}] [expr {$well_y1 + 0.5}] 4
+}
 set sub_low [expr {$reach(-1) - 1.5}]
 ring 0.0 $sub_low $bottom_end -0.5 psubdiff psubdiffcont
 stack 0.5 -1.0 1 2
 tap vssa 0.5 -1.0 2
-ring $chain_x1 $well_y1 $top_end $well_y2 psubdiff psubdiffcont
-stack [expr {$chain_x1 + 0.5}] [expr {$well_y1 + 0.5}] 1 4
-tap vssa [expr {$chain_x1 + 0.5}] [expr {$well_y1 + 0.5}] 4
 
 # Capacitors at the right end: the outp side above the channel, the outn side mirrored below.
 # Those above are taken down on metal 4; those below come up on metal 2 like the bottom row.

@@ -83,7 +83,8 @@ xtv1n vdda vssa tb1n vcm t1_b t1 ss_tg
 xtv0n vdda vssa tb0n vcm t0_b t0 ss_tg
 
 * amplifier
-xota vdda vssa ibias sump sumn outp outn vcm ph1 ph1_b ph2 ph2_b ss_ota
+* chopper held in its direct state; the CMFB senses the output pins
+xota vdda vssa ibias sump sumn outp outn outp outn vcm ph1 ph1_b ph2 ph2_b vssa vdda vdda vssa vssa ss_ota
 
 * estimated wiring
 cwire_sump sump vssa 20f
