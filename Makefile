@@ -4,7 +4,7 @@ XSCHEMRC := $(PDK_ROOT)/sky130A/libs.tech/xschem/xschemrc
 CELLS := $(basename $(notdir $(wildcard cells/*.sch)))
 NETLISTS := $(CELLS:%=build/cells/%.spice)
 
-.PHONY: all deps netlist rtl test convert clean
+.PHONY: all deps netlist rtl layout test convert clean
 
 all: netlist rtl
 
@@ -22,6 +22,17 @@ build/cells/%.spice: cells/%.sch
 	@mkdir -p build/cells $(HOME)/.xschem
 	xschem -n -s -q -x --rcfile $(XSCHEMRC) --tcl 'set top_is_subckt 1; set undo_type memory' -o build/cells $<
 	@grep -q '^\.subckt $* ' $@ && grep -q '^\.ends' $@ || { echo "netlist of $* is not a whole .subckt $*"; rm -f $@; exit 1; }
+
+# Magic draws the OTA from its script; a script error leaves no GDS behind.
+MAGICRC := $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc
+layout: build/layout/ss_ota.gds
+
+build/layout/%.gds: layout/%.tcl
+	@mkdir -p build/layout
+	@rm -f $@
+	magic -dnull -noconsole -rcfile $(MAGICRC) $< < /dev/null > build/layout/$*.log 2>&1 || { tail -5 build/layout/$*.log; exit 1; }
+	@test -s $@ || { grep -i error build/layout/$*.log; echo "no GDS for $*"; exit 1; }
+	@tail -1 build/layout/$*.log
 
 clean:
 	rm -rf build
