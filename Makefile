@@ -6,7 +6,7 @@ NETLISTS := $(CELLS:%=build/cells/%.spice)
 
 .PHONY: all deps netlist rtl layout test convert clean
 
-all: netlist rtl
+all: netlist rtl layout
 
 deps: build/deps.stamp
 

@@ -249,11 +249,11 @@ T {split compensation} 0 2180 0 0 0.4 0.4 {}
 C {sky130_fd_pr/cap_mim_m3_1.sym} 100 2280 0 0 {name=CCFP model=cap_mim_m3_1 W=21 L=21 MF=1 spiceprefix=X}
 C {lab_pin.sym} 100 2250 2 1 {name=l152 sig_type=std_logic lab=outp}
 C {lab_pin.sym} 100 2310 2 1 {name=l153 sig_type=std_logic lab=cp}
-T {2/3 of Cc to the folding node} 40 2330 0 0 0.2 0.2 {}
+T {2/3 of Cc to the cascode source} 40 2330 0 0 0.2 0.2 {}
 C {sky130_fd_pr/cap_mim_m3_1.sym} 460 2280 0 0 {name=CCFN model=cap_mim_m3_1 W=21 L=21 MF=1 spiceprefix=X}
 C {lab_pin.sym} 460 2250 2 1 {name=l154 sig_type=std_logic lab=outn}
 C {lab_pin.sym} 460 2310 2 1 {name=l155 sig_type=std_logic lab=cn}
-T {2/3 of Cc to the folding node} 400 2330 0 0 0.2 0.2 {}
+T {2/3 of Cc to the cascode source} 400 2330 0 0 0.2 0.2 {}
 C {sky130_fd_pr/cap_mim_m3_1.sym} 820 2280 0 0 {name=CCMP model=cap_mim_m3_1 W=15 L=15 MF=1 spiceprefix=X}
 C {lab_pin.sym} 820 2250 2 1 {name=l156 sig_type=std_logic lab=outp}
 C {lab_pin.sym} 820 2310 2 1 {name=l157 sig_type=std_logic lab=xp}
