@@ -1,6 +1,6 @@
 # ss_ota layout: two device rows around one routing channel, capacitors at the right end
 
-# sizes, from cells/ss_ota.sch
+# sizes, from cells/ss_ota.sch; every finger is drawn as a unit device, units = nf or m there
 set pair_w 10.0;   set pair_l 2.5;  set pair_units 10
 set tail_w 2.5;    set tail_l 2;    set tail_units 6
 set sink_w 2.5;    set sink_l 2;    set sink_units 3
@@ -113,6 +113,7 @@ proc mos {side model w l left gate right} {
     set half [expr {$l / 2.0 + 0.145 + $riser + 0.25 + $gap / 2.0}]
     set x [expr {$cursor($side) + $half}]
     set cursor($side) [expr {$cursor($side) + 2 * $half}]
+    # contact strip and gate pad offsets of the PDK's one-finger devices
     set strip [expr {$l / 2.0 + 0.145}]
     set xr [expr {$strip + $riser}]
     set shift [expr {[string match p* $model] ? 0.18 : 0.155}]
@@ -124,7 +125,6 @@ proc mos {side model w l left gate right} {
         set far [expr {$y - $w / 2.0 - $shift}]
         set gy [expr {$y + $w / 2.0 + $inner + 0.25}]
         set jy [expr {$far + 0.25}]
-        set top 1
     } else {
         set cell [gen sky130_fd_pr__$model w $w l $l nf 1 m 1 guard 0 topc 0 botc 1]
         set y [expr {$edge(1) + ($w / 2.0 + $inner + 0.5)}]
@@ -169,7 +169,7 @@ proc skip {side width} {
 proc ndummy {side model w l} { mos $side $model $w $l vssa vssa vssa }
 proc pdummy {side model w l} { mos $side $model $w $l vdda vdda vdda }
 
-# tap ring on the four sides of a box, contacts on the outer half and metal 1 on the inner half
+# tap ring, 1 um wide on the four sides of a box, contacted up to metal 1 all round
 proc ring {x1 y1 x2 y2 diff cont} {
     foreach {a b c d} [list $x1 $y1 $x2 [expr {$y1 + 1}] $x1 [expr {$y2 - 1}] $x2 $y2 \
             $x1 $y1 [expr {$x1 + 1}] $y2 [expr {$x2 - 1}] $y1 $x2 $y2] {
