@@ -36,13 +36,14 @@ set track_pitch 0.85
 set track_width 0.5
 
 # nets
-# The resistors' tracks sit lowest, so that their metal 4 risers from below stop short of
-# every metal 4 riser that comes down from the top row.
+# The resistors' tracks sit low, so that their metal 4 risers from below stop short of every
+# metal 4 riser that comes down from the top row. cmc sits lowest of all: its riser from the
+# ph2 switches then runs beside their gate riser for a few um only, because 2.5 fF from ph2
+# onto cmc slowed the CMFB's recovery by more than half.
 set tracks {
-    vssa scm scmr ibias tail g1 g2 inp inn sp sn np nn chd chx
-    vbnc xp xn outp outn vbp ncm cmc vbcm pre
-    ph1 ph2 ap bp an bn cmsp cmsn vcm ph1_b ph2_b gp gn
-    fp fn cp cn chop chop_b vbpc vdda
+    vssa cmc scm scmr ibias tail g1 g2 inp inn sp sn np nn chd chx
+    pre ph1 ph2 ph1_b ph2_b chop chop_b vcm vbnc xp xn outp outn ncm vbp
+    cmsp ap bp vbcm an bn cmsn vbpc gp gn fp fn cp cn vdda
 }
 set local_nets {rp0 rp1 rp2 rp3 rp4 rn0 rn1 rn2 rn3 rn4}
 
@@ -382,19 +383,21 @@ proc cap {c top bottom side} {
         tap $bottom $xb $ys 2
     }
 }
+# CMFB capacitors first, next to their switches: a few fF more on ap, bp, an or bn move the
+# CMFB's settling point (ota_cm_start).
 set cap_start $cap_x
+cap $csr ap bp 1
+cap $ccs cmsp cmc 1
 cap $ccf outp cp 1
 cap $ccm outp xp 1
 cap $cls xp gp 1
-cap $ccs cmsp cmc 1
-cap $csr ap bp 1
 set cap_end $cap_x
 set cap_x $cap_start
+cap $csr an bn -1
+cap $ccs cmsn cmc -1
 cap $ccf outn cn -1
 cap $ccm outn xn -1
 cap $cls xn gn -1
-cap $ccs cmsn cmc -1
-cap $csr an bn -1
 
 # poly resistors along the bottom, taken up on metal 4 across the bottom row
 set res_y [expr {$sub_low - 3.0}]
