@@ -48,6 +48,7 @@ The transistor conversions at ±0.9 of full scale read 12293 and −12294 at tt,
 One 38 µs conversion took 1588 s of CPU at tt and 1592 s at slow_cold (`convert`, CI run above, two conversions side by side with up to nine ngspice processes on eight cores). The budget for one conversion is 5 minutes, so it is missed about five times, and a whole `.ci/run` took 81 minutes instead of 30 (77 of them in the spec check). The converter holds about 970 transistors, which the kit's models turn into about 5,600 equations. The logic's XSPICE bridges make ngspice lower its truncation tolerance (trtol) from 7 to 1 for the whole circuit, and the comparators need it there: with 7 the StrongARM decisions came out wrong (design note on the converter time step). A scratch run of a 2 µs window at tt with these settings, taken with ngspice's `rusage` while other simulations ran, needed about 840 time points a microsecond at about 6 Newton iterations each and about 7 ms an iteration, two thirds of it in loading the device models.
 
 The loop gain of the OTA at tt is plotted in `doc/plots/ota_loop.png` (made by `doc/plots/ota_loop_plot.py` from the `ota_loop` testbench).
+The drawn OTA is pictured in `doc/plots/ss_ota_layout.png` (made by `doc/plots/ss_ota_layout_plot.py` from the GDS that `make layout` draws).
 
 
 ## Getting started
