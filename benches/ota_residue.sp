@@ -67,6 +67,7 @@ lservo servo_l xota.cmc 1e9
 * starting point for the operating point; without it the solver falls back to a transient op
 .nodeset v(outp)=0.8 v(outn)=0.8 v(inp)=0.8 v(inn)=0.8 v(xota.cmc)=0.66 v(xota.fp)={vdd-0.3} v(xota.fn)={vdd-0.3}
 + v(xota.xp)=0.66 v(xota.xn)=0.66 v(xota.tail)=0.3 v(xota.ncm)={vdd-1.12}
++ v(xota.cp)={vdd-0.3} v(xota.cn)={vdd-0.3} v(xota.gp)={vdd-1} v(xota.gn)={vdd-1}
 
 .control
 save oap oan outp outn inp inn vcm vprobe_p#branch
