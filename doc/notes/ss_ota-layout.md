@@ -57,6 +57,8 @@ The integration-phase phase margin comes from the `ota_loop` testbench on the ex
 
 The limit is 55°. The extracted layout costs about 5° against the bare schematic.
 
+In the residue cycle (`ota_residue`, driving the SAR array, `signoff sim signoff/sound_step.toml`, commit 6baf419) the extracted OTA reads 49.8° at tt, 49.9° at slow_cold and 49.1° at fast_hot against a limit of 45°.
+
 ## First floorplan
 
 The first DRC- and LVS-clean layout (commit 416c90d) placed the p-channel devices in order of function from the left and the CMFB switches at the left end, far from their capacitors. Its tracks for `fp`, `cp` and `xp` ran about 200 µm and carried 116 to 132 fF each, and `ota_loop` at tt read 54.2° on the extracted netlist, below the 55° limit (run by hand in signoff's run folder, with the start points that the testbench has since gained). Removing the extracted wiring from one group of nets at a time showed where it went: xp and xn cost 2.9°, fp to cn 2.9°, gp and gn 2.6°, the CMFB nodes 1.4°, and the outputs nothing. Moving the fold sources over the input pair and the CMFB switches beside their capacitors halved those tracks and brought the margin to 57.6°. Moving the CMFB capacitors ahead of the compensation capacitors later cost 0.7° of that.
