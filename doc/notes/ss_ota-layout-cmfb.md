@@ -2,16 +2,17 @@
 
 With the extracted ss_ota in place of its schematic, `ota_cm_start` recovered much more slowly. The first floorplan that met the phase margin (commit 3ffb066) took 13.2 µs at tt to bring the output common mode within 20 mV, against 4.34 µs for the schematic, and the error left at 19.9 µs was 13 mV instead of 2.6 mV. The slow part is the CMFB's settling point, not its speed: a few millivolts of extra common-mode offset put the error close to the 20 mV band, and the crossing moves late.
 
-Removing the extracted capacitance net by net in the tt run folder found the cause (all runs `ota_cm_start`, tt, by hand in signoff's run folder).
+Removing the extracted capacitance net by net found the cause. The runs below are `ota_cm_start` at tt, run by hand in signoff's run folder on the layout with the CMFB capacitors already moved next to their switches, where the full extraction reads 11.2 µs and 11.5 mV.
 
 | Removed | Recovery (µs) | Error at 19.9 µs (mV) |
 |---|---|---|
-| nothing | 11.2 | 12.5 |
-| all wiring capacitance | 4.25 | 1.4 |
+| nothing | 11.2 | 11.5 |
 | everything on ap, bp, an, bn | 9.2 | 10.5 |
 | everything on cmc | 4.7 | 3.3 |
 | cmc to vssa and vdda only | 11.2 | 12.0 |
 | cmc to the clock nets only | 5.2 | 3.2 |
+
+On the layout just before (same recovery, 12.5 mV left), removing all the wiring capacitance gave 4.25 µs and 1.4 mV, close to the schematic.
 
 The coupling from ph2 onto `cmc` was 2.5 fF, mostly where the riser of `cmc` from the ph2 switches (XMS4P, XMS4N) ran beside their gate riser up to a track in the middle of the channel. Each ph2 edge then puts charge on the CMFB's control node that the switches do not take back, and the loop settles with that offset. The layout now gives `cmc` the lowest track, so the two risers run together for a few micrometres only (0.99 fF), and the CMFB capacitors sit first in the capacitor column, next to their switches. Wider riser spacing on the two ph2 switches took the coupling to 0.75 fF but moved the error to 19.7 mV at tt, so the settling point is not monotonic in these couplings and that change was dropped.
 
