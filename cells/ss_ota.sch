@@ -356,37 +356,6 @@ C {lab_pin.sym} 840 3030 2 1 {name=l223 sig_type=std_logic lab=bn}
 C {lab_pin.sym} 840 3090 2 1 {name=l224 sig_type=std_logic lab=cmc}
 C {lab_pin.sym} 800 3060 0 0 {name=l225 sig_type=std_logic lab=ph2}
 C {lab_pin.sym} 840 3060 2 1 {name=l226 sig_type=std_logic lab=vssa}
-T {estimated wiring} 0 3220 0 0 0.4 0.4 {}
-C {capa.sym} 100 3320 0 0 {name=Cwire_fp m=1 value=10f footprint=1206 device="ceramic capacitor"}
-C {lab_pin.sym} 100 3290 2 1 {name=l227 sig_type=std_logic lab=fp}
-C {lab_pin.sym} 100 3350 2 1 {name=l228 sig_type=std_logic lab=vssa}
-C {capa.sym} 460 3320 0 0 {name=Cwire_fn m=1 value=10f footprint=1206 device="ceramic capacitor"}
-C {lab_pin.sym} 460 3290 2 1 {name=l229 sig_type=std_logic lab=fn}
-C {lab_pin.sym} 460 3350 2 1 {name=l230 sig_type=std_logic lab=vssa}
-C {capa.sym} 820 3320 0 0 {name=Cwire_xp m=1 value=5f footprint=1206 device="ceramic capacitor"}
-C {lab_pin.sym} 820 3290 2 1 {name=l231 sig_type=std_logic lab=xp}
-C {lab_pin.sym} 820 3350 2 1 {name=l232 sig_type=std_logic lab=vssa}
-C {capa.sym} 1180 3320 0 0 {name=Cwire_xn m=1 value=5f footprint=1206 device="ceramic capacitor"}
-C {lab_pin.sym} 1180 3290 2 1 {name=l233 sig_type=std_logic lab=xn}
-C {lab_pin.sym} 1180 3350 2 1 {name=l234 sig_type=std_logic lab=vssa}
-C {capa.sym} 1540 3320 0 0 {name=Cwire_outp m=1 value=10f footprint=1206 device="ceramic capacitor"}
-C {lab_pin.sym} 1540 3290 2 1 {name=l235 sig_type=std_logic lab=outp}
-C {lab_pin.sym} 1540 3350 2 1 {name=l236 sig_type=std_logic lab=vssa}
-C {capa.sym} 1900 3320 0 0 {name=Cwire_outn m=1 value=10f footprint=1206 device="ceramic capacitor"}
-C {lab_pin.sym} 1900 3290 2 1 {name=l237 sig_type=std_logic lab=outn}
-C {lab_pin.sym} 1900 3350 2 1 {name=l238 sig_type=std_logic lab=vssa}
-C {capa.sym} 2260 3320 0 0 {name=Cwire_gp m=1 value=5f footprint=1206 device="ceramic capacitor"}
-C {lab_pin.sym} 2260 3290 2 1 {name=l239 sig_type=std_logic lab=gp}
-C {lab_pin.sym} 2260 3350 2 1 {name=l240 sig_type=std_logic lab=vssa}
-C {capa.sym} 2620 3320 0 0 {name=Cwire_gn m=1 value=5f footprint=1206 device="ceramic capacitor"}
-C {lab_pin.sym} 2620 3290 2 1 {name=l241 sig_type=std_logic lab=gn}
-C {lab_pin.sym} 2620 3350 2 1 {name=l242 sig_type=std_logic lab=vssa}
-C {capa.sym} 100 3580 0 0 {name=Cwire_cmc m=1 value=5f footprint=1206 device="ceramic capacitor"}
-C {lab_pin.sym} 100 3550 2 1 {name=l243 sig_type=std_logic lab=cmc}
-C {lab_pin.sym} 100 3610 2 1 {name=l244 sig_type=std_logic lab=vssa}
-C {capa.sym} 460 3580 0 0 {name=Cwire_ncm m=1 value=10f footprint=1206 device="ceramic capacitor"}
-C {lab_pin.sym} 460 3550 2 1 {name=l245 sig_type=std_logic lab=ncm}
-C {lab_pin.sym} 460 3610 2 1 {name=l246 sig_type=std_logic lab=vssa}
 T {choppers and cmfb preset} 0 3760 0 0 0.4 0.4 {}
 C {sky130_fd_pr/nfet_01v8_lvt.sym} 100 3860 0 0 {name=CHI1 L=0.15 W=60 nf=4 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8_lvt spiceprefix=X}
 C {lab_pin.sym} 120 3830 2 1 {name=l301 sig_type=std_logic lab=inp}
@@ -466,22 +435,3 @@ C {lab_pin.sym} 1560 4150 2 1 {name=l350 sig_type=std_logic lab=vbcm}
 C {lab_pin.sym} 1520 4120 0 0 {name=l351 sig_type=std_logic lab=pre}
 C {lab_pin.sym} 1560 4120 2 1 {name=l352 sig_type=std_logic lab=vssa}
 T {cmc preset to the replica level, held off by the integrator; minimum size} 1480 4170 0 0 0.2 0.2 {}
-T {estimated wiring, chopper nodes} 0 4460 0 0 0.4 0.4 {}
-C {capa.sym} 100 4560 0 0 {name=Cwire_g1 m=1 value=5f footprint=1206 device="ceramic capacitor"}
-C {lab_pin.sym} 100 4530 2 1 {name=l353 sig_type=std_logic lab=g1}
-C {lab_pin.sym} 100 4590 2 1 {name=l354 sig_type=std_logic lab=vssa}
-C {capa.sym} 460 4560 0 0 {name=Cwire_g2 m=1 value=5f footprint=1206 device="ceramic capacitor"}
-C {lab_pin.sym} 460 4530 2 1 {name=l355 sig_type=std_logic lab=g2}
-C {lab_pin.sym} 460 4590 2 1 {name=l356 sig_type=std_logic lab=vssa}
-C {capa.sym} 820 4560 0 0 {name=Cwire_cp m=1 value=10f footprint=1206 device="ceramic capacitor"}
-C {lab_pin.sym} 820 4530 2 1 {name=l357 sig_type=std_logic lab=cp}
-C {lab_pin.sym} 820 4590 2 1 {name=l358 sig_type=std_logic lab=vssa}
-C {capa.sym} 1180 4560 0 0 {name=Cwire_cn m=1 value=10f footprint=1206 device="ceramic capacitor"}
-C {lab_pin.sym} 1180 4530 2 1 {name=l359 sig_type=std_logic lab=cn}
-C {lab_pin.sym} 1180 4590 2 1 {name=l360 sig_type=std_logic lab=vssa}
-C {capa.sym} 1540 4560 0 0 {name=Cwire_np m=1 value=5f footprint=1206 device="ceramic capacitor"}
-C {lab_pin.sym} 1540 4530 2 1 {name=l361 sig_type=std_logic lab=np}
-C {lab_pin.sym} 1540 4590 2 1 {name=l362 sig_type=std_logic lab=vssa}
-C {capa.sym} 1900 4560 0 0 {name=Cwire_nn m=1 value=5f footprint=1206 device="ceramic capacitor"}
-C {lab_pin.sym} 1900 4530 2 1 {name=l363 sig_type=std_logic lab=nn}
-C {lab_pin.sym} 1900 4590 2 1 {name=l364 sig_type=std_logic lab=vssa}

@@ -60,6 +60,7 @@ The own rows convert_decisions, convert_zero_decisions and convert_cold_decision
 A conversion costs 377 to 450 s of CPU (one ngspice thread, measured inside the bench), 415 to 504 s with its share of the idle seed, against a target of 300 s. The first cut took 1588 s. The converter holds 650 transistors (986 in the first cut) after the logic lost its output buffers and the static SAR and trim lines got light drivers. The benches run trapezoidal integration at trtol 7, a 20 ns step ceiling and forced steps across every strobe whose decision is judged, start from an idle run at their corner and count the comparator decisions that disagree with the comparator input. The settings, the comparison with tight tolerances, where the time goes and every attempt are in the converter run-time document (`doc/convert-runtime.md`). `make window` and `make convert-tight` rerun the references.
 
 The loop gain of the OTA at tt is plotted in `doc/plots/ota_loop.png` (made by `doc/plots/ota_loop_plot.py` from the `ota_loop` testbench).
+The drawn OTA is pictured in `doc/plots/ss_ota_layout.png` (made by `doc/plots/ss_ota_layout_plot.py` from the GDS that `make layout` draws).
 
 
 ## Getting started
