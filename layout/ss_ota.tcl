@@ -1,6 +1,7 @@
 # ss_ota layout: two device rows around one routing channel, capacitors at the right end
 
 # sizes, from cells/ss_ota.sch; every finger is drawn as a unit device, units = nf or m there
+# The input chopper is drawn as six 10 um units a switch for W = 60 um.
 set pair_w 10.0;   set pair_l 2.5;  set pair_units 10
 set tail_w 2.5;    set tail_l 2;    set tail_units 6
 set sink_w 2.5;    set sink_l 2;    set sink_units 3
@@ -13,7 +14,7 @@ set pres_w 0.5;    set pres_l 8;    set pres_units 6
 set sw_w 1;        set sw_l 0.15
 set swp_w 2;       set swp_l 0.15
 set pre_w 1;       set pre_l 0.15
-set chi_w 10;      set chi_l 0.15
+set chi_w 10;      set chi_l 0.15;  set chi_units 6
 set chf_w 10;      set chf_l 0.15
 set chs_w 5;       set chs_l 0.15
 set fold_w 3;      set fold_l 1;    set fold_units 6
@@ -26,7 +27,7 @@ set ccf 21
 set ccm 15
 set cls 16
 set ccs 7
-set csr 5
+set csr 10
 set res_l 108
 
 # grid
@@ -236,8 +237,10 @@ nmos $n $chs_w $chs_l sn chop_b nn
 
 # input pair, common centroid (ABBA), between the tail halves and the input chopper
 for {set i 0} {$i < $tail_units / 2} {incr i} { nmos $n $tail_w $tail_l vssa ibias tail }
-nmos $nl $chi_w $chi_l inp chd g1
-nmos $nl $chi_w $chi_l inn chx g1
+for {set i 0} {$i < $chi_units} {incr i} {
+    nmos $nl $chi_w $chi_l inp chd g1
+    nmos $nl $chi_w $chi_l inn chx g1
+}
 ndummy -1 $nl $pair_w $pair_l
 set pair_x1 $cursor(-1)
 for {set i 0} {$i < $pair_units / 2} {incr i} {
@@ -248,8 +251,10 @@ for {set i 0} {$i < $pair_units / 2} {incr i} {
 }
 set pair_x2 $cursor(-1)
 ndummy -1 $nl $pair_w $pair_l
-nmos $nl $chi_w $chi_l g2 chx inp
-nmos $nl $chi_w $chi_l g2 chd inn
+for {set i 0} {$i < $chi_units} {incr i} {
+    nmos $nl $chi_w $chi_l g2 chx inp
+    nmos $nl $chi_w $chi_l g2 chd inn
+}
 for {set i 0} {$i < $tail_units / 2} {incr i} { nmos $n $tail_w $tail_l tail ibias vssa }
 
 # cascodes and output devices, common centroid
