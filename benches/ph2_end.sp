@@ -1,0 +1,116 @@
+* integrator output step at the end of ph2 for d = +1, 0 and -1
+.include $ROOT/netlist/ss_integrator.spice
+.include $ROOT/netlist/ss_quantizer.spice
+.include $ROOT/netlist/ss_sar.spice
+
+* supplies, reference and a 0 V input through their source resistance
+vvdda vdda_src 0 dc {vdd}
+rvdda vdda_src vdda 0.5
+vvssa vssa 0 0
+vvref vref_src 0 dc {vref}
+rvref vref_src vrefp 20
+rvrefn vrefn 0 1
+vvinp vinp_src 0 dc {vincm}
+vvinn vinn_src 0 dc {vincm}
+rvinp vinp_src vinp 200
+rvinn vinn_src vinn 200
+
+xbias vdda vssa ib_ota ib_sar ss_bias
+xladder vrefp vrefn vthp vcm vthn vssa ss_ladder
+vclk clk_src 0 pulse(0 {vccd} 0 1n 1n 249n 500n)
+rclk clk_src clk 50
+xphase vdda vssa clk ph1 ph1_b ph1e ph1e_b ph2 ph2_b stb stb_b ss_phase_gen
+
+* Control lines as the logic sets them, 1 ns after each clock rise. Cycles 0 to 29 hold
+* reset, long enough for the CMFB to settle from the operating point; cycles 30, 32 and 34
+* integrate with d = +1, 0 and -1, each after a reset cycle.
+.param lo = 0
+.param hi = {vccd}
+vrst rst_src 0 pwl(0 {hi} 15.001u {hi} 15.002u {lo} 15.501u {lo} 15.502u {hi} 16.001u {hi} 16.002u {lo}
++ 16.501u {lo} 16.502u {hi} 17.001u {hi} 17.002u {lo} 17.501u {lo} 17.502u {hi})
+ven en_src 0 pwl(0 {lo} 15.001u {lo} 15.002u {hi} 15.501u {hi} 15.502u {lo} 16.001u {lo} 16.002u {hi}
++ 16.501u {hi} 16.502u {lo} 17.001u {lo} 17.002u {hi} 17.501u {hi} 17.502u {lo})
+vup up_src 0 pwl(0 {lo} 15.001u {lo} 15.002u {hi} 15.501u {hi} 15.502u {lo})
+vzr zr_src 0 pwl(0 {lo} 16.001u {lo} 16.002u {hi} 16.501u {hi} 16.502u {lo})
+vdn dn_src 0 pwl(0 {lo} 17.001u {lo} 17.002u {hi} 17.501u {hi} 17.502u {lo})
+vsmp smp_src 0 {hi}
+rrst rst_src int_rst 500
+ren en_src int_en 500
+rup up_src dac_up 500
+rzr zr_src dac_zr 500
+rdn dn_src dac_dn 500
+rsmp smp_src int_smp 500
+rtrim3 trim3 0 1k
+rtrim2 trim2 0 1k
+rtrim1 trim1 0 1k
+rtrim0 trim0 0 1k
+
+xint vdda vssa ib_ota vinp vinn vrefp vrefn vcm outp outn
++ ph1 ph1_b ph1e ph1e_b ph2 ph2_b
++ int_rst int_smp int_en dac_up dac_dn dac_zr trim3 trim2 trim1 trim0
++ chop chop_b chd chx ss_integrator
+
+* chopper in its direct state, as in the first half of a conversion
+vchop chop_src 0 {lo}
+rchop chop_src chop 500
+vchopb chopb_src 0 {vdd}
+rchopb chopb_src chop_b 500
+vchd chd_src 0 {vdd}
+rchd chd_src chd 500
+vchx chx_src 0 {lo}
+rchx chx_src chx 500
+
+* next stages: both comparators strobing, the SAR parked with its top plates at vrefp
+xquant vdda vssa outp outn vthp vthn stb q_hi q_lo ss_quantizer
+vtop top_src 0 {hi}
+rtop top_src sar_top 500
+rsarlo sar_lo 0 500
+vpk pk_src 0 {hi}
+rpk pk_src sar_pk 500
+xsar vdda vssa ib_sar outp outn vrefp vrefn stb sar_top sar_lo sar_lo
++ sar_lo sar_lo sar_lo sar_lo sar_lo sar_lo sar_lo sar_lo sar_lo
++ sar_lo sar_lo sar_lo sar_lo sar_lo sar_lo sar_lo sar_lo sar_lo
++ sar_pk sar_pk sar_pk sar_pk sar_pk sar_pk sar_pk sar_pk sar_pk
++ sar_q ss_sar
+
+.options klu
+.control
+set num_threads=1
+save outp outn ph2
+tran 0.2n 17.6u 0 5n
+let u = v(outp) - v(outn)
+let count_v = 2 * {vref} / 1024
+
+* idle state before the first integration
+let cm = (v(outp) + v(outn)) / 2
+meas tran start_cm find cm at=14.99u
+meas tran start_diff find u at=14.99u
+meas tran idle_u_max max u from=14.5u to=15u
+meas tran idle_u_min min u from=14.5u to=15u
+let start_cm_mv = 1e3 * (start_cm - 2 / 3 * {vref})
+let start_diff_mv = 1e3 * start_diff
+let idle_ripple_mv = 1e3 * (idle_u_max - idle_u_min)
+
+* u just before ph2 falls and late in the following ph1
+meas tran up_before find u at=15.245u
+meas tran up_after find u at=15.47u
+meas tran zr_before find u at=16.245u
+meas tran zr_after find u at=16.47u
+meas tran dn_before find u at=17.245u
+meas tran dn_after find u at=17.47u
+meas tran ph2_fall when v(ph2)={vdd / 2} fall=1 td=15.2u
+
+let step_up_count = (up_after - up_before) / count_v
+let step_zero_count = (zr_after - zr_before) / count_v
+let step_dn_count = (dn_after - dn_before) / count_v
+* The odd part follows d and sums to a coarse-step gain error, which the trim takes up.
+* The even part follows |d| and sums over the nonzero decisions, which is nonlinear in the input.
+let step_odd_count = (step_up_count - step_dn_count) / 2
+let step_even_count = (step_up_count + step_dn_count) / 2 - step_zero_count
+let step_odd_pct_of_coarse = 100 * step_odd_count * count_v / (0.5 * {vref})
+let u_up_v = up_before
+let u_dn_v = dn_before
+let ph2_fall_ns = (ph2_fall - 15.25u) * 1e9
+print start_cm_mv start_diff_mv idle_ripple_mv step_up_count step_zero_count step_dn_count step_odd_count step_even_count step_odd_pct_of_coarse u_up_v u_dn_v ph2_fall_ns
+.endc
+.end
