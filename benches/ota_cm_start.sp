@@ -45,8 +45,10 @@ rparkb parkb_src park_b 1k
 .param park=0
 xci_p outp inn sky130_fd_pr__cap_mim_m3_1 W=31.5 L=31.5 MF=1
 xci_n outn inp sky130_fd_pr__cap_mim_m3_1 W=31.5 L=31.5 MF=1
-xreset_p vdda vssa inn outp en en_b ss_tg
-xreset_n vdda vssa inp outn en en_b ss_tg
+xreset_p vdda vssa inn rcp en en_b ss_tg
+xrreset_p rcp outp vssa sky130_fd_pr__res_high_po w=0.35 l=43.75
+xreset_n vdda vssa inp rcn en en_b ss_tg
+xrreset_n rcn outn vssa sky130_fd_pr__res_high_po w=0.35 l=43.75
 xpark_p vdda vssa inn vcm park park_b ss_tg
 xpark_n vdda vssa inp vcm park park_b ss_tg
 xcs_p incm inn sky130_fd_pr__cap_mim_m3_1 W=22.2 L=22.2 MF=1

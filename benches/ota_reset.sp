@@ -46,15 +46,18 @@ vprobe_n outn oan dc 0 ac {-inject_v}
 iprobe_n 0 outn dc 0 ac {inject_v - 1}
 .param inject_v=1
 
-* Ci (2 pF) per side, shorted by the integrator's reset switch; Cs is cut off in reset
+* Ci (2 pF) per side, shorted by the integrator's reset switch and its series resistor; Cs is
+* cut off in reset
 xci_p outp inn sky130_fd_pr__cap_mim_m3_1 W=31.5 L=31.5 MF=1
 xci_n outn inp sky130_fd_pr__cap_mim_m3_1 W=31.5 L=31.5 MF=1
 vrst rst_src 0 {vdd}
 rrst rst_src rst 1k
 vrstb rstb_src 0 0
 rrstb rstb_src rst_b 1k
-xrst_p vdda vssa inn outp rst rst_b ss_tg
-xrst_n vdda vssa inp outn rst rst_b ss_tg
+xrst_p vdda vssa inn rsp rst rst_b ss_tg
+xrsp rsp outp vssa sky130_fd_pr__res_high_po w=0.35 l=43.75
+xrst_n vdda vssa inp rsn rst rst_b ss_tg
+xrsn rsn outn vssa sky130_fd_pr__res_high_po w=0.35 l=43.75
 
 * quantizer load: both comparators, strobe held low
 vthp thp_src 0 0.98

@@ -61,8 +61,10 @@ xitp vdda vssa csp_r sumn itg itg_b ss_tg
 xitn vdda vssa csn_r sump itg itg_b ss_tg
 xcip sumn outp sky130_fd_pr__cap_mim_m3_1 w=1.43 l=1.43 mult=392 m=392
 xcin sump outn sky130_fd_pr__cap_mim_m3_1 w=1.43 l=1.43 mult=392 m=392
-xrcp vdda vssa sumn outp rst rst_b ss_tg
-xrcn vdda vssa sump outn rst rst_b ss_tg
+xrcp vdda vssa sumn rcp rst rst_b ss_tg
+xrrp rcp outp vssa sky130_fd_pr__res_high_po w=0.35 l=43.75
+xrcn vdda vssa sump rcn rst rst_b ss_tg
+xrrn rcn outn vssa sky130_fd_pr__res_high_po w=0.35 l=43.75
 cwire_sump sump vssa 20f
 cwire_sumn sumn vssa 20f
 cwire_outp outp vssa 30f

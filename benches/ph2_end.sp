@@ -73,13 +73,14 @@ xsar vdda vssa ib_sar outp outn vrefp vrefn stb sar_top sar_lo sar_lo
 + sar_pk sar_pk sar_pk sar_pk sar_pk sar_pk sar_pk sar_pk sar_pk
 + sar_q ss_sar
 
+.csparam vref_c={vref}
 .options klu
 .control
 set num_threads=1
 save outp outn ph2
 tran 0.2n 17.6u 0 5n
 let u = v(outp) - v(outn)
-let count_v = 2 * {vref} / 1024
+let count_v = 2 * vref_c / 1024
 
 * idle state before the first integration
 let cm = (v(outp) + v(outn)) / 2
@@ -87,7 +88,7 @@ meas tran start_cm find cm at=14.99u
 meas tran start_diff find u at=14.99u
 meas tran idle_u_max max u from=14.5u to=15u
 meas tran idle_u_min min u from=14.5u to=15u
-let start_cm_mv = 1e3 * (start_cm - 2 / 3 * {vref})
+let start_cm_mv = 1e3 * (start_cm - 2 / 3 * vref_c)
 let start_diff_mv = 1e3 * start_diff
 let idle_ripple_mv = 1e3 * (idle_u_max - idle_u_min)
 
@@ -98,7 +99,7 @@ meas tran zr_before find u at=16.245u
 meas tran zr_after find u at=16.47u
 meas tran dn_before find u at=17.245u
 meas tran dn_after find u at=17.47u
-meas tran ph2_fall when v(ph2)={vdd / 2} fall=1 td=15.2u
+meas tran ph2_fall when v(ph2)=0.8 fall=1 td=15.2u
 
 let step_up_count = (up_after - up_before) / count_v
 let step_zero_count = (zr_after - zr_before) / count_v
@@ -107,10 +108,11 @@ let step_dn_count = (dn_after - dn_before) / count_v
 * The even part follows |d| and sums over the nonzero decisions, which is nonlinear in the input.
 let step_odd_count = (step_up_count - step_dn_count) / 2
 let step_even_count = (step_up_count + step_dn_count) / 2 - step_zero_count
-let step_odd_pct_of_coarse = 100 * step_odd_count * count_v / (0.5 * {vref})
+let step_even_abs_count = abs(step_even_count)
+let step_odd_pct_of_coarse = 100 * step_odd_count * count_v / (0.5 * vref_c)
 let u_up_v = up_before
 let u_dn_v = dn_before
 let ph2_fall_ns = (ph2_fall - 15.25u) * 1e9
-print start_cm_mv start_diff_mv idle_ripple_mv step_up_count step_zero_count step_dn_count step_odd_count step_even_count step_odd_pct_of_coarse u_up_v u_dn_v ph2_fall_ns
+print start_cm_mv start_diff_mv idle_ripple_mv step_up_count step_zero_count step_dn_count step_odd_count step_even_count step_even_abs_count step_odd_pct_of_coarse u_up_v u_dn_v ph2_fall_ns
 .endc
 .end

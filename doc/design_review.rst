@@ -132,4 +132,130 @@ results in the README.
      - major
      - A configuration of kind analog for ss_ota, and converter benches that fail without the
        extracted netlist.
-     - Not yet: the OTA layout is not drawn.
+     - ``signoff/ss_ota.toml`` (kind analog: DRC, LVS, extraction and ``ota_pm`` on the drawn
+       OTA, with the planted fault ``pair_drain_crossed``). ``signoff/sound_step.toml`` gives
+       ss_ota its layout, and a run without the GDS stops with "there is no file".
+
+Review of the first cut
+-----------------------
+
+The first cut was read from its netlists, benches and waveforms, with short scratch runs of the
+converter and its blocks. Each finding below has a failing case from those runs. The fixes are in
+the circuits and benches, and no limit was eased.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 34 9 30 21
+
+   * - ID
+     - Failing case
+     - Severity
+     - Fix
+     - Test or run
+   * - D1
+     - At slow_cold a conversion at −0.4321 V read −5953 against −5900. ngspice crossed the SAR
+       strobe of cycle 69 and the whole regeneration in one 637 ps step, so the comparator
+       decided 0 on +92.6 mV. Two quantizer strobes were crossed the same way.
+     - serious
+     - Every converter bench measures the strobe's delay at its corner, forces steps of about
+       0.25 ns across each judged strobe, and counts the decisions that disagree with the
+       comparator's input by more than 40 mV (quantizer) or 15 mV (SAR).
+     - Rows ``convert_decisions``, ``convert_zero_decisions`` and ``convert_cold_decisions``
+       (none wrong); ``tests/test_decisions.py``. The failing case reads −5903 with no wrong
+       decision.
+   * - D2
+     - The warm start's ``.ic`` on the CMFB control node was an operating-point guess, not the
+       level the running CMFB holds. At slow_cold the output common mode was still 1.02 V at
+       the end of the reset cycle and the first integrations carried −12 counts.
+     - serious
+     - Each bench idles the converter in reset for 24 cycles and starts every conversion from
+       the node voltages at the end of that run.
+     - Rows ``convert_start_cm``, ``convert_start_diff`` and ``convert_start_drift``.
+   * - D3
+     - One conversion cost 1588 s of CPU, and a whole CI run 81 minutes. Most time points sat
+       at the clock edges, and 70% of the transistors never switch in the coarse cycles.
+     - serious
+     - One buffer between the logic and each switch, light drivers on static lines (986 to 650
+       transistors), trapezoidal integration at trtol 7 with a 20 ns ceiling, forced steps only
+       at judged strobes. The target of 300 s is still missed (377 to 468 s).
+     - CPU time per conversion in ``doc/convert-runtime.md`` and the README; ``make window``
+       and ``make convert-tight`` against tight tolerances.
+   * - D4
+     - ``conv_offset_mismatch`` failed five of eight samples (−33.9 to +26.7 LSB). The fold
+       sources, sinks and pair give 1.93, 0.73 and 0.53 mV rms.
+     - serious
+     - ss_ota is chopped once per conversion, at cycle 32, with choppers at the pair's gates,
+       between the folding nodes and the PMOS cascodes, and between the sinks and the NMOS
+       cascodes.
+     - ``conv_offset_mismatch`` (8 samples); ``ota_offset`` in both chop states.
+   * - D5
+     - ``ota_cm`` broke the CMFB loop at its control node while a second common-mode loop
+       (outputs, Ci, summing nodes, tail, folding nodes) stayed closed, so it read −178°.
+     - serious
+     - ss_ota gets CMFB sense pins (cmsp, cmsn). The bench breaks every common-mode loop at the
+       output-device drains, checks the loop's sign at 1 kHz, and runs the integration, sampling
+       and residue phases.
+     - ``ota_cm_pm`` at every corner.
+   * - D6
+     - ``cmfb_recovery`` read 8.74 µs at slow_cold against 8, and the cold start ran at fast_hot
+       only.
+     - major
+     - CMFB refresh capacitors from 5 to 10 µm square. A preset of the control node was tried
+       and dropped (a design note gives the run).
+     - ``cmfb_recovery``; ``convert_cold`` at slow_cold and fast_hot (``cold_start_offset``).
+   * - D7
+     - The quantizer's low threshold read 0.318 to 0.341 V in the converter against 0.364 V on
+       its bench, and more than 90 mV off in the first cycles. No budget said how much the
+       overlap absorbs.
+     - minor
+     - Budget: each threshold may sit 0.24 V high at full scale before the integrator leaves
+       the amplifier's ±1.1 V linear swing; lowering is free until the two cross.
+     - Design note on the quantizer threshold budget, with a sweep of the ideal loop.
+   * - D8
+     - The end of ph2 has no early phase on the summing-node side, so the DAC switches' charge
+       could reach Ci and depend on d.
+     - minor
+     - Measured, and no ph2e added. The step that follows d is at most 0.155 count a cycle
+       (slow_cold), 0.06% of a coarse step, so it is a gain error that the trim takes up. The
+       step that follows the size of d is at most 0.0072 count a cycle (tt), under 0.4 count of
+       bow over the 53 nonzero decisions of a full-scale input.
+     - Rows ``ph2_end_even_step`` (at most 0.02 count) and ``ph2_end_idle_ripple``.
+   * - C1
+     - Choppers at the output pins sit inside every loop. With the summing nodes at 0.9 V the
+       integration-phase margin fell to 45° at slow_cold.
+     - serious
+     - Choppers inside ss_ota at nodes that hardly move; the input chopper at 60 µm, because
+       10 µm lost 19° at 0.9 V.
+     - ``ota_pm_sum_cm`` and ``ota_residue_pm_sum_cm`` at 0.7 and 0.9 V.
+   * - C2
+     - Swapping at the output pins moved the held output by up to 4.1 counts.
+     - serious
+     - No output-pin swap. The inner choppers move first and the input chopper about 1 ns
+       later, break before make.
+     - ``chop_swap_step`` at ±0.88 and 0 V; ``chop_input_lag``, ``chop_input_break``.
+   * - C3
+     - A chop bit that clears after cycle 64 swaps again in the residue cycle.
+     - serious
+     - The request is high from cycle 32 to 75 and low in cycle 76, idle and reset.
+     - The RTL testbench checks chop in every cycle (``logic_failures``).
+   * - C4
+     - 32 conversions at 646 s are 43 minutes on 8 cores for conversions alone.
+     - serious
+     - As D3; CI runs about 16 conversions.
+     - The whole ``.ci/run`` time, recorded in the README.
+   * - C5
+     - A chop flip-flop on the rising edge switches 4 to 11 ns before ph2, and the SAR
+       comparator's 5 mV offset exceeds its late-bit inputs.
+     - minor
+     - ss_chop latches the request on the strobe delayed by about 80 ns, so the swap falls
+       between the decision and the next ph2. The strobe of ss_phase_gen ends at the rising
+       clock edge, so retiming from its end would have been the edge again. The SAR decision
+       check uses a 15 mV overdrive.
+     - ``chop_after_strobe`` and ``chop_before_ph2``.
+   * - P1
+     - Found while measuring D8: in reset the amplifier sits in unity feedback through the
+       reset switch. The loop read −12° at tt and −20° at fast_hot on the drawn OTA, and a
+       start with the outputs near 1.8 V rang at 7.7 MHz for over 10 µs.
+     - serious
+     - A poly resistor of about 48 kΩ in series with each reset switch.
+     - ``ota_reset_pm`` (at least 40°) at every corner.

@@ -52,8 +52,14 @@ xcin sump outn sky130_fd_pr__cap_mim_m3_1 w=1.43 l=1.43 mult=392 m=392
 * reset and idle hold
 * Only Ci is shorted. The CMFB then sets outputs and summing nodes to vcm, and no switch ties
 * the amplifier's outputs to the ladder tap.
-xrcp vdda vssa sumn outp rst rst_b ss_tg
-xrcn vdda vssa sump outn rst rst_b ss_tg
+* A poly resistor in series with each reset switch keeps the amplifier's unity-feedback loop
+* in reset stable. Without it the loop read -12 deg at tt on the drawn OTA, because the switch
+* alone puts all of the output back on the summing node up to 20 MHz. About 48 kOhm leaves
+* Ci's reset time constant near 100 ns, a tenth of the two reset cycles between conversions.
+xrcp vdda vssa sumn rcp rst rst_b ss_tg
+xrrp rcp outp vssa sky130_fd_pr__res_high_po w=0.35 l=43.75
+xrcn vdda vssa sump rcn rst rst_b ss_tg
+xrrn rcn outn vssa sky130_fd_pr__res_high_po w=0.35 l=43.75
 
 * trim bank, P side
 xct3p sumn tb3p sky130_fd_pr__cap_mim_m3_1 w=1.43 l=1.43 mult=8 m=8

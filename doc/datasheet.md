@@ -19,6 +19,8 @@ A conversion starts at the rising clock edge where `start` is high while the con
 | 66 to 75 | one SAR decision a cycle, most significant bit first |
 | 76 | `done`; code, ovr (and dout14 inside the logic) are valid |
 
+The amplifier is chopped once per conversion. The logic raises its chop request in cycle 32, and ss_chop swaps the amplifier's inner choppers about 80 ns after that cycle's strobe, once the quantizer has latched, and the input chopper about 1 ns later. Cycles 1 to 32 therefore integrate the amplifier's offset with one sign and cycles 33 to 64 with the other, and the request stays high through the residue and SAR cycles so that nothing swaps again before the SAR has decided. It falls in cycle 76, and the choppers swap back in idle.
+
 The clock must run continuously, because the amplifier's switched-capacitor common-mode feedback is refreshed by the clock phases in idle too. After power-up, or after the clock was stopped, 16 idle cycles must pass before the first start. From discharged capacitors the common-mode feedback settles within 20 mV in 7.3 µs at −40 °C (`ota_cm_start`, slow_cold, schematic), inside the 8 µs of 16 cycles. A start during a conversion is ignored, and the earliest next start is one cycle after `done`.
 
 The clock phases are made from `clk` by ss_phase_gen. ph2 (integrate) rises about 8 ns after the rising edge and falls at the falling edge. ph1e and ph1 (sample) rise about 8 ns after the falling edge. ph1e opens the summing-node side of Cs at the next rising edge and ph1 opens the input side about 2 ns later, which is the early bottom-plate sampling. The comparators strobe about 20 ns after the falling edge.
@@ -40,8 +42,8 @@ The interstage gain G = Cs/Ci is trimmed by adding units of 5 fF to Ci, which is
 
 ## Results
 
-The results, each with its limit, corners and the run that made it, are in the results table of the README. All of them come from schematics. The transistor conversions are at trim code 0000.
+The results, each with its limit, corners and the run that made it, are in the results table of the README. The amplifier ss_ota is drawn, and every converter and amplifier figure comes from its extracted layout (capacitance only) with the other blocks as schematics. The transistor conversions are at trim code 0000. Figures at four crossed corners (slow devices at high supply, fast devices at low supply, and passives against transistors) are on the crossed-corners page.
 
 ## Conditions of the benches
 
-Every bench drives its supplies, reference, input and clock through a source resistance, the clock and logic inputs with 1 ns edges. The reference comes through 20 Ω, the input through 200 Ω on each side and the clock through 50 Ω. The logic runs in Icarus inside ngspice (d_cosim), and each control output drives the switch driver of its line in the analog blocks (ss_swdrv on the clocked lines and the tracking line, ss_swbuf on the other static lines). Schematics carry junction areas on every transistor and estimated wire loads (the capacitors named Cwire).
+Every bench drives its supplies, reference, input and clock through a source resistance, the clock and logic inputs with 1 ns edges. The reference comes through 20 Ω, the input through 200 Ω on each side and the clock through 50 Ω. The logic runs in Icarus inside ngspice (d_cosim), and each control output drives the switch driver of its line in the analog blocks (ss_swdrv on the clocked lines and the tracking line, ss_swbuf on the other static lines). Schematics carry junction areas on every transistor and estimated wire loads (the capacitors named Cwire). The drawn ss_ota carries the capacitance extracted from its layout instead.
