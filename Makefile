@@ -4,7 +4,7 @@ XSCHEMRC := $(PDK_ROOT)/sky130A/libs.tech/xschem/xschemrc
 CELLS := $(basename $(notdir $(wildcard cells/*.sch)))
 NETLISTS := $(CELLS:%=build/cells/%.spice)
 
-.PHONY: all deps netlist rtl layout test convert window convert-tight clean
+.PHONY: all deps netlist rtl layout test convert window convert-tight crossed clean
 
 all: netlist rtl layout
 
@@ -57,3 +57,11 @@ window: deps all
 # one conversion at +0.9 of full scale with tight step control, typical corner (about an hour)
 convert-tight: deps all
 	signoff sim signoff/reference/sound_step_reference.toml convert_tight --corner tt
+
+# each block's short testbenches at the four crossed corners, outside CI
+CROSSED_BENCHES := bias_startup ladder phase_gen switch_ron strongarm sar_comp ota_dc ota_loop ota_residue ota_cm ota_reset ota_cm_start ota_swap
+CROSSED_CORNERS := ff_hot_low ss_cold_high ss_passive_low ff_passive_high
+crossed: deps all
+	status=0; for bench in $(CROSSED_BENCHES); do for corner in $(CROSSED_CORNERS); do \
+	  signoff sim corners/crossed.toml $$bench --corner $$corner --out build/crossed/$$bench-$$corner || status=1; \
+	done; done; exit $$status

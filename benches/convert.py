@@ -33,7 +33,8 @@ CODE = [f"code{bit}" for bit in range(15, -1, -1)]
 # Step control. XSPICE devices lower trtol to 1 for the whole circuit unless xtrtol restores it.
 # Every judged strobe gets breakpoints a fraction of a nanosecond apart, so that no step crosses a
 # regeneration. They span the strobe's own timing error in the run (the strobe comes from RC
-# delays, which a fast run places up to 2.3 ns early) and 2.5 ns of regeneration after it.
+# delays, which a fast run placed up to 2.3 ns early, and a mismatch sample's own delay moved one
+# 1.1 ns late against the timing run) and 2.5 ns of regeneration after it.
 FAST = {"name": "fast", "xtrtol": 7, "reltol": 1e-3, "max_step": 20e-9, "spacing": 0.5e-9}
 TIGHT = {"name": "tight", "xtrtol": 1, "reltol": 1e-4, "max_step": 10e-9, "spacing": 0.2e-9}
 REGENERATION = 2.5e-9
@@ -129,7 +130,7 @@ meas tran tstbi when v(xsar.stbi)={vdd / 2:.4g} rise=2
 def strobe_span(delays):
     """Earliest and latest strobe that the breakpoints cover, after the clock's falling edge."""
     first, last = delays
-    return first - max(3e-9, 0.15 * first), last + max(0.6e-9, 0.05 * last)
+    return first - max(3e-9, 0.15 * first), last + max(3e-9, 0.15 * last)
 
 
 def breakpoints(settings, delays, moments):

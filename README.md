@@ -1,6 +1,6 @@
 # Sound-step
 
-Sound-step is a 14-bit extended-range analog-to-digital converter hard macro on SKY130 for the precision sensor input of a microcontroller. A first-order incremental switched-capacitor loop integrates the input for 64 cycles of a 2 MHz clock and counts the decisions of a three-level quantizer (coarse code N). The charge left on the integrator is then converted by a 10-bit SAR (fine code S), and the output word is D = 256·N + S − 512, one count being Vref/16384. Two SAR bits overlap the coarse code, so the coarse comparators may be off by tens of millivolts. A 4-bit trim of the integration capacitor sets the interstage gain so that the seam between the two codes stays within one LSB. Full scale is ±1 V differential, the supply 1.62 to 1.98 V and the temperature range −40 to 85 °C.
+Sound-step is a 14-bit extended-range analog-to-digital converter hard macro on SKY130 for the precision sensor input of a microcontroller. A first-order incremental switched-capacitor loop integrates the input for 64 cycles of a 2 MHz clock and counts the decisions of a three-level quantizer (coarse code N). The charge left on the integrator is then converted by a 10-bit SAR (fine code S), and the output word is D = 256·N + S − 512, one count being Vref/16384. Two SAR bits overlap the coarse code, so the coarse comparators may be off by tens of millivolts. A 4-bit trim of the integration capacitor sets the interstage gain so that the seam between the two codes stays within one LSB. The amplifier is chopped once per conversion, at cycle 32, so that its offset integrates with one sign for half the coarse cycles and with the other for the rest. Full scale is ±1 V differential, the supply 1.62 to 1.98 V and the temperature range −40 to 85 °C.
 
 ```
  vinp,vinn ──► ss_integrator ──── outp,outn ───┬──► ss_quantizer (2 × ss_strongarm) ──► hi, lo ──┐
@@ -13,59 +13,57 @@ Sound-step is a 14-bit extended-range analog-to-digital converter hard macro on 
 
 ## Results
 
-Every figure below comes from `signoff run signoff/sound_step.toml` in the CI run of commit 7635a56 (`.ci/run` on a clean clone), on the schematics with estimated wire loads. No layout is drawn and the error model is not built yet, so no figure comes from an extracted layout or from the model. Limits are the specification's. Rows marked as the project's own are checks of the design review and of the blocks.
+Every figure below comes from the CI run of commit 8b12bef (`.ci/run` on a clean clone, 8 cores, `signoff run` of both configurations), unless a row says otherwise. The amplifier ss_ota is its extracted layout (capacitance only) in every testbench, and the other blocks are schematics with estimated wire loads. The error model is not built yet, so no figure comes from the model. Limits are the specification's; rows marked as the project's own are checks of the design review and of the blocks.
 
 | Row | Figure | Limit | tt | slow_cold | fast_hot | Status |
 |---|---|---|---|---|---|---|
 | bias_startup | start-up after the supply ramp (µs) | ≤ 10 | 0.18 | 1.23 | 0.13 | met |
-| ota_dc_gain | OTA DC gain (dB) | ≥ 72 | 114.9 | 114.3 | 113.4 | met |
-| ota_pm | OTA loop phase margin, integration phase (°) | ≥ 55 | 62.4 | 63.5 | 61.9 | met on the schematic; the extracted layout is open |
-| ota_cm_pm | common-mode loop phase margin (°) | ≥ 45 | no value | no value | no value | open: the bench's loop sign is unresolved |
-| ota_residue_pm | OTA phase margin in the residue cycle (°) | ≥ 45 | 55.3 | 56.7 | 54.7 | met |
-| conv_offset | offset from ±0.9 of full scale (LSB) | ±16 | 0.0 | 0.9 | 0.0 | met |
-| conv_gain_error | gain error from ±0.9 of full scale (%) | ±2 | 0.045 | −0.081 | 0.110 | met |
-| supply_current | VDDA current over a conversion (µA) | ≤ 100 at tt | 72.8 | (49.2) | (119.2) | met |
-| conv_offset_mismatch | offset at 0 V, 8 mismatch samples at tt (LSB) | ±16 | −23.1, 3.9, −33.9, 12.3, 26.7, 20.7, −7.5, 22.5 | | | open: five of eight samples outside |
+| ota_dc_gain | OTA DC gain (dB) | ≥ 72 | 114.8 | 114.3 | 113.3 | met |
+| ota_pm | OTA loop, integration phase, extracted, worse chop state (°) | ≥ 55 | 57.8 | 59.9 | 57.0 | met |
+| ota_cm_pm | common-mode loop, worst of integration, sampling and residue phases (°) | ≥ 45 | 60.2 | 59.9 | 58.8 | met |
+| ota_residue_pm | OTA loop in the residue cycle (°) | ≥ 45 | 51.0 | 53.1 | 50.3 | met |
+| conv_offset | offset from ±0.9 of full scale (LSB) | ±16 | 0.6 | 0.0 | 0.9 | met |
+| conv_gain_error | gain error from ±0.9 of full scale (%) | ±2 | 0.069 | 0.037 | 0.024 | met |
+| supply_current | VDDA current over a conversion (µA) | ≤ 100 at tt | 70.3 | | | met |
+| conv_offset_mismatch | offset at 0 V, 8 mismatch samples at tt (LSB) | ±16 | +0.9, +1.5, +0.3, (no value), +2.1, +3.3, **+77.1**, +2.1 | | | open: sample 7; sample 4 stopped on the strobe check (below) |
 | model_agreement, trim_seam, model_inl, model_dnl, model_seam, model_noise | | | | | | open: the model and the trim procedure are not built |
 | logic_checked, logic_failures, logic_reset | RTL conversions checked, failures, unknown bits after reset | ≥ 1000, 0, 0 | 1241, 0, 0 | | | met |
 | flow_violations, flow_setup_slack, flow_hold_slack | | | | | | open: the flow is not set up |
-| integrator_sum_cm (own) | summing-node common mode off 0.8 V, first 8 integrations, input common mode 0.5 and 0.7 V (mV) | ≤ 120 | | 78.6 (0.5 V), 75.2 (0.7 V) | | met |
-| cold_start_offset (own) | offset at 0 V, 16 cycles after an all-zero start (LSB) | ±16 | | | −0.3 | met |
-| cmfb_recovery (own) | common mode back within 20 mV from discharged CMFB capacitors (µs) | ≤ 8 | 4.33 | 8.74 | 2.76 | open: 17 cycles at slow_cold |
-| switch_in_ron (own) | ss_tg_in worst on-resistance, 0 to 1.2 V (kΩ) | ≤ 8 | 0.19 | 7.54 | 0.06 | met |
-| switch_ron_vrefp (own) | ss_tg at 1.2 V (kΩ) | ≤ 2 | 0.47 | 0.81 | 0.22 | met |
-| phase_nonoverlap (own) | ph1 to ph2 gap (ns) | ≥ 2 | 4.8 | 8.2 | 3.4 | met |
-| phase_ph2_delay, phase_ph1e_lead (own) | clk to ph2, ph1e ahead of ph1 (ns) | 5 to 15, 1 to 5 | 7.78, 2.06 | 12.49, 3.06 | 5.68, 1.57 | met after the fix below |
-| strongarm_threshold (own) | quantizer threshold of u (mV) | 340 to 380 | 363.7 | 363.7 | 363.7 | met |
+| convert_decisions, convert_zero_decisions, convert_cold_decisions (own) | comparator decisions against their input | 0 | 0 | 0 | 0 | met |
+| convert_start_cm, convert_start_diff, convert_start_drift (own) | idle state before cycle 0 (mV) | ±30, ±2, ±1 | 10.0, 0.001, −0.10 | 25.4, 0.015, −0.34 | −7.6, 0.007, −0.10 | met |
+| cold_start_offset (own) | offset at 0 V, 16 cycles after an all-zero start (LSB) | ±16 | | 0.3 | 0.9 | met |
+| cmfb_recovery (own) | common mode within 20 mV of vcm from discharged CMFB capacitors (µs) | ≤ 8 | 2.70 | 19.8 | 1.92 | open at slow_cold |
+| ota_reset_pm (own) | loop in reset and idle, Ci shorted through switch and resistor (°) | ≥ 40 | 44.0 | 46.9 | 43.1 | met |
+| ota_pm_sum_cm, ota_residue_pm_sum_cm (own) | both loops with the summing nodes at 0.7 and 0.9 V, worst (°) | ≥ 55, ≥ 45 | 57.2, 50.5 | 55.2, 48.6 | 56.5, 49.9 | met |
+| chop_swap_step (own) | held output moved by one chopper swap (count) | ≤ 0.25 | **1.34** | 0.22 | 0.09 | open at tt |
+| chop_after_strobe, chop_before_ph2 (own) | swap after the strobe, before the next ph2 (ns) | ≥ 10, ≥ 50 | 63.8, 174.1 | 93.0, 137.9 | 49.3, 192.0 | met |
+| chop_input_lag, chop_input_break (own) | input chopper after the inner ones, break before make (ns) | ≥ 0.3, ≥ 0 | 0.84, 0.20 | 1.18, 0.46 | 0.66, 0.11 | met |
+| ph2_end_even_step, ph2_end_idle_ripple (own) | ph2-end step that follows the size of d (count), idle ripple (mV) | ≤ 0.02, ≤ 2 | 0.0072, 1.18 | 0.0049, 1.29 | 0.0026, 1.37 | met |
+| integrator_sum_cm (own) | summing-node common mode off 0.8 V, input common mode 0.5 and 0.7 V (mV) | ≤ 120 | | 80.9, 73.9 | | met |
+| switch_in_ron, switch_ron_levels, switch_ron_vrefp (own) | switch on-resistance (kΩ) | ≤ 8, ≤ 2, ≤ 2 | 0.19, 0.47, 0.47 | 7.54, 1.22, 0.81 | 0.06, 0.22, 0.22 | met |
+| phase_nonoverlap, phase_ph2_delay, phase_ph1e_lead (own) | (ns) | ≥ 2, 5 to 15, 1 to 5 | 4.82, 7.78, 2.06 | 8.16, 12.49, 3.06 | 3.38, 5.68, 1.57 | met |
+| strongarm_threshold, strongarm_decide (own) | quantizer threshold of u (mV), decision at 1 mV (ns) | 340 to 380, ≤ 5 | 363.7, 1.04 | 363.7, 1.53 | 363.7, 0.83 | met |
+| sar_comp_offset, sar_comp_decide (own) | (mV), decision at 0.5 mV (ns) | ±1, ≤ 5 | −0.014, 0.68 | −0.009, 1.04 | −0.016, 0.51 | met |
+| ladder_vcm, ladder_vthp, ladder_vthn (own) | ladder taps (V) | ±5 mV | 0.7999, 0.9799, 0.6200 | 0.7999, 0.9799, 0.6200 | 0.7999, 0.9799, 0.6200 | met |
 | cosim_code (own) | code of a replayed conversion through d_cosim | −5900 | −5900 | −5900 | −5900 | met |
 
-In that CI run the phase_gen testbench also printed its delays in seconds under the names in nanoseconds, so phase_ph2_delay and phase_ph1e_lead failed there. The deck was corrected afterwards, and the figures in their row come from `signoff sim signoff/sound_step.toml phase_gen` at each corner on the corrected deck.
+The drawn OTA's own configuration (`signoff/ss_ota.toml`, kind analog) ended in SIGNOFF PASS in the same run: DRC clean in KLayout's deck and Magic's full rules, LVS matched, ota_pm 57.8°, 59.9° and 57.0° on the extracted netlist, and its three planted faults caught. The cell is 425.8 × 95.6 µm (40,814 µm², `ss_ota.area_um2`), and it is pictured in `doc/plots/ss_ota_layout.png` (made by `doc/plots/ss_ota_layout_plot.py` from the GDS that `make layout` draws).
 
-The transistor conversions at ±0.9 of full scale read 12293 and −12294 at tt, 12279 and −12277 at slow_cold and 12301 and −12302 at fast_hot in that CI run, against an ideal ±12288, all at trim code 0000. The slow_cold pair was 12 counts low because the warm start began far from the idle state. The benches now start from an idle run at their corner and check every comparator decision, and they read the figures in the table below (`signoff sim` of each bench on the work tree, schematics). The untrimmed seam, the trimmed figures and the model's agreement wait for the trim procedure and the model.
+The converter configuration ended in SIGNOFF FAIL in that run, for two reasons. Mismatch sample 4 of `convert_zero` stopped because its strobe rose 12 ps after the last breakpoint around it (21.040 against 21.028 ns), which the bench refuses, so conv_offset_mismatch and convert_zero_decisions got no value there. The span now reaches 15% of the strobe delay, at least 3 ns, on both sides. Sample 7 read code 128 (+77.1 LSB) with no wrong decision, and that row is open (`signoff/pending`). The same eight samples on the schematic OTA, before the reset resistor, read −0.9 to +2.7 LSB (`signoff sim ... convert_zero --samples 8`, work tree).
+
+The transistor conversions at ±0.9 of full scale read 12297 and −12296 at tt, 12292 and −12293 at slow_cold and 12292 and −12290 at fast_hot, against an ideal ±12288, all at trim code 0000. The untrimmed seam, the trimmed figures and the model's agreement wait for the trim procedure and the model. Figures at four crossed corners are on the crossed-corners page (`doc/crossed-corners.md`).
 
 ### Run time
 
-| Bench, corner | Codes | Wrong decisions | Start cm, diff, drift (mV) | CPU a conversion with its seed share (s) |
-|---|---|---|---|---|
-| convert, tt | 12294, −12295 | 0 | +5.72, 0.00, +0.18 | 448 |
-| convert, slow_cold | 12291, −12292 | 0 | +19.94, 0.00, +0.12 | 504 |
-| convert, fast_hot | 12299, −12300 | 0 | −12.70, 0.00, +0.15 | 466 |
-| convert_zero, tt, mismatch samples 1 and 2 | −16 and 48 | 0 and 0 | +35.98, −1.07, +0.07 and +15.75, +3.24, −0.03 | 483 and 483 |
-| convert_cold, slow_cold | −1 | 0 | +20.33, 0.00, −0.16 | 468 |
-| convert_cold, fast_hot | −1 | 0 | −12.76, 0.00, 0.00 | 415 |
-| convert_tight (reference), tt | 12293 | 0 | +4.92, 0.00, 0.00 | 2280 |
+In the CI run above one conversion cost 614 to 646 s of CPU in `convert` and 664 to 713 s in `convert_zero` (one ngspice thread, measured inside the bench, six to eight simulators sharing 8 cores), plus 97 to 140 s of idle seed a bench. The target of 300 s is missed. The same settings on the schematic OTA, on a less loaded machine, gave 377 to 468 s (`doc/convert-runtime.md`), so the extracted OTA and the load each add a part. The first cut took 1588 s. The converter holds 650 transistors (986 in the first cut). The benches run trapezoidal integration at trtol 7, a 20 ns step ceiling and forced steps across every judged strobe, start from an idle run at their corner, and count the comparator decisions that disagree with the comparator input. The settings, the comparison with tight tolerances, where the time goes and every attempt are in the converter run-time document. `make window` and `make convert-tight` rerun the references.
 
-The own rows convert_decisions, convert_zero_decisions and convert_cold_decisions (at most 0) hold all of them, and convert_start_cm (±30 mV), convert_start_diff (±2 mV) and convert_start_drift (±1 mV) hold the start of `convert`, which has no mismatch. The start figures are taken 5 ns before cycle 0; the common mode sits where the running CMFB balances it at each corner.
-
-A conversion costs 377 to 450 s of CPU (one ngspice thread, measured inside the bench), 415 to 504 s with its share of the idle seed, against a target of 300 s. The first cut took 1588 s. The converter holds 650 transistors (986 in the first cut) after the logic lost its output buffers and the static SAR and trim lines got light drivers. The benches run trapezoidal integration at trtol 7, a 20 ns step ceiling and forced steps across every strobe whose decision is judged, start from an idle run at their corner and count the comparator decisions that disagree with the comparator input. The settings, the comparison with tight tolerances, where the time goes and every attempt are in the converter run-time document (`doc/convert-runtime.md`). `make window` and `make convert-tight` rerun the references.
+The whole `.ci/run` took 66 minutes (274 CPU-minutes) with four signoff jobs, against the 60 minutes aimed at. `.ci/run` now gives signoff six jobs on 8 cores, which keeps the simulators at most one above the core count.
 
 The loop gain of the OTA at tt is plotted in `doc/plots/ota_loop.png` (made by `doc/plots/ota_loop_plot.py` from the `ota_loop` testbench).
-The drawn OTA is pictured in `doc/plots/ss_ota_layout.png` (made by `doc/plots/ss_ota_layout_plot.py` from the GDS that `make layout` draws).
-
 
 ## Getting started
 
-The project needs the SKY130 PDK under `$PDK_ROOT`, ngspice, xschem, Icarus Verilog, Yosys and `signoff`, the project's sign-off tool (`signoff help`). Only a last line of `SIGNOFF PASS` from `signoff run` means signed off. `SIGNOFF OPEN` means that everything that failed is on the list of open items in `signoff/pending`, which is printed at the end of every CI run.
+The project needs the SKY130 PDK under `$PDK_ROOT`, ngspice, xschem, Magic, Icarus Verilog, Yosys and `signoff`, the project's sign-off tool (`signoff help`). Only a last line of `SIGNOFF PASS` from `signoff run` means signed off. `SIGNOFF OPEN` means that everything that failed is on the list of open items in `signoff/pending`, which is printed at the end of every CI run.
 
 On a fresh machine two commands do all the set-up, each installing the Python packages it needs and building the netlists and the logic first:
 
@@ -74,7 +72,9 @@ make convert          # one transistor conversion at each of +0.9 and -0.9 of fu
 make test             # the Python and RTL tests
 ```
 
-CI runs `bash .ci/run`, which also installs missing system packages, runs `make test` and then `signoff run` on every configuration in `signoff/`, and prints `signoff/pending`.
+CI runs `bash .ci/run`, which also installs missing system packages, builds the netlists, the logic and the OTA's layout, runs `make test` and then `signoff run` on every configuration in `signoff/` (`sound_step.toml`, kind models, and `ss_ota.toml`, kind analog), and prints `signoff/pending`.
+
+Longer runs are make targets outside CI: `make window` and `make convert-tight` compare the fast step control with tight tolerances, and `make crossed` runs each block's short testbenches at four crossed corners.
 
 While designing, one bench at one corner is run with `signoff sim signoff/sound_step.toml BENCH --corner tt`.
 
@@ -104,5 +104,8 @@ dout14, the saturated 14-bit word round(0.6·D), is computed by the logic and le
 | `rtl/` | ss_control in SystemVerilog, its self-checking testbench and reset test |
 | `benches/` | ngspice decks and the command benches (`convert.py`, `logic.py`) |
 | `sound_step/` | Python: the output word's equations and the conversion measurements |
-| `signoff/` | the sign-off configuration, the locked limits and the open items |
-| `doc/` | design review, design notes |
+| `layout/` | the Magic script that draws ss_ota (`make layout` writes build/layout/ss_ota.gds) |
+| `signoff/` | the sign-off configurations (the converter, and the drawn OTA of kind analog), the locked limits, the open items, and the reference runs in `signoff/reference/` |
+| `corners/` | the crossed-corner configuration, run by `make crossed` |
+| `tests/` | Python tests, test inputs in `tests/cases/`, planted faults in `tests/faults/` |
+| `doc/` | datasheet, design review, converter run time, crossed corners, design notes and plots |
