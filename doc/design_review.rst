@@ -162,7 +162,9 @@ the circuits and benches, and no limit was eased.
        comparator's input by more than 40 mV (quantizer) or 15 mV (SAR).
      - Rows ``convert_decisions``, ``convert_zero_decisions`` and ``convert_cold_decisions``
        (none wrong); ``tests/test_decisions.py``. The failing case reads −5903 with no wrong
-       decision.
+       decision. Not yet covered: the bits that the logic registers at the rising edge (one
+       mismatch sample read code 128 in CI with every checked decision right, and code 4 with
+       wider breakpoints).
    * - D2
      - The warm start's ``.ic`` on the CMFB control node was an operating-point guess, not the
        level the running CMFB holds. At slow_cold the output common mode was still 1.02 V at
