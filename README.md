@@ -25,7 +25,7 @@ Every figure below comes from the CI run of commit 8b12bef (`.ci/run` on a clean
 | conv_offset | offset from ±0.9 of full scale (LSB) | ±16 | 0.6 | 0.0 | 0.9 | met |
 | conv_gain_error | gain error from ±0.9 of full scale (%) | ±2 | 0.069 | 0.037 | 0.024 | met |
 | supply_current | VDDA current over a conversion (µA) | ≤ 100 at tt | 70.3 | | | met |
-| conv_offset_mismatch | offset at 0 V, 8 mismatch samples at tt (LSB) | ±16 | +0.6, +1.2, 0.0, +0.6, +1.8, +3.0, +2.4, +1.8 (rerun below) | | | met in the rerun; see below |
+| conv_offset_mismatch | offset at 0 V, 8 mismatch samples at tt (LSB) | ±16 | +0.9, +1.5, +0.3, +0.9, +2.1, +3.3, +2.7, +2.1 (rerun below) | | | met in the rerun; see below |
 | model_agreement, trim_seam, model_inl, model_dnl, model_seam, model_noise | | | | | | open: the model and the trim procedure are not built |
 | logic_checked, logic_failures, logic_reset | RTL conversions checked, failures, unknown bits after reset | ≥ 1000, 0, 0 | 1241, 0, 0 | | | met |
 | flow_violations, flow_setup_slack, flow_hold_slack | | | | | | open: the flow is not set up |
@@ -49,9 +49,9 @@ Every figure below comes from the CI run of commit 8b12bef (`.ci/run` on a clean
 
 The drawn OTA's own configuration (`signoff/ss_ota.toml`, kind analog) ended in SIGNOFF PASS in the same run: DRC clean in KLayout's deck and Magic's full rules, LVS matched, ota_pm 57.8°, 59.9° and 57.0° on the extracted netlist, and its three planted faults caught. The cell is 425.8 × 95.6 µm (40,814 µm², `ss_ota.area_um2`), and it is pictured in `doc/plots/ss_ota_layout.png` (made by `doc/plots/ss_ota_layout_plot.py` from the GDS that `make layout` draws).
 
-The converter configuration ended in SIGNOFF FAIL in that run, for two reasons. Mismatch sample 4 of `convert_zero` stopped because its strobe rose 12 ps after the last breakpoint around it (21.040 against 21.028 ns), which the bench refuses, so conv_offset_mismatch and convert_zero_decisions got no value there. Sample 7 read code 128 (+77.1 LSB) with every checked decision right, while the other six read +0.3 to +3.3 LSB. The breakpoints now reach 15% of the strobe delay, at least 3 ns, past the predicted strobe as well as before it. A rerun of the eight samples with that change (`signoff sim signoff/sound_step.toml convert_zero --corner tt --samples 8`, work tree of commit f3569ca, drawn OTA) read the codes 1, 2, 0, 1, 3, 5, 4 and 3, which are the offsets in the table, with no wrong decision and 490 to 511 s of CPU a conversion. The whole CI was not run again on that change.
+The converter configuration ended in SIGNOFF FAIL in that run, for two reasons. Mismatch sample 4 of `convert_zero` stopped because its strobe rose 12 ps after the last breakpoint around it (21.040 against 21.028 ns), which the bench refuses, so conv_offset_mismatch and convert_zero_decisions got no value there. Sample 7 read code 128 (+77.1 LSB) with every checked decision right, while the other six read +0.3 to +3.3 LSB. The breakpoints now reach 15% of the strobe delay, at least 3 ns, past the predicted strobe as well as before it. A rerun of the eight samples with that change (`signoff sim signoff/sound_step.toml convert_zero --corner tt --samples 8`, work tree of commit f3569ca, drawn OTA) read the codes 1, 2, 0, 1, 3, 5, 4 and 3, the offsets in the table, with 490 to 511 s of CPU a conversion. Sample 7 had one wrong decision there: the lo comparator read 1 at the clock edge after an input of −273 mV in cycle 32, the cycle of the chopper swap, so convert_zero_decisions is open. The whole CI was not run again on that change.
 
-Sample 7's code 128 in the CI run is not explained, and it is a hole in the decision check. The SAR comparator's latched levels, read 1 ns before each rising edge, give S = 512 there, and no coarse count can then make a code of 128, so the logic must have registered a bit other than the one the check read. The check does not yet compare the bits that the logic registers at the edge, and it does not force small steps at the rising edges (an open item in `signoff/pending`).
+Sample 7's code 128 in the CI run shows a hole in the decision check. The SAR comparator's latched levels, read 1 ns before each rising edge, give S = 512 there, and no coarse count can then make a code of 128, so the logic must have registered a bit other than the one the check read. The rerun points at the cause: ss_chop swaps the amplifier about 64 ns after the strobe rises, while the strobe is still high and the quantizer holds its decision, and in that sample the swap flipped the lo comparator's decision of cycle 32. The check does not yet compare the bits that the logic registers at the edge, nor force small steps at the rising edges, and the swap's timing against the latched decisions is open (both in `signoff/pending`).
 
 The transistor conversions at ±0.9 of full scale read 12297 and −12296 at tt, 12292 and −12293 at slow_cold and 12292 and −12290 at fast_hot, against an ideal ±12288, all at trim code 0000. The untrimmed seam, the trimmed figures and the model's agreement wait for the trim procedure and the model. Figures at four crossed corners are on the crossed-corners page (`doc/crossed-corners.md`).
 
