@@ -32,10 +32,10 @@ Every figure below comes from the CI run of commit 8b12bef (`.ci/run` on a clean
 | convert_decisions, convert_zero_decisions, convert_cold_decisions (own) | comparator decisions against their input | 0 | 0 | 0 | 0 | met |
 | convert_start_cm, convert_start_diff, convert_start_drift (own) | idle state before cycle 0 (mV) | ±30, ±2, ±1 | 10.0, 0.001, −0.10 | 25.4, 0.015, −0.34 | −7.6, 0.007, −0.10 | met |
 | cold_start_offset (own) | offset at 0 V, 16 cycles after an all-zero start (LSB) | ±16 | | 0.3 | 0.9 | met |
-| cmfb_recovery (own) | common mode within 20 mV of vcm from discharged CMFB capacitors (µs) | ≤ 8 | 2.70 | 19.8 | 1.92 | open at slow_cold |
+| cmfb_recovery (own) | common mode within 20 mV of vcm from discharged CMFB capacitors (µs) | ≤ 8 | 2.70 | 19.8 | 1.92 | open at slow_cold: the CMFB replica settles 16 mV off (design note on the CMFB replica) |
 | ota_reset_pm (own) | loop in reset and idle, Ci shorted through switch and resistor (°) | ≥ 40 | 44.0 | 46.9 | 43.1 | met |
 | ota_pm_sum_cm, ota_residue_pm_sum_cm (own) | both loops with the summing nodes at 0.7 and 0.9 V, worst (°) | ≥ 55, ≥ 45 | 57.2, 50.5 | 55.2, 48.6 | 56.5, 49.9 | met |
-| chop_swap_step (own) | held output moved by one chopper swap (count) | ≤ 0.25 | **1.34** | 0.22 | 0.09 | open at tt |
+| chop_swap_step (own) | held output moved by one chopper swap (count) | ≤ 0.25 | **1.34** | 0.22 | 0.09 | open at tt: the output still rings after the strobe and the swap (design note on that ringing) |
 | chop_after_strobe, chop_before_ph2 (own) | swap after the strobe, before the next ph2 (ns) | ≥ 10, ≥ 50 | 63.8, 174.1 | 93.0, 137.9 | 49.3, 192.0 | met |
 | chop_input_lag, chop_input_break (own) | input chopper after the inner ones, break before make (ns) | ≥ 0.3, ≥ 0 | 0.84, 0.20 | 1.18, 0.46 | 0.66, 0.11 | met |
 | ph2_end_even_step, ph2_end_idle_ripple (own) | ph2-end step that follows the size of d (count), idle ripple (mV) | ≤ 0.02, ≤ 2 | 0.0072, 1.18 | 0.0049, 1.29 | 0.0026, 1.37 | met |
