@@ -38,6 +38,13 @@ CODE = [f"code{bit}" for bit in range(15, -1, -1)]
 FAST = {"name": "fast", "xtrtol": 7, "reltol": 1e-3, "max_step": 20e-9, "spacing": 0.5e-9}
 TIGHT = {"name": "tight", "xtrtol": 1, "reltol": 1e-4, "max_step": 10e-9, "spacing": 0.2e-9}
 REGENERATION = 2.5e-9
+# The chopper swaps during the strobe of cycle 32, timed by an RC delay in ss_chop, and no source
+# edge forces a small step there. A 12 ns step across the swap once left a held StrongARM decision
+# at its metastable point, so the swap gets forced steps of its own, over a wider span than the
+# strobes because its delay is ten times longer.
+CHOP_CYCLE = 32
+CHOP = "xdut.xanalog.ota_chop"
+CHOP_INPUT = "xdut.xanalog.ota_chx"
 
 
 def environment():
@@ -109,22 +116,35 @@ xhi vdda 0 cm cm refp ref stb hi hi_b ss_strongarm
 xlo vdda 0 cm cm refp ref stb lo lo_b ss_strongarm
 ib vdda ibias dc 2u
 xsar vdda 0 ibias vdda cm cm stb q q_b ss_sar_comp
+vreq req 0 pwl(0 0 {PERIOD + 0.8e-9:.4g} 0 {PERIOD + 0.85e-9:.4g} {{vdd}})
+xchop vdda 0 req stb chop chop_b chd chx ss_chop
 .control
 set num_threads=1
-save v(clk) v(stb) v(xsar.stbi)
+save v(clk) v(stb) v(xsar.stbi) v(chop) v(chx)
 tran 0.02n {3 * PERIOD:.4g} 0 0.1n
 meas tran tstb when v(stb)={vdd / 2:.4g} rise=2
 meas tran tstbi when v(xsar.stbi)={vdd / 2:.4g} rise=2
+meas tran tchop when v(chop)={vdd / 2:.4g} rise=1
+meas tran tchx when v(chx)={vdd / 2:.4g} rise=1
 .endc
 .end
 """
     results = finish(folder, [run(folder, "strobe", text)])
-    values = measure.read_values(results["strobe"][0], ["tstb", "tstbi"])
+    values = measure.read_values(results["strobe"][0], ["tstb", "tstbi", "tchop", "tchx"])
     fall = PERIOD + PERIOD / 2
     delays = (values["tstb"] - fall, values["tstbi"] - fall)
     if not all(5e-9 < delay < 0.2 * PERIOD for delay in delays):
         raise SystemExit(f"convert: strobe delays of {delays[0] * 1e9:.2f} and {delays[1] * 1e9:.2f} ns are not plausible")
-    return delays
+    swap = (values["tchop"] - fall, values["tchx"] - fall)
+    if not all(delays[0] < delay < PERIOD / 2 for delay in swap):
+        raise SystemExit(f"convert: chopper swap at {swap[0] * 1e9:.2f} and {swap[1] * 1e9:.2f} ns is not inside the strobe")
+    return delays, swap
+
+
+def swap_span(swap):
+    """Earliest and latest chopper edge that the swap's breakpoints cover, after the clock's falling edge."""
+    first, last = min(swap), max(swap)
+    return first - max(5e-9, 0.2 * first), last + max(5e-9, 0.2 * last)
 
 
 def strobe_span(delays):
@@ -133,13 +153,18 @@ def strobe_span(delays):
     return first - max(3e-9, 0.15 * first), last + max(3e-9, 0.15 * last)
 
 
-def breakpoints(settings, delays, moments):
-    """A PWL source whose corners sit across each strobe at the given clock falling edges; it drives a
-    resistor that touches no circuit node."""
+def breakpoints(settings, delays, moments, swap=None):
+    """A PWL source whose corners sit across each strobe at the given clock falling edges, and across
+    the chopper swap; it drives a resistor that touches no circuit node."""
     early, late = strobe_span(delays)
     count = int((late + REGENERATION - early) / settings["spacing"]) + 1
     offsets = [early + settings["spacing"] * step for step in range(count + 1)]
-    times = [moment + offset for moment in sorted(moments) for offset in offsets]
+    times = [moment + offset for moment in moments for offset in offsets]
+    if swap is not None:
+        moment, (early, late) = swap
+        count = int((late - early) / settings["spacing"]) + 1
+        times += [moment + early + settings["spacing"] * step for step in range(count + 1)]
+    times = sorted(set(round(moment, 14) for moment in times))
     pairs = [f"{moment:.5e} {index % 2}" for index, moment in enumerate(times)]
     lines = [" ".join(pairs[at:at + 8]) for at in range(0, len(pairs), 8)]
     return "vstep step_src 0 pwl(0 0\n+ " + "\n+ ".join(lines) + ")\nrstep step_src 0 1k"
@@ -150,7 +175,7 @@ def falling_edges(start, cycles):
     return [start + cycle * PERIOD + PERIOD / 2 for cycle in list(cycles["quantizer"]) + list(cycles["sar"])]
 
 
-def circuit(env, vin, start, settings, delays, stop, hold_reset=False, moments=()):
+def circuit(env, vin, start, settings, delays, stop, hold_reset=False, moments=(), swap=None):
     """The converter with its bench: supplies, input, clock, reset, start and trim through real sources."""
     reset = "0" if hold_reset else f"pwl(0 0 {PERIOD:.4g} 0 {PERIOD + 1e-9:.4g} {{vccd}})"
     if hold_reset:
@@ -193,8 +218,8 @@ rtrim0 trim0 0 1k
 xdut vdda 0 vccd 0 vinp vinn vrefp vrefn clk rst_n start trim3 trim2 trim1 trim0 done ovr
 + {' '.join(CODE)} sound_step
 
-{"* forced time points across every judged strobe" if moments else ""}
-{breakpoints(settings, delays, moments) if moments else ""}
+{"* forced time points across every judged strobe and the chopper swap" if moments else ""}
+{breakpoints(settings, delays, moments, swap) if moments else ""}
 .options klu
 """
 
@@ -275,7 +300,7 @@ def strobe_measures(start, cycles, delays, vdd):
     return lines
 
 
-def conversion(env, vin, start, settings, delays, cycles, seeded, stop=None):
+def conversion(env, vin, start, settings, delays, cycles, seeded, stop=None, swap=None):
     """A conversion deck that measures the code, the supply current, the start state and every strobe."""
     vdd = float(env["vdd"])
     done_edge = start + CYCLES * PERIOD
@@ -294,6 +319,13 @@ def conversion(env, vin, start, settings, delays, cycles, seeded, stop=None):
         f"meas tran earlyn find v({OUTN}) at={before - PERIOD:.6e}",
     ]
     measures += strobe_measures(start, cycles, delays, vdd)
+    swap_points = None
+    if swap is not None:
+        moment = start + CHOP_CYCLE * PERIOD + PERIOD / 2
+        swap_points = (moment, swap_span(swap))
+        saves += [CHOP, CHOP_INPUT]
+        measures += [f"meas tran tchop when v({CHOP})={vdd / 2:.4g} rise=1 td={moment:.6e}",
+                     f"meas tran tchx when v({CHOP_INPUT})={vdd / 2:.4g} rise=1 td={moment:.6e}"]
     if whole:
         measures += [f"meas tran tdone when v(done)={float(env['vccd']) / 2:.4g} rise=1",
                      f"meas tran ivdda avg i(vvdda) from={start:.4g} to={done_edge:.4g}"]
@@ -302,7 +334,7 @@ def conversion(env, vin, start, settings, delays, cycles, seeded, stop=None):
         measures += [f"meas tran endp find v({OUTP}) at={stop - 1e-9:.6e}",
                      f"meas tran endn find v({OUTN}) at={stop - 1e-9:.6e}"]
     initial = '.include "seed.ic"' if seeded else ""
-    return circuit(env, vin, start, settings, delays, stop, moments=falling_edges(start, cycles)) + f"""
+    return circuit(env, vin, start, settings, delays, stop, moments=falling_edges(start, cycles), swap=swap_points) + f"""
 .save {' '.join(f'v({node})' for node in saves)} i(vvdda)
 {initial}
 .control
@@ -322,6 +354,18 @@ def check_strobes(values, start, cycles, delays):
         if not early <= offset <= late:
             raise SystemExit(f"convert: the strobe of cycle {cycle} rose {offset * 1e9:.3f} ns after the clock's falling edge, "
                              f"outside the breakpoints at {early * 1e9:.3f} to {late * 1e9:.3f} ns")
+
+
+def check_swap(values, start, swap):
+    """Both chopper edges must fall inside the swap's breakpoints."""
+    early, late = swap_span(swap)
+    moment = start + CHOP_CYCLE * PERIOD + PERIOD / 2
+    for name in ("tchop", "tchx"):
+        offset = values[name] - moment
+        if not early <= offset <= late:
+            raise SystemExit(f"convert: the chopper edge {name} came {offset * 1e9:.3f} ns after the clock's falling edge, "
+                             f"outside the breakpoints at {early * 1e9:.3f} to {late * 1e9:.3f} ns")
+    return values["tchop"] - moment, values["tchx"] - moment
 
 
 def strobe_names(cycles):
@@ -367,8 +411,9 @@ def convert(env, folder, vins, tag, cold=False, settings=FAST):
     """Run one conversion for each input side by side, one ngspice thread each."""
     (folder / "levels.spice").write_text(levels_text(folder))
     started = time.time()
-    delays = strobe_timing(env, folder)
-    print(f"# strobe {delays[0] * 1e9:.2f} ns and SAR strobe {delays[1] * 1e9:.2f} ns after the clock's falling edge")
+    delays, swap = strobe_timing(env, folder)
+    print(f"# strobe {delays[0] * 1e9:.2f} ns and SAR strobe {delays[1] * 1e9:.2f} ns after the clock's falling edge, "
+          f"chopper swap at {swap[0] * 1e9:.2f} and {swap[1] * 1e9:.2f} ns")
     overhead = 0.0
     if cold:
         start = COLD_START
@@ -378,23 +423,25 @@ def convert(env, folder, vins, tag, cold=False, settings=FAST):
         print(f"# idle run seeded {nodes} nodes in {overhead:.0f} s of CPU")
     cycles = {"quantizer": QUANTIZER_CYCLES, "sar": SAR_CYCLES}
     done_edge = start + CYCLES * PERIOD
-    runs = [run(folder, f"{tag}{index}", conversion(env, vin, start, settings, delays, cycles, not cold))
+    runs = [run(folder, f"{tag}{index}", conversion(env, vin, start, settings, delays, cycles, not cold, swap=swap))
             for index, vin in enumerate(vins)]
     logs = finish(folder, runs)
     high = float(env["vccd"])
     results = []
     for (vin, (name, (text, cpu))) in zip(vins, logs.items()):
-        values = measure.read_values(text, ["tdone", "ivdda", "startp", "startn", "startcm", "earlyp", "earlyn"]
-                                     + CODE + strobe_names(cycles))
+        values = measure.read_values(text, ["tdone", "ivdda", "startp", "startn", "startcm", "earlyp", "earlyn",
+                                            "tchop", "tchx"] + CODE + strobe_names(cycles))
         if abs(values["tdone"] - done_edge) > 0.2 * PERIOD:
             raise SystemExit(f"convert: done rose at {values['tdone'] * 1e6:.3f} us, not {done_edge * 1e6:.3f} us")
         check_strobes(values, start, cycles, delays)
+        moved = check_swap(values, start, swap)
         code = measure.code_from_levels([values[bit] for bit in CODE], high)
         found, quantizer, sar = judge(values, cycles, high)
         figures = start_figures(values)
         stats = run_statistics(text)
         near_q, near_s = decisions.closest_call(quantizer), decisions.closest_call(sar)
         print(f"# {name}: vin = {vin:+.4f} V, code = {code}, ivdda = {-values['ivdda'] * 1e6:.2f} uA, cpu {cpu:.0f} s")
+        print(f"#   chopper swap {moved[0] * 1e9:.2f} and {moved[1] * 1e9:.2f} ns after the clock's falling edge of cycle {CHOP_CYCLE}")
         print(f"#   start: common mode {figures['cm']:+.2f} mV off vcm, differential {figures['diff']:+.2f} mV, "
               f"common mode moved {figures['drift']:+.2f} mV over the last idle cycle")
         print(f"#   {len(quantizer)} quantizer and {len(sar)} SAR decisions, {len(found)} wrong"
@@ -418,7 +465,7 @@ def convert(env, folder, vins, tag, cold=False, settings=FAST):
 def window(env, folder):
     """The first 8 cycles of a conversion at +0.9 of full scale, with fast and tight step control side by side."""
     (folder / "levels.spice").write_text(levels_text(folder))
-    delays = strobe_timing(env, folder)
+    delays, _ = strobe_timing(env, folder)
     idle_seed(env, folder, delays)
     start = WARM_START
     stop = start + WINDOW_CYCLES * PERIOD

@@ -254,6 +254,16 @@ the circuits and benches, and no limit was eased.
        clock edge, so retiming from its end would have been the edge again. The SAR decision
        check uses a 15 mV overdrive.
      - ``chop_after_strobe`` and ``chop_before_ph2``.
+   * - D9
+     - Mismatch sample 7 of ``convert_zero`` read lo = 1 in cycle 32 on an input 273 mV below
+       its threshold. A 12 ns step across the chopper swap, which an RC delay in ss_chop times
+       and no source marks, left the held StrongARM at its metastable point. The same step
+       moved another sample's code by 8 counts.
+     - serious
+     - The benches time the swap at their corner, force 0.5 ns steps across it and check that
+       both chopper edges fall inside the forced span.
+     - ``convert_zero_decisions`` over eight samples at tt; the swap's edges printed by each
+       conversion.
    * - P1
      - Found while measuring D8: in reset the amplifier sits in unity feedback through the
        reset switch. The loop read −12° at tt and −20° at fast_hot on the drawn OTA, and a
