@@ -29,15 +29,22 @@ CMFB = "xdut.xanalog.xint.xota"
 OUTP, OUTN = "xdut.xanalog.outp", "xdut.xanalog.outn"
 STROBE = "xdut.xanalog.stb"
 CODE = [f"code{bit}" for bit in range(15, -1, -1)]
+DAC = ["xdut.dac_up", "xdut.dac_dn", "xdut.dac_zr"]
+REGISTER = [f"xdut.sar_up{bit}" for bit in range(8, -1, -1)]
 
 # Step control. XSPICE devices lower trtol to 1 for the whole circuit unless xtrtol restores it.
 # Every judged strobe gets breakpoints a fraction of a nanosecond apart, so that no step crosses a
 # regeneration. They span the strobe's own timing error in the run (the strobe comes from RC
 # delays, which a fast run placed up to 2.3 ns early, and a mismatch sample's own delay moved one
-# 1.1 ns late against the timing run) and 2.5 ns of regeneration after it.
-FAST = {"name": "fast", "xtrtol": 7, "reltol": 1e-3, "max_step": 20e-9, "spacing": 0.5e-9}
-TIGHT = {"name": "tight", "xtrtol": 1, "reltol": 1e-4, "max_step": 10e-9, "spacing": 0.2e-9}
+# 1.1 ns late against the timing run) and 2.5 ns of regeneration after it. The rising clock edges
+# where the logic takes a judged decision get breakpoints too, from before the clock source moves
+# until the logic's outputs have switched (0.8 ns after the bridge sees the edge).
+FAST = {"name": "fast", "xtrtol": 7, "reltol": 1e-3, "chgtol": 1e-14, "max_step": 20e-9, "spacing": 0.5e-9,
+        "edge_spacing": 0.5e-9}
+TIGHT = {"name": "tight", "xtrtol": 1, "reltol": 1e-4, "chgtol": 1e-14, "max_step": 10e-9, "spacing": 0.2e-9,
+         "edge_spacing": 0.2e-9}
 REGENERATION = 2.5e-9
+EDGE_SPAN = (-0.5e-9, 1.5e-9)
 
 
 def environment():
@@ -133,14 +140,17 @@ def strobe_span(delays):
     return first - max(3e-9, 0.15 * first), last + max(3e-9, 0.15 * last)
 
 
-def breakpoints(settings, delays, moments):
-    """A PWL source whose corners sit across each strobe at the given clock falling edges; it drives a
-    resistor that touches no circuit node."""
+def breakpoints(settings, delays, falls, rises):
+    """A PWL source whose corners sit across each strobe after the given falling clock edges and across
+    the given rising edges; it drives a resistor that touches no circuit node."""
     early, late = strobe_span(delays)
     count = int((late + REGENERATION - early) / settings["spacing"]) + 1
-    offsets = [early + settings["spacing"] * step for step in range(count + 1)]
-    times = [moment + offset for moment in sorted(moments) for offset in offsets]
-    pairs = [f"{moment:.5e} {index % 2}" for index, moment in enumerate(times)]
+    strobe = [early + settings["spacing"] * step for step in range(count + 1)]
+    first, last = EDGE_SPAN
+    edge = [first + settings["edge_spacing"] * step for step in range(int(round((last - first) / settings["edge_spacing"])) + 1)]
+    times = sorted([moment + offset for moment in falls for offset in strobe]
+                   + [moment + offset for moment in rises for offset in edge])
+    pairs = [f"{moment:.7e} {index % 2}" for index, moment in enumerate(times)]
     lines = [" ".join(pairs[at:at + 8]) for at in range(0, len(pairs), 8)]
     return "vstep step_src 0 pwl(0 0\n+ " + "\n+ ".join(lines) + ")\nrstep step_src 0 1k"
 
@@ -150,7 +160,12 @@ def falling_edges(start, cycles):
     return [start + cycle * PERIOD + PERIOD / 2 for cycle in list(cycles["quantizer"]) + list(cycles["sar"])]
 
 
-def circuit(env, vin, start, settings, delays, stop, hold_reset=False, moments=()):
+def rising_edges(start, cycles):
+    """Clock rising edges at which the logic takes a judged decision."""
+    return [start + (cycle + 1) * PERIOD for cycle in list(cycles["quantizer"]) + list(cycles["sar"])]
+
+
+def circuit(env, vin, start, settings, delays, stop, hold_reset=False, falls=(), rises=()):
     """The converter with its bench: supplies, input, clock, reset, start and trim through real sources."""
     reset = "0" if hold_reset else f"pwl(0 0 {PERIOD:.4g} 0 {PERIOD + 1e-9:.4g} {{vccd}})"
     if hold_reset:
@@ -193,8 +208,8 @@ rtrim0 trim0 0 1k
 xdut vdda 0 vccd 0 vinp vinn vrefp vrefn clk rst_n start trim3 trim2 trim1 trim0 done ovr
 + {' '.join(CODE)} sound_step
 
-{"* forced time points across every judged strobe" if moments else ""}
-{breakpoints(settings, delays, moments) if moments else ""}
+{"* forced time points across every judged strobe and the clock edges that take it" if falls else ""}
+{breakpoints(settings, delays, falls, rises) if falls else ""}
 .options klu
 """
 
@@ -202,7 +217,7 @@ xdut vdda 0 vccd 0 vinp vinn vrefp vrefn clk rst_n start trim3 trim2 trim1 trim0
 def step_control(settings, stop, extra="", step=1e-9):
     return f"""set num_threads=1
 set xtrtol={settings['xtrtol']}
-option reltol={settings['reltol']:g}
+option reltol={settings['reltol']:g} chgtol={settings['chgtol']:g}
 tran {step:.6g} {stop:.6g} 0 {settings['max_step']:.3g} {extra}"""
 
 
@@ -275,6 +290,21 @@ def strobe_measures(start, cycles, delays, vdd):
     return lines
 
 
+def registered_measures(start, cycles):
+    """The logic's outputs a quarter cycle after the edges that register the judged decisions: the DAC
+    selection in the cycle after each quantizer strobe, and sar_up once its last bit is in."""
+    lines = []
+    for cycle in cycles["registered"]:
+        moment = start + (cycle + 1.25) * PERIOD
+        lines += [f"meas tran {name} find v({node}) at={moment:.6e}"
+                  for name, node in zip(decisions.step_names(cycle), DAC)]
+    if cycles["sar"]:
+        moment = start + (cycles["sar"][-1] + 0.25) * PERIOD
+        lines += [f"meas tran {name} find v({node}) at={moment:.6e}"
+                  for name, node in zip(decisions.register_names(), REGISTER)]
+    return lines
+
+
 def conversion(env, vin, start, settings, delays, cycles, seeded, stop=None):
     """A conversion deck that measures the code, the supply current, the start state and every strobe."""
     vdd = float(env["vdd"])
@@ -282,7 +312,9 @@ def conversion(env, vin, start, settings, delays, cycles, seeded, stop=None):
     whole = stop is None
     stop = stop if stop is not None else done_edge + 0.6 * PERIOD
     saves = [OUTP, OUTN, "xdut.xanalog.vcm", "xdut.xanalog.vthp", "xdut.xanalog.vthn", STROBE,
-             "xdut.hi", "xdut.lo", "xdut.sar_q", "xdut.xanalog.xsar.tpp", "xdut.xanalog.xsar.tpn"]
+             "xdut.hi", "xdut.lo", "xdut.sar_q", "xdut.xanalog.xsar.tpp", "xdut.xanalog.xsar.tpn"] + DAC
+    if cycles["sar"]:
+        saves += REGISTER
     if whole:
         saves += ["done"] + CODE
     before = start - 5e-9
@@ -293,7 +325,7 @@ def conversion(env, vin, start, settings, delays, cycles, seeded, stop=None):
         f"meas tran earlyp find v({OUTP}) at={before - PERIOD:.6e}",
         f"meas tran earlyn find v({OUTN}) at={before - PERIOD:.6e}",
     ]
-    measures += strobe_measures(start, cycles, delays, vdd)
+    measures += strobe_measures(start, cycles, delays, vdd) + registered_measures(start, cycles)
     if whole:
         measures += [f"meas tran tdone when v(done)={float(env['vccd']) / 2:.4g} rise=1",
                      f"meas tran ivdda avg i(vvdda) from={start:.4g} to={done_edge:.4g}"]
@@ -302,7 +334,8 @@ def conversion(env, vin, start, settings, delays, cycles, seeded, stop=None):
         measures += [f"meas tran endp find v({OUTP}) at={stop - 1e-9:.6e}",
                      f"meas tran endn find v({OUTN}) at={stop - 1e-9:.6e}"]
     initial = '.include "seed.ic"' if seeded else ""
-    return circuit(env, vin, start, settings, delays, stop, moments=falling_edges(start, cycles)) + f"""
+    return circuit(env, vin, start, settings, delays, stop, falls=falling_edges(start, cycles),
+                   rises=rising_edges(start, cycles)) + f"""
 .save {' '.join(f'v({node})' for node in saves)} i(vvdda)
 {initial}
 .control
@@ -330,17 +363,58 @@ def strobe_names(cycles):
         names += [f"ts{cycle}"] + decisions.quantizer_names(cycle)
     for cycle in cycles["sar"]:
         names += [f"ts{cycle}"] + decisions.sar_names(cycle)
+    for cycle in cycles["registered"]:
+        names += decisions.step_names(cycle)
+    if cycles["sar"]:
+        names += decisions.register_names()
     return names
 
 
 def judge(values, cycles, high):
-    """Wrong decisions of one run, with the closest call of each comparator."""
+    """Wrong decisions of one run as the comparators latched them, with the closest call of each comparator."""
     quantizer = decisions.quantizer_decisions(values, cycles["quantizer"])
     sar = decisions.sar_decisions(values, cycles["sar"]) if cycles["sar"] else []
     found = decisions.wrong(quantizer, high, decisions.QUANTIZER_OVERDRIVE_V)
     if sar:
         found += decisions.wrong(sar, high, decisions.SAR_OVERDRIVE_V)
     return found, quantizer, sar
+
+
+def judge_registered(values, cycles, high, code=None):
+    """Wrong decisions of one run as the logic registered them. With a code, the SAR register and the
+    last bit, which only the code carries, are judged too, and the code must be one the bits can make."""
+    steps = decisions.registered_steps(values, cycles["registered"], high)
+    found = [f"{step.name} registered {step.step:+d} on hi {step.hi_drive * 1e3:+.1f} mV, lo {step.lo_drive * 1e3:+.1f} mV"
+             for step in decisions.wrong_steps(steps, decisions.QUANTIZER_OVERDRIVE_V)]
+    count = len(steps)
+    if code is not None:
+        register = decisions.register_decisions(values, cycles["sar"][:-1], high)
+        last = cycles["sar"][-1]
+        try:
+            bit = decisions.last_bit(code, steps, register, high)
+        except measure.MeasurementError as error:
+            raise SystemExit(f"convert: {error}") from None
+        (compared,) = decisions.sar_decisions(values, [last])
+        register.append(decisions.Decision(f"reg{last}", compared.drive, bit * high))
+        found += [f"{item.name} registered {int(item.level > high / 2)} on {item.drive * 1e3:+.1f} mV"
+                  for item in decisions.wrong(register, high, decisions.SAR_OVERDRIVE_V)]
+        count += len(register)
+    return found, count, steps
+
+
+def differing(values, cycles, steps, high):
+    """Registered steps and bits that differ from the levels latched 1 ns before the edge that took them."""
+    names = []
+    for step in steps:
+        cycle = int(step.name.removeprefix("step"))
+        hi, lo = (values[name] > high / 2 for name in decisions.quantizer_names(cycle)[4:])
+        if step.step != int(hi and not lo) - int(lo and not hi):
+            names.append(step.name)
+    if cycles["sar"]:
+        for cycle, name in zip(cycles["sar"], decisions.register_names()):
+            if (values[name] > high / 2) != (values[f"sq{cycle}"] > high / 2):
+                names.append(f"reg{cycle}")
+    return names
 
 
 def run_statistics(text):
@@ -376,7 +450,7 @@ def convert(env, folder, vins, tag, cold=False, settings=FAST):
         start = WARM_START
         overhead, nodes = idle_seed(env, folder, delays)
         print(f"# idle run seeded {nodes} nodes in {overhead:.0f} s of CPU")
-    cycles = {"quantizer": QUANTIZER_CYCLES, "sar": SAR_CYCLES}
+    cycles = {"quantizer": QUANTIZER_CYCLES, "sar": SAR_CYCLES, "registered": QUANTIZER_CYCLES}
     done_edge = start + CYCLES * PERIOD
     runs = [run(folder, f"{tag}{index}", conversion(env, vin, start, settings, delays, cycles, not cold))
             for index, vin in enumerate(vins)]
@@ -391,6 +465,7 @@ def convert(env, folder, vins, tag, cold=False, settings=FAST):
         check_strobes(values, start, cycles, delays)
         code = measure.code_from_levels([values[bit] for bit in CODE], high)
         found, quantizer, sar = judge(values, cycles, high)
+        registered, count, steps = judge_registered(values, cycles, high, code)
         figures = start_figures(values)
         stats = run_statistics(text)
         near_q, near_s = decisions.closest_call(quantizer), decisions.closest_call(sar)
@@ -400,15 +475,20 @@ def convert(env, folder, vins, tag, cold=False, settings=FAST):
         print(f"#   {len(quantizer)} quantizer and {len(sar)} SAR decisions, {len(found)} wrong"
               + "".join(f"; {item.name} on {item.drive * 1e3:+.1f} mV read {item.level:.2f} V" for item in found))
         print(f"#   closest calls: {near_q.name} on {near_q.drive * 1e3:+.2f} mV, {near_s.name} on {near_s.drive * 1e3:+.2f} mV")
+        print(f"#   {count} registered bits, coarse count {sum(step.step for step in steps):+d}, {len(registered)} wrong"
+              + "".join(f"; {item}" for item in registered))
+        print(f"#   registered unlike the latched level: {', '.join(differing(values, cycles, steps, high)) or 'none'}")
         print(f"#   {stats['accepted']:.0f} points, {stats['rejected']:.0f} rejected, "
               f"{stats['iterations'] / stats['accepted']:.2f} iterations a point, "
               f"load {100 * stats['load'] / stats['analysis']:.0f}% of the analysis")
         results.append({"vin": vin, "code": code, "current": -values["ivdda"], "wrong": len(found),
-                        "start": figures, "cpu": cpu})
+                        "registered": len(registered), "start": figures, "cpu": cpu})
     total = overhead + sum(item["cpu"] for item in results)
     print(f"# cpu {total:.0f} s in all for {len(vins)} conversions, wall {time.time() - started:.0f} s")
     print(f"cpu_per_conversion_s = {total / len(vins):.0f}")
-    print(f"wrong_decisions = {sum(item['wrong'] for item in results)}")
+    print(f"latched_wrong_decisions = {sum(item['wrong'] for item in results)}")
+    print(f"registered_wrong_decisions = {sum(item['registered'] for item in results)}")
+    print(f"wrong_decisions = {sum(item['wrong'] + item['registered'] for item in results)}")
     print(f"start_cm_mv = {max((item['start']['cm'] for item in results), key=abs):.3f}")
     print(f"start_diff_mv = {max((item['start']['diff'] for item in results), key=abs):.3f}")
     print(f"start_drift_mv = {max((item['start']['drift'] for item in results), key=abs):.3f}")
@@ -422,7 +502,7 @@ def window(env, folder):
     idle_seed(env, folder, delays)
     start = WARM_START
     stop = start + WINDOW_CYCLES * PERIOD
-    cycles = {"quantizer": range(1, WINDOW_CYCLES), "sar": range(0)}
+    cycles = {"quantizer": range(1, WINDOW_CYCLES), "sar": range(0), "registered": range(1, WINDOW_CYCLES - 1)}
     settings = [FAST, TIGHT]
     runs = [run(folder, f"window_{item['name']}", conversion(env, 0.9, start, item, delays, cycles, True, stop))
             for item in settings]
@@ -435,6 +515,8 @@ def window(env, folder):
         values["endu"] = values["endp"] - values["endn"]
         check_strobes(values, start, cycles, delays)
         found, quantizer, _ = judge(values, cycles, high)
+        registered, _, _ = judge_registered(values, cycles, high)
+        found += registered
         stats = run_statistics(text)
         span = (stop) * 1e6
         bits = "".join("1" if decision.level > high / 2 else "0" for decision in quantizer)

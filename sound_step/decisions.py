@@ -1,4 +1,5 @@
-"""Comparator decisions of a transistor conversion, judged against the comparator's input at its strobe."""
+"""Decisions of a transistor conversion, as the comparators latched them and as the logic registered them,
+judged against the comparator's input at its strobe."""
 
 import math
 from dataclasses import dataclass
@@ -85,3 +86,113 @@ def _value(values, name):
     if not isinstance(value, float) or not math.isfinite(value):
         raise MeasurementError(f"{name} is not a finite number: {value!r}")
     return value
+
+
+# registered bits
+
+COARSE_STEP = 256
+FINE_OFFSET = 512
+SAR_REGISTER_BITS = 9
+
+
+@dataclass(frozen=True)
+class Step:
+    """A quantizer decision as the DAC selection that the logic registered from it."""
+    name: str
+    step: int
+    hi_drive: float
+    lo_drive: float
+
+
+def step_names(cycle):
+    """dac_up, dac_dn and dac_zr in the cycle after the strobe of the given cycle."""
+    return [f"du{cycle}", f"dd{cycle}", f"dz{cycle}"]
+
+
+def register_names():
+    """sar_up8 to sar_up0 once every SAR bit but the last is registered."""
+    return [f"ru{bit}" for bit in range(SAR_REGISTER_BITS - 1, -1, -1)]
+
+
+def logic_bit(values, name, high):
+    """A logic output read between clock edges; a level between the rails means the bench cannot read it."""
+    level = _value(values, name)
+    if not high > 0:
+        raise MeasurementError("the logic level must be positive")
+    if level > 0.8 * high:
+        return 1
+    if level < 0.2 * high:
+        return 0
+    raise MeasurementError(f"{name} reads {level:g} V, neither 0 nor 1")
+
+
+def registered_steps(values, cycles, high):
+    """The step registered from each cycle's quantizer decisions, with the comparator inputs at its strobe."""
+    steps = []
+    for cycle in cycles:
+        up, down, zero = (logic_bit(values, name, high) for name in step_names(cycle))
+        if up + down + zero != 1:
+            raise MeasurementError(f"the DAC selection after cycle {cycle} reads up {up}, down {down}, zero {zero}")
+        (hi, lo) = quantizer_decisions(values, [cycle])
+        steps.append(Step(f"step{cycle}", up - down, hi.drive, lo.drive))
+    return steps
+
+
+def wrong_steps(steps, overdrive):
+    """Steps that no pair of hi and lo allowed by the comparator inputs can make.
+
+    An up step needs hi and not lo, a down step lo and not hi, and a zero step both equal.
+    """
+    if not steps:
+        raise MeasurementError("no registered steps to judge")
+    if not overdrive > 0:
+        raise MeasurementError("the overdrive must be positive")
+    made = {1: {(1, 0)}, -1: {(0, 1)}, 0: {(0, 0), (1, 1)}}
+    found = []
+    for step in steps:
+        if step.step not in made:
+            raise MeasurementError(f"{step.name} is a step of {step.step}")
+        pairs = {(hi, lo) for hi in _allowed(step.hi_drive, overdrive) for lo in _allowed(step.lo_drive, overdrive)}
+        if not pairs & made[step.step]:
+            found.append(step)
+    return found
+
+
+def register_decisions(values, cycles, high):
+    """The SAR bits in sar_up, most significant first, each judged against its own cycle's input."""
+    cycles = list(cycles)
+    if len(cycles) != SAR_REGISTER_BITS:
+        raise MeasurementError(f"{len(cycles)} SAR cycles for {SAR_REGISTER_BITS} register bits")
+    decisions = []
+    for cycle, name in zip(cycles, register_names()):
+        bit = logic_bit(values, name, high)
+        (compared,) = sar_decisions(values, [cycle])
+        decisions.append(Decision(f"reg{cycle}", compared.drive, bit * high))
+    return decisions
+
+
+def code_of(steps, register, high, last):
+    """D = 256 N + S - 512 from the registered steps, the sar_up bits and the last bit."""
+    coarse = sum(step.step for step in steps)
+    fine = 0
+    for decision in register:
+        fine = 2 * fine + (1 if decision.level > high / 2 else 0)
+    return COARSE_STEP * coarse + 2 * fine + last - FINE_OFFSET
+
+
+def last_bit(code, steps, register, high):
+    """The bit that the code carries beyond the registered ones; a code they cannot make raises."""
+    last = code - code_of(steps, register, high, 0)
+    if last not in (0, 1):
+        coarse = sum(step.step for step in steps)
+        bits = "".join("1" if decision.level > high / 2 else "0" for decision in register)
+        raise MeasurementError(f"code {code} cannot come from the registered bits (N = {coarse}, sar_up = {bits})")
+    return last
+
+
+def _allowed(drive, overdrive):
+    if drive > overdrive:
+        return (1,)
+    if drive < -overdrive:
+        return (0,)
+    return (0, 1)

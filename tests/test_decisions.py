@@ -84,3 +84,125 @@ def test_values_from_a_log_with_a_failed_measure_fail():
     text = "sn69 = 1.0926\nsp69 = 1.0\nsq69 = failed\n"
     with pytest.raises(measure.MeasurementError):
         measure.read_values(text, decisions.sar_names(69))
+
+
+# registered bits
+
+LINE = {1: (HIGH, 0.0, 0.0), -1: (0.0, HIGH, 0.0), 0: (0.0, 0.0, HIGH)}
+
+
+def step_values(cycle, u, step):
+    """Quantizer inputs of a cycle and the DAC selection that the logic showed in the next one."""
+    values = quantizer_values(cycle, u, 0.0, 0.0)
+    return values | dict(zip(decisions.step_names(cycle), LINE[step]))
+
+
+def register_values(bits, drives):
+    """sar_up8 to sar_up0 and the SAR inputs of cycles 66 to 75."""
+    values = {name: HIGH * bit for name, bit in zip(decisions.register_names(), bits)}
+    for cycle, drive in zip(range(66, 76), drives):
+        values |= sar_values(cycle, drive, 0.0)
+    return values
+
+
+def test_registered_steps_follow_the_selection_lines():
+    values = step_values(2, 0.5, 1) | step_values(3, -0.5, -1) | step_values(4, 0.0, 0)
+    steps = decisions.registered_steps(values, [2, 3, 4], HIGH)
+    assert [(step.name, step.step) for step in steps] == [("step2", 1), ("step3", -1), ("step4", 0)]
+    assert steps[0].hi_drive == pytest.approx(0.14)
+    assert steps[0].lo_drive == pytest.approx(-0.86)
+    assert decisions.wrong_steps(steps, 0.04) == []
+
+
+def test_wrong_steps_with_sign():
+    # u = +0.5 V asks an up step, u = -0.5 V a down step, u = 0 a zero step
+    cases = [(0.5, -1), (0.5, 0), (-0.5, 1), (-0.5, 0), (0.0, 1), (0.0, -1)]
+    for u, step in cases:
+        steps = decisions.registered_steps(step_values(7, u, step), [7], HIGH)
+        assert decisions.wrong_steps(steps, 0.04) == steps, (u, step)
+
+
+def test_steps_inside_the_overdrive_are_not_judged():
+    # u 30 mV above the 0.36 V threshold may give an up or a zero step, 50 mV above only an up step
+    for step in (1, 0):
+        steps = decisions.registered_steps(step_values(9, 0.39, step), [9], HIGH)
+        assert decisions.wrong_steps(steps, 0.04) == []
+    steps = decisions.registered_steps(step_values(9, 0.41, 0), [9], HIGH)
+    assert len(decisions.wrong_steps(steps, 0.04)) == 1
+    steps = decisions.registered_steps(step_values(9, -0.39, 0), [9], HIGH)
+    assert decisions.wrong_steps(steps, 0.04) == []
+
+
+def test_wrong_steps_found_in_either_order():
+    values = step_values(2, 0.5, 1) | step_values(3, 0.5, -1)
+    good, bad = decisions.registered_steps(values, [2, 3], HIGH)
+    assert decisions.wrong_steps([good, bad], 0.04) == [bad]
+    assert decisions.wrong_steps([bad, good], 0.04) == [bad]
+
+
+def test_garbled_or_missing_selection_fails():
+    values = step_values(5, 0.5, 1)
+    values["dd5"] = HIGH
+    with pytest.raises(measure.MeasurementError):
+        decisions.registered_steps(values, [5], HIGH)
+    values = step_values(5, 0.5, 0)
+    values["dz5"] = 0.0
+    with pytest.raises(measure.MeasurementError):
+        decisions.registered_steps(values, [5], HIGH)
+    values = step_values(5, 0.5, 1)
+    values["du5"] = HIGH / 2
+    with pytest.raises(measure.MeasurementError):
+        decisions.registered_steps(values, [5], HIGH)
+    values = step_values(5, 0.5, 1)
+    del values["dz5"]
+    with pytest.raises(measure.MeasurementError):
+        decisions.registered_steps(values, [5], HIGH)
+    with pytest.raises(measure.MeasurementError):
+        decisions.wrong_steps([], 0.04)
+
+
+def test_register_bits_keep_their_cycles():
+    # sar_up8 holds cycle 66, sar_up0 cycle 74
+    bits = [1, 0, 0, 0, 0, 0, 0, 0, 0]
+    drives = [0.1] + [-0.1] * 9
+    register = decisions.register_decisions(register_values(bits, drives), range(66, 75), HIGH)
+    assert [item.name for item in register] == [f"reg{cycle}" for cycle in range(66, 75)]
+    assert decisions.wrong(register, HIGH, OVERDRIVE) == []
+    reversed_bits = register_values(bits[::-1], drives)
+    found = decisions.wrong(decisions.register_decisions(reversed_bits, range(66, 75), HIGH), HIGH, OVERDRIVE)
+    assert [item.name for item in found] == ["reg66", "reg74"]
+
+
+def test_register_needs_every_bit():
+    values = register_values([0] * 9, [0.1] * 10)
+    with pytest.raises(measure.MeasurementError):
+        decisions.register_decisions(values, range(66, 74), HIGH)
+    del values["ru3"]
+    with pytest.raises(measure.MeasurementError):
+        decisions.register_decisions(values, range(66, 75), HIGH)
+
+
+def test_code_of_the_registered_bits():
+    # N = +2 from three up steps and one down step, sar_up = 100000011 (259), last bit 1
+    values = step_values(2, 0.5, 1) | step_values(3, 0.5, 1) | step_values(4, -0.5, -1) | step_values(5, 0.5, 1)
+    values |= step_values(6, 0.0, 0)
+    steps = decisions.registered_steps(values, range(2, 7), HIGH)
+    register = decisions.register_decisions(register_values([1, 0, 0, 0, 0, 0, 0, 1, 1], [0.0] * 10), range(66, 75), HIGH)
+    code = 256 * 2 + (2 * 259 + 1) - 512
+    assert decisions.code_of(steps, register, HIGH, 1) == code == 519
+    assert decisions.last_bit(code, steps, register, HIGH) == 1
+    assert decisions.last_bit(code - 1, steps, register, HIGH) == 0
+    # a coarse count of -2 gives a code 1024 lower
+    negative = decisions.registered_steps(values | step_values(2, -0.5, -1) | step_values(3, -0.5, -1), range(2, 7), HIGH)
+    assert decisions.code_of(negative, register, HIGH, 1) == code - 1024
+
+
+def test_a_code_the_registered_bits_cannot_make_fails():
+    # the case of mismatch sample 7: the register gives S = 512 and the code reads 128
+    values = step_values(2, 0.0, 0)
+    steps = decisions.registered_steps(values, [2], HIGH)
+    register = decisions.register_decisions(register_values([1] + [0] * 8, [0.0] * 10), range(66, 75), HIGH)
+    assert decisions.last_bit(0, steps, register, HIGH) == 0
+    for code in (128, 2, -1, 256):
+        with pytest.raises(measure.MeasurementError):
+            decisions.last_bit(code, steps, register, HIGH)

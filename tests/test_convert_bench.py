@@ -1,0 +1,50 @@
+"""Timing of the conversion bench's reads and forced steps."""
+
+import importlib.util
+import re
+from pathlib import Path
+
+import pytest
+
+SPEC = importlib.util.spec_from_file_location("convert_bench", Path(__file__).resolve().parent.parent / "benches/convert.py")
+bench = importlib.util.module_from_spec(SPEC)
+SPEC.loader.exec_module(bench)
+
+START = 1.5e-6
+PERIOD = 500e-9
+
+
+def times_of(lines):
+    return {line.split()[2]: float(re.search(r"at=(\S+)", line)[1]) for line in lines}
+
+
+def test_registered_reads_fall_in_the_cycle_after_the_decision():
+    cycles = {"registered": [5, 63], "sar": range(66, 76)}
+    times = times_of(bench.registered_measures(START, cycles))
+    assert times["du5"] == pytest.approx(START + 6.25 * PERIOD)
+    assert times["dz63"] == pytest.approx(START + 64.25 * PERIOD)
+    assert times["ru8"] == times["ru0"] == pytest.approx(START + 75.25 * PERIOD)
+    assert set(times) == {"du5", "dd5", "dz5", "du63", "dd63", "dz63"} | {f"ru{bit}" for bit in range(9)}
+
+
+def test_edges_follow_the_judged_strobes():
+    cycles = {"quantizer": [1, 2], "sar": [75]}
+    assert bench.rising_edges(START, cycles) == pytest.approx([START + 2 * PERIOD, START + 3 * PERIOD, START + 76 * PERIOD])
+    assert bench.falling_edges(START, cycles) == pytest.approx([START + 1.5 * PERIOD, START + 2.5 * PERIOD, START + 75.5 * PERIOD])
+
+
+def test_breakpoints_cover_the_strobe_and_the_edge():
+    delays = (20e-9, 20.1e-9)
+    text = bench.breakpoints(bench.FAST, delays, [START + 1.5 * PERIOD], [START + 2 * PERIOD])
+    corners = [float(item) for item in re.findall(r"\d\.\d+e[-+]\d+", text)]
+    assert corners == sorted(set(corners))
+    edge = START + 2 * PERIOD
+    near_edge = [moment - edge for moment in corners if abs(moment - edge) < 10e-9]
+    assert min(near_edge) == pytest.approx(bench.EDGE_SPAN[0], abs=1e-12)
+    assert max(near_edge) == pytest.approx(bench.EDGE_SPAN[1], abs=1e-12)
+    assert max(b - a for a, b in zip(near_edge, near_edge[1:])) == pytest.approx(bench.FAST["edge_spacing"], abs=1e-12)
+    fall = START + 1.5 * PERIOD
+    near_strobe = [moment - fall for moment in corners if abs(moment - fall - 20e-9) < 10e-9]
+    early, late = bench.strobe_span(delays)
+    assert min(near_strobe) == pytest.approx(early, abs=1e-12)
+    assert max(near_strobe) >= late + bench.REGENERATION
