@@ -39,7 +39,10 @@ REGISTER = [f"xdut.sar_up{bit}" for bit in range(8, -1, -1)]
 # 1.1 ns late against the timing run) and 2.5 ns of regeneration after it. The rising clock edges
 # where the logic takes a judged decision get breakpoints too, from before the clock source moves
 # until the logic's outputs have switched (0.8 ns after the bridge sees the edge).
-FAST = {"name": "fast", "xtrtol": 7, "reltol": 1e-3, "chgtol": 1e-14, "max_step": 20e-9, "spacing": 0.5e-9,
+# The fast runs raise chgtol, the charge floor of the truncation error test, from 1e-14 to 3e-14 C,
+# which saves a sixth of the time points. At 1e-13 C both codes at +-0.9 of full scale moved by 5 to
+# 6 counts, although the window of the first 8 cycles still agreed with the tight run.
+FAST = {"name": "fast", "xtrtol": 7, "reltol": 1e-3, "chgtol": 3e-14, "max_step": 20e-9, "spacing": 0.5e-9,
         "edge_spacing": 0.5e-9}
 TIGHT = {"name": "tight", "xtrtol": 1, "reltol": 1e-4, "chgtol": 1e-14, "max_step": 10e-9, "spacing": 0.2e-9,
          "edge_spacing": 0.2e-9}

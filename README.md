@@ -57,7 +57,9 @@ The transistor conversions at ±0.9 of full scale read 12297 and −12296 at tt,
 
 ### Run time
 
-In the CI run above one conversion cost 614 to 646 s of CPU in `convert` and 664 to 713 s in `convert_zero` (one ngspice thread, measured inside the bench, six to eight simulators sharing 8 cores), plus 97 to 140 s of idle seed a bench. The target of 300 s is missed. The same settings on the schematic OTA, on a less loaded machine, gave 377 to 468 s (`doc/convert-runtime.md`), so the extracted OTA and the load each add a part. The first cut took 1588 s. The converter holds 650 transistors (986 in the first cut). The benches run trapezoidal integration at trtol 7, a 20 ns step ceiling and forced steps across every judged strobe, start from an idle run at their corner, and count the comparator decisions that disagree with the comparator input. The settings, the comparison with tight tolerances, where the time goes and every attempt are in the converter run-time document. `make window` and `make convert-tight` rerun the references.
+In the CI run above one conversion cost 614 to 646 s of CPU in `convert` and 664 to 713 s in `convert_zero` (one ngspice thread, measured inside the bench, six to eight simulators sharing 8 cores), plus 97 to 140 s of idle seed a bench. The benches now raise chgtol, the charge floor of the truncation error test, from 1e-14 to 3e-14 C. Under the same load on the drawn OTA, that took a conversion at tt from 636 and 653 s to 488 and 492 s (the decks of `convert` rerun from one seed), and the codes moved by one count. With the new settings `convert` took 483 and 494 s at tt and 531 and 536 s at slow_cold, or 542 and 588 s a conversion with its share of the seed, and the two mismatch samples of `convert_zero` at tt took 451 and 468 s, or 555 and 582 s with their seeds (`signoff sim` runs of the work tree that added the registered-bit check, no decision wrong). The target of 300 s is still missed, and the start drift of the common mode came closer to its ±1 mV row (−0.79 mV at tt), as the converter run-time document explains. The first cut took 1588 s. The converter holds 650 transistors (986 in the first cut).
+
+The benches run trapezoidal integration at trtol 7 and chgtol 3e-14, a 20 ns step ceiling, and forced steps across every judged strobe and across the rising clock edge where the logic takes that decision. They start from an idle run at their corner. They count the decisions that disagree with the comparator input, both as the comparators latched them and as ss_control registered them (the DAC selection of the next cycle, the SAR register and the last bit of the code), and they stop when a code differs from the one its registered bits make. The settings, the comparison with tight tolerances, where the time goes and every attempt are in the converter run-time document. `make window` and `make convert-tight` rerun the references.
 
 The whole `.ci/run` took 66 minutes (274 CPU-minutes) with four signoff jobs, against the 60 minutes aimed at. `.ci/run` now gives signoff six jobs on 8 cores, which keeps the simulators at most one above the core count.
 

@@ -1,6 +1,6 @@
 # Converter runs: step control, decisions and run time
 
-The transistor conversions (`convert`, `convert_zero`, `convert_cold`) run the whole converter in ngspice with ss_control in d_cosim. This document describes how each run is started, how its time step is controlled and checked, and what a conversion costs. Every figure below comes from the schematics with estimated wire loads, run through `signoff sim` in the work tree of the branch that added this document, unless it names another run. None comes from the model or from an extracted layout.
+The transistor conversions (`convert`, `convert_zero`, `convert_cold`) run the whole converter in ngspice with ss_control in d_cosim. This document describes how each run is started, how its time step is controlled and checked, and what a conversion costs. Each table says where its figures come from. The results on the drawn OTA use its extracted layout (capacitance only) and the schematics of the other blocks, and the older results use the schematics of every block with estimated wire loads. None comes from the model.
 
 ## How a conversion runs
 
@@ -27,18 +27,24 @@ Each conversion prints where it started, measured 5 ns before the clock edge tha
 | integration | trapezoidal | trapezoidal |
 | trtol | 7 (`set xtrtol=7`) | 1 (the XSPICE default) |
 | reltol | 1e-3 | 1e-4 |
+| chgtol | 3e-14 C | 1e-14 C (the default) |
 | step ceiling | 20 ns | 10 ns |
 | breakpoints across each judged strobe | 0.5 ns apart | 0.2 ns apart |
+| breakpoints across each rising edge that registers a judged decision, −0.5 to +1.5 ns | 0.5 ns apart | 0.2 ns apart |
 
 The d_cosim model and its bridges make ngspice lower trtol to 1 for the whole circuit, and `set xtrtol=7` restores the default. At trtol 7 a regenerating comparator can be crossed in one step, so each strobe whose decision is judged gets breakpoints from a bench-only PWL source into a resistor that touches no circuit node. After each breakpoint ngspice takes a step of a tenth of the gap to the next one, so no step inside the span is longer than about 0.25 ns.
 
-In a fast run the strobe itself lands up to 2.3 ns early, because it comes out of RC delay stages that large steps integrate loosely (see the design note on the strobe timing). The span therefore starts 15% of the delay (at least 3 ns) before the predicted strobe and ends 5% of it (at least 0.6 ns) plus 2.5 ns of regeneration after the SAR comparator's strobe. Each conversion measures every judged strobe and stops with an error when one rose outside the span.
+In a fast run the strobe itself lands up to 2.3 ns early, because it comes out of RC delay stages that large steps integrate loosely (see the design note on the strobe timing). The span therefore starts 15% of the delay (at least 3 ns) before the predicted strobe and ends 15% of it (at least 3 ns) plus 2.5 ns of regeneration after the SAR comparator's strobe. Each conversion measures every judged strobe and stops with an error when one rose outside the span.
 
-Gear integration, `bypass` and reltol 2e-3 are not used. They moved a comparator threshold or put glitches on the decisions in the design review's runs.
+The rising clock edge that follows a judged strobe is where the logic takes the decision. The clock source rises over the first nanosecond after the edge, and the logic answers 0.8 ns after its input bridge sees the clock cross half the supply, so the edge gets breakpoints from 0.5 ns before it to 1.5 ns after it. They cost about 13 time points an edge (window at tt).
+
+chgtol is the charge floor of ngspice's truncation error test. At 3e-14 C a conversion takes about a sixth fewer time points and a quarter less CPU than at the default, and each code at ±0.9 of full scale moved by one count (see Attempts). Gear integration, `bypass` and reltol 2e-3 are not used. They moved a comparator threshold or put glitches on the decisions in the design review's runs.
 
 ## Decision check
 
-At each judged strobe the bench reads the comparator's input and the decision that the logic will take at the next rising clock edge (1 ns before it):
+Every judged decision is checked twice, once as the comparator latched it and once as ss_control registered it. The first catches a comparator that a step crossed, the second a logic that took another level than the one the comparator held.
+
+At each judged strobe the bench reads the comparator's input, and it reads the latched decision 1 ns before the next rising clock edge:
 
 | Comparator | Cycles | Input | Decision | Overdrive |
 |---|---|---|---|---|
@@ -46,11 +52,38 @@ At each judged strobe the bench reads the comparator's input and the decision th
 | quantizer, lo | 1 to 63 | −(outp − outn) − (vthp − vthn) | lo | 40 mV |
 | SAR | 66 to 75 | tpn − tpp | sar_q | 15 mV |
 
-A decision is wrong when it disagrees with the sign of an input larger than the overdrive, or when its level is neither low nor high. The quantizer's overdrive covers the threshold shift with the output common mode (tens of millivolts, design review D7); the SAR's is three times the comparator's 5 mV (sigma) offset under mismatch. `wrong_decisions` is the count over the bench's conversions, and each conversion also prints its closest call. A measure that fails, or a value that is missing or not a number, stops the bench. The check is `sound_step/decisions.py`.
+The logic registers those decisions at that edge, and the bench reads its bridge outputs a quarter cycle later:
 
-## Results
+| Decision of cycle | Registered as | Read in cycle |
+|---|---|---|
+| quantizer, k = 1 to 63 | dac_up (hi and not lo), dac_dn (lo and not hi) or dac_zr | k + 1 |
+| SAR, 66 to 74 | sar_up8 to sar_up0 | 75 |
+| SAR, 75 | the last bit of the code | none (worked out from the code) |
 
-Conversions with the fast settings, one `signoff sim` run each on the work tree at the final settings. The CPU time is that of one ngspice process, and the last column adds the bench's share of its idle seed (97 to 112 s, shared by the two conversions of `convert`).
+A latched decision is wrong when it disagrees with the sign of an input larger than the overdrive, or when its level is neither low nor high. A registered step is wrong when no pair of hi and lo allowed by the two inputs makes it, so a zero step is right when both inputs are below −40 mV or when either one lies within ±40 mV. The code must equal 256·N + 2·U + b0 − 512, where N is the sum of the registered steps, U the value of sar_up and b0 is 0 or 1. The bench takes b0 from that equation and judges it against the input of cycle 75. A registered line that reads between the rails, a selection with other than one line high, or a code that no b0 can make stops the bench, because then the bench has misread a bit.
+
+The quantizer's overdrive covers the threshold shift with the output common mode (tens of millivolts, design review D7). The SAR's is three times the comparator's 5 mV (sigma) offset under mismatch. `wrong_decisions` is the count of latched and registered decisions over the bench's conversions that are wrong, and the bench also prints the two parts (`latched_wrong_decisions`, `registered_wrong_decisions`), each conversion's closest calls and the registered bits that differ from the latched levels. A measure that fails, or a value that is missing or not a number, stops the bench. The check is `sound_step/decisions.py`.
+
+## Results on the drawn OTA
+
+Conversions with the fast settings of this document (chgtol 3e-14, forced steps at the strobes and at the rising edges), one `signoff sim` run each in the work tree of the branch that added the registered-bit check, ss_ota extracted, while six to eight other simulators shared the 8 cores. The CPU time is that of one ngspice process, and the last column adds the bench's share of its idle seed.
+
+| Bench, corner | Input | Code | Wrong latched, registered | Start cm (mV) | Start diff (mV) | Drift (mV) | Points, rejected | CPU (s) | CPU with seed (s) |
+|---|---|---|---|---|---|---|---|---|---|
+| convert, tt | +0.9 | 12296 | 0 of 136, 0 of 73 | +9.08 | 0.00 | −0.79 | 15239, 2014 | 494 | 547 |
+| convert, tt | −0.9 | −12295 | 0 of 136, 0 of 73 | +8.56 | 0.00 | −0.29 | 15265, 1975 | 483 | 536 |
+| convert, slow_cold | +0.9 | 12290 | 0 of 136, 0 of 73 | +25.46 | +0.01 | −0.59 | 17406, 1483 | 531 | 586 |
+| convert, slow_cold | −0.9 | −12290 | 0 of 136, 0 of 73 | +25.46 | +0.01 | −0.59 | 17381, 1503 | 536 | 591 |
+| convert_zero, tt, mismatch sample 1 | 0 | 1 | 0 of 136, 0 of 73 | −27.63 | +4.80 | +0.05 | 15058, 2143 | 468 | 582 |
+| convert_zero, tt, mismatch sample 2 | 0 | 2 | 0 of 136, 0 of 73 | +46.55 | +0.21 | +0.12 | 14993, 1871 | 451 | 555 |
+
+No registered bit differed from the level latched 1 ns before its edge, and every code equalled the one its registered bits make. The seeds took 104 to 114 s. At tt the codes are one count from the CI run's 12297 and −12296. Both mismatch samples read the codes of the CI run of 8b12bef (+0.9 and +1.5 LSB). At slow_cold the codes sit 2 and 3 counts from that run's 12292 and −12293, and the closest judged quantizer call was 58.4 mV below the threshold (cycle 62). The strobes rose 1.8 ns before to 0.5 ns after the predicted time there, inside the span.
+
+The common mode moved more over the last idle cycle than in the CI run (−0.79 mV at tt and −0.59 mV at slow_cold against −0.10 and −0.34 mV), which leaves less room under the ±1 mV of convert_start_drift. The same conversion decks at chgtol 3e-14 moved only −0.08 mV when they started from a seed made at 1e-13 C in parts, so the figure depends on the seed, and we have not found out why. fast_hot and `convert_cold` were not run at these settings.
+
+## Results on the schematic OTA
+
+Conversions with the fast settings of the branch that added this document (chgtol 1e-14, no forced steps at the rising edges), one `signoff sim` run each on the work tree at its final settings. The CPU time is that of one ngspice process, and the last column adds the bench's share of its idle seed (97 to 112 s, shared by the two conversions of `convert`).
 
 | Bench, corner | Input | Code | Wrong decisions | Start cm (mV) | Start diff (mV) | Drift (mV) | CPU (s) | CPU with seed (s) |
 |---|---|---|---|---|---|---|---|---|
@@ -73,7 +106,19 @@ The target of 300 s a conversion is missed by about half at every corner. The be
 
 ## Fast against tight on one window
 
-`make window` runs the first 8 cycles of a conversion at +0.9 of full scale from the same seed with both settings side by side, at each corner. It prints both runs' decisions, the differential output at the end of cycle 7 and the CPU time.
+`make window` runs the first 8 cycles of a conversion at +0.9 of full scale from the same seed with both settings side by side, at each corner. It prints both runs' decisions, the differential output at the end of cycle 7 and the CPU time. The registered steps of cycles 1 to 6 are judged too (cycle 7's step is registered after the window ends).
+
+On the drawn OTA, with the reference configuration now listing ss_chop and the drawn ss_ota like the converter's (`signoff sim signoff/reference/sound_step_reference.toml window`, work tree of the branch that added the registered-bit check, six to eight other simulators on the 8 cores):
+
+| Corner, settings | Fast CPU (s) | Tight CPU (s) | Decisions that differ | u, fast less tight (mV) | Fast points a µs | Tight points a µs |
+|---|---|---|---|---|---|---|
+| tt, this document's | 69 | 400 | 0 of 14 | +0.12 | 334 | 2226 |
+| tt, earlier (chgtol 1e-14, no forced steps at the rising edges) | 88 | 393 | 0 of 14 | +0.43 | 383 | 2183 |
+| slow_cold, this document's | 67 | 342 | 0 of 14 | +0.74 | 367 | 2331 |
+
+Both corners decided as before and registered no wrong step. The slow_cold window stays 0.3 count from the tight run, about where the earlier settings left it on the schematic OTA (+0.90 mV). fast_hot was not rerun.
+
+On the schematic OTA at the earlier settings (runs of the branch that added this document):
 
 | Corner | Fast CPU (s) | Tight CPU (s) | Decisions that differ | u, fast less tight (mV) | Fast points a µs | Tight points a µs |
 |---|---|---|---|---|---|---|
@@ -96,7 +141,7 @@ The fast conversion reads one count above the tight one. The tight run took 97 s
 
 ## Where the time goes
 
-A fast conversion takes 14,000 to 17,000 accepted and about 3,000 rejected time points, about 5 Newton iterations a point and 4.4 to 7.9 ms an iteration, depending on how loaded the machine is. About 76% of the analysis time goes into loading the device models of the 650 transistors; the XSPICE logic costs little. The time points of a coarse cycle fall like this (first 8 cycles at tt, 0.3 ns breakpoints, scratch run of the window deck):
+At the earlier settings a fast conversion took 14,000 to 17,000 accepted and about 3,000 rejected time points, about 5 Newton iterations a point and 4.4 to 7.9 ms an iteration, depending on how loaded the machine is. At chgtol 3e-14 on the drawn OTA it takes 15,000 to 17,400 accepted and 1,500 to 2,100 rejected points, 4.4 to 5.1 iterations a point. About 76% of the analysis time goes into loading the device models of the 650 transistors; the XSPICE logic costs little. The time points of a coarse cycle fall like this (first 8 cycles at tt, 0.3 ns breakpoints, scratch run of the window deck):
 
 | Part of the 500 ns cycle | Time points a cycle |
 |---|---|
@@ -128,6 +173,30 @@ Each attempt was run on the window deck (5.5 µs, first 8 cycles at +0.9 of full
 | whole conversion at slow_cold, −0.4321 V, 0.5 ns breakpoints in judged cycles, 50 ns ceiling | 456 s | −5903, no wrong decision (the case of design review D1) |
 | final settings, whole conversions at each corner | see Results | |
 
-Two attempts are left for later. The idle seed could stop once the common mode stops moving instead of running 24 cycles at every corner, and the forced steps could follow the strobe more tightly if the phase generator's delay stages were integrated more accurately in the fast runs, which would cut the strobe span from about 6 ns at tt and 9 ns at slow_cold to about 3 ns.
+The attempts below were made on the drawn OTA, while six to eight other simulators shared the machine's 8 cores. The window rows ran the fast deck alone from the seed of `window` at tt (`signoff sim signoff/reference/sound_step_reference.toml window --corner tt`, work tree, at the earlier settings), through a scratch driver of the bench's own functions with signoff's `.spiceinit`, and compare with that run's tight deck. The whole conversions ran in the same way from the seed of the `convert` run at chgtol 1e-13 in the table. u is the differential output at the end of cycle 7, and the tight run's decisions were hi in cycles 1, 3, 4, 5 and 7.
+
+| Attempt | CPU | Time points, rejected | Result |
+|---|---|---|---|
+| window at the earlier settings (`window` through signoff) | 88 s (tight 393 s) | 2108, 453 | decisions as the tight run, u +0.43 mV off |
+| breakpoints across the rising edges, 0.4 ns apart from −0.4 to +2.0 ns | 93 s | 2282, 457 | decisions as the tight run, none registered wrong, u +0.36 mV off; 25 points an edge |
+| the same, 0.5 ns apart from −0.5 to +1.5 ns | 84 s | 2198, 447 | u +0.42 mV off, 13 points an edge; adopted |
+| trtol 10 | 80 s | 2017, 303 | u −0.64 mV off (with the 0.4 ns edge breakpoints) |
+| trtol 10, 0.5 ns edge breakpoints | 77 s | 1927, 295 | u −0.71 mV off; not adopted, the error is larger than at trtol 7 |
+| vntol 1e-5, 0.4 ns edge breakpoints | 86 s | 2284, 460 | 5.38 iterations a point against 5.43; no gain |
+| chgtol 1e-13 | 66 s | 1554, 134 | u −0.30 mV off, strobes 0.6 to 1.6 ns early |
+| chgtol 3e-13 | 49 s | 1390, 21 | u −1.18 mV off |
+| chgtol 1e-13 and trtol 10 | 58 s | 1486, 99 | u −1.07 mV off |
+| chgtol 3e-14 | 73 s | 1838, 288 | u +0.11 mV off |
+| chgtol 3e-14, strobe span from 10% of the delay (at least 2 ns) before the strobe to 10% (at least 2 ns) after it | 75 s | 1716, 289 | u +0.11 mV off; 7% fewer points but no less CPU in that run, and not adopted because a mismatch sample's strobe landed 2.24 ns early (below) |
+| idle seed in parts of 8, then 4 cycles, stopped once the common mode moved less than 0.2 mV in the last cycle (`convert` at tt, chgtol 1e-13) | 127 s for the seed | | did not stop before 24 cycles, because the last cycle of every part still moved 0.7 to 5 mV; dropped |
+| whole conversions at tt, chgtol 1e-13 (`convert` at tt, same run) | 466 and 441 s | 13359 and 13420, 913 and 914 | 12291 and −12301, no wrong decision; both codes 5 to 6 counts off the run at chgtol 1e-14 |
+| whole conversions at tt, chgtol 1e-14 (earlier settings with the edge breakpoints) | 653 and 636 s | 18067 and 18129, 3259 and 3266 | 12297 and −12296, no wrong decision, the codes of the CI run of 8b12bef |
+| whole conversions at tt, chgtol 3e-14 | 492 and 488 s | 15258 and 15300, 2017 and 1987 | 12296 and −12295, no wrong decision; adopted |
+
+The window alone does not judge chgtol. At 1e-13 C it agreed with the tight run as closely as the earlier settings did, but both whole conversions moved by 5 to 6 counts, so the change was taken at 3e-14 C, where each code moved by one count and a conversion took a quarter less CPU.
+
+Each part of that seed restarted from the node voltages where the part before it stopped, as a conversion does from the seed. Every restart began a common-mode swing of about 1 mV that lasted the 4 cycles of a part (+0.6, −1.1, −0.1 and +0.7 mV in the last part), so the criterion was never met and the bench keeps one idle run of 24 cycles. Pausing one run on a condition with ngspice's `stop` command and resuming it was not tried.
+
+A tighter strobe span saves less than it risks. In the whole conversions at chgtol 3e-14 the strobes rose 1.0 ns before to 0.5 ns after the predicted time at tt, but in mismatch sample 2 of `convert_zero` one rose 2.24 ns early, 0.8 ns inside the present span, so a 2 ns span would have stopped that bench. Integrating the phase generator's delay stages more accurately would need forced steps along their 20 ns ramps, about as many as the narrower span saves, and was not tried.
 
 Scratch decks run outside signoff miss its `.spiceinit` (found through `SPICE_USERINIT_DIR`), which sets `ngbehavior=hsa`. Without it the seeded state did not hold: the output common mode jumped by 45 mV after the start and was still 13 mV off 1.5 µs later. The rows marked (a) were run that way. Their CPU times and time points compare among themselves, but their decisions and outputs are not taken as results. Every other figure here comes from runs with that setting.
