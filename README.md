@@ -57,7 +57,9 @@ The transistor conversions at ±0.9 of full scale read 12297 and −12296 at tt,
 
 ### Run time
 
-In the CI run above one conversion cost 614 to 646 s of CPU in `convert` and 664 to 713 s in `convert_zero` (one ngspice thread, measured inside the bench, six to eight simulators sharing 8 cores), plus 97 to 140 s of idle seed a bench. The target of 300 s is missed. The same settings on the schematic OTA, on a less loaded machine, gave 377 to 468 s (`doc/convert-runtime.md`), so the extracted OTA and the load each add a part. The first cut took 1588 s. The converter holds 650 transistors (986 in the first cut). The benches run trapezoidal integration at trtol 7, a 20 ns step ceiling and forced steps across every judged strobe, start from an idle run at their corner, and count the comparator decisions that disagree with the comparator input. The settings, the comparison with tight tolerances, where the time goes and every attempt are in the converter run-time document. `make window` and `make convert-tight` rerun the references.
+In the CI run above one conversion cost 614 to 646 s of CPU in `convert` and 664 to 713 s in `convert_zero` (one ngspice thread, measured inside the bench, six to eight simulators sharing 8 cores), plus 97 to 140 s of idle seed a bench. Raising chgtol, the charge floor of the truncation error test, from 1e-14 to 3e-14 C took a conversion at tt from 636 and 653 s to 488 and 492 s under the same load, with the codes one count apart, but the common mode then drifted −0.79 mV over the last idle cycle against the ±1 mV of convert_start_drift, so the benches keep the default (converter run-time document). The target of 300 s is missed. The first cut took 1588 s. The converter holds 650 transistors (986 in the first cut).
+
+The benches run trapezoidal integration at trtol 7, a 20 ns step ceiling, and forced steps across every judged strobe and across the rising clock edge where the logic takes that decision. They start from an idle run at their corner. They count the decisions that disagree with the comparator input, both as the comparators latched them and as ss_control registered them (the DAC selection of the next cycle, the SAR register and the last bit of the code), and they stop when a code differs from the one its registered bits make. The settings, the comparison with tight tolerances, where the time goes and every attempt are in the converter run-time document. `make window` and `make convert-tight` rerun the references.
 
 The whole `.ci/run` took 66 minutes (274 CPU-minutes) with four signoff jobs, against the 60 minutes aimed at. `.ci/run` now gives signoff six jobs on 8 cores, which keeps the simulators at most one above the core count.
 
