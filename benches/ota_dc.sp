@@ -74,6 +74,7 @@ lservo servo_l xota.cmc 1e9
 .nodeset v(outp)=0.8 v(outn)=0.8 v(inp)=0.8 v(inn)=0.8 v(xota.cmc)=0.66 v(xota.fp)={vdd-0.3} v(xota.fn)={vdd-0.3}
 + v(xota.xp)=0.66 v(xota.xn)=0.66 v(xota.tail)=0.3 v(xota.ncm)={vdd-1.12}
 + v(xota.g1)=0.8 v(xota.g2)=0.8 v(xota.cp)={vdd-0.3} v(xota.cn)={vdd-0.3} v(xota.np)=0.25 v(xota.nn)=0.25 v(xota.gp)={vdd-1} v(xota.gn)={vdd-1}
++ v(xota.rsense)=0.66 v(xota.vbcm)=0.87
 
 .control
 save outp outn inp inn vcm xota.cmc xota.vbcm vmeas_ota#branch

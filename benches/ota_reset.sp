@@ -84,6 +84,7 @@ lservo servo_l xota.cmc 1e9
 .nodeset v(outp)=0.8 v(outn)=0.8 v(inp)={sum_cm} v(inn)={sum_cm} v(xota.cmc)=0.66 v(xota.fp)={vdd-0.3} v(xota.fn)={vdd-0.3}
 + v(xota.xp)=0.66 v(xota.xn)=0.66 v(xota.tail)={sum_cm-0.5} v(xota.ncm)={vdd-1.12}
 + v(xota.g1)={sum_cm} v(xota.g2)={sum_cm} v(xota.cp)={vdd-0.3} v(xota.cn)={vdd-0.3} v(xota.np)=0.25 v(xota.nn)=0.25 v(xota.gp)={vdd-1} v(xota.gn)={vdd-1}
++ v(xota.rsense)=0.66 v(xota.vbcm)=0.87
 
 .control
 save oap oan outp outn inp inn vcm vprobe_p#branch

@@ -68,10 +68,10 @@ C {lab_pin.sym} 2280 460 2 1 {name=l28 sig_type=std_logic lab=vdda}
 T {low W/L sets the pcas gate} 2200 510 0 0 0.2 0.2 {}
 C {sky130_fd_pr/pfet_01v8.sym} 2620 460 0 0 {name=MPB4 L=0.5 W=5 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
 C {lab_pin.sym} 2640 430 2 1 {name=l29 sig_type=std_logic lab=vdda}
-C {lab_pin.sym} 2640 490 2 1 {name=l30 sig_type=std_logic lab=vbcm}
-C {lab_pin.sym} 2600 460 0 0 {name=l31 sig_type=std_logic lab=vbp}
+C {lab_pin.sym} 2640 490 2 1 {name=l30 sig_type=std_logic lab=bmid}
+C {lab_pin.sym} 2600 460 0 0 {name=l31 sig_type=std_logic lab=vbr}
 C {lab_pin.sym} 2640 460 2 1 {name=l32 sig_type=std_logic lab=vdda}
-T {2 uA into the cmfb replica} 2560 510 0 0 0.2 0.2 {}
+T {2 uA into the cmfb replica, a copy of MPR} 2560 510 0 0 0.2 0.2 {}
 C {sky130_fd_pr/nfet_01v8_lvt.sym} 100 720 0 0 {name=MCMR L=4 W=2 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8_lvt spiceprefix=X}
 C {lab_pin.sym} 120 690 2 1 {name=l33 sig_type=std_logic lab=vbcm}
 C {lab_pin.sym} 120 750 2 1 {name=l34 sig_type=std_logic lab=scmr}
@@ -83,6 +83,60 @@ C {lab_pin.sym} 460 690 2 1 {name=l37 sig_type=std_logic lab=scmr}
 C {lab_pin.sym} 460 750 2 1 {name=l38 sig_type=std_logic lab=vssa}
 C {lab_pin.sym} 440 720 0 0 {name=l39 sig_type=std_logic lab=vssa}
 T {as RCM} 400 770 0 0 0.2 0.2 {}
+C {sky130_fd_pr/pfet_01v8.sym} 2980 460 0 0 {name=MPB4C L=0.5 W=5 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
+C {lab_pin.sym} 3000 430 2 1 {name=l353 sig_type=std_logic lab=bmid}
+C {lab_pin.sym} 3000 490 2 1 {name=l354 sig_type=std_logic lab=vbcm}
+C {lab_pin.sym} 2960 460 0 0 {name=l355 sig_type=std_logic lab=vbpc}
+C {lab_pin.sym} 3000 460 2 1 {name=l356 sig_type=std_logic lab=vdda}
+T {holds MPB4 at the drain voltage of MPR} 2920 510 0 0 0.2 0.2 {}
+C {sky130_fd_pr/nfet_01v8.sym} 820 720 0 0 {name=MB4 L=2 W=2.5 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+C {lab_pin.sym} 840 690 2 1 {name=l357 sig_type=std_logic lab=rsense}
+C {lab_pin.sym} 840 750 2 1 {name=l358 sig_type=std_logic lab=vssa}
+C {lab_pin.sym} 800 720 0 0 {name=l359 sig_type=std_logic lab=ibias}
+C {lab_pin.sym} 840 720 2 1 {name=l360 sig_type=std_logic lab=vssa}
+T {ib_ota unit, drain held at the diode voltage} 760 770 0 0 0.2 0.2 {}
+C {sky130_fd_pr/pfet_01v8.sym} 1180 720 0 0 {name=MPR L=0.5 W=5 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
+C {lab_pin.sym} 1200 690 2 1 {name=l361 sig_type=std_logic lab=vdda}
+C {lab_pin.sym} 1200 750 2 1 {name=l362 sig_type=std_logic lab=rmid}
+C {lab_pin.sym} 1160 720 0 0 {name=l363 sig_type=std_logic lab=vbr}
+C {lab_pin.sym} 1200 720 2 1 {name=l364 sig_type=std_logic lab=vdda}
+T {as MPB4} 1120 770 0 0 0.2 0.2 {}
+C {sky130_fd_pr/pfet_01v8.sym} 1540 720 0 0 {name=MPRC L=0.5 W=5 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
+C {lab_pin.sym} 1560 690 2 1 {name=l365 sig_type=std_logic lab=rmid}
+C {lab_pin.sym} 1560 750 2 1 {name=l366 sig_type=std_logic lab=rsense}
+C {lab_pin.sym} 1520 720 0 0 {name=l367 sig_type=std_logic lab=vbpc}
+C {lab_pin.sym} 1560 720 2 1 {name=l368 sig_type=std_logic lab=vdda}
+T {as MPB4C} 1480 770 0 0 0.2 0.2 {}
+C {sky130_fd_pr/nfet_01v8_lvt.sym} 1900 720 0 0 {name=MRA L=1 W=5 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8_lvt spiceprefix=X}
+C {lab_pin.sym} 1920 690 2 1 {name=l369 sig_type=std_logic lab=vbr}
+C {lab_pin.sym} 1920 750 2 1 {name=l370 sig_type=std_logic lab=rtail}
+C {lab_pin.sym} 1880 720 0 0 {name=l371 sig_type=std_logic lab=ibias}
+C {lab_pin.sym} 1920 720 2 1 {name=l372 sig_type=std_logic lab=vssa}
+T {sense pair, 2 uA a side} 1840 770 0 0 0.2 0.2 {}
+C {sky130_fd_pr/nfet_01v8_lvt.sym} 2260 720 0 0 {name=MRB L=1 W=5 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8_lvt spiceprefix=X}
+C {lab_pin.sym} 2280 690 2 1 {name=l373 sig_type=std_logic lab=vdda}
+C {lab_pin.sym} 2280 750 2 1 {name=l374 sig_type=std_logic lab=rtail}
+C {lab_pin.sym} 2240 720 0 0 {name=l375 sig_type=std_logic lab=rsense}
+C {lab_pin.sym} 2280 720 2 1 {name=l376 sig_type=std_logic lab=vssa}
+T {sense pair, 2 uA a side} 2200 770 0 0 0.2 0.2 {}
+C {sky130_fd_pr/pfet_01v8.sym} 2620 720 0 0 {name=MRD L=0.5 W=5 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
+C {lab_pin.sym} 2640 690 2 1 {name=l377 sig_type=std_logic lab=vdda}
+C {lab_pin.sym} 2640 750 2 1 {name=l378 sig_type=std_logic lab=vbr}
+C {lab_pin.sym} 2600 720 0 0 {name=l379 sig_type=std_logic lab=vbr}
+C {lab_pin.sym} 2640 720 2 1 {name=l380 sig_type=std_logic lab=vdda}
+T {load as MPR, balances the pair} 2560 770 0 0 0.2 0.2 {}
+C {sky130_fd_pr/nfet_01v8.sym} 2980 720 0 0 {name=MRT L=2 W=2.5 nf=1 mult=2 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+C {lab_pin.sym} 3000 690 2 1 {name=l381 sig_type=std_logic lab=rtail}
+C {lab_pin.sym} 3000 750 2 1 {name=l382 sig_type=std_logic lab=vssa}
+C {lab_pin.sym} 2960 720 0 0 {name=l383 sig_type=std_logic lab=ibias}
+C {lab_pin.sym} 3000 720 2 1 {name=l384 sig_type=std_logic lab=vssa}
+T {pair tail, 2 units} 2920 770 0 0 0.2 0.2 {}
+C {sky130_fd_pr/pfet_01v8.sym} 3340 720 0 0 {name=MRC L=4 W=5 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
+C {lab_pin.sym} 3360 690 2 1 {name=l385 sig_type=std_logic lab=vdda}
+C {lab_pin.sym} 3360 750 2 1 {name=l386 sig_type=std_logic lab=vdda}
+C {lab_pin.sym} 3320 720 0 0 {name=l387 sig_type=std_logic lab=rsense}
+C {lab_pin.sym} 3360 720 2 1 {name=l388 sig_type=std_logic lab=vdda}
+T {about 150 fF, sets the loop pole at rsense} 3280 770 0 0 0.2 0.2 {}
 T {input pair and folded cascode} 0 880 0 0 0.4 0.4 {}
 C {sky130_fd_pr/nfet_01v8_lvt.sym} 100 980 0 0 {name=M1 L=2.5 W=100 nf=10 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8_lvt spiceprefix=X}
 C {lab_pin.sym} 120 950 2 1 {name=l40 sig_type=std_logic lab=fp}

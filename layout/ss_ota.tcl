@@ -10,6 +10,8 @@ set nout_w 5.5;    set nout_l 0.5;  set nout_units 2
 set bias_w 2.5;    set bias_l 2
 set nb2_w 1;       set nb2_l 8
 set cmr_w 2;       set cmr_l 4
+set sense_w 5;     set sense_l 1
+set rcap_w 5;      set rcap_l 4
 set pres_w 0.5;    set pres_l 8;    set pres_units 6
 set sw_w 1;        set sw_l 0.15
 set swp_w 2;       set swp_l 0.15
@@ -42,11 +44,11 @@ set track_width 0.5
 # ph2 switches then runs beside their gate riser for a few um only, because 2.5 fF from ph2
 # onto cmc slowed the CMFB's recovery by more than half.
 set tracks {
-    vssa cmc scm scmr ibias tail g1 g2 inp inn sp sn np nn chd chx
+    vssa cmc scm scmr ibias rtail rsense vbr tail g1 g2 inp inn sp sn np nn chd chx
     pre ph1 ph2 ph1_b ph2_b chop chop_b vcm vbnc xp xn outp outn ncm vbp
     cmsp ap bp vbcm an bn cmsn vbpc gp gn fp fn cp cn vdda
 }
-set local_nets {rp0 rp1 rp2 rp3 rp4 rn0 rn1 rn2 rn3 rn4}
+set local_nets {rp0 rp1 rp2 rp3 rp4 rn0 rn1 rn2 rn3 rn4 rmid bmid}
 
 drc off
 units microns
@@ -218,8 +220,14 @@ set p pfet_01v8
 
 skip -1 2.0
 foreach u {1 2} { nmos $n $bias_w $bias_l vssa ibias ibias }
+nmos $n $bias_w $bias_l vssa ibias rsense
 foreach u {1 2} { nmos $n $bias_w $bias_l vssa ibias vbp }
 nmos $n $bias_w $bias_l vssa ibias vbpc
+
+# CMFB replica's sense pair and its tail
+foreach u {1 2} { nmos $n $bias_w $bias_l vssa ibias rtail }
+nmos $nl $sense_w $sense_l vbr ibias rtail
+nmos $nl $sense_w $sense_l rtail rsense vdda
 nmos $n $nb2_w $nb2_l vssa vbnc vbnc
 nmos $nl $cmr_w $cmr_l scmr vbcm vbcm
 
@@ -287,8 +295,15 @@ set x1 $cursor(1)
 skip 1 2.0
 foreach u {1 2} { pmos $p $pb_w $pb_l vdda vbp vbp }
 pmos $p $pb_w $pb_l vdda vbp vbnc
-pmos $p $pb_w $pb_l vdda vbp vbcm
 pmos $p $pb3_w $pb3_l vdda vbpc vbpc
+
+# CMFB replica: its input and the copy side by side, each with its cascode
+pmos $p $pb_w $pb_l vdda vbr vbr
+pmos $p $pb_w $pb_l rsense vbpc rmid
+pmos $p $pb_w $pb_l rmid vbr vdda
+pmos $p $pb_w $pb_l vdda vbr bmid
+pmos $p $pb_w $pb_l bmid vbpc vbcm
+pmos $p $rcap_w $rcap_l vdda rsense vdda
 skip 1 2.0
 lappend wells $x1 $cursor(1)
 
