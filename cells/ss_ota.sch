@@ -136,7 +136,7 @@ C {lab_pin.sym} 3360 690 2 1 {name=l385 sig_type=std_logic lab=vdda}
 C {lab_pin.sym} 3360 750 2 1 {name=l386 sig_type=std_logic lab=vdda}
 C {lab_pin.sym} 3320 720 0 0 {name=l387 sig_type=std_logic lab=rsense}
 C {lab_pin.sym} 3360 720 2 1 {name=l388 sig_type=std_logic lab=vdda}
-T {about 150 fF, sets the loop pole at rsense} 3280 770 0 0 0.2 0.2 {}
+T {gate capacitance sets the rsense loop pole, sized at slow_cold} 3280 770 0 0 0.2 0.2 {}
 T {input pair and folded cascode} 0 880 0 0 0.4 0.4 {}
 C {sky130_fd_pr/nfet_01v8_lvt.sym} 100 980 0 0 {name=M1 L=2.5 W=100 nf=10 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8_lvt spiceprefix=X}
 C {lab_pin.sym} 120 950 2 1 {name=l40 sig_type=std_logic lab=fp}

@@ -203,7 +203,9 @@ the circuits and benches, and no limit was eased.
        only.
      - major
      - CMFB refresh capacitors from 5 to 10 µm square. A preset of the control node was tried
-       and dropped (a design note gives the run).
+       and dropped (a design note gives the run). On the drawn OTA the replica's current copies
+       are held at their diodes' drain voltages by a sense pair and cascodes (design note on the
+       CMFB replica).
      - ``cmfb_recovery``; ``convert_cold`` at slow_cold and fast_hot (``cold_start_offset``).
    * - D7
      - The quantizer's low threshold read 0.318 to 0.341 V in the converter against 0.364 V on

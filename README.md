@@ -13,15 +13,15 @@ Sound-step is a 14-bit extended-range analog-to-digital converter hard macro on 
 
 ## Results
 
-Every figure below comes from the CI run of commit 8b12bef (`.ci/run` on a clean clone, 8 cores, `signoff run` of both configurations), unless a row says otherwise. The amplifier ss_ota is its extracted layout (capacitance only) in every testbench, and the other blocks are schematics with estimated wire loads. The error model is not built yet, so no figure comes from the model. Limits are the specification's; rows marked as the project's own are checks of the design review and of the blocks.
+Every figure below comes from the CI run of commit 8b12bef (`.ci/run` on a clean clone, 8 cores, `signoff run` of both configurations), unless a row says otherwise. The amplifier's rows marked as rerun come from the OTA with the sensed CMFB replica, as the paragraph after the table says. The amplifier ss_ota is its extracted layout (capacitance only) in every testbench, and the other blocks are schematics with estimated wire loads. The error model is not built yet, so no figure comes from the model. Limits are the specification's; rows marked as the project's own are checks of the design review and of the blocks.
 
 | Row | Figure | Limit | tt | slow_cold | fast_hot | Status |
 |---|---|---|---|---|---|---|
 | bias_startup | start-up after the supply ramp (µs) | ≤ 10 | 0.18 | 1.23 | 0.13 | met |
-| ota_dc_gain | OTA DC gain (dB) | ≥ 72 | 114.8 | 114.3 | 113.3 | met |
-| ota_pm | OTA loop, integration phase, extracted, worse chop state (°) | ≥ 55 | 57.8 | 59.9 | 57.0 | met |
-| ota_cm_pm | common-mode loop, worst of integration, sampling and residue phases (°) | ≥ 45 | 60.2 | 59.9 | 58.8 | met |
-| ota_residue_pm | OTA loop in the residue cycle (°) | ≥ 45 | 51.0 | 53.1 | 50.3 | met |
+| ota_dc_gain | OTA DC gain (dB) | ≥ 72 | 114.8 | 114.3 | 113.3 | met, rerun |
+| ota_pm | OTA loop, integration phase, extracted, worse chop state (°) | ≥ 55 | 57.8 | 59.9 | 57.0 | met, rerun |
+| ota_cm_pm | common-mode loop, worst of integration, sampling and residue phases (°) | ≥ 45 | 61.3 | 60.9 | 60.1 | met, rerun |
+| ota_residue_pm | OTA loop in the residue cycle (°) | ≥ 45 | 51.1 | 53.1 | 50.4 | met, rerun |
 | conv_offset | offset from ±0.9 of full scale (LSB) | ±16 | 0.6 | 0.0 | 0.9 | met |
 | conv_gain_error | gain error from ±0.9 of full scale (%) | ±2 | 0.069 | 0.037 | 0.024 | met |
 | supply_current | VDDA current over a conversion (µA) | ≤ 100 at tt | 70.3 | | | met |
@@ -32,9 +32,9 @@ Every figure below comes from the CI run of commit 8b12bef (`.ci/run` on a clean
 | convert_decisions, convert_zero_decisions, convert_cold_decisions (own) | comparator decisions against their input | 0 | 0 | 0 | 0 | met |
 | convert_start_cm, convert_start_diff, convert_start_drift (own) | idle state before cycle 0 (mV) | ±30, ±2, ±1 | 10.0, 0.001, −0.10 | 25.4, 0.015, −0.34 | −7.6, 0.007, −0.10 | met |
 | cold_start_offset (own) | offset at 0 V, 16 cycles after an all-zero start (LSB) | ±16 | | 0.3 | 0.9 | met |
-| cmfb_recovery (own) | common mode within 20 mV of vcm from discharged CMFB capacitors (µs) | ≤ 8 | 2.70 | 19.8 | 1.92 | open at slow_cold: the CMFB replica settles 16 mV off (design note on the CMFB replica) |
-| ota_reset_pm (own) | loop in reset and idle, Ci shorted through switch and resistor (°) | ≥ 40 | 44.0 | 46.9 | 43.1 | met |
-| ota_pm_sum_cm, ota_residue_pm_sum_cm (own) | both loops with the summing nodes at 0.7 and 0.9 V, worst (°) | ≥ 55, ≥ 45 | 57.2, 50.5 | 55.2, 48.6 | 56.5, 49.9 | met |
+| cmfb_recovery (own) | common mode within 20 mV of vcm from discharged CMFB capacitors (µs) | ≤ 8 | 1.39 | 3.35 | 1.31 | met, rerun |
+| ota_reset_pm (own) | loop in reset and idle, Ci shorted through switch and resistor (°) | ≥ 40 | 44.0 | 46.9 | 43.1 | met, rerun |
+| ota_pm_sum_cm, ota_residue_pm_sum_cm (own) | both loops with the summing nodes at 0.7 and 0.9 V, worst (°) | ≥ 55, ≥ 45 | 57.2, 50.6 | 55.2, 48.6 | 56.5, 50.0 | met, rerun |
 | chop_swap_step (own) | held output moved by one chopper swap (count) | ≤ 0.25 | **1.34** | 0.22 | 0.09 | open at tt: the output still rings after the strobe and the swap (design note on that ringing) |
 | chop_after_strobe, chop_before_ph2 (own) | swap after the strobe, before the next ph2 (ns) | ≥ 10, ≥ 50 | 63.8, 174.1 | 93.0, 137.9 | 49.3, 192.0 | met |
 | chop_input_lag, chop_input_break (own) | input chopper after the inner ones, break before make (ns) | ≥ 0.3, ≥ 0 | 0.84, 0.20 | 1.18, 0.46 | 0.66, 0.11 | met |
@@ -47,7 +47,9 @@ Every figure below comes from the CI run of commit 8b12bef (`.ci/run` on a clean
 | ladder_vcm, ladder_vthp, ladder_vthn (own) | ladder taps (V) | ±5 mV | 0.7999, 0.9799, 0.6200 | 0.7999, 0.9799, 0.6200 | 0.7999, 0.9799, 0.6200 | met |
 | cosim_code (own) | code of a replayed conversion through d_cosim | −5900 | −5900 | −5900 | −5900 | met |
 
-The drawn OTA's own configuration (`signoff/ss_ota.toml`, kind analog) ended in SIGNOFF PASS in the same run: DRC clean in KLayout's deck and Magic's full rules, LVS matched, ota_pm 57.8°, 59.9° and 57.0° on the extracted netlist, and its three planted faults caught. The cell is 425.8 × 95.6 µm (40,814 µm², `ss_ota.area_um2`), and it is pictured in `doc/plots/ss_ota_layout.png` (made by `doc/plots/ss_ota_layout_plot.py` from the GDS that `make layout` draws).
+The CMFB replica of ss_ota now takes its current through a path of its own, in which a small sense pair holds the copy of ib_ota at its diode's drain voltage and cascodes hold the copy into the replica at the drain voltage of its input. The replica's offset against the control voltage the amplifier needs (`ota_dc`, `cmfb_offset_mv`) fell from +16.0 and −19.1 mV at slow_cold and fast_hot to +0.08 and +0.78 mV, so the common mode no longer settles close to the edge of the 20 mV band (design note on the CMFB replica). The rows marked as rerun were run again on that OTA, each bench with `signoff sim signoff/sound_step.toml BENCH --corner CORNER` at the three corners on the work tree of commit 46efe2e, extracted layout. The replica adds 5.6 µA to the OTA at tt (`ota_dc` reads 60.5 against 54.9 µA), so supply_current will read about that much more. The conversions were not run again, so supply_current and the conversion rows still hold the figures of the CI run.
+
+The drawn OTA's own configuration (`signoff/ss_ota.toml`, kind analog) ended in SIGNOFF PASS in the same CI run, and again on the OTA with the sensed replica (`signoff run signoff/ss_ota.toml -j 2`, work tree of commit 46efe2e): DRC clean in KLayout's deck and Magic's full rules, LVS matched, ota_pm 57.8°, 59.9° and 57.0° on the extracted netlist, and its three planted faults caught. The cell is 445.7 × 98.1 µm (43,862 µm², `ss_ota.area_um2`), and it is pictured in `doc/plots/ss_ota_layout.png` (made by `doc/plots/ss_ota_layout_plot.py` from the GDS that `make layout` draws).
 
 The converter configuration ended in SIGNOFF FAIL in that run, for two reasons. Mismatch sample 4 of `convert_zero` stopped because its strobe rose 12 ps after the last breakpoint around it (21.040 against 21.028 ns), which the bench refuses, so conv_offset_mismatch and convert_zero_decisions got no value there. Sample 7 read code 128 (+77.1 LSB) with every checked decision right, while the other six read +0.3 to +3.3 LSB. The breakpoints now reach 15% of the strobe delay, at least 3 ns, past the predicted strobe as well as before it. A rerun of the eight samples with that change (`signoff sim signoff/sound_step.toml convert_zero --corner tt --samples 8`, work tree of commit f3569ca, drawn OTA) read the codes 1, 2, 0, 1, 3, 5, 4 and 3, the offsets in the table, with 490 to 511 s of CPU a conversion. Sample 7 had one wrong decision there: the lo comparator read 1 at the clock edge after an input of −273 mV in cycle 32, the cycle of the chopper swap, so convert_zero_decisions is open. The whole CI was not run again on that change.
 

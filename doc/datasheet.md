@@ -21,7 +21,7 @@ A conversion starts at the rising clock edge where `start` is high while the con
 
 The amplifier is chopped once per conversion. The logic raises its chop request in cycle 32, and ss_chop swaps the amplifier's inner choppers about 80 ns after that cycle's strobe, once the quantizer has latched, and the input chopper about 1 ns later. Cycles 1 to 32 therefore integrate the amplifier's offset with one sign and cycles 33 to 64 with the other, and the request stays high through the residue and SAR cycles so that nothing swaps again before the SAR has decided. It falls in cycle 76, and the choppers swap back in idle.
 
-The clock must run continuously, because the amplifier's switched-capacitor common-mode feedback is refreshed by the clock phases in idle too. After power-up, or after the clock was stopped, 16 idle cycles must pass before the first start. From discharged capacitors the common-mode feedback settles within 20 mV in 7.3 µs at −40 °C (`ota_cm_start`, slow_cold, schematic), inside the 8 µs of 16 cycles. On the drawn OTA it settles 19.1 mV above vcm at −40 °C and crosses the 20 mV band only after 19.8 µs (CI run of commit 8b12bef), so that row is open, although a conversion started 16 cycles after an all-zero start reads +0.3 LSB there. A start during a conversion is ignored, and the earliest next start is one cycle after `done`.
+The clock must run continuously, because the amplifier's switched-capacitor common-mode feedback is refreshed by the clock phases in idle too. After power-up, or after the clock was stopped, 16 idle cycles must pass before the first start. From discharged capacitors the common-mode feedback of the drawn OTA settles within 20 mV in 3.35 µs at −40 °C, 1.39 µs at 27 °C and 1.31 µs at 85 °C (`ota_cm_start`, extracted layout, work tree of commit 46efe2e), inside the 8 µs of 16 cycles, and a conversion started 16 cycles after an all-zero start reads +0.3 LSB at −40 °C (CI run of commit 8b12bef, before the CMFB replica was changed). A start during a conversion is ignored, and the earliest next start is one cycle after `done`.
 
 The clock phases are made from `clk` by ss_phase_gen. ph2 (integrate) rises about 8 ns after the rising edge and falls at the falling edge. ph1e and ph1 (sample) rise about 8 ns after the falling edge. ph1e opens the summing-node side of Cs at the next rising edge and ph1 opens the input side about 2 ns later, which is the early bottom-plate sampling. The comparators strobe about 20 ns after the falling edge.
 

@@ -41,3 +41,48 @@ Two fixes that need no new bias were tried on the extracted netlist and dropped.
 | MPB4 as two stacked 0.5 µm devices, widths swept | | | once centred at tt the offset still spans about 45 mV between slow_cold and fast_hot |
 
 The fix that the table points to is a replica path whose two copies see the drain voltages of their diodes, for example with cascodes in both mirrors, which needs a new bias at slow_cold headroom. It is not drawn yet.
+
+## Attempt 4: a sensed replica path
+
+Plain cascodes on MB1 and MPB4 do not fit at slow_cold. A p-channel diode at 2 µA a unit needs 1.12 V there, and a copy of MB0 needs 0.71 V on its drain plus a cascode's saturation voltage, which adds up to more than the 1.62 V supply. MPB4 cannot reach the 1.12 V of MPB either, because MCMR holds its drain at 0.83 V. So the replica now has its own path, in which no diode has to stand on top of another.
+
+| Device | Role |
+|---|---|
+| MB4 | one more unit of the ib_ota mirror, sinks its 2 µA from rsense |
+| MPR, MPRC | p-channel source of that current into rsense, with its cascode on vbpc |
+| MPB4, MPB4C | copy of MPR into MCMR, with the same cascode |
+| MRA, MRB, MRT, MRD | sense pair: MRA on ibias, MRB on rsense, a 4 µA tail and a load sized as MPR, driving vbr |
+| MRC | p-channel gate capacitor on rsense, the loop's dominant pole |
+
+The pair compares rsense with ibias and moves vbr, the gate of MPR and MPB4, until MPR carries exactly what MB4 sinks. MB4 then works at the drain voltage of its diode MB0, give or take the pair's imbalance, and the two cascodes hold MPR and MPB4 at one drain voltage, whatever vbcm and the supply do. MRD only sets vbr's level and has no share in the copy, so its own drain voltage does not matter. Its error moves rsense by a few tens of millivolts at most. The operating point of `ota_dc` on the schematic shows how close the drains sit.
+
+| Node (V) | tt | slow_cold | fast_hot |
+|---|---|---|---|
+| ibias (drain of MB0) | 0.668 | 0.707 | 0.641 |
+| rsense (drain of MB4) | 0.639 | 0.673 | 0.615 |
+| rmid (drain of MPR) | 1.440 | 1.358 | 1.527 |
+| bmid (drain of MPB4) | 1.441 | 1.359 | 1.530 |
+
+With the new path `ota_dc` reads the replica's offset below 1.1 mV at the five corners of the first table, and within 3.3 mV at the two crossings of supply and temperature (`signoff sim` of `ota_dc` with `signoff/sound_step.toml` and with `corners/crossed.toml`, work tree of commit 46efe2e, extracted layout). The figures before the change at ff_hot_low and ss_cold_high come from the schematic, which agrees with the extracted netlist to 0.01 mV at tt.
+
+| cmc − vbcm (mV) | tt | slow_cold | fast_hot | ss_passive_low | ff_passive_high | ff_hot_low | ss_cold_high |
+|---|---|---|---|---|---|---|---|
+| before | −1.05 | +15.95 | −19.13 | +19.18 | −23.43 | +5.34 | −6.16 |
+| sensed replica | +0.60 | +0.08 | +0.78 | +1.07 | +0.62 | +3.30 | −2.50 |
+
+The larger figures at the two crossings are not traced yet. MCM's drain is not their cause: holding MCMR's drain at MCM's drain voltage as well, with an ideal source on the schematic, moved the five corners to between −3.0 and +1.3 mV rather than closer to zero.
+
+`ota_cm_start` on the same work tree (extracted layout) now recovers well inside the 8 µs of `cmfb_recovery` at every corner we have.
+
+| Figure | tt | slow_cold | fast_hot | ss_passive_low | ff_passive_high | ff_hot_low | ss_cold_high |
+|---|---|---|---|---|---|---|---|
+| recovery (µs) | 1.39 | 3.35 | 1.31 | 3.31 | 1.14 | 1.24 | 1.44 |
+| error left at 19.9 µs (mV) | 4.5 | 1.3 | 6.0 | 4.0 | 3.2 | 6.3 | 0.9 |
+
+The few millivolts left are the switch charge and coupling on the CMFB nodes that the first part of this note measured. The change costs 5.6 µA at tt (`ota_dc` reads 60.5 against 54.9 µA for the whole OTA) and 3,050 µm² (the cell is 445.7 × 98.1 µm).
+
+The loop around rsense has one slow node, rsense itself, because vbr sits on the diode MRD. A loop-gain run on the schematic devices alone (the replica, its bias and MCMR, loop broken at the gate of MRB, no wiring) gives 40 dB at DC and 77° at 20 MHz at tt, 66° at 36 MHz at slow_cold and 64° at 48 MHz at ss_passive_low. Without MRC the margin falls to about 28°. Note that MRC is weakest at slow_cold, where its gate only just reaches the p-channel threshold, so its size is set there.
+
+A first version put a source follower between rsense and vbr, with a cascode on MB4 biased from a stack of two diodes. The follower drops 0.5 to 0.6 V whatever its size, so at fast_hot rsense rose to 1.65 V, above the source of MPR's cascode, and the offset read −10.8 mV there (schematic). It was dropped for the sense pair, which needs fewer devices and no second bias.
+
+The new nodes also made the operating point of the OTA benches fail, which the note on the replica's operating point describes.
