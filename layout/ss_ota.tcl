@@ -228,6 +228,7 @@ nmos $n $bias_w $bias_l vssa ibias vbpc
 foreach u {1 2} { nmos $n $bias_w $bias_l vssa ibias rtail }
 nmos $nl $sense_w $sense_l vbr ibias rtail
 nmos $nl $sense_w $sense_l rtail rsense vdda
+
 nmos $n $nb2_w $nb2_l vssa vbnc vbnc
 nmos $nl $cmr_w $cmr_l scmr vbcm vbcm
 
@@ -297,7 +298,7 @@ foreach u {1 2} { pmos $p $pb_w $pb_l vdda vbp vbp }
 pmos $p $pb_w $pb_l vdda vbp vbnc
 pmos $p $pb3_w $pb3_l vdda vbpc vbpc
 
-# CMFB replica: its input and the copy side by side, each with its cascode
+# CMFB replica: pair load, input and copy side by side with their cascodes, loop capacitor
 pmos $p $pb_w $pb_l vdda vbr vbr
 pmos $p $pb_w $pb_l rsense vbpc rmid
 pmos $p $pb_w $pb_l rmid vbr vdda

@@ -38,8 +38,8 @@ Every figure below comes from the CI run of commit 8b12bef (`.ci/run` on a clean
 | chop_swap_step (own) | held output moved by one chopper swap (count) | ≤ 0.25 | **1.34** | 0.22 | 0.09 | open at tt: the output still rings after the strobe and the swap (design note on that ringing) |
 | chop_after_strobe, chop_before_ph2 (own) | swap after the strobe, before the next ph2 (ns) | ≥ 10, ≥ 50 | 63.8, 174.1 | 93.0, 137.9 | 49.3, 192.0 | met |
 | chop_input_lag, chop_input_break (own) | input chopper after the inner ones, break before make (ns) | ≥ 0.3, ≥ 0 | 0.84, 0.20 | 1.18, 0.46 | 0.66, 0.11 | met |
-| ph2_end_even_step, ph2_end_idle_ripple (own) | ph2-end step that follows the size of d (count), idle ripple (mV) | ≤ 0.02, ≤ 2 | 0.0072, 1.18 | 0.0049, 1.29 | 0.0026, 1.37 | met |
-| integrator_sum_cm (own) | summing-node common mode off 0.8 V, input common mode 0.5 and 0.7 V (mV) | ≤ 120 | | 80.9, 73.9 | | met |
+| ph2_end_even_step, ph2_end_idle_ripple (own) | ph2-end step that follows the size of d (count), idle ripple (mV) | ≤ 0.02, ≤ 2 | 0.0142, 1.13 | 0.0049, 1.16 | 0.0135, 1.31 | met, rerun |
+| integrator_sum_cm (own) | summing-node common mode off 0.8 V, input common mode 0.5 and 0.7 V (mV) | ≤ 120 | | 74.5, 78.5 | | met, rerun |
 | switch_in_ron, switch_ron_levels, switch_ron_vrefp (own) | switch on-resistance (kΩ) | ≤ 8, ≤ 2, ≤ 2 | 0.19, 0.47, 0.47 | 7.54, 1.22, 0.81 | 0.06, 0.22, 0.22 | met |
 | phase_nonoverlap, phase_ph2_delay, phase_ph1e_lead (own) | (ns) | ≥ 2, 5 to 15, 1 to 5 | 4.82, 7.78, 2.06 | 8.16, 12.49, 3.06 | 3.38, 5.68, 1.57 | met |
 | strongarm_threshold, strongarm_decide (own) | quantizer threshold of u (mV), decision at 1 mV (ns) | 340 to 380, ≤ 5 | 363.7, 1.04 | 363.7, 1.53 | 363.7, 0.83 | met |
@@ -47,7 +47,7 @@ Every figure below comes from the CI run of commit 8b12bef (`.ci/run` on a clean
 | ladder_vcm, ladder_vthp, ladder_vthn (own) | ladder taps (V) | ±5 mV | 0.7999, 0.9799, 0.6200 | 0.7999, 0.9799, 0.6200 | 0.7999, 0.9799, 0.6200 | met |
 | cosim_code (own) | code of a replayed conversion through d_cosim | −5900 | −5900 | −5900 | −5900 | met |
 
-The CMFB replica of ss_ota now takes its current through a path of its own, in which a small sense pair holds the copy of ib_ota at its diode's drain voltage and cascodes hold the copy into the replica at the drain voltage of its input. The replica's offset against the control voltage the amplifier needs (`ota_dc`, `cmfb_offset_mv`) fell from +16.0 and −19.1 mV at slow_cold and fast_hot to +0.08 and +0.78 mV, so the common mode no longer settles close to the edge of the 20 mV band (design note on the CMFB replica). The rows marked as rerun were run again on that OTA, each bench with `signoff sim signoff/sound_step.toml BENCH --corner CORNER` at the three corners on the work tree of commit 46efe2e, extracted layout. The replica adds 5.6 µA to the OTA at tt (`ota_dc` reads 60.5 against 54.9 µA), so supply_current will read about that much more. The conversions were not run again, so supply_current and the conversion rows still hold the figures of the CI run.
+The CMFB replica of ss_ota now takes its current through a path of its own, in which a small sense pair holds the copy of ib_ota at its diode's drain voltage and cascodes hold the copy into the replica at the drain voltage of its input. The replica's offset against the control voltage the amplifier needs (`ota_dc`, `cmfb_offset_mv`) fell from +16.0 and −19.1 mV at slow_cold and fast_hot to +0.08 and +0.78 mV, so the common mode no longer settles close to the edge of the 20 mV band (design note on the CMFB replica). The rows marked as rerun were run again on that OTA, each bench with `signoff sim signoff/sound_step.toml BENCH --corner CORNER` at the corners of its row on the work tree of commit 46efe2e, extracted layout. The ph2-end step that follows the size of d doubled at tt and grew fivefold at fast_hot on the new layout, while the schematics with the old and the new replica read 0.0053 and 0.0048 count at tt, so the step moves with the parasitics of the redrawn channel rather than with the replica. `ota_swap` at tt read 1.29 count on the new OTA, against 1.34 in the CI run. The replica adds 5.6 µA to the OTA at tt (`ota_dc` reads 60.5 against 54.9 µA), so supply_current will read about that much more. The conversions were not run again, so supply_current and the conversion rows still hold the figures of the CI run.
 
 The drawn OTA's own configuration (`signoff/ss_ota.toml`, kind analog) ended in SIGNOFF PASS in the same CI run, and again on the OTA with the sensed replica (`signoff run signoff/ss_ota.toml -j 2`, work tree of commit 46efe2e): DRC clean in KLayout's deck and Magic's full rules, LVS matched, ota_pm 57.8°, 59.9° and 57.0° on the extracted netlist, and its three planted faults caught. The cell is 445.7 × 98.1 µm (43,862 µm², `ss_ota.area_um2`), and it is pictured in `doc/plots/ss_ota_layout.png` (made by `doc/plots/ss_ota_layout_plot.py` from the GDS that `make layout` draws).
 

@@ -86,3 +86,5 @@ The loop around rsense has one slow node, rsense itself, because vbr sits on the
 A first version put a source follower between rsense and vbr, with a cascode on MB4 biased from a stack of two diodes. The follower drops 0.5 to 0.6 V whatever its size, so at fast_hot rsense rose to 1.65 V, above the source of MPR's cascode, and the offset read −10.8 mV there (schematic). It was dropped for the sense pair, which needs fewer devices and no second bias.
 
 The new nodes also made the operating point of the OTA benches fail, which the note on the replica's operating point describes.
+
+The redrawn channel moved one figure that has nothing to do with the replica. `ph2_end` reads the ph2-end step that follows the size of d at 0.0142, 0.0049 and 0.0135 count at tt, slow_cold and fast_hot, against 0.0072, 0.0049 and 0.0026 before, inside the 0.02 of its row. On the schematics the old and the new replica read 0.0053 and 0.0048 count at tt (`signoff sim` with the drawn OTA's layout key taken out), and a layout with the three new tracks at the top of the channel instead of beside ibias read 0.0160 count. The step is a few tens of microvolts, so it follows small changes of the channel's coupling. We kept the tracks beside ibias, where the replica's nets stay in the bias corner of the cell.
