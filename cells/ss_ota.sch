@@ -151,30 +151,30 @@ C {lab_pin.sym} 800 1240 0 0 {name=l82 sig_type=std_logic lab=ibias}
 C {lab_pin.sym} 840 1240 2 1 {name=l83 sig_type=std_logic lab=vssa}
 T {sink 6 uA} 760 1290 0 0 0.2 0.2 {}
 T {class-AB output} 0 1400 0 0 0.4 0.4 {}
-C {sky130_fd_pr/nfet_01v8.sym} 100 1500 0 0 {name=MNOP L=0.5 W=11 nf=2 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/nfet_01v8.sym} 100 1500 0 0 {name=MNOP L=0.5 W=17.6 nf=2 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
 C {lab_pin.sym} 120 1470 2 1 {name=l84 sig_type=std_logic lab=outp}
 C {lab_pin.sym} 120 1530 2 1 {name=l85 sig_type=std_logic lab=vssa}
 C {lab_pin.sym} 80 1500 0 0 {name=l86 sig_type=std_logic lab=xp}
 C {lab_pin.sym} 120 1500 2 1 {name=l87 sig_type=std_logic lab=vssa}
-T {output nfet} 40 1550 0 0 0.2 0.2 {}
-C {sky130_fd_pr/nfet_01v8.sym} 460 1500 0 0 {name=MNON L=0.5 W=11 nf=2 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+T {output nfet, xp stays near 0.64 V at 16 uA} 40 1550 0 0 0.2 0.2 {}
+C {sky130_fd_pr/nfet_01v8.sym} 460 1500 0 0 {name=MNON L=0.5 W=17.6 nf=2 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
 C {lab_pin.sym} 480 1470 2 1 {name=l88 sig_type=std_logic lab=outn}
 C {lab_pin.sym} 480 1530 2 1 {name=l89 sig_type=std_logic lab=vssa}
 C {lab_pin.sym} 440 1500 0 0 {name=l90 sig_type=std_logic lab=xn}
 C {lab_pin.sym} 480 1500 2 1 {name=l91 sig_type=std_logic lab=vssa}
-T {output nfet} 400 1550 0 0 0.2 0.2 {}
-C {sky130_fd_pr/pfet_01v8.sym} 820 1500 0 0 {name=MPOP L=0.5 W=5 nf=1 mult=5 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
+T {output nfet, xp stays near 0.64 V at 16 uA} 400 1550 0 0 0.2 0.2 {}
+C {sky130_fd_pr/pfet_01v8.sym} 820 1500 0 0 {name=MPOP L=0.5 W=5 nf=1 mult=8 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
 C {lab_pin.sym} 840 1470 2 1 {name=l92 sig_type=std_logic lab=vdda}
 C {lab_pin.sym} 840 1530 2 1 {name=l93 sig_type=std_logic lab=outp}
 C {lab_pin.sym} 800 1500 0 0 {name=l94 sig_type=std_logic lab=gp}
 C {lab_pin.sym} 840 1500 2 1 {name=l95 sig_type=std_logic lab=vdda}
-T {quiescent 10 uA from MPB} 760 1550 0 0 0.2 0.2 {}
-C {sky130_fd_pr/pfet_01v8.sym} 1180 1500 0 0 {name=MPON L=0.5 W=5 nf=1 mult=5 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
+T {16 uA from MPB, for gain margin in the hold} 760 1550 0 0 0.2 0.2 {}
+C {sky130_fd_pr/pfet_01v8.sym} 1180 1500 0 0 {name=MPON L=0.5 W=5 nf=1 mult=8 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
 C {lab_pin.sym} 1200 1470 2 1 {name=l96 sig_type=std_logic lab=vdda}
 C {lab_pin.sym} 1200 1530 2 1 {name=l97 sig_type=std_logic lab=outn}
 C {lab_pin.sym} 1160 1500 0 0 {name=l98 sig_type=std_logic lab=gn}
 C {lab_pin.sym} 1200 1500 2 1 {name=l99 sig_type=std_logic lab=vdda}
-T {quiescent 10 uA from MPB} 1120 1550 0 0 0.2 0.2 {}
+T {16 uA from MPB, for gain margin in the hold} 1120 1550 0 0 0.2 0.2 {}
 C {sky130_fd_pr/cap_mim_m3_1.sym} 1540 1500 0 0 {name=CLSP model=cap_mim_m3_1 W=16 L=16 MF=1 spiceprefix=X}
 C {lab_pin.sym} 1540 1470 2 1 {name=l100 sig_type=std_logic lab=xp}
 C {lab_pin.sym} 1540 1530 2 1 {name=l101 sig_type=std_logic lab=gp}
@@ -188,29 +188,9 @@ C {lab_pin.sym} 2280 1470 2 1 {name=l104 sig_type=std_logic lab=vbp}
 C {lab_pin.sym} 2280 1530 2 1 {name=l105 sig_type=std_logic lab=rp0}
 C {lab_pin.sym} 2240 1500 0 0 {name=l106 sig_type=std_logic lab=vdda}
 C {lab_pin.sym} 2280 1500 2 1 {name=l107 sig_type=std_logic lab=vssa}
-T {triode chain, about 1 MOhm from vbp} 2200 1550 0 0 0.2 0.2 {}
-C {sky130_fd_pr/nfet_01v8.sym} 2620 1500 0 0 {name=MRP1 L=8 W=0.5 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
-C {lab_pin.sym} 2640 1470 2 1 {name=l108 sig_type=std_logic lab=rp0}
-C {lab_pin.sym} 2640 1530 2 1 {name=l109 sig_type=std_logic lab=rp1}
-C {lab_pin.sym} 2600 1500 0 0 {name=l110 sig_type=std_logic lab=vdda}
-C {lab_pin.sym} 2640 1500 2 1 {name=l111 sig_type=std_logic lab=vssa}
-C {sky130_fd_pr/nfet_01v8.sym} 100 1760 0 0 {name=MRP2 L=8 W=0.5 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
-C {lab_pin.sym} 120 1730 2 1 {name=l112 sig_type=std_logic lab=rp1}
-C {lab_pin.sym} 120 1790 2 1 {name=l113 sig_type=std_logic lab=rp2}
-C {lab_pin.sym} 80 1760 0 0 {name=l114 sig_type=std_logic lab=vdda}
-C {lab_pin.sym} 120 1760 2 1 {name=l115 sig_type=std_logic lab=vssa}
-C {sky130_fd_pr/nfet_01v8.sym} 460 1760 0 0 {name=MRP3 L=8 W=0.5 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
-C {lab_pin.sym} 480 1730 2 1 {name=l116 sig_type=std_logic lab=rp2}
-C {lab_pin.sym} 480 1790 2 1 {name=l117 sig_type=std_logic lab=rp3}
-C {lab_pin.sym} 440 1760 0 0 {name=l118 sig_type=std_logic lab=vdda}
-C {lab_pin.sym} 480 1760 2 1 {name=l119 sig_type=std_logic lab=vssa}
-C {sky130_fd_pr/nfet_01v8.sym} 820 1760 0 0 {name=MRP4 L=8 W=0.5 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
-C {lab_pin.sym} 840 1730 2 1 {name=l120 sig_type=std_logic lab=rp3}
-C {lab_pin.sym} 840 1790 2 1 {name=l121 sig_type=std_logic lab=rp4}
-C {lab_pin.sym} 800 1760 0 0 {name=l122 sig_type=std_logic lab=vdda}
-C {lab_pin.sym} 840 1760 2 1 {name=l123 sig_type=std_logic lab=vssa}
-C {sky130_fd_pr/nfet_01v8.sym} 1180 1760 0 0 {name=MRP5 L=8 W=0.5 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
-C {lab_pin.sym} 1200 1730 2 1 {name=l124 sig_type=std_logic lab=rp4}
+T {triode chain, about 0.5 MOhm from vbp, so the level shift settles within a few cycles} 2200 1550 0 0 0.2 0.2 {}
+C {sky130_fd_pr/nfet_01v8.sym} 1180 1760 0 0 {name=MRP1 L=8 W=0.5 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+C {lab_pin.sym} 1200 1730 2 1 {name=l124 sig_type=std_logic lab=rp0}
 C {lab_pin.sym} 1200 1790 2 1 {name=l125 sig_type=std_logic lab=gp}
 C {lab_pin.sym} 1160 1760 0 0 {name=l126 sig_type=std_logic lab=vdda}
 C {lab_pin.sym} 1200 1760 2 1 {name=l127 sig_type=std_logic lab=vssa}
@@ -219,29 +199,9 @@ C {lab_pin.sym} 1560 1730 2 1 {name=l128 sig_type=std_logic lab=vbp}
 C {lab_pin.sym} 1560 1790 2 1 {name=l129 sig_type=std_logic lab=rn0}
 C {lab_pin.sym} 1520 1760 0 0 {name=l130 sig_type=std_logic lab=vdda}
 C {lab_pin.sym} 1560 1760 2 1 {name=l131 sig_type=std_logic lab=vssa}
-T {triode chain, about 1 MOhm from vbp} 1480 1810 0 0 0.2 0.2 {}
-C {sky130_fd_pr/nfet_01v8.sym} 1900 1760 0 0 {name=MRN1 L=8 W=0.5 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
-C {lab_pin.sym} 1920 1730 2 1 {name=l132 sig_type=std_logic lab=rn0}
-C {lab_pin.sym} 1920 1790 2 1 {name=l133 sig_type=std_logic lab=rn1}
-C {lab_pin.sym} 1880 1760 0 0 {name=l134 sig_type=std_logic lab=vdda}
-C {lab_pin.sym} 1920 1760 2 1 {name=l135 sig_type=std_logic lab=vssa}
-C {sky130_fd_pr/nfet_01v8.sym} 2260 1760 0 0 {name=MRN2 L=8 W=0.5 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
-C {lab_pin.sym} 2280 1730 2 1 {name=l136 sig_type=std_logic lab=rn1}
-C {lab_pin.sym} 2280 1790 2 1 {name=l137 sig_type=std_logic lab=rn2}
-C {lab_pin.sym} 2240 1760 0 0 {name=l138 sig_type=std_logic lab=vdda}
-C {lab_pin.sym} 2280 1760 2 1 {name=l139 sig_type=std_logic lab=vssa}
-C {sky130_fd_pr/nfet_01v8.sym} 2620 1760 0 0 {name=MRN3 L=8 W=0.5 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
-C {lab_pin.sym} 2640 1730 2 1 {name=l140 sig_type=std_logic lab=rn2}
-C {lab_pin.sym} 2640 1790 2 1 {name=l141 sig_type=std_logic lab=rn3}
-C {lab_pin.sym} 2600 1760 0 0 {name=l142 sig_type=std_logic lab=vdda}
-C {lab_pin.sym} 2640 1760 2 1 {name=l143 sig_type=std_logic lab=vssa}
-C {sky130_fd_pr/nfet_01v8.sym} 100 2020 0 0 {name=MRN4 L=8 W=0.5 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
-C {lab_pin.sym} 120 1990 2 1 {name=l144 sig_type=std_logic lab=rn3}
-C {lab_pin.sym} 120 2050 2 1 {name=l145 sig_type=std_logic lab=rn4}
-C {lab_pin.sym} 80 2020 0 0 {name=l146 sig_type=std_logic lab=vdda}
-C {lab_pin.sym} 120 2020 2 1 {name=l147 sig_type=std_logic lab=vssa}
-C {sky130_fd_pr/nfet_01v8.sym} 460 2020 0 0 {name=MRN5 L=8 W=0.5 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
-C {lab_pin.sym} 480 1990 2 1 {name=l148 sig_type=std_logic lab=rn4}
+T {triode chain, about 0.5 MOhm from vbp, so the level shift settles within a few cycles} 1480 1810 0 0 0.2 0.2 {}
+C {sky130_fd_pr/nfet_01v8.sym} 460 2020 0 0 {name=MRN1 L=8 W=0.5 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+C {lab_pin.sym} 480 1990 2 1 {name=l148 sig_type=std_logic lab=rn0}
 C {lab_pin.sym} 480 2050 2 1 {name=l149 sig_type=std_logic lab=gn}
 C {lab_pin.sym} 440 2020 0 0 {name=l150 sig_type=std_logic lab=vdda}
 C {lab_pin.sym} 480 2020 2 1 {name=l151 sig_type=std_logic lab=vssa}

@@ -6,11 +6,11 @@ set pair_w 10.0;   set pair_l 2.5;  set pair_units 10
 set tail_w 2.5;    set tail_l 2;    set tail_units 6
 set sink_w 2.5;    set sink_l 2;    set sink_units 3
 set ncas_w 10;     set ncas_l 1
-set nout_w 5.5;    set nout_l 0.5;  set nout_units 2
+set nout_w 8.8;    set nout_l 0.5;  set nout_units 2
 set bias_w 2.5;    set bias_l 2
 set nb2_w 1;       set nb2_l 8
 set cmr_w 2;       set cmr_l 4
-set pres_w 0.5;    set pres_l 8;    set pres_units 6
+set pres_w 0.5;    set pres_l 8;    set pres_units 2
 set sw_w 1;        set sw_l 0.15
 set swp_w 2;       set swp_l 0.15
 set pre_w 1;       set pre_l 0.15
@@ -19,7 +19,7 @@ set chf_w 10;      set chf_l 0.15
 set chs_w 5;       set chs_l 0.15
 set fold_w 3;      set fold_l 1;    set fold_units 6
 set pcas_w 5;      set pcas_l 0.5;  set pcas_units 2
-set pout_w 5;      set pout_l 0.5;  set pout_units 5
+set pout_w 5;      set pout_l 0.5;  set pout_units 8
 set pb_w 5;        set pb_l 0.5
 set pb3_w 1;       set pb3_l 4
 set pcm_w 3;       set pcm_l 1
@@ -46,7 +46,7 @@ set tracks {
     pre ph1 ph2 ph1_b ph2_b chop chop_b vcm vbnc xp xn outp outn ncm vbp
     cmsp ap bp vbcm an bn cmsn vbpc gp gn fp fn cp cn vdda
 }
-set local_nets {rp0 rp1 rp2 rp3 rp4 rn0 rn1 rn2 rn3 rn4}
+set local_nets {rp0 rn0}
 
 drc off
 units microns
@@ -295,11 +295,11 @@ lappend wells $x1 $cursor(1)
 skip 1 1.4
 set x1 $cursor(1)
 skip 1 2.0
-set chain [list vbp rp0 rp1 rp2 rp3 rp4 gp]
+set chain [list vbp rp0 gp]
 for {set i 0} {$i < $pres_units} {incr i} {
     mos 1 $n $pres_w $pres_l [lindex $chain $i] vdda [lindex $chain [expr {$i + 1}]]
 }
-set chain [list vbp rn0 rn1 rn2 rn3 rn4 gn]
+set chain [list vbp rn0 gn]
 for {set i 0} {$i < $pres_units} {incr i} {
     mos 1 $n $pres_w $pres_l [lindex $chain $i] vdda [lindex $chain [expr {$i + 1}]]
 }

@@ -18,10 +18,10 @@ Every figure below comes from the CI run of commit 8b12bef (`.ci/run` on a clean
 | Row | Figure | Limit | tt | slow_cold | fast_hot | Status |
 |---|---|---|---|---|---|---|
 | bias_startup | start-up after the supply ramp (µs) | ≤ 10 | 0.18 | 1.23 | 0.13 | met |
-| ota_dc_gain | OTA DC gain (dB) | ≥ 72 | 114.8 | 114.3 | 113.3 | met |
-| ota_pm | OTA loop, integration phase, extracted, worse chop state (°) | ≥ 55 | 57.8 | 59.9 | 57.0 | met |
-| ota_cm_pm | common-mode loop, worst of integration, sampling and residue phases (°) | ≥ 45 | 60.2 | 59.9 | 58.8 | met |
-| ota_residue_pm | OTA loop in the residue cycle (°) | ≥ 45 | 51.0 | 53.1 | 50.3 | met |
+| ota_dc_gain | OTA DC gain (dB) | ≥ 72 | 114.5 | 113.8 | 113.2 | met |
+| ota_pm | OTA loop, integration phase, extracted, worse chop state (°) | ≥ 55 | 63.3 | 65.1 | 62.3 | met |
+| ota_cm_pm | common-mode loop, worst of integration, sampling and residue phases (°) | ≥ 45 | 62.9 | 63.0 | 61.3 | met |
+| ota_residue_pm | OTA loop in the residue cycle (°) | ≥ 45 | 56.0 | 58.0 | 55.1 | met |
 | conv_offset | offset from ±0.9 of full scale (LSB) | ±16 | 0.6 | 0.0 | 0.9 | met |
 | conv_gain_error | gain error from ±0.9 of full scale (%) | ±2 | 0.069 | 0.037 | 0.024 | met |
 | supply_current | VDDA current over a conversion (µA) | ≤ 100 at tt | 70.3 | | | met |
@@ -33,11 +33,11 @@ Every figure below comes from the CI run of commit 8b12bef (`.ci/run` on a clean
 | convert_start_cm, convert_start_diff, convert_start_drift (own) | idle state before cycle 0 (mV) | ±30, ±2, ±1 | 10.0, 0.001, −0.10 | 25.4, 0.015, −0.34 | −7.6, 0.007, −0.10 | met |
 | cold_start_offset (own) | offset at 0 V, 16 cycles after an all-zero start (LSB) | ±16 | | 0.3 | 0.9 | met |
 | cmfb_recovery (own) | common mode within 20 mV of vcm from discharged CMFB capacitors (µs) | ≤ 8 | 2.70 | 19.8 | 1.92 | open at slow_cold: the CMFB replica settles 16 mV off (design note on the CMFB replica) |
-| ota_reset_pm (own) | loop in reset and idle, Ci shorted through switch and resistor (°) | ≥ 40 | 44.0 | 46.9 | 43.1 | met |
-| ota_pm_sum_cm, ota_residue_pm_sum_cm (own) | both loops with the summing nodes at 0.7 and 0.9 V, worst (°) | ≥ 55, ≥ 45 | 57.2, 50.5 | 55.2, 48.6 | 56.5, 49.9 | met |
-| chop_swap_step (own) | held output moved by one chopper swap (count) | ≤ 0.25 | **1.34** | 0.22 | 0.09 | open at tt: the output still rings after the strobe and the swap (design note on that ringing) |
-| chop_after_strobe, chop_before_ph2 (own) | swap after the strobe, before the next ph2 (ns) | ≥ 10, ≥ 50 | 63.8, 174.1 | 93.0, 137.9 | 49.3, 192.0 | met |
-| chop_input_lag, chop_input_break (own) | input chopper after the inner ones, break before make (ns) | ≥ 0.3, ≥ 0 | 0.84, 0.20 | 1.18, 0.46 | 0.66, 0.11 | met |
+| ota_reset_pm (own) | loop in reset and idle, Ci shorted through switch and resistor (°) | ≥ 40 | 50.9 | 53.3 | 49.8 | met |
+| ota_pm_sum_cm, ota_residue_pm_sum_cm (own) | both loops with the summing nodes at 0.7 and 0.9 V, worst (°) | ≥ 55, ≥ 45 | 62.8, 55.5 | 60.5, 53.4 | 62.0, 54.8 | met |
+| chop_swap_step (own) | held output moved by one chopper swap (count) | ≤ 0.25 | 0.072 | 0.148 | 0.101 | met |
+| chop_after_strobe, chop_before_ph2 (own) | swap after the strobe, before the next ph2 (ns) | ≥ 10, ≥ 50 | 63.8, 174.1 | 93.0, 137.9 | 49.1, 192.0 | met |
+| chop_input_lag, chop_input_break (own) | input chopper after the inner ones, break before make (ns) | ≥ 0.3, ≥ 0 | 0.85, 0.20 | 1.18, 0.46 | 0.62, 0.11 | met |
 | ph2_end_even_step, ph2_end_idle_ripple (own) | ph2-end step that follows the size of d (count), idle ripple (mV) | ≤ 0.02, ≤ 2 | 0.0072, 1.18 | 0.0049, 1.29 | 0.0026, 1.37 | met |
 | integrator_sum_cm (own) | summing-node common mode off 0.8 V, input common mode 0.5 and 0.7 V (mV) | ≤ 120 | | 80.9, 73.9 | | met |
 | switch_in_ron, switch_ron_levels, switch_ron_vrefp (own) | switch on-resistance (kΩ) | ≤ 8, ≤ 2, ≤ 2 | 0.19, 0.47, 0.47 | 7.54, 1.22, 0.81 | 0.06, 0.22, 0.22 | met |
@@ -47,7 +47,9 @@ Every figure below comes from the CI run of commit 8b12bef (`.ci/run` on a clean
 | ladder_vcm, ladder_vthp, ladder_vthn (own) | ladder taps (V) | ±5 mV | 0.7999, 0.9799, 0.6200 | 0.7999, 0.9799, 0.6200 | 0.7999, 0.9799, 0.6200 | met |
 | cosim_code (own) | code of a replayed conversion through d_cosim | −5900 | −5900 | −5900 | −5900 | met |
 
-The drawn OTA's own configuration (`signoff/ss_ota.toml`, kind analog) ended in SIGNOFF PASS in the same run: DRC clean in KLayout's deck and Magic's full rules, LVS matched, ota_pm 57.8°, 59.9° and 57.0° on the extracted netlist, and its three planted faults caught. The cell is 425.8 × 95.6 µm (40,814 µm², `ss_ota.area_um2`), and it is pictured in `doc/plots/ss_ota_layout.png` (made by `doc/plots/ss_ota_layout_plot.py` from the GDS that `make layout` draws).
+The rows ota_dc_gain, ota_pm, ota_cm_pm, ota_residue_pm, ota_reset_pm, ota_pm_sum_cm, ota_residue_pm_sum_cm and the four chopper rows do not come from that CI run. They were rerun with `signoff sim` at the three corners on the work tree that gave the amplifier a 16 µA output stage and a shorter triode chain to its output gates, which cured the ringing of the held output after the strobe and the swap (design note on that ringing). The converter was not rerun on that change, so supply_current still shows the CI figure, while `ota_dc` reads 66.9 µA for the amplifier alone at tt against 54.9 µA before.
+
+The drawn OTA's own configuration (`signoff/ss_ota.toml`, kind analog) ended in SIGNOFF PASS in the CI run, and again on that work tree: DRC clean in KLayout's deck and Magic's full rules, LVS matched, ota_pm 63.3°, 65.1° and 62.3° on the extracted netlist, and its three planted faults caught. The cell is 425.8 × 95.6 µm (40,814 µm², `ss_ota.area_um2`), and it is pictured in `doc/plots/ss_ota_layout.png` (made by `doc/plots/ss_ota_layout_plot.py` from the GDS that `make layout` draws).
 
 The converter configuration ended in SIGNOFF FAIL in that run, for two reasons. Mismatch sample 4 of `convert_zero` stopped because its strobe rose 12 ps after the last breakpoint around it (21.040 against 21.028 ns), which the bench refuses, so conv_offset_mismatch and convert_zero_decisions got no value there. Sample 7 read code 128 (+77.1 LSB) with every checked decision right, while the other six read +0.3 to +3.3 LSB. The breakpoints now reach 15% of the strobe delay, at least 3 ns, past the predicted strobe as well as before it. A rerun of the eight samples with that change (`signoff sim signoff/sound_step.toml convert_zero --corner tt --samples 8`, work tree of commit f3569ca, drawn OTA) read the codes 1, 2, 0, 1, 3, 5, 4 and 3, the offsets in the table, with 490 to 511 s of CPU a conversion. Sample 7 had one wrong decision there: the lo comparator read 1 at the clock edge after an input of −273 mV in cycle 32, the cycle of the chopper swap, so convert_zero_decisions is open. The whole CI was not run again on that change.
 

@@ -5,3 +5,5 @@ Once the fold chopper split the cascodes' sources (`cp`, `cn`) from the folding 
 The fix is a start point for `cp` and `cn` at vdd − 0.3 V, beside the one that `fp` and `fn` already had, and one for the output gates `gp` and `gn` at vdd − 1 V. The output gates follow `vbp` through the pseudo-resistors, which sits at 0.50, 0.80 and 1.08 V at slow_cold, tt and fast_hot, and a fixed 0.8 V there lost the operating point at slow_cold. A start point for the pair's gates and the sink side was not needed. With these the extracted OTA converges at all three corners (`signoff sim signoff/ss_ota.toml ota_loop`, commit f87b636), and so does the schematic.
 
 `ota_residue` lost its operating point in the same way, at all three corners, once the CMFB capacitors moved (commit f87b636). The OTA testbenches `ota_residue`, `ota_dc`, `ota_noise`, `ota_offset` and `ota_cm` now carry the same start points as `ota_loop`.
+
+When the triode chain from vbp to the output gates was cut from six devices to two (design note on the ringing after the strobe and the swap), `ota_loop` lost its operating point at slow_cold again, with gmin and source stepping and the transient operating point all failing. A start point of 0.5 V for `gp` and `gn` converged and 0.55 V did not, so vdd − 1 V (0.62 V) was now too far from vbp. The start point of the output gates is now 1.62·vdd − 2.12 V, which gives 0.50, 0.80 and 1.09 V at slow_cold, tt and fast_hot, and every OTA testbench that carried the old one has the new one.
