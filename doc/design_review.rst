@@ -266,6 +266,16 @@ the circuits and benches, and no limit was eased.
        both chopper edges fall inside the forced span.
      - ``convert_zero_decisions`` over eight samples at tt; the swap's edges printed by each
        conversion.
+   * - D10
+     - The decision check read each comparator 1 ns before the clock edge, not the bit that
+       ss_control registered. In the CI run of commit 8b12bef mismatch sample 7 read code 128
+       with every checked decision right.
+     - serious
+     - Each conversion also judges the bits the logic registered (the DAC selection of the next
+       cycle, the SAR register and the last bit of the code), forces steps across the rising
+       edges that take them, and stops when a code differs from the one its registered bits make.
+     - ``latched_wrong_decisions`` and ``registered_wrong_decisions`` in every conversion bench;
+       ``tests/test_decisions.py``.
    * - P1
      - Found while measuring D8: in reset the amplifier sits in unity feedback through the
        reset switch. The loop read −12° at tt and −20° at fast_hot on the drawn OTA, and a
@@ -273,3 +283,13 @@ the circuits and benches, and no limit was eased.
      - serious
      - A poly resistor of about 48 kΩ in series with each reset switch.
      - ``ota_reset_pm`` (at least 40°) at every corner.
+   * - P2
+     - Found while chasing ``chop_swap_step``: on the drawn OTA the held output rang at about
+       15 MHz after the strobe and after the swap, each half swing a third smaller than the one
+       before. The hold loop had 51° of phase margin but only about 5 dB of gain margin, and
+       the output stage ran below its current for microseconds after a start at the rail,
+       because a six-device triode chain fed its gates.
+     - serious
+     - Output stage at 16 µA and a two-device chain (design note on the ringing after the
+       strobe and the swap).
+     - ``chop_swap_step`` at every corner, ``ota_pm``, ``ota_residue_pm``, ``ota_reset_pm``.

@@ -19,7 +19,7 @@ A conversion starts at the rising clock edge where `start` is high while the con
 | 66 to 75 | one SAR decision a cycle, most significant bit first |
 | 76 | `done`; code, ovr (and dout14 inside the logic) are valid |
 
-The amplifier is chopped once per conversion. The logic raises its chop request in cycle 32, and ss_chop swaps the amplifier's inner choppers about 80 ns after that cycle's strobe, once the quantizer has latched, and the input chopper about 1 ns later. Cycles 1 to 32 therefore integrate the amplifier's offset with one sign and cycles 33 to 64 with the other, and the request stays high through the residue and SAR cycles so that nothing swaps again before the SAR has decided. It falls in cycle 76, and the choppers swap back in idle.
+The amplifier is chopped once per conversion. The logic raises its chop request in cycle 32, and ss_chop swaps the amplifier's inner choppers about 64 ns after that cycle's strobe at 27 °C (49 ns at fast_hot, 93 ns at slow_cold, `ota_swap`), once the quantizer has latched, and the input chopper about 1 ns later. Cycles 1 to 32 therefore integrate the amplifier's offset with one sign and cycles 33 to 64 with the other, and the request stays high through the residue and SAR cycles so that nothing swaps again before the SAR has decided. It falls in cycle 76, and the choppers swap back in idle.
 
 The clock must run continuously, because the amplifier's switched-capacitor common-mode feedback is refreshed by the clock phases in idle too. After power-up, or after the clock was stopped, 16 idle cycles must pass before the first start. From discharged capacitors the common-mode feedback of the drawn OTA settles within 20 mV in 3.35 µs at −40 °C, 1.39 µs at 27 °C and 1.31 µs at 85 °C (`ota_cm_start`, extracted layout, work tree of commit 46efe2e), inside the 8 µs of 16 cycles, and a conversion started 16 cycles after an all-zero start reads +0.3 LSB at −40 °C (CI run of commit 8b12bef, before the CMFB replica was changed). A start during a conversion is ignored, and the earliest next start is one cycle after `done`.
 
