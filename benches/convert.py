@@ -42,9 +42,13 @@ REGISTER = [f"xdut.sar_up{bit}" for bit in range(8, -1, -1)]
 # chgtol stays at its default. A larger charge floor saves time points but loosens the charge on the
 # switched-capacitor nodes: at 3e-14 C the common mode drifted up to 0.8 mV over the last idle cycle
 # (0.1 mV at the default), and at 1e-13 C both codes at +-0.9 of full scale moved by 5 to 6 counts.
-FAST = {"name": "fast", "xtrtol": 7, "reltol": 1e-3, "chgtol": 1e-14, "max_step": 20e-9, "spacing": 0.5e-9,
+# Trapezoidal integration leaves the current of a capacitor ringing from step to step, and the voltage
+# error of that ringing grows with the step. After a comparator had latched, one 14.5 ns step in a
+# quiet part of the cycle flipped its held outputs that way, so the fast runs damp the rule a little
+# (xmu 0.45, where 0.5 is the pure trapezoidal rule).
+FAST = {"name": "fast", "xtrtol": 7, "reltol": 1e-3, "chgtol": 1e-14, "xmu": 0.45, "max_step": 20e-9, "spacing": 0.5e-9,
         "edge_spacing": 0.5e-9}
-TIGHT = {"name": "tight", "xtrtol": 1, "reltol": 1e-4, "chgtol": 1e-14, "max_step": 10e-9, "spacing": 0.2e-9,
+TIGHT = {"name": "tight", "xtrtol": 1, "reltol": 1e-4, "chgtol": 1e-14, "xmu": 0.5, "max_step": 10e-9, "spacing": 0.2e-9,
          "edge_spacing": 0.2e-9}
 REGENERATION = 2.5e-9
 # The chopper swaps during the strobe of cycle 32, timed by an RC delay in ss_chop, and no source
@@ -244,7 +248,7 @@ xdut vdda 0 vccd 0 vinp vinn vrefp vrefn clk rst_n start trim3 trim2 trim1 trim0
 def step_control(settings, stop, extra="", step=1e-9):
     return f"""set num_threads=1
 set xtrtol={settings['xtrtol']}
-option reltol={settings['reltol']:g} chgtol={settings['chgtol']:g}
+option reltol={settings['reltol']:g} chgtol={settings['chgtol']:g} xmu={settings['xmu']:g}
 tran {step:.6g} {stop:.6g} 0 {settings['max_step']:.3g} {extra}"""
 
 

@@ -276,6 +276,15 @@ the circuits and benches, and no limit was eased.
        edges that take them, and stops when a code differs from the one its registered bits make.
      - ``latched_wrong_decisions`` and ``registered_wrong_decisions`` in every conversion bench;
        ``tests/test_decisions.py``.
+   * - D11
+     - In the CI run of commit 6f4f912 mismatch sample 6 registered a step up in cycle 34 on an
+       input 350 mV below the threshold. The comparator had latched right, and a 14.5 ns step in
+       a quiet part of the cycle moved its held outputs to the other state through the ringing
+       that the trapezoidal rule leaves in capacitor currents.
+     - serious
+     - The fast runs damp the trapezoidal rule (xmu 0.45).
+     - ``convert_zero_decisions`` over eight samples at tt, and every converter bench's
+       ``wrong_decisions``.
    * - P1
      - Found while measuring D8: in reset the amplifier sits in unity feedback through the
        reset switch. The loop read −12° at tt and −20° at fast_hot on the drawn OTA, and a

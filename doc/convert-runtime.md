@@ -28,6 +28,7 @@ Each conversion prints where it started, measured 5 ns before the clock edge tha
 | trtol | 7 (`set xtrtol=7`) | 1 (the XSPICE default) |
 | reltol | 1e-3 | 1e-4 |
 | chgtol | 1e-14 C (the default) | 1e-14 C (the default) |
+| xmu (trapezoidal coefficient) | 0.45 | 0.5 (the default) |
 | step ceiling | 20 ns | 10 ns |
 | breakpoints across each judged strobe | 0.5 ns apart | 0.2 ns apart |
 | breakpoints across each rising edge that registers a judged decision, −0.5 to +1.5 ns | 0.5 ns apart | 0.2 ns apart |
@@ -38,7 +39,7 @@ In a fast run the strobe itself lands up to 2.3 ns early, because it comes out o
 
 The rising clock edge that follows a judged strobe is where the logic takes the decision. The clock source rises over the first nanosecond after the edge, and the logic answers 0.8 ns after its input bridge sees the clock cross half the supply, so the edge gets breakpoints from 0.5 ns before it to 1.5 ns after it. They cost about 13 time points an edge (window at tt).
 
-chgtol is the charge floor of ngspice's truncation error test, and the benches keep its default. At 3e-14 C a conversion took about a sixth fewer time points and a quarter less CPU, and each code at ±0.9 of full scale moved by one count, but the common mode drifted up to −0.79 mV over the last idle cycle, against −0.10 mV at the default, close to the ±1 mV of convert_start_drift (see Attempts and the results on the drawn OTA below). A looser charge floor lets charge on the switched-capacitor nodes wander, which is what the converter computes with, so we went back to the default. Gear integration, `bypass` and reltol 2e-3 are not used. They moved a comparator threshold or put glitches on the decisions in the design review's runs.
+chgtol is the charge floor of ngspice's truncation error test, and the benches keep its default. At 3e-14 C a conversion took about a sixth fewer time points and a quarter less CPU, and each code at ±0.9 of full scale moved by one count, but the common mode drifted up to −0.79 mV over the last idle cycle, against −0.10 mV at the default, close to the ±1 mV of convert_start_drift (see Attempts and the results on the drawn OTA below). A looser charge floor lets charge on the switched-capacitor nodes wander, which is what the converter computes with, so we went back to the default. The fast runs set xmu, the trapezoidal rule's coefficient, to 0.45 instead of 0.5, which damps the step-to-step ringing of capacitor currents that the pure rule leaves. In the CI run of commit 6f4f912, after the hi comparator of mismatch sample 6 had latched low in cycle 34, one 14.5 ns step in a quiet part of the cycle moved its held outputs to the other state, and the logic registered a step up on an input 350 mV below the threshold (design note on trapezoidal ringing). The same deck at xmu 0.49 and 0.45 decided every cycle to 35 right, and u at the end of cycle 35 differed by 0.14 mV between the two. Gear integration, `bypass` and reltol 2e-3 are not used. They moved a comparator threshold or put glitches on the decisions in the design review's runs.
 
 ## Decision check
 
