@@ -45,8 +45,9 @@ REGISTER = [f"xdut.sar_up{bit}" for bit in range(8, -1, -1)]
 # Trapezoidal integration leaves the current of a capacitor ringing from step to step, and the voltage
 # error of that ringing grows with the step. After a comparator had latched, one 14.5 ns step in a
 # quiet part of the cycle flipped its held outputs that way, so the fast runs damp the rule a little
-# (xmu 0.45, where 0.5 is the pure trapezoidal rule).
-FAST = {"name": "fast", "xtrtol": 7, "reltol": 1e-3, "chgtol": 1e-14, "xmu": 0.45, "max_step": 20e-9, "spacing": 0.5e-9,
+# (xmu 0.45, where 0.5 is the pure trapezoidal rule). That alone did not stop it, so the step ceiling
+# is 10 ns, where the deck that had flipped two decisions at 20 ns decided every one right.
+FAST = {"name": "fast", "xtrtol": 7, "reltol": 1e-3, "chgtol": 1e-14, "xmu": 0.45, "max_step": 10e-9, "spacing": 0.5e-9,
         "edge_spacing": 0.5e-9}
 TIGHT = {"name": "tight", "xtrtol": 1, "reltol": 1e-4, "chgtol": 1e-14, "xmu": 0.5, "max_step": 10e-9, "spacing": 0.2e-9,
          "edge_spacing": 0.2e-9}

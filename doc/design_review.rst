@@ -282,7 +282,8 @@ the circuits and benches, and no limit was eased.
        a quiet part of the cycle moved its held outputs to the other state through the ringing
        that the trapezoidal rule leaves in capacitor currents.
      - serious
-     - The fast runs damp the trapezoidal rule (xmu 0.45).
+     - The fast runs damp the trapezoidal rule (xmu 0.45) and keep steps under 10 ns; the damping
+       alone left three flips in the CI run of commit 47bc576.
      - ``convert_zero_decisions`` over eight samples at tt, and every converter bench's
        ``wrong_decisions``.
    * - P1

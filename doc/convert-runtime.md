@@ -29,7 +29,7 @@ Each conversion prints where it started, measured 5 ns before the clock edge tha
 | reltol | 1e-3 | 1e-4 |
 | chgtol | 1e-14 C (the default) | 1e-14 C (the default) |
 | xmu (trapezoidal coefficient) | 0.45 | 0.5 (the default) |
-| step ceiling | 20 ns | 10 ns |
+| step ceiling | 10 ns | 10 ns |
 | breakpoints across each judged strobe | 0.5 ns apart | 0.2 ns apart |
 | breakpoints across each rising edge that registers a judged decision, −0.5 to +1.5 ns | 0.5 ns apart | 0.2 ns apart |
 
@@ -193,6 +193,9 @@ The attempts below were made on the drawn OTA, while six to eight other simulato
 | whole conversions at tt, chgtol 1e-13 (`convert` at tt, same run) | 466 and 441 s | 13359 and 13420, 913 and 914 | 12291 and −12301, no wrong decision; both codes 5 to 6 counts off the run at chgtol 1e-14 |
 | whole conversions at tt, chgtol 1e-14 (earlier settings with the edge breakpoints) | 653 and 636 s | 18067 and 18129, 3259 and 3266 | 12297 and −12296, no wrong decision, the codes of the CI run of 8b12bef |
 | whole conversions at tt, chgtol 3e-14 | 492 and 488 s | 15258 and 15300, 2017 and 1987 | 12296 and −12295, no wrong decision; taken first, then dropped because the start drift reached −0.79 mV (results on the drawn OTA) |
+| conversion at +0.9 of full scale, tt, deck of the CI run of commit 47bc576 (xmu 0.45, 20 ns ceiling), to the end of cycle 64, by hand | 656 s | 15054 | hi56 and lo63 wrong, as in CI: the held StrongARMs flipped in quiet steps |
+| the same deck, 10 ns ceiling | 720 s | 16217 | every decision right, u at the end 0.23 mV from the 20 ns run; adopted |
+| the same deck, 5 ns ceiling | 751 s | 19102 | every decision right, u 0.04 mV from the 10 ns run |
 
 The window alone does not judge chgtol. At 1e-13 C it agreed with the tight run as closely as the earlier settings did, but both whole conversions moved by 5 to 6 counts, and at 3e-14 C each code moved by one count and a conversion took a quarter less CPU, but the common mode drifted eight times as much over the last idle cycle. The benches keep the default.
 

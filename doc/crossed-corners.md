@@ -1,6 +1,6 @@
 # Crossed corners
 
-The signed-off corners pair slow devices with low supply and cold, and fast devices with high supply and heat. We also ran each block's shortest testbench once at four crossings that the specification's ranges allow, to find a block that works at the signed-off corners only because its weaknesses happen to line up there. The crossings are in `corners/crossed.toml`, which CI does not run. Each figure below comes from `signoff sim corners/crossed.toml BENCH --corner NAME` on the work tree of the commit that added this page, on the schematics and, for ss_ota, on its extracted layout (capacitance only). The amplifier's rows except the chopper swap were run again on the OTA with the sensed CMFB replica (work tree of commit 46efe2e).
+The signed-off corners pair slow devices with low supply and cold, and fast devices with high supply and heat. We also ran each block's shortest testbench once at four crossings that the specification's ranges allow, to find a block that works at the signed-off corners only because its weaknesses happen to line up there. The crossings are in `corners/crossed.toml`, which CI does not run. Each figure below comes from `signoff sim corners/crossed.toml BENCH --corner NAME` on the work tree of the commit that added this page, on the schematics and, for ss_ota, on its extracted layout (capacitance only). The amplifier's rows were run again on the final OTA, with the sensed CMFB replica, the 16 µA output stage and the two-device chain to its gates (`signoff sim corners/crossed.toml ota_dc ota_loop ota_residue ota_cm ota_reset ota_cm_start ota_swap --corner ...`, work tree of commit 47bc576); "no op" marks a bench whose operating point did not converge (see below).
 
 | Corner | Process | Supply (V) | Temperature (°C) | Resistors and capacitors |
 |---|---|---|---|---|
@@ -27,21 +27,21 @@ Limits are those of the rows that hold each figure at the signed-off corners.
 | quantizer decision at 1 mV (ns) | ≤ 5 | 0.98 | 1.10 | 1.56 | 0.84 |
 | SAR comparator offset (mV) | ±1 | −0.013 | −0.014 | −0.013 | −0.012 |
 | SAR comparator decision at 0.5 mV (ns) | ≤ 5 | 0.69 | 0.67 | 1.05 | 0.51 |
-| OTA DC gain (dB) | ≥ 72 | 111.6 | 116.6 | 114.7 | 113.5 |
-| CMFB replica offset, cmc − vbcm (mV) | | +3.30 | −2.50 | +1.07 | +0.62 |
-| OTA loop, integration phase (°) | ≥ 55 | 57.1 | 59.6 | 57.7 | 59.4 |
-| OTA loop, residue cycle (°) | ≥ 45 | 50.4 | 52.9 | 51.2 | 52.3 |
-| common-mode loop, worst phase (°) | ≥ 45 | 61.9 | 61.0 | 53.6 | 65.4 |
-| OTA loop in reset (°) | ≥ 40 | 43.4 | 45.9 | 43.3 | 46.6 |
-| common mode within 20 mV after a start from discharged CMFB capacitors (µs) | ≤ 8 | 1.24 | 1.44 | 3.31 | 1.14 |
-| held output moved by one chopper swap, worst of u = +0.87, 0 and −0.87 V (count) | ≤ 0.25 | 0.062 | 0.081 | 0.077 | 0.060 |
+| OTA DC gain (dB) | ≥ 72 | 111.4 | no op | 114.3 | 113.3 |
+| CMFB replica offset, cmc − vbcm (mV) | | +3.30 | no op | +1.07 | +0.62 |
+| OTA loop, integration phase (°) | ≥ 55 | 62.7 | no op | 62.9 | 64.5 |
+| OTA loop, residue cycle (°) | ≥ 45 | 55.4 | no op | 55.9 | 57.1 |
+| common-mode loop, worst phase (°) | ≥ 45 | 64.5 | 63.8 | 56.7 | 67.7 |
+| OTA loop in reset (°) | ≥ 40 | 50.5 | no op | 49.6 | 53.2 |
+| common mode within 20 mV after a start from discharged CMFB capacitors (µs) | ≤ 8 | 1.06 | 1.30 | 2.18 | 1.10 |
+| held output moved by one chopper swap, worst of u = +0.87, 0 and −0.87 V (count) | ≤ 0.25 | 0.068 | 0.082 | 0.108 | 0.107 |
 
 ## What failed
 
-Every figure that was run holds its limit.
+Every figure that was run holds its limit. At ss_cold_high (slow devices, 1.98 V, −40 °C) the four amplifier benches that start from an operating point (`ota_dc`, `ota_loop`, `ota_residue`, `ota_reset`) found none on the final OTA and stopped. Their start point puts the output gates gp and gn at 1.62·vdd − 2.12 V, the bias vbp at the signed-off corners, where supply and process move together. At slow devices and high supply that guess is 1.09 V, while vbp should sit near 0.86 V (1.98 V less the 1.12 V that vbp sits below the supply at slow_cold, an estimate we did not simulate), and the solver falls back to a transient operating point, which the benches refuse. The amplifier itself works there: `ota_cm` and `ota_cm_start`, which start from a transient, read 63.8° and 1.30 µs. The start point is not mended yet and the case is listed in `signoff/pending`. The same benches converged at this crossing on the earlier OTA, whose start point was vdd − 1 V.
 
-With the first CMFB replica, the common mode failed `cmfb_recovery` at the two crossings of passives against transistors. With slow devices at −40 °C and low-value resistors and capacitors it settled 24.7 mV above vcm, and with fast devices at 85 °C and high-value passives 21.7 mV above it, so it never came within the 20 mV of the row. The error was static and mostly the replica's own offset (+19.2 and −23.4 mV in `ota_dc`), because the replica's current copies saw drain voltages unlike their diodes'. The sensed replica holds both copies at their diodes' drain voltages, and it recovers in 3.31 and 1.14 µs there, with 4.0 and 3.2 mV left at 19.9 µs (design note on the CMFB replica).
+With the first CMFB replica, the common mode failed `cmfb_recovery` at the two crossings of passives against transistors. With slow devices at −40 °C and low-value resistors and capacitors it settled 24.7 mV above vcm, and with fast devices at 85 °C and high-value passives 21.7 mV above it, so it never came within the 20 mV of the row. The error was static and mostly the replica's own offset (+19.2 and −23.4 mV in `ota_dc`), because the replica's current copies saw drain voltages unlike their diodes'. The sensed replica holds both copies at their diodes' drain voltages, and on the final OTA it recovers in 2.18 and 1.10 µs there (design note on the CMFB replica).
 
-The weakest figures sit where the signed-off corners already put them: the input switch with slow devices, low supply and cold (7.54 kΩ, the same as at slow_cold, because the switch's worst point is set by the transistors), and the common-mode loop with slow devices and low-value capacitors (53.6°).
+The weakest figures sit where the signed-off corners already put them: the input switch with slow devices, low supply and cold (7.54 kΩ, the same as at slow_cold, because the switch's worst point is set by the transistors), and the common-mode loop with slow devices and low-value capacitors (56.7°).
 
-The swap row was run on the benches as they stood after the reset path got its series resistor, before the replica changed. The first runs of `ota_cm_start` at the four crossings, made before the series resistor, read 1.56 and 3.21 µs at ff_hot_low and ss_cold_high and 27.6 and 20.2 mV of static error at the passive crossings.
+The first runs of `ota_cm_start` at the four crossings, made before the series resistor, read 1.56 and 3.21 µs at ff_hot_low and ss_cold_high and 27.6 and 20.2 mV of static error at the passive crossings.
