@@ -168,7 +168,7 @@ Each attempt was run on the window deck (5.5 µs, first 8 cycles at +0.9 of full
 | 0.5 ns apart and abstol 1e-10, tt (a) | 52 s | no gain |
 | a bench-only element reading the strobe node instead of breakpoints, tt (a) | 44 s | fewer time points than the 8 breakpoints and wrong quantizer decisions; dropped, also because it reads a circuit node |
 | 50 ns step ceiling, slow_cold | 59 s | u off the tight run by 2.41 mV at the end of cycle 7 |
-| 20 ns step ceiling, slow_cold | 60 s | 0.87 mV off; adopted |
+| 20 ns step ceiling, slow_cold | 60 s | 0.87 mV off; adopted then, and replaced by 10 ns after latched comparators flipped in quiet steps (below) |
 | 10 ns step ceiling, slow_cold | 62 s | 0.56 mV off |
 | whole conversion at tt, 0.3 ns breakpoints in every cycle, 50 ns ceiling | 480 s | 12291 and −12292, no wrong decision |
 | whole conversion at slow_cold, −0.4321 V, 0.5 ns breakpoints in judged cycles, 50 ns ceiling | 456 s | −5903, no wrong decision (the case of design review D1) |
