@@ -49,7 +49,7 @@ Every figure below comes from the CI run of commit 47bc576 (`.ci/run` on a clean
 | ladder_vcm, ladder_vthp, ladder_vthn (own) | ladder taps (V) | ±5 mV | 0.7999, 0.9799, 0.6200 | 0.7999, 0.9799, 0.6200 | 0.7999, 0.9799, 0.6200 | met |
 | cosim_code (own) | code of a replayed conversion through d_cosim | −5900 | −5900 | −5900 | −5900 | met |
 
-The converter configuration ended in SIGNOFF FAIL in that run, on two rows. The conversion at +0.9 of full scale at tt latched hi low in cycle 56 on an input 256 mV above its threshold and lo high in cycle 63 on one 1125 mV below it, and the logic registered the first of them (3 wrong in `convert`). Mismatch sample 2 of `convert_zero` latched and registered hi high in cycle 36 on −354 mV. We did not look at those waveforms. In the CI run before it (commit 6f4f912) mismatch sample 6 failed the same way, and its waveforms showed a StrongARM that had decided right at its strobe and whose held outputs moved to the other state in a quiet 14.5 ns step, through the ringing that the trapezoidal rule leaves in capacitor currents (design note on trapezoidal ringing); the damping added after that run (xmu 0.45) was not enough. The codes there still read 12296 and +1. The deck of the first conversion, rerun by hand to the end of cycle 64, failed the same two decisions at the 20 ns step ceiling of that commit and decided every cycle right at 10 ns and at 5 ns, and sample 2's deck decided every cycle right at 10 ns. The benches now use the 10 ns ceiling. No whole CI ran at that setting; single runs at it (`signoff sim` of commit 8e2aaf0, tt) read 12296 and −12294 in `convert` and 4, 1, −2, 2, 3 and 7 in the first six mismatch samples of `convert_zero`, all with no wrong decision, at 610 to 641 s of CPU a conversion (712 s a conversion in `convert` with its share of the seed).
+The converter configuration ended in SIGNOFF FAIL in that run, on two rows. The conversion at +0.9 of full scale at tt latched hi low in cycle 56 on an input 256 mV above its threshold and lo high in cycle 63 on one 1125 mV below it, and the logic registered the first of them (3 wrong in `convert`). Mismatch sample 2 of `convert_zero` latched and registered hi high in cycle 36 on −354 mV. We did not look at those waveforms. In the CI run before it (commit 6f4f912) mismatch sample 6 failed the same way, and its waveforms showed a StrongARM that had decided right at its strobe and whose held outputs moved to the other state in a quiet 14.5 ns step, through the ringing that the trapezoidal rule leaves in capacitor currents (design note on trapezoidal ringing); the damping added after that run (xmu 0.45) was not enough. The codes there still read 12296 and +1. The deck of the first conversion, rerun by hand to the end of cycle 64, failed the same two decisions at the 20 ns step ceiling of that commit and decided every cycle right at 10 ns and at 5 ns, and sample 2's deck decided every cycle right at 10 ns. The benches now use the 10 ns ceiling. No whole CI ran at that setting; single runs at it (`signoff sim` of commit 8e2aaf0, tt) read 12296 and −12294 in `convert` and 4, 1, −2, 2, 3, 7, 0 and 2 in the eight mismatch samples of `convert_zero`, all with no wrong decision, at 610 to 645 s of CPU a conversion (712 s a conversion in `convert` with its share of the seed).
 
 The drawn OTA's own configuration (`signoff/ss_ota.toml`, kind analog) ended in SIGNOFF PASS in the same run: DRC clean in KLayout's deck and Magic's full rules, LVS matched, ota_pm 63.3°, 65.1° and 62.3° on the extracted netlist, and its three planted faults caught. The cell is 445.7 × 98.1 µm (43,862 µm², `ss_ota.area_um2`), and it is pictured in `doc/plots/ss_ota_layout.png` (made by `doc/plots/ss_ota_layout_plot.py` from the GDS that `make layout` draws). Its output stage runs at 16 µA, and its CMFB replica takes its current through a sensed path of its own (design notes on the ringing after the strobe and the swap, and on the CMFB replica).
 
