@@ -79,10 +79,10 @@ rservo servo servo_l 1meg
 lservo servo_l xota.cmc 1e9
 
 * starting point for the operating point; without it the solver falls back to a transient op
-* gp and gn start at vbp, which moves by about 1.6 V a volt of supply over the corners
+* gp and gn start near vbp, at the configuration's gate_start
 .nodeset v(outp)=0.8 v(outn)=0.8 v(inp)={sum_cm} v(inn)={sum_cm} v(xota.cmc)=0.66 v(xota.fp)={vdd-0.3} v(xota.fn)={vdd-0.3}
 + v(xota.xp)=0.66 v(xota.xn)=0.66 v(xota.tail)={sum_cm-0.5} v(xota.ncm)={vdd-1.12}
-+ v(xota.g1)={sum_cm} v(xota.g2)={sum_cm} v(xota.cp)={vdd-0.3} v(xota.cn)={vdd-0.3} v(xota.np)=0.25 v(xota.nn)=0.25 v(xota.gp)={1.62*vdd-2.12} v(xota.gn)={1.62*vdd-2.12}
++ v(xota.g1)={sum_cm} v(xota.g2)={sum_cm} v(xota.cp)={vdd-0.3} v(xota.cn)={vdd-0.3} v(xota.np)=0.25 v(xota.nn)=0.25 v(xota.gp)={gate_start} v(xota.gn)={gate_start}
 + v(xota.rsense)=0.66 v(xota.vbcm)=0.87
 
 .control

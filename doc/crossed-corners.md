@@ -27,18 +27,18 @@ Limits are those of the rows that hold each figure at the signed-off corners.
 | quantizer decision at 1 mV (ns) | ≤ 5 | 0.98 | 1.10 | 1.56 | 0.84 |
 | SAR comparator offset (mV) | ±1 | −0.013 | −0.014 | −0.013 | −0.012 |
 | SAR comparator decision at 0.5 mV (ns) | ≤ 5 | 0.69 | 0.67 | 1.05 | 0.51 |
-| OTA DC gain (dB) | ≥ 72 | 111.4 | no op | 114.3 | 113.3 |
-| CMFB replica offset, cmc − vbcm (mV) | | +3.30 | no op | +1.07 | +0.62 |
-| OTA loop, integration phase (°) | ≥ 55 | 62.7 | no op | 62.9 | 64.5 |
-| OTA loop, residue cycle (°) | ≥ 45 | 55.4 | no op | 55.9 | 57.1 |
+| OTA DC gain (dB) | ≥ 72 | 111.4 | 116.1 | 114.3 | 113.3 |
+| CMFB replica offset, cmc − vbcm (mV) | | +3.30 | −2.50 | +1.07 | +0.62 |
+| OTA loop, integration phase (°) | ≥ 55 | 62.7 | 64.7 | 62.9 | 64.5 |
+| OTA loop, residue cycle (°) | ≥ 45 | 55.4 | 57.7 | 55.9 | 57.1 |
 | common-mode loop, worst phase (°) | ≥ 45 | 64.5 | 63.8 | 56.7 | 67.7 |
-| OTA loop in reset (°) | ≥ 40 | 50.5 | no op | 49.6 | 53.2 |
+| OTA loop in reset (°) | ≥ 40 | 50.5 | 52.3 | 49.6 | 53.2 |
 | common mode within 20 mV after a start from discharged CMFB capacitors (µs) | ≤ 8 | 1.06 | 1.30 | 2.18 | 1.10 |
 | held output moved by one chopper swap, worst of u = +0.87, 0 and −0.87 V (count) | ≤ 0.25 | 0.068 | 0.082 | 0.108 | 0.107 |
 
 ## What failed
 
-Every figure that was run holds its limit. At ss_cold_high (slow devices, 1.98 V, −40 °C) the four amplifier benches that start from an operating point (`ota_dc`, `ota_loop`, `ota_residue`, `ota_reset`) found none on the final OTA and stopped. Their start point puts the output gates gp and gn at 1.62·vdd − 2.12 V, the bias vbp at the signed-off corners, where supply and process move together. At slow devices and high supply that guess is 1.09 V, while vbp should sit near 0.86 V (1.98 V less the 1.12 V that vbp sits below the supply at slow_cold, an estimate we did not simulate), and the solver falls back to a transient operating point, which the benches refuse. The amplifier itself works there: `ota_cm` and `ota_cm_start`, which start from a transient, read 63.8° and 1.30 µs. The start point is not mended yet and the case is listed in `signoff/pending`. The same benches converged at this crossing on the earlier OTA, whose start point was vdd − 1 V.
+Every figure holds its limit. At ss_cold_high (slow devices, 1.98 V, −40 °C) the four amplifier benches that start from an operating point (`ota_dc`, `ota_loop`, `ota_residue`, `ota_reset`) first found none on the final OTA. Their start point put the output gates gp and gn at 1.62·vdd − 2.12 V, the bias vbp at the signed-off corners, where supply and process move together. At slow devices and high supply that guess is 1.09 V, while vbp sits near 0.86 V (1.98 V less the 1.12 V that vbp sits below the supply at slow_cold), and the solver fell back to a transient operating point, which the benches refuse. The start point is now a parameter, gate_start, which the signed-off configurations set to the old formula (benches/start_points.spice) and the crossed configuration sets for each corner, 0.86 V at ss_cold_high. From there the four benches converge, and their figures in the table come from `signoff sim corners/crossed.toml ota_dc` (and `ota_loop`, `ota_residue`, `ota_reset`) `--corner ss_cold_high` on the work tree of the commit that made gate_start a parameter. `ota_dc` at slow_cold through the converter's configuration and `ota_loop` at slow_cold through the OTA's read as before (113.8 dB, 65.1°).
 
 With the first CMFB replica, the common mode failed `cmfb_recovery` at the two crossings of passives against transistors. With slow devices at −40 °C and low-value resistors and capacitors it settled 24.7 mV above vcm, and with fast devices at 85 °C and high-value passives 21.7 mV above it, so it never came within the 20 mV of the row. The error was static and mostly the replica's own offset (+19.2 and −23.4 mV in `ota_dc`), because the replica's current copies saw drain voltages unlike their diodes'. The sensed replica holds both copies at their diodes' drain voltages, and on the final OTA it recovers in 2.18 and 1.10 µs there (design note on the CMFB replica).
 
