@@ -238,7 +238,7 @@ rtrim1 trim1 0 1k
 rtrim0 trim0 0 1k
 
 xdut vdda 0 vccd 0 vinp vinn vrefp vrefn clk rst_n start trim3 trim2 trim1 trim0 done ovr
-+ {' '.join(CODE)} sound_step
++ {' '.join(CODE)} dout13 dout12 dout11 dout10 dout9 dout8 dout7 dout6 dout5 dout4 dout3 dout2 dout1 dout0 sound_step
 
 {"* forced time points across every judged strobe, the clock edges that take it and the chopper swap" if falls else ""}
 {breakpoints(settings, delays, falls, rises, swap) if falls else ""}

@@ -1,6 +1,6 @@
 sound-step control logic through d_cosim, one conversion
 * The comparator inputs replay an ideal loop at vin = -0.4321 V, vref = 1.2 V:
-* N = -23, S = 500, so code = -5900. Cycle 0 starts at the clock edge at 1.5 us.
+* N = -23, S = 500, so code = -5900 and dout14 = -3540. Cycle 0 starts at the clock edge at 1.5 us.
 
 .include $ROOT/netlist/ss_digital.spice
 
@@ -48,7 +48,8 @@ xdigital vccd vssd clk rst_n start hi lo sar_q
 + sar_up5 sar_up4 sar_up3 sar_up2 sar_up1 sar_up0 sar_dn8 sar_dn7 sar_dn6 sar_dn5 sar_dn4 sar_dn3
 + sar_dn2 sar_dn1 sar_dn0 sar_pk8 sar_pk7 sar_pk6 sar_pk5 sar_pk4 sar_pk3 sar_pk2 sar_pk1 sar_pk0
 + done ovr code15 code14 code13 code12 code11 code10 code9 code8 code7 code6 code5 code4 code3
-+ code2 code1 code0 chop
++ code2 code1 code0 dout13 dout12 dout11 dout10 dout9 dout8 dout7 dout6 dout5 dout4 dout3 dout2
++ dout1 dout0 chop
 + ss_digital vlogic={vccd}
 
 * Next stages: 100 fF on every control line for the route across the macro and the switch
@@ -101,6 +102,8 @@ cwire_sar_pk0 sar_pk0 0 100f
 save v(vccd) v(clk) v(done) v(int_en) v(sar_trk)
 + v(code15) v(code14) v(code13) v(code12) v(code11) v(code10) v(code9) v(code8)
 + v(code7) v(code6) v(code5) v(code4) v(code3) v(code2) v(code1) v(code0)
++ v(dout13) v(dout12) v(dout11) v(dout10) v(dout9) v(dout8) v(dout7)
++ v(dout6) v(dout5) v(dout4) v(dout3) v(dout2) v(dout1) v(dout0)
 tran 1n 40.5u
 
 * A failed meas keeps the value a name held before, so each starts from one that fails its
@@ -116,6 +119,9 @@ let done_early = vmid
 foreach bit 0 1 2 3 4 5 6 7 8 9 10 11 12 13 14 15
   let level$bit = vmid
 end
+foreach bit 0 1 2 3 4 5 6 7 8 9 10 11 12 13
+  let word$bit = vmid
+end
 
 * cycle timing at the ports, from the clock edge that took start
 meas tran t_start when v(clk)=$&vmid rise=1 td=1.3u
@@ -126,9 +132,12 @@ meas tran t_done when v(done)=$&vmid rise=1
 meas tran t_clear when v(done)=$&vmid fall=1
 meas tran done_early max v(done) from=2u to=39u
 
-* the code, read while done falls one cycle after the code was loaded
+* the code and dout14, read while done falls one cycle after they were loaded
 foreach bit 0 1 2 3 4 5 6 7 8 9 10 11 12 13 14 15
   meas tran level$bit find v(code$bit) when v(done)=$&vmid fall=1
+end
+foreach bit 0 1 2 3 4 5 6 7 8 9 10 11 12 13
+  meas tran word$bit find v(dout$bit) when v(done)=$&vmid fall=1
 end
 
 let slip = 5n
@@ -145,10 +154,21 @@ foreach bit 0 1 2 3 4 5 6 7 8 9 10 11 12 13 14 15
   let weight = 2 * weight
 end
 let code = code - 65536 * (level15 gt vmid)
+let dout14 = 0
+let weight = 1
+foreach bit 0 1 2 3 4 5 6 7 8 9 10 11 12 13
+  let passed = passed and (abs(word$bit - vmid) gt 0.8 * vmid)
+  let dout14 = dout14 + weight * (word$bit gt vmid)
+  let weight = 2 * weight
+end
+let dout14 = dout14 - 16384 * (word13 gt vmid)
+* round(0.6 * -5900) is exactly -3540
+let passed = passed and (dout14 eq -3540)
 
 if passed
   let done_us = (t_done - t_start) * 1e6
   echo "code = $&code"
+  echo "dout14 = $&dout14"
   echo "done_us = $&done_us"
 else
   echo "digital_cosim: the control logic did not answer"

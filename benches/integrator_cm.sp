@@ -34,7 +34,8 @@ rtrim1 trim1 0 1k
 rtrim0 trim0 0 1k
 
 xdut vdda 0 vccd 0 vinp vinn vrefp vrefn clk rst_n start trim3 trim2 trim1 trim0 done ovr
-+ code15 code14 code13 code12 code11 code10 code9 code8 code7 code6 code5 code4 code3 code2 code1 code0 sound_step
++ code15 code14 code13 code12 code11 code10 code9 code8 code7 code6 code5 code4 code3 code2 code1 code0
++ dout13 dout12 dout11 dout10 dout9 dout8 dout7 dout6 dout5 dout4 dout3 dout2 dout1 dout0 sound_step
 
 .save v(xdut.xanalog.xint.sump) v(xdut.xanalog.xint.sumn)
 .options klu

@@ -6,7 +6,8 @@
 + sar_dn8 sar_dn7 sar_dn6 sar_dn5 sar_dn4 sar_dn3 sar_dn2 sar_dn1 sar_dn0
 + sar_pk8 sar_pk7 sar_pk6 sar_pk5 sar_pk4 sar_pk3 sar_pk2 sar_pk1 sar_pk0
 + done ovr code15 code14 code13 code12 code11 code10 code9 code8
-+ code7 code6 code5 code4 code3 code2 code1 code0 chop
++ code7 code6 code5 code4 code3 code2 code1 code0
++ dout13 dout12 dout11 dout10 dout9 dout8 dout7 dout6 dout5 dout4 dout3 dout2 dout1 dout0 chop
 + params: vlogic=1.8
 
 * The bridges take their levels from vlogic, which a testbench sets to its digital supply
@@ -50,10 +51,14 @@ aanalog [d_int_rst d_int_smp d_int_en d_dac_up d_dac_dn d_dac_zr d_sar_top d_sar
 * chop request, to the retiming latch in ss_chop
 achop [d_chop] [chop] ss_digital_out
 
-* result, read by testbenches only; dout14 stays inside
+* result pins
 aresult [d_done d_ovr d_code15 d_code14 d_code13 d_code12 d_code11 d_code10 d_code9 d_code8
-+ d_code7 d_code6 d_code5 d_code4 d_code3 d_code2 d_code1 d_code0]
++ d_code7 d_code6 d_code5 d_code4 d_code3 d_code2 d_code1 d_code0
++ d_dout13 d_dout12 d_dout11 d_dout10 d_dout9 d_dout8 d_dout7
++ d_dout6 d_dout5 d_dout4 d_dout3 d_dout2 d_dout1 d_dout0]
 + [done ovr code15 code14 code13 code12 code11 code10 code9 code8
-+ code7 code6 code5 code4 code3 code2 code1 code0] ss_digital_out
++ code7 code6 code5 code4 code3 code2 code1 code0
++ dout13 dout12 dout11 dout10 dout9 dout8 dout7
++ dout6 dout5 dout4 dout3 dout2 dout1 dout0] ss_digital_out
 
 .ends ss_digital

@@ -94,10 +94,9 @@ While designing, one bench at one corner is run with `signoff sim signoff/sound_
 | rst_n, start | in | reset, and a one-cycle request that starts a conversion |
 | trim3…trim0 | in | trim code of the interstage gain, two's complement, 0000 is the middle of the range |
 | code15…code0 | out | D, two's complement |
+| dout13…dout0 | out | dout14, round(0.6·D) saturated to −8192…8191, two's complement |
 | ovr | out | over-range |
-| done | out | high for one cycle when code is valid, 76 cycles (38 µs) after start |
-
-dout14, the saturated 14-bit word round(0.6·D), is computed by the logic and leaves the logic block only in the RTL, because no bench of the converter reads it.
+| done | out | high for one cycle when code, dout14 and ovr are valid, 76 cycles (38 µs) after start |
 
 ## Repository
 
