@@ -4,7 +4,7 @@ XSCHEMRC := $(PDK_ROOT)/sky130A/libs.tech/xschem/xschemrc
 CELLS := $(basename $(notdir $(wildcard cells/*.sch)))
 NETLISTS := $(CELLS:%=build/cells/%.spice)
 
-.PHONY: all deps netlist rtl layout test convert window convert-tight crossed clean
+.PHONY: all deps netlist rtl layout flow test convert window convert-tight crossed clean
 
 all: netlist rtl layout
 
@@ -33,6 +33,13 @@ build/layout/%.gds: layout/%.tcl
 	magic -dnull -noconsole -rcfile $(MAGICRC) $< < /dev/null > build/layout/$*.log 2>&1 || { tail -5 build/layout/$*.log; exit 1; }
 	@test -s $@ || { grep -i error build/layout/$*.log; echo "no GDS for $*"; exit 1; }
 	@tail -1 build/layout/$*.log
+
+# stock OpenROAD flow of ss_control into build/flow, then its picture (about 7 minutes)
+KLAYOUT_PYTHON ?= $(or $(PYTHON_EXE),python3)
+flow:
+	rm -rf build/flow
+	bash flow/run.sh build/flow
+	$(KLAYOUT_PYTHON) doc/plots/ss_control_layout_plot.py
 
 clean:
 	rm -rf build
