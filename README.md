@@ -28,7 +28,7 @@ Every figure below comes from the CI run of commit 47bc576 (`.ci/run` on a clean
 | conv_offset_mismatch | offset at 0 V, 8 mismatch samples at tt (LSB) | ±16 | +2.7, +0.9, −0.9, +1.5, +2.1, +4.5, +0.3, +1.5 | | | met |
 | model_agreement, trim_seam, model_inl, model_dnl, model_seam, model_noise | | | | | | open: the model and the trim procedure are not built |
 | logic_checked, logic_failures, logic_reset | RTL conversions checked, failures, unknown bits after reset | ≥ 1000, 0, 0 | 1241, 0, 0 | | | met |
-| flow_violations, flow_setup_slack, flow_hold_slack | | | | | | open: the flow is not set up |
+| flow_violations, flow_setup_slack, flow_hold_slack | route violations, worst setup and hold slack of the slow and fast corners with 5% derate (ns), from `signoff sim` of `flow` on commit 5b5aed7 | 0, ≥ 0, ≥ 0 | 0, 0.727, 0.228 | | | met |
 | convert_decisions (own) | wrong comparator decisions, latched and registered, ±0.9 of full scale | 0 | **3** | 0 | 0 | failed in this run; see below |
 | convert_zero_decisions (own) | the same, 0 V, 8 mismatch samples | 0 | **2** (sample 2), 0 in the others | | | failed in this run; see below |
 | convert_cold_decisions (own) | the same, 16 cycles after an all-zero start | 0 | | 0 | 0 | met |
@@ -78,7 +78,7 @@ make test             # the Python and RTL tests
 
 CI runs `bash .ci/run`, which also installs missing system packages, builds the netlists, the logic and the OTA's layout, runs `make test` and then `signoff run` on every configuration in `signoff/` (`sound_step.toml`, kind models, and `ss_ota.toml`, kind analog), and prints `signoff/pending`.
 
-Longer runs are make targets outside CI: `make window` and `make convert-tight` compare the fast step control with tight tolerances, and `make crossed` runs each block's short testbenches at four crossed corners.
+Longer runs are make targets outside CI: `make window` and `make convert-tight` compare the fast step control with tight tolerances, and `make crossed` runs each block's short testbenches at four crossed corners. `make flow` hardens ss_control with the stock OpenROAD flow and redraws its picture (page on the stock flow). CI runs the same flow in the `flow` bench.
 
 While designing, one bench at one corner is run with `signoff sim signoff/sound_step.toml BENCH --corner tt`.
 
@@ -105,7 +105,8 @@ While designing, one bench at one corner is run with `signoff sim signoff/sound_
 | `cells/` | xschem leaf cells on nfet_01v8, nfet_01v8_lvt, pfet_01v8, res_high_po and cap_mim_m3_1 |
 | `netlist/` | hand-written SPICE levels: ss_integrator, ss_quantizer, ss_sar, ss_analog, ss_digital (the logic through d_cosim) and sound_step |
 | `rtl/` | ss_control in SystemVerilog, its self-checking testbench and reset test |
-| `benches/` | ngspice decks and the command benches (`convert.py`, `logic.py`) |
+| `flow/` | the stock OpenROAD flow of ss_control: its script, settings, SDC and per-corner slack report (`make flow` writes build/flow/) |
+| `benches/` | ngspice decks and the command benches (`convert.py`, `logic.py`, `flow.py`) |
 | `sound_step/` | Python: the output word's equations and the conversion measurements |
 | `layout/` | the Magic script that draws ss_ota (`make layout` writes build/layout/ss_ota.gds) |
 | `signoff/` | the sign-off configurations (the converter, and the drawn OTA of kind analog), the locked limits, the open items, and the reference runs in `signoff/reference/` |

@@ -17,7 +17,7 @@ A conversion starts at the rising clock edge where `start` is high while the con
 | 2 to 64 | integration on ph2 with d·Vref subtracted, d taken from the quantizer's decision in the cycle before |
 | 65 | the SAR bottom plates track the integrator outputs through 10 kΩ; the top plates open first at the end |
 | 66 to 75 | one SAR decision a cycle, most significant bit first |
-| 76 | `done`; code, ovr (and dout14 inside the logic) are valid |
+| 76 | `done`; code, dout14 and ovr are valid |
 
 The amplifier is chopped once per conversion. The logic raises its chop request in cycle 32, and ss_chop swaps the amplifier's inner choppers about 64 ns after that cycle's strobe at 27 °C (49 ns at fast_hot, 93 ns at slow_cold, `ota_swap`), once the quantizer has latched, and the input chopper about 1 ns later. Cycles 1 to 32 therefore integrate the amplifier's offset with one sign and cycles 33 to 64 with the other, and the request stays high through the residue and SAR cycles so that nothing swaps again before the SAR has decided. It falls in cycle 76, and the choppers swap back in idle.
 
