@@ -11,14 +11,14 @@ export CORNERS = slow fast
 export SLOW_LIB_FILES = $(LIBERTY)/sky130_fd_sc_hd__ss_n40C_1v60.lib
 export FAST_LIB_FILES = $(LIBERTY)/sky130_fd_sc_hd__ff_n40C_1v95.lib
 
-# Time from the clock pin to the settled control lines at each corner (ns)
+# control lines, clock pin to settled, each corner (ns)
 export CONTROL_BUDGET = slow 6.0 fast 2.0
 
 export CORE_UTILIZATION = 35
 export PLACE_DENSITY = 0.55
 
-# Hold is repaired to 50 ps beyond zero, because the flow's last estimate and the final
-# extraction differ by a few tens of picoseconds.
+# Both repairs aim 50 ps past zero to leave room for the difference between the flow's
+# estimate after routing and the final extraction.
 export HOLD_SLACK_MARGIN = 0.05
 export SETUP_SLACK_MARGIN = 0.05
 

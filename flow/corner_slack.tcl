@@ -7,6 +7,7 @@ array set budget $::env(CONTROL_BUDGET)
 set slack [open $::env(REPORTS_DIR)/6_corner_slack.rpt w]
 set paths $::env(REPORTS_DIR)/6_corner_paths.rpt
 close [open $paths w]
+# The SDC carries the slow budget of the control lines, so each corner gets its own here.
 foreach corner $::env(CORNERS) {
   set_output_delay -clock clk -max [expr {$period - $budget($corner)}] $control
   puts $slack "corner $corner"

@@ -1,5 +1,5 @@
 #!/usr/bin/env bash
-# Stock OpenROAD flow of ss_control on sky130hd; the first argument is the work folder.
+# Stock OpenROAD flow of ss_control on sky130hd, into the folder given (build/flow by default)
 set -euo pipefail
 root=$(cd "$(dirname "$0")/.." && pwd)
 work=$(mkdir -p "${1:-$root/build/flow}" && cd "${1:-$root/build/flow}" && pwd)

@@ -27,6 +27,8 @@ The ports are constrained from the clock pin as follows.
 
 The control lines must settle at the switch drivers 3 ns before ph2 rises. ph2 comes from the same clock through ss_phase_gen, so its delay follows the corner, and so do the lines' budgets. At the fast corner we use the 5 ns floor of phase_ph2_delay (5.68 ns measured at fast_hot) and at the slow corner 6 ns, well inside the 12.49 ns measured at slow_cold (both from the phase_gen bench in the CI run of commit 47bc576, schematic). The flow reads one SDC for both corners, so it repairs against the slow budget, and `corner_slack.tcl` times each corner against its own. A single 2 ns budget cannot be met at the slow corner (design note on the control-line budget). The chop request is retimed in ss_chop at the end of the strobe, so it gets the same half cycle as the result.
 
+The budgets count from the clock pin rather than from the mean clock arrival at the registers, because ph2 is made from the same pin. The clock tree's delay therefore counts against the control lines, and the flow needs no second reading of the SDC after clock tree synthesis.
+
 ## Results
 
 These figures come from `signoff sim signoff/sound_step.toml flow --out /work/runs/flow-1` on commit 5b5aed7 (work tree of branch `flow`, empty HOME). They are timed on the routed layout with parasitics that OpenRCX extracted, not on a simulation.
@@ -39,7 +41,7 @@ These figures come from `signoff sim signoff/sound_step.toml flow --out /work/ru
 
 The worst setup path at both corners is the control line sar_up[5]. It settles 3.60 ns after the clock edge at the slow corner (1.14 ns of clock tree, 1.23 ns of dfrtp_1 and 1.23 ns of output buffer) and 1.07 ns after it at the fast corner. Note that the converter benches run the logic in d_cosim with an 800 ps delay, and their control lines at slow_cold move about 1.3 ns after the clock edge, so about 2.3 ns earlier than the hardened block's would. The worst hold path is the enable loop of the register dout14[9] at the fast corner. The removal checks of rst_n, which arrives with no delay in the SDC, were repaired by the flow with delay cells and keep 0.37 ns at the fast corner.
 
-The block has 991 standard cells besides fill and taps, 83 of them flip-flops. With the taps they take 10,150 µm², 42 % of the core, in a die of 160 × 160 µm. The router reached zero violations in its fifth iteration. The flow took 346 s.
+The block has 991 standard cells besides fill and taps, 83 of them flip-flops. With the taps they take 10,150 µm², 42 % of the core, in a die of 160 × 160 µm. The router reached zero violations in its fifth iteration, and the antenna check after routing found none. The flow took 346 s.
 
 ![ss_control after the stock flow, metal 1 to 5](plots/ss_control_layout.png)
 
