@@ -31,7 +31,7 @@ The budgets count from the clock pin rather than from the mean clock arrival at 
 
 ## Results
 
-These figures come from `signoff sim signoff/sound_step.toml flow --out /work/runs/flow-1` on commit 5b5aed7 (work tree of branch `flow`, empty HOME). They are timed on the routed layout with parasitics that OpenRCX extracted, not on a simulation.
+These figures come from `signoff sim signoff/sound_step.toml flow --out /work/runs/flow-1` on commit 5b5aed7 (work tree of branch `flow`, empty HOME). They are timed on the routed layout with parasitics that OpenRCX extracted, not on a simulation. A rerun on commit ef33b2a (`--out /work/runs/flow-2`) gave the same figures.
 
 | Figure | slow | fast | Row |
 |---|---|---|---|
