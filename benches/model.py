@@ -1,0 +1,160 @@
+#!/usr/bin/env python3
+"""The converter's error model at one corner, on parameters from block runs at that corner."""
+
+import argparse
+import sys
+import time
+from pathlib import Path
+
+import numpy as np
+
+ROOT = Path(__file__).resolve().parent.parent
+sys.path.insert(0, str(ROOT))
+
+from sound_step import blocks, model, trim  # noqa: E402
+
+SAMPLES = range(1, 41)
+SINE_PERIOD = 38e-6
+SINE_LENGTH = 4096
+SINE_SEED = 11
+NOISE_SEED = 5
+MID_SCALE = 0.5
+
+
+def converter(params):
+    """The trim procedure's view of the model: a batch of DC inputs in, output words out."""
+    def convert(inputs, code):
+        return [int(word) for word in model.codes(params, inputs, code)]
+    return convert
+
+
+def trim_code(params):
+    """Trim code from the product procedure at the transition nearest mid-scale, as the model predicts it."""
+    places = model.transitions(params, 0)
+    if places.size == 0:
+        raise SystemExit("model: no coarse transition found")
+    place = float(places[np.argmin(np.abs(places - MID_SCALE))])
+    try:
+        return trim.find_code(converter(params), place, vref=params.vref), place
+    except trim.TrimError as error:
+        raise SystemExit(f"model: the trim procedure failed: {error}") from None
+
+
+def show(params, label):
+    sources = params.sources
+    print(f"# {label}: Cs {params.sampling * 1e12:.4f} pF, Ci {params.integration * 1e12:.4f} pF "
+          f"+ trim {params.trim_units.sum() * 1e15:.2f} fF, summing node {params.summing_parasitic * 1e15:.0f} fF "
+          f"(OTA input {sources['ota_input_capacitance'] * 1e15:.0f} fF), feedback factor {sources['feedback_factor']:.3f}, "
+          f"G {params.interstage_gain(0):.5f} at code 0")
+    print(f"# {label}: OTA gain {20 * np.log10(params.gains.max()):.1f} dB at its peak, "
+          f"{20 * np.log10(params.gains.min()):.1f} dB at {params.gain_outputs[np.argmin(params.gains)]:+.2f} V, "
+          f"loop {params.unity_frequency / 1e6:.2f} MHz at {params.phase_margin:.1f} deg, "
+          f"slew {params.slew_rate / 1e6:.1f} V/us, integration {params.integration_time * 1e9:.1f} ns")
+    print(f"# {label}: swap step {params.swap_steps[0] * 1e6:+.1f} uV at {params.swap_outputs[0]:+.3f} V and "
+          f"{params.swap_steps[1] * 1e6:+.1f} uV at {params.swap_outputs[1]:+.3f} V, residue loop "
+          f"{params.residue_unity_frequency / 1e6:.2f} MHz with {params.residue_resistance / 1e3:.2f} kOhm")
+    print(f"# {label}: quantizer threshold {params.threshold_high * 1e3:.2f} mV, SAR comparator offset "
+          f"{params.sar_offset * 1e3:+.3f} mV and noise {params.sar_noise * 1e6:.0f} uVrms (.noise of the preamp)")
+
+
+def noise_bench(env, folder):
+    params, context = blocks.noise_parameters(env, folder)
+    terms = model.noise_terms(params)
+    print("# An estimate: kT/C of Cs, Ci and the SAR array, and the OTA's and the SAR preamp's .noise "
+          "densities, because ngspice devices are silent in transient")
+    print(f"# {params.temperature:.0f} C, noise gain {params.sources['noise_gain']:.3f}, "
+          f"OTA output noise {params.sources['sampled_output_noise'] * 1e6:.0f} uVrms a sample with the chop's signs")
+    for name, value in terms.items():
+        print(f"# {name}: {value * 1e6:.2f} uVrms at the input")
+    print(f"# block runs took {sum(context.seconds.values()):.0f} s of CPU")
+    for name, value in terms.items():
+        print(f"noise_{name}_uvrms = {value * 1e6:.3f}")
+    print(f"noise_uvrms = {model.total_noise(params) * 1e6:.3f}")
+
+
+def main():
+    parser = argparse.ArgumentParser()
+    parser.add_argument("--noise", action="store_true", help="input-referred noise of one conversion")
+    args = parser.parse_args()
+    try:
+        env = blocks.environment()
+        folder = Path(env["dir"])
+        if args.noise:
+            noise_bench(env, folder)
+            return
+
+        # block runs
+        started = time.process_time()
+        corner, details = blocks.parameters(env, folder, "corner")
+        if corner.temperature == blocks.TRIM_CONDITION["temp"] and float(env["vdd"]) == blocks.TRIM_CONDITION["vdd"]:
+            trimmed_at, trim_details = corner, details
+            print("# the corner is the trim condition, so one set of block runs serves both")
+        else:
+            trimmed_at, trim_details = blocks.parameters(env, folder, "trim")
+        mismatch = blocks.mismatch(details["context"], env)
+        seconds = sum(details["context"].seconds.values())
+        if trim_details is not details:
+            seconds += sum(trim_details["context"].seconds.values())
+        print(f"# block runs took {seconds:.0f} s of CPU")
+    except blocks.BlockError as error:
+        raise SystemExit(f"model: {error}") from None
+    show(corner, "corner")
+    if trim_details is not details:
+        show(trimmed_at, "trim condition")
+    print(f"# capacitor mismatch of one unit: {mismatch.integrator_unit * 100:.3f} % (5 fF), "
+          f"{mismatch.sar_unit * 100:.3f} % (4 fF), seed {blocks.MISMATCH_SEED}")
+
+    # speed
+    vins = model.ramp(corner.vref)
+    model.codes(corner, vins[:10])
+    clock = time.perf_counter()
+    words = model.codes(corner, vins, 0)
+    rate = vins.size / (time.perf_counter() - clock)
+    print(f"# {vins.size} conversions of the ramp at {rate:.0f} conversions a second, one thread")
+
+    # nominal converter
+    nominal, place = trim_code(trimmed_at)
+    words = model.codes(corner, vins, nominal.code)
+    found = model.linearity(vins, words)
+    print(f"# nominal: trim code {nominal.code} (far code {nominal.far_code} read {nominal.far_step:+.2f} counts, "
+          f"{nominal.step:+.2f} at the code) at the transition at {place:+.5f} V; "
+          f"INL {np.abs(found['inl']).max():.3f} LSB, DNL {found['dnl'].min():+.3f} to {found['dnl'].max():+.3f} LSB")
+
+    # mismatch samples
+    worst_inl, worst_dnl, passing, untrimmed, trimmed, codes = 0.0, 0.0, 0, 0.0, 0.0, []
+    for seed in SAMPLES:
+        at_corner = model.draw(corner, mismatch, details["units"], seed)
+        at_trim = model.draw(trimmed_at, mismatch, details["units"], seed)
+        result, _ = trim_code(at_trim)
+        codes.append(result.code)
+        _, before = model.seam_steps(at_corner, 0)
+        _, after = model.seam_steps(at_corner, result.code)
+        found = model.linearity(vins, model.codes(at_corner, vins, result.code))
+        worst_inl = max(worst_inl, float(np.abs(found["inl"]).max()))
+        worst_dnl = min(worst_dnl, float(found["dnl"].min()))
+        untrimmed = max(untrimmed, float(np.abs(before).max()) / model.LSB_COUNTS)
+        trimmed = max(trimmed, float(np.abs(after).max()) / model.LSB_COUNTS)
+        passing += int(np.abs(after).max() <= model.LSB_COUNTS)
+    print(f"# {len(SAMPLES)} mismatch samples: trim codes {' '.join(str(code) for code in codes)}")
+    print(f"# seam steps over {len(model.transitions(corner, nominal.code))} transitions a sample, "
+          f"largest {trimmed:.3f} LSB after trim and {untrimmed:.3f} LSB at code 0")
+
+    # sine
+    sine = model.sine_record(corner, nominal.code, SINE_SEED, length=SINE_LENGTH, period=SINE_PERIOD)
+    print(f"# sine: -1 dBFS at {sine['tone_hz']:.2f} Hz ({sine['cycles']} cycles in {SINE_LENGTH} conversions, "
+          f"one every {SINE_PERIOD * 1e6:.0f} us), noise on, nominal converter")
+    print(f"# model CPU {time.process_time() - started:.0f} s in all")
+
+    print(f"conversions_per_s = {rate:.0f}")
+    print(f"trim_code = {nominal.code}")
+    print(f"inl_lsb = {worst_inl:.4f}")
+    print(f"dnl_min_lsb = {worst_dnl:.4f}")
+    print(f"seam_pass_count = {passing}")
+    print(f"seam_trimmed_lsb = {trimmed:.4f}")
+    print(f"seam_untrimmed_lsb = {untrimmed:.4f}")
+    print(f"sndr_db = {sine['sndr_db']:.2f}")
+    print(f"noise_model_uvrms = {model.total_noise(corner, nominal.code) * 1e6:.2f}")
+
+
+if __name__ == "__main__":
+    main()

@@ -1,0 +1,191 @@
+"""Known answers of the error model and failures of its block readings."""
+
+import math
+from dataclasses import replace
+
+import numpy as np
+import pytest
+
+from sound_step import blocks, digital, model
+
+VREF = 1.2
+
+
+def ideal():
+    return model.nominal(VREF)
+
+
+def test_ideal_model_gives_the_codes_of_the_ideal_loop():
+    rng = np.random.default_rng(3)
+    vins = rng.uniform(-1.0, 1.0, 200)
+    expected = [digital.convert(*digital.ideal_decisions(float(vin), VREF)[:3]).code for vin in vins]
+    assert list(model.codes(ideal(), vins)) == expected
+
+
+def test_dout14_matches_the_logic():
+    words = np.array([-16640, -13654, -13653, -1, 0, 1, 255, 13652, 13653, 16383])
+    assert list(model.dout14(words)) == [digital.dout14(int(word)) for word in words]
+
+
+def test_ideal_converter_shows_only_the_requantization():
+    vins = model.ramp(VREF, -0.2, 0.2, lsb_fraction=0.05)
+    found = model.linearity(vins, model.codes(ideal(), vins))
+    assert found["missing"] == 0
+    assert np.abs(found["inl"]).max() < 0.45
+    assert found["dnl"].min() == pytest.approx(-0.4, abs=0.06)
+    assert found["dnl"].max() == pytest.approx(0.2, abs=0.06)
+
+
+@pytest.mark.parametrize("error", [0.004, -0.004, 0.002])
+def test_gain_error_gives_its_seam_step_with_its_sign(error):
+    params = replace(ideal(), sampling=ideal().sampling * (1 + error))
+    _, steps = model.seam_steps(params, 0)
+    assert steps.size > 90
+    assert np.mean(steps) == pytest.approx(-256 * error, abs=0.1)
+    assert np.all(np.sign(steps) == -np.sign(error))
+
+
+def test_ideal_seam_is_flat():
+    _, steps = model.seam_steps(ideal(), 0)
+    assert np.abs(steps).max() < 0.1
+
+
+def test_larger_trim_code_lowers_the_gain_by_a_quarter_percent():
+    params = ideal()
+    assert params.interstage_gain(0) == pytest.approx(0.5)
+    assert params.interstage_gain(1) / params.interstage_gain(0) == pytest.approx(400 / 401)
+    assert params.interstage_gain(-8) > params.interstage_gain(0) > params.interstage_gain(7)
+    with pytest.raises(model.ModelError):
+        params.trim_split(8)
+
+
+def test_finite_gain_gives_the_leaky_integrator_residue():
+    gain, parasitic = 1000.0, 0.3e-12
+    params = replace(ideal(), gains=np.full(5, gain), summing_parasitic=parasitic)
+    vin = 0.004
+    on, off = params.trim_split(0)
+    g = params.sampling / (params.integration + on)
+    p = (parasitic + off) / (params.integration + on)
+    leak = (1 + (1 + p) / gain) / (1 + (1 + g + p) / gain)
+    step = g * vin / (1 + (1 + g + p) / gain)
+    expected = step * (1 - leak**64) / (1 - leak)
+    residue = model.run(params, [vin]).residues[0]
+    assert residue == pytest.approx(expected, rel=1e-9)
+    assert residue < 64 * g * vin * (1 - 1 / gain)
+
+
+def test_slow_loop_loses_charge_and_fast_loop_does_not():
+    vin = 0.004
+    fast = model.run(ideal(), [vin]).residues[0]
+    assert fast == pytest.approx(64 * 0.5 * vin, rel=1e-9)
+    slow = replace(ideal(), unity_frequency=2e6, phase_margin=89.0)
+    left = math.exp(-2 * math.pi * 2e6 * slow.integration_time)
+    assert model.run(slow, [vin]).residues[0] == pytest.approx(fast * (1 - left), rel=0.05)
+
+
+def test_halving_cs_doubles_the_ktc_noise_power():
+    full = ideal()
+    half = replace(full, sampling=full.sampling / 2, integration=full.integration / 2, trim_units=full.trim_units / 2)
+    ratio = model.noise_terms(half)["sampling"] ** 2 / model.noise_terms(full)["sampling"] ** 2
+    assert ratio == pytest.approx(2.0)
+
+    def simulated(params):
+        result = model.run(params, np.full(4000, 0.001), seed=9)
+        return np.std(result.residues) / (64 * params.interstage_gain(0))
+
+    assert simulated(half) ** 2 / simulated(full) ** 2 == pytest.approx(2.0, rel=0.12)
+    assert simulated(full) == pytest.approx(math.hypot(model.noise_terms(full)["sampling"],
+                                                       model.noise_terms(full)["integration_reset"]), rel=0.06)
+
+
+def test_white_noise_sampled_with_the_chop_keeps_its_power():
+    frequencies = np.geomspace(100, 1e9, 321)
+    density = np.full(frequencies.size, 1e-8)
+    expected = 1e-8 * math.sqrt(1e9)
+    assert model.sampled_noise(frequencies, density, 500e-9) == pytest.approx(expected, rel=0.03)
+
+
+def test_chop_takes_out_slow_noise():
+    frequencies = np.geomspace(100, 1e9, 321)
+    drift = np.hypot(1e-3 / frequencies, 1e-12)
+    chopped = model.sampled_noise(frequencies, drift, 500e-9)
+    held = model.sampled_noise(frequencies, drift, 500e-9, signs=np.ones(64))
+    assert chopped < 0.3 * held
+
+
+def test_garbled_noise_spectrum_fails():
+    frequencies = np.geomspace(100, 1e9, 50)
+    with pytest.raises(model.ModelError):
+        model.sampled_noise(frequencies, -np.ones(50), 500e-9)
+    with pytest.raises(model.ModelError):
+        model.sampled_noise(frequencies[:20], np.ones(20), 500e-9)
+
+
+def test_garbled_gain_table_fails():
+    with pytest.raises(model.ModelError):
+        model.run(replace(ideal(), gains=np.array([1e5, -1.0, 1e5, 1e5, 1e5])), [0.1])
+    with pytest.raises(model.ModelError):
+        model.run(replace(ideal(), gain_outputs=np.array([0.0, -0.5, 0.5, 1.0, 1.2])), [0.1])
+
+
+def test_missing_or_garbled_spectrum_file_fails(tmp_path):
+    path = tmp_path / "spectrum.txt"
+    with pytest.raises(blocks.BlockError):
+        blocks.read_spectrum(path)
+    path.write_text("\n".join(f"{100 * 10 ** (k / 10):.6e} nan" for k in range(20)))
+    with pytest.raises(blocks.BlockError):
+        blocks.read_spectrum(path)
+    path.write_text("\n".join(f"{100 * 10 ** (k / 10):.6e} {1e-8:.3e}" for k in range(20)))
+    frequencies, density = blocks.read_spectrum(path)
+    assert frequencies.size == 20 and density[0] == pytest.approx(1e-8)
+
+
+def test_threshold_reads_the_first_high_decision():
+    levels = [0.35, 0.36, 0.37, 0.38]
+    values = {"u0": 0.35, "u1": 0.36, "u2": 0.37, "u3": 0.38, "q0": 0.0, "q1": 0.0, "q2": 1.8, "q3": 1.8}
+    assert blocks._threshold(values, levels, "test") == pytest.approx(0.365)
+    values.update(q1=1.8, q2=0.0)
+    with pytest.raises(blocks.BlockError):
+        blocks._threshold(values, levels, "test")
+    values.update(q0=1.8, q1=1.8, q2=1.8)
+    with pytest.raises(blocks.BlockError):
+        blocks._threshold(values, levels, "test")
+
+
+def test_capacitors_are_read_from_the_netlists():
+    integrator = blocks.capacitor_instances(blocks.ROOT / "netlist/ss_integrator.spice")
+    sar = blocks.capacitor_instances(blocks.ROOT / "netlist/ss_sar.spice")
+    assert integrator["xcsp"]["m"] == 200 and integrator["xcin"]["mult"] == 392
+    assert [sar[f"xc{bit}p"]["m"] for bit in range(8, -1, -1)] == [2 ** bit for bit in range(9, 0, -1)]
+    assert integrator["xct0n"]["w"] == pytest.approx(1.43) and sar["xcdp"]["w"] == pytest.approx(1.26)
+
+
+def test_header_copies_change_exactly_their_lines(tmp_path):
+    header = tmp_path / "header.spice"
+    header.write_text("* ss\n.param MC_MM_SWITCH=0\n.option seed=1 \n.temp -40\n.param vdd=1.62\n.param vref=1.2\n"
+                      ".param vccd=1.62\n")
+    env = {"header": str(header)}
+    trimmed = blocks.trim_header(env, tmp_path).read_text()
+    assert ".temp 27\n" in trimmed and ".param vdd=1.8\n" in trimmed and ".param vccd=1.8\n" in trimmed
+    assert "-40" not in trimmed and "1.62" not in trimmed
+    drawn = blocks.mismatch_header(env, tmp_path).read_text()
+    assert ".param MC_MM_SWITCH=1" in drawn and f".option seed={blocks.MISMATCH_SEED}" in drawn
+    header.write_text("* no temperature\n.param vdd=1.8\n.param vccd=1.8\n")
+    with pytest.raises(blocks.BlockError):
+        blocks.trim_header(env, tmp_path)
+
+
+def test_mismatch_draw_is_fixed_by_its_seed_and_scaled_by_units():
+    params = ideal()
+    units = {"sampling": 200, "integration": 392, "trim": [8, 4, 2, 1], "sar": [2 ** bit for bit in range(9, 0, -1)],
+             "sar_dummy": 2}
+    spread = model.Mismatch(integrator_unit=0.003, sar_unit=0.003)
+    first = model.draw(params, spread, units, 4)
+    again = model.draw(params, spread, units, 4)
+    other = model.draw(params, spread, units, 5)
+    assert first.sampling == again.sampling and first.sampling != other.sampling
+    samples = [model.draw(params, spread, units, seed) for seed in range(400)]
+    msb = np.std([sample.sar_bits[0] for sample in samples]) / params.sar_bits[0]
+    lsb = np.std([sample.sar_bits[-1] for sample in samples]) / params.sar_bits[-1]
+    assert msb == pytest.approx(0.003 / math.sqrt(2 * 512), rel=0.15)
+    assert lsb == pytest.approx(0.003 / math.sqrt(2 * 2), rel=0.15)
