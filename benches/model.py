@@ -62,8 +62,9 @@ def noise_bench(env, folder):
     terms = model.noise_terms(params)
     print("# An estimate: kT/C of Cs, Ci and the SAR array, and the OTA's and the SAR preamp's .noise "
           "densities, because ngspice devices are silent in transient")
-    print(f"# {params.temperature:.0f} C, noise gain {params.sources['noise_gain']:.3f}, "
-          f"OTA output noise {params.sources['sampled_output_noise'] * 1e6:.0f} uVrms a sample with the chop's signs")
+    print(f"# {params.temperature:.0f} C, OTA input capacitance {params.sources['ota_input_capacitance'] * 1e15:.0f} fF, "
+          f"feedback factor {params.sources['feedback_factor']:.3f}, OTA output noise "
+          f"{params.sources['sampled_output_noise'] * 1e6:.0f} uVrms a sample with the chop's signs")
     for name, value in terms.items():
         print(f"# {name}: {value * 1e6:.2f} uVrms at the input")
     print(f"# block runs took {sum(context.seconds.values()):.0f} s of CPU")

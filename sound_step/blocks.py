@@ -185,6 +185,34 @@ def ota_loop(context, bench):
     return values
 
 
+def feedback_factor(context):
+    """Differential input over output at 100 kHz with the loop broken at the outputs, Cs and Ci of ota_loop.
+
+    This holds the OTA's own input capacitance, which the noise gain of ota_noise leaves out because
+    its noise source sits between the summing node and the OTA's pin.
+    """
+    title, circuit = bench_circuit("ota_loop")
+    body = circuit + """
+.control
+save oap oan outp outn inp inn vcm
+op
+let dc_miss = abs(v(outp) - v(outn)) + abs(0.5 * (v(outp) + v(outn)) - v(vcm))
+ac lin 1 100k 100k
+let beta = abs((v(inp) - v(inn)) / (v(outp) - v(outn)))
+let ota_gain = abs((v(oap) - v(oan)) / (v(inp) - v(inn)))
+let dc_miss = op1.dc_miss
+print beta ota_gain dc_miss
+.endc
+.end
+"""
+    values = context.simulate("feedback", context.deck(title + ", feedback factor", body), ["beta", "ota_gain", "dc_miss"])
+    if values["dc_miss"] > 5e-3:
+        raise BlockError(f"{context.label}: no operating point at vcm for the feedback factor")
+    if not 0.1 < values["beta"] < 1:
+        raise BlockError(f"{context.label}: the feedback factor reads {values['beta']}")
+    return values["beta"]
+
+
 def ota_slew(context):
     """Output slope between 20 and 80 % of a 0.8 V differential step driven through Cs."""
     title, circuit = bench_circuit("ota_dc", [
@@ -578,6 +606,7 @@ def parameters(env, folder, condition="corner"):
     caps = capacitors(context)
     gain = ota_gain(context)
     loop = ota_loop(context, "ota_loop")
+    loop["beta"] = feedback_factor(context)
     residue = ota_loop(context, "ota_residue")
     slew = ota_slew(context)
     noise = ota_noise(context)
@@ -598,11 +627,11 @@ def noise_parameters(env, folder):
     context = Context(Path(folder) / "noise", env["header"], env["netlist"], f"{env['corner']} noise")
     context.vref = header_value(env["header"], "vref")
     caps = capacitors(context)
+    beta = feedback_factor(context)
     noise = ota_noise(context)
     sar = sar_comparator(context)
     values = caps["values"]
-    bench_cs, bench_ci = values["bench_cs"], values["bench_ci"]
-    ota_input = max(bench_ci * noise["noise_gain"] - bench_ci - bench_cs, 0.0)
+    ota_input = max(values["bench_ci"] / beta - values["bench_ci"] - values["bench_cs"], 0.0)
     params = model.nominal(context.vref, header_value(env["header"], "temp"))
     params.sampling = side_mean(values, INTEGRATOR["sampling"])
     params.integration = side_mean(values, INTEGRATOR["integration"])
@@ -611,10 +640,10 @@ def noise_parameters(env, folder):
     params.sar_bits = np.array([side_mean(values, pair) for pair in SAR])
     params.sar_dummy = side_mean(values, SAR_DUMMY)
     params.sar_noise = sar["noise"]
-    sampled = model.sampled_noise(noise["frequencies"], noise["density"], PERIOD)
-    params.ota_cycle_noise = (1 - 1 / noise["noise_gain"]) * sampled
-    params.sources = {"noise_gain": noise["noise_gain"], "sampled_output_noise": sampled,
-                      "sar_preamp_gain": sar["gain"], "ota_input_capacitance": ota_input}
+    params.ota_cycle_noise, sampled = ota_cycle_noise(params, noise)
+    params.sources = {"noise_gain": noise["noise_gain"], "sampled_output_noise": sampled, "bench_feedback_factor": beta,
+                      "feedback_factor": params.feedback_factor(0), "sar_preamp_gain": sar["gain"],
+                      "ota_input_capacitance": ota_input}
     return params, context
 
 
@@ -629,11 +658,11 @@ def assemble(vref, temperature, caps, gain, loop, residue, slew, noise, swap, ti
     if "cwire_sump" not in integration_wires:
         raise BlockError("no summing-node wiring in ss_integrator")
 
-    # OTA input capacitance from the noise gain of the bench's own Cs and Ci
+    # OTA input capacitance from the feedback factor with the bench's own Cs and Ci
     bench_cs, bench_ci = values["bench_cs"], values["bench_ci"]
-    ota_input = bench_ci * noise["noise_gain"] - bench_ci - bench_cs
+    ota_input = bench_ci / loop["beta"] - bench_ci - bench_cs
     if not -0.2 * bench_cs < ota_input < 5 * bench_cs:
-        raise BlockError(f"the noise gain of {noise['noise_gain']:.3f} gives an OTA input of {ota_input:g} F")
+        raise BlockError(f"the feedback factor of {loop['beta']:.3f} gives an OTA input of {ota_input:g} F")
     ota_input = max(ota_input, 0.0)
 
     params = model.Parameters(
@@ -653,13 +682,22 @@ def assemble(vref, temperature, caps, gain, loop, residue, slew, noise, swap, ti
         threshold_high=threshold, threshold_low=threshold,
         sar_offset=sar["offset"], sar_noise=sar["noise"])
 
-    # OTA noise on the output at the end of each integration, with the chop's sign, as charge on Ci
-    beta = params.feedback_factor(0)
-    sampled = model.sampled_noise(noise["frequencies"], noise["density"], PERIOD)
-    params.ota_cycle_noise = (1 - 1 / noise["noise_gain"]) * sampled
-    params.sources = {"feedback_factor": beta, "ota_input_capacitance": ota_input, "noise_gain": noise["noise_gain"],
+    params.ota_cycle_noise, sampled = ota_cycle_noise(params, noise)
+    params.sources = {"feedback_factor": params.feedback_factor(0), "bench_feedback_factor": loop["beta"],
+                      "ota_input_capacitance": ota_input, "noise_gain": noise["noise_gain"],
                       "sampled_output_noise": sampled, "sar_preamp_gain": sar["gain"]}
     return params
+
+
+def ota_cycle_noise(params, noise):
+    """Charge noise that the OTA leaves on Ci in one integration, as volts on u.
+
+    When Cs opens, the summing node holds beta times the output noise, and (Cs + Cp) carries that
+    charge onto Ci, which is (1 - beta) times the output noise on u. onoise of ota_noise is the
+    output noise of every device whatever its reference source, and the chop's sign applies to it.
+    """
+    sampled = model.sampled_noise(noise["frequencies"], noise["density"], PERIOD)
+    return sampled * (1 - params.feedback_factor(0)), sampled
 
 
 def units(caps):
