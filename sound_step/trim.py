@@ -1,0 +1,153 @@
+"""Production trim of the interstage gain, from the seam step the tester measures at one coarse transition."""
+
+import math
+import numbers
+from dataclasses import dataclass, field
+
+from sound_step import digital
+
+SAMPLING_UNITS = 200
+FIXED_UNITS = 392
+MIDDLE_UNITS = 8
+CODES = range(-8, 8)
+COUNTS_PER_VREF = 2**14
+WORD_LIMIT = 1 << 15
+
+# One code adds one unit to the 400 of Ci, so the fine part moves by 1/400 and the seam step,
+# 256 counts of fine part at each coarse transition, by 0.64 counts a code.
+SENSITIVITY = digital.COARSE_WEIGHT / (FIXED_UNITS + MIDDLE_UNITS)
+
+# Each point sits 48 counts (3.5 mV at 1.2 V) from the nominal transition. A quantizer threshold
+# 47 mV off moves the transition beside 0 V by 1.5 mV, and an input offset of 16 LSB by 2 mV.
+BRACKET_COUNTS = 48
+OFFSETS = (0.0, 0.25, 0.5, 0.75)
+MOVES = 2
+
+# A seam step beyond 16 counts is a gain 6 % off, far outside the trim range, so it means that
+# the points do not straddle exactly one transition or that the conversions are not working.
+STEP_LIMIT = 16.0
+RANGE_SLACK = 1.0
+CHECK_SPAN = 4
+CHECK_FACTOR = 1.5
+
+
+class TrimError(Exception):
+    pass
+
+
+@dataclass
+class Result:
+    code: int
+    far_code: int
+    far_step: float
+    step: float
+    conversions: int
+    steps: dict = field(default_factory=dict)
+
+
+def points(transition_volts, vref):
+    """The 8 inputs of one measurement: four sub-count offsets below the transition, then four above."""
+    count = vref / COUNTS_PER_VREF
+    below = transition_volts - BRACKET_COUNTS * count
+    above = transition_volts + BRACKET_COUNTS * count
+    return [below + offset * count for offset in OFFSETS] + [above + offset * count for offset in OFFSETS]
+
+
+def _words(words, inputs, code):
+    if words is None:
+        raise TrimError(f"code {code}: the converter returned no words for {len(inputs)} inputs")
+    try:
+        words = list(words)
+    except TypeError:
+        raise TrimError(f"code {code}: the converter returned {words!r}, not a list of words") from None
+    if len(words) != len(inputs):
+        raise TrimError(f"code {code}: the converter returned {len(words)} words for {len(inputs)} inputs")
+    for vin, word in zip(inputs, words):
+        if isinstance(word, bool) or not isinstance(word, numbers.Integral):
+            raise TrimError(f"code {code}: the word read at {vin:+.6f} V is {word!r}, not an integer")
+        if not -WORD_LIMIT <= word < WORD_LIMIT:
+            raise TrimError(f"code {code}: the word read at {vin:+.6f} V is {word}, outside 16 bits")
+    return [int(word) for word in words]
+
+
+def _check(transition_volts, vref):
+    for name, value in (("transition_volts", transition_volts), ("vref", vref)):
+        if isinstance(value, bool) or not isinstance(value, numbers.Real) or not math.isfinite(value):
+            raise TrimError(f"{name} must be a finite number, got {value!r}")
+    if vref <= 0:
+        raise TrimError(f"vref must be positive, got {vref}")
+
+
+def _step(convert, transition_volts, code, vref):
+    inputs = points(transition_volts, vref)
+    words = _words(convert(inputs, code), inputs, code)
+    half = len(OFFSETS)
+    below = sum(words[:half]) / half
+    above = sum(words[half:]) / half
+    apart = (inputs[half] - inputs[0]) * COUNTS_PER_VREF / vref
+
+    # Slope correction. Between transitions the word follows the input with the fine part's own
+    # gain 1 + e, and the seam step is -256 e, so both come out of the one difference.
+    weight = digital.COARSE_WEIGHT
+    step = weight * (above - below - apart) / (weight - apart)
+    if abs(step) > STEP_LIMIT:
+        raise TrimError(f"code {code}: the seam step reads {step:+.2f} counts (words {words}), beyond any trim; "
+                        f"check that the points at {inputs[0]:+.6f} and {inputs[half]:+.6f} V straddle one transition")
+    return step
+
+
+def measure_step(convert, transition_volts, code, *, vref):
+    """Seam step in counts at one trim code, from 8 conversions in one call of convert."""
+    _check(transition_volts, vref)
+    return _step(convert, transition_volts, code, vref)
+
+
+def find_code(convert, transition_volts, *, vref, sensitivity=SENSITIVITY, codes=CODES, expected=0):
+    """Trim code whose seam step is smallest: measured at the far code, picked, confirmed and if need be moved."""
+    _check(transition_volts, vref)
+    if isinstance(sensitivity, bool) or not isinstance(sensitivity, numbers.Real) or not math.isfinite(sensitivity) \
+            or sensitivity == 0:
+        raise TrimError(f"sensitivity must be a finite nonzero number of counts a code, got {sensitivity!r}")
+    codes = sorted(set(codes))
+    if not codes or not all(isinstance(code, numbers.Integral) and not isinstance(code, bool) for code in codes):
+        raise TrimError(f"codes must be integers, got {codes!r}")
+    steps = {}
+
+    def measure(code):
+        steps[code] = _step(convert, transition_volts, code, vref)
+        return steps[code]
+
+    # From the far code
+    far = max(codes, key=lambda code: abs(code - expected))
+    far_step = measure(far)
+    target = far - far_step / sensitivity
+    if not codes[0] - RANGE_SLACK <= target <= codes[-1] + RANGE_SLACK:
+        raise TrimError(f"the seam step of {far_step:+.2f} counts at code {far} asks for code {target:+.1f}, "
+                        f"outside the trim range {codes[0]}..{codes[-1]}")
+    code = min(codes, key=lambda candidate: (abs(candidate - target), candidate))
+
+    # Confirmation
+    if code not in steps:
+        measure(code)
+    if abs(code - far) >= CHECK_SPAN:
+        seen = (steps[code] - far_step) / (code - far)
+        if not 1 / CHECK_FACTOR <= seen / sensitivity <= CHECK_FACTOR:
+            raise TrimError(f"the seam step moved {seen:+.3f} counts a code from code {far} to code {code}, "
+                            f"against {sensitivity:+.3f} by design; the points may not straddle the transition")
+
+    # Bounded moves
+    current, direction = code, 0
+    for _ in range(MOVES):
+        if abs(steps[current]) <= abs(sensitivity) / 2:
+            break
+        toward = -1 if steps[current] * sensitivity > 0 else 1
+        following = current + toward
+        if (direction and toward != direction) or following not in codes or following in steps:
+            break
+        direction = toward
+        measure(following)
+        current = following
+
+    chosen = min(steps, key=lambda candidate: (abs(steps[candidate]), abs(candidate - code)))
+    return Result(code=chosen, far_code=far, far_step=far_step, step=steps[chosen],
+                  conversions=len(steps) * 2 * len(OFFSETS), steps=dict(steps))
