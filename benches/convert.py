@@ -197,7 +197,15 @@ def rising_edges(start, cycles):
     return [start + (cycle + 1) * PERIOD for cycle in list(cycles["quantizer"]) + list(cycles["sar"])]
 
 
-def circuit(env, vin, start, settings, delays, stop, hold_reset=False, falls=(), rises=(), swap=None):
+def trim_lines(code):
+    """trim3..trim0 as the two's complement of the code, each tied through 1 kOhm to vccd or 0."""
+    if not -8 <= code <= 7:
+        raise SystemExit(f"convert: trim code {code} lies outside -8..7")
+    bits = code & 0xF
+    return "\n".join(f"rtrim{bit} trim{bit} {'vccd' if bits >> bit & 1 else '0'} 1k" for bit in range(3, -1, -1))
+
+
+def circuit(env, vin, start, settings, delays, stop, hold_reset=False, falls=(), rises=(), swap=None, trim=0):
     """The converter with its bench: supplies, input, clock, reset, start and trim through real sources."""
     reset = "0" if hold_reset else f"pwl(0 0 {PERIOD:.4g} 0 {PERIOD + 1e-9:.4g} {{vccd}})"
     if hold_reset:
@@ -231,11 +239,8 @@ rrst rst_src rst_n 50
 vstart start_src 0 {start_pulse}
 rstart start_src start 50
 
-* trim at 0000, the middle of the range, until the trim procedure sets it
-rtrim3 trim3 0 1k
-rtrim2 trim2 0 1k
-rtrim1 trim1 0 1k
-rtrim0 trim0 0 1k
+* trim code {trim:+d}
+{trim_lines(trim)}
 
 xdut vdda 0 vccd 0 vinp vinn vrefp vrefn clk rst_n start trim3 trim2 trim1 trim0 done ovr
 + {' '.join(CODE)} sound_step
@@ -253,9 +258,9 @@ option reltol={settings['reltol']:g} chgtol={settings['chgtol']:g} xmu={settings
 tran {step:.6g} {stop:.6g} 0 {settings['max_step']:.3g} {extra}"""
 
 
-def cmfb_balance(env, folder, delays):
+def cmfb_balance(env, folder, delays, trim=0, name="balance"):
     """The CMFB control level at balance, from an operating point of the same circuit, to start the idle run near it."""
-    text = circuit(env, 0.0, WARM_START, FAST, delays, IDLE, hold_reset=True) + f"""
+    text = circuit(env, 0.0, WARM_START, FAST, delays, IDLE, hold_reset=True, trim=trim) + f"""
 .control
 set num_threads=1
 op
@@ -263,36 +268,36 @@ print v({CMFB}.vbcm)
 .endc
 .end
 """
-    log = finish(folder, [run(folder, "balance", text)])["balance"][0]
-    name = f"v({CMFB}.vbcm)".lower()
+    log = finish(folder, [run(folder, name, text)])[name][0]
+    node = f"v({CMFB}.vbcm)".lower()
     for line in log.splitlines():
-        if line.strip().lower().startswith(name):
+        if line.strip().lower().startswith(node):
             return float(line.split("=")[1])
-    raise SystemExit(f"convert: no {name} in balance.log")
+    raise SystemExit(f"convert: no {node} in {name}.log")
 
 
-def idle_seed(env, folder, delays):
+def idle_seed(env, folder, delays, trim=0, name="seed"):
     """Idle the converter in reset for 24 cycles and return every node voltage at the end, which seeds the conversions."""
-    balance = cmfb_balance(env, folder, delays)
+    balance = cmfb_balance(env, folder, delays, trim, name.replace("seed", "balance"))
     # No decision of the idle run is read, so it runs without forced time points.
-    text = circuit(env, 0.0, WARM_START, FAST, delays, IDLE, hold_reset=True) + f"""
+    text = circuit(env, 0.0, WARM_START, FAST, delays, IDLE, hold_reset=True, trim=trim) + f"""
 .ic v({CMFB}.cmc)={balance:.6f}
 .options interp
 .control
 {step_control(FAST, IDLE + PERIOD, step=IDLE / 4)}
 set filetype=ascii
-write seed.raw
+write {name}.raw
 .endc
 .end
 """
-    results = finish(folder, [run(folder, "seed", text)])
-    voltages = measure.raw_point((folder / "seed.raw").read_text(), IDLE, tolerance=1e-12)
+    results = finish(folder, [run(folder, name, text)])
+    voltages = measure.raw_point((folder / f"{name}.raw").read_text(), IDLE, tolerance=1e-12)
     inner = {node: value for node, value in voltages.items() if node.startswith("xdut.")}
     if f"{CMFB}.cmc" not in inner or OUTP not in inner:
         raise SystemExit("convert: the idle run did not return the amplifier's nodes")
     lines = [f".ic v({node})={value:.9g}" for node, value in sorted(inner.items())]
-    (folder / "seed.ic").write_text("\n".join(lines) + "\n")
-    return results["seed"][1], len(lines)
+    (folder / f"{name}.ic").write_text("\n".join(lines) + "\n")
+    return results[name][1], len(lines)
 
 
 def strobe_measures(start, cycles, delays, vdd):
@@ -337,7 +342,7 @@ def registered_measures(start, cycles):
     return lines
 
 
-def conversion(env, vin, start, settings, delays, cycles, seeded, stop=None, swap=None):
+def conversion(env, vin, start, settings, delays, cycles, seeded, stop=None, swap=None, trim=0, seed="seed"):
     """A conversion deck that measures the code, the supply current, the start state and every strobe."""
     vdd = float(env["vdd"])
     done_edge = start + CYCLES * PERIOD
@@ -372,9 +377,9 @@ def conversion(env, vin, start, settings, delays, cycles, seeded, stop=None, swa
     else:
         measures += [f"meas tran endp find v({OUTP}) at={stop - 1e-9:.6e}",
                      f"meas tran endn find v({OUTN}) at={stop - 1e-9:.6e}"]
-    initial = '.include "seed.ic"' if seeded else ""
+    initial = f'.include "{seed}.ic"' if seeded else ""
     return circuit(env, vin, start, settings, delays, stop, falls=falling_edges(start, cycles),
-                   rises=rising_edges(start, cycles), swap=swap_points) + f"""
+                   rises=rising_edges(start, cycles), swap=swap_points, trim=trim) + f"""
 .save {' '.join(f'v({node})' for node in saves)} i(vvdda)
 {initial}
 .control
@@ -488,23 +493,21 @@ def start_figures(values):
     return {"cm": ((p + n) / 2 - vcm) * 1e3, "diff": (p - n) * 1e3, "drift": ((p + n) / 2 - early) * 1e3}
 
 
-def convert(env, folder, vins, tag, cold=False, settings=FAST):
-    """Run one conversion for each input side by side, one ngspice thread each."""
+def prepare(env, folder):
+    """The levels in the run folder and the strobe timing at the corner."""
     (folder / "levels.spice").write_text(levels_text(folder))
-    started = time.time()
     delays, swap = strobe_timing(env, folder)
     print(f"# strobe {delays[0] * 1e9:.2f} ns and SAR strobe {delays[1] * 1e9:.2f} ns after the clock's falling edge, "
           f"chopper swap at {swap[0] * 1e9:.2f} and {swap[1] * 1e9:.2f} ns")
-    overhead = 0.0
-    if cold:
-        start = COLD_START
-    else:
-        start = WARM_START
-        overhead, nodes = idle_seed(env, folder, delays)
-        print(f"# idle run seeded {nodes} nodes in {overhead:.0f} s of CPU")
+    return delays, swap
+
+
+def batch(env, folder, vins, tag, delays, swap, start=WARM_START, seeded=True, settings=FAST, trim=0, seed="seed"):
+    """Whole conversions of the inputs side by side, one ngspice thread each, every decision judged."""
     cycles = {"quantizer": QUANTIZER_CYCLES, "sar": SAR_CYCLES, "registered": QUANTIZER_CYCLES}
     done_edge = start + CYCLES * PERIOD
-    runs = [run(folder, f"{tag}{index}", conversion(env, vin, start, settings, delays, cycles, not cold, swap=swap))
+    runs = [run(folder, f"{tag}{index}", conversion(env, vin, start, settings, delays, cycles, seeded, swap=swap,
+                                                     trim=trim, seed=seed))
             for index, vin in enumerate(vins)]
     logs = finish(folder, runs)
     high = float(env["vccd"])
@@ -536,16 +539,37 @@ def convert(env, folder, vins, tag, cold=False, settings=FAST):
               f"{stats['iterations'] / stats['accepted']:.2f} iterations a point, "
               f"load {100 * stats['load'] / stats['analysis']:.0f}% of the analysis")
         results.append({"vin": vin, "code": code, "current": -values["ivdda"], "wrong": len(found),
-                        "registered": len(registered), "start": figures, "cpu": cpu})
+                        "registered": len(registered), "start": figures, "cpu": cpu, "trim": trim,
+                        "coarse": sum(step.step for step in steps)})
+    return results
+
+
+def summary(results, overhead, started):
+    """CPU a conversion with the seeds' share, wrong decisions and the start figures over all the conversions."""
     total = overhead + sum(item["cpu"] for item in results)
-    print(f"# cpu {total:.0f} s in all for {len(vins)} conversions, wall {time.time() - started:.0f} s")
-    print(f"cpu_per_conversion_s = {total / len(vins):.0f}")
+    print(f"# cpu {total:.0f} s in all for {len(results)} conversions, wall {time.time() - started:.0f} s")
+    print(f"cpu_per_conversion_s = {total / len(results):.0f}")
     print(f"latched_wrong_decisions = {sum(item['wrong'] for item in results)}")
     print(f"registered_wrong_decisions = {sum(item['registered'] for item in results)}")
     print(f"wrong_decisions = {sum(item['wrong'] + item['registered'] for item in results)}")
     print(f"start_cm_mv = {max((item['start']['cm'] for item in results), key=abs):.3f}")
     print(f"start_diff_mv = {max((item['start']['diff'] for item in results), key=abs):.3f}")
     print(f"start_drift_mv = {max((item['start']['drift'] for item in results), key=abs):.3f}")
+
+
+def convert(env, folder, vins, tag, cold=False, settings=FAST):
+    """Run one conversion for each input side by side, one ngspice thread each."""
+    started = time.time()
+    delays, swap = prepare(env, folder)
+    overhead = 0.0
+    if cold:
+        start = COLD_START
+    else:
+        start = WARM_START
+        overhead, nodes = idle_seed(env, folder, delays)
+        print(f"# idle run seeded {nodes} nodes in {overhead:.0f} s of CPU")
+    results = batch(env, folder, vins, tag, delays, swap, start, not cold, settings)
+    summary(results, overhead, started)
     return results
 
 

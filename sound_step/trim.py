@@ -21,6 +21,11 @@ SENSITIVITY = digital.COARSE_WEIGHT / (FIXED_UNITS + MIDDLE_UNITS)
 # 47 mV off moves the transition beside 0 V by 1.5 mV, and an input offset of 16 LSB by 2 mV.
 BRACKET_COUNTS = 48
 OFFSETS = (0.0, 0.25, 0.5, 0.75)
+
+# A point is read to a quarter count, and the slope correction scales the difference of two points
+# by 256 / (256 - 96), so a step reads in grains of 0.4 counts. A code is moved only when the step
+# is beyond half a code by more than half a grain, to avoid chasing the grain.
+GRAIN = digital.COARSE_WEIGHT / (digital.COARSE_WEIGHT - 2 * BRACKET_COUNTS) / len(OFFSETS)
 MOVES = 2
 
 # A seam step beyond 16 counts is a gain 6 % off, far outside the trim range, so it means that
@@ -138,7 +143,7 @@ def find_code(convert, transition_volts, *, vref, sensitivity=SENSITIVITY, codes
     # Bounded moves
     current, direction = code, 0
     for _ in range(MOVES):
-        if abs(steps[current]) <= abs(sensitivity) / 2:
+        if abs(steps[current]) <= abs(sensitivity) / 2 + GRAIN / 2:
             break
         toward = -1 if steps[current] * sensitivity > 0 else 1
         following = current + toward
