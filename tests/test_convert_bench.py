@@ -48,3 +48,16 @@ def test_breakpoints_cover_the_strobe_and_the_edge():
     early, late = bench.strobe_span(delays)
     assert min(near_strobe) == pytest.approx(early, abs=1e-12)
     assert max(near_strobe) >= late + bench.REGENERATION
+
+
+@pytest.mark.parametrize("code, levels", [(-8, "1000"), (-1, "1111"), (0, "0000"), (3, "0011"), (7, "0111")])
+def test_trim_pins_carry_the_twos_complement(code, levels):
+    lines = bench.trim_lines(code).splitlines()
+    assert [line.split()[1] for line in lines] == ["trim3", "trim2", "trim1", "trim0"]
+    assert "".join("1" if line.split()[2] == "vccd" else "0" for line in lines) == levels
+    assert all(line.split()[3] == "1k" for line in lines)
+
+
+def test_trim_code_outside_the_range_stops():
+    with pytest.raises(SystemExit):
+        bench.trim_lines(8)
