@@ -49,7 +49,8 @@ def show(params, label):
     print(f"# {label}: OTA gain {20 * np.log10(params.gains.max()):.1f} dB at its peak, "
           f"{20 * np.log10(params.gains.min()):.1f} dB at {params.gain_outputs[np.argmin(params.gains)]:+.2f} V, "
           f"loop {params.unity_frequency / 1e6:.2f} MHz at {params.phase_margin:.1f} deg, "
-          f"slew {params.slew_rate / 1e6:.1f} V/us, integration {params.integration_time * 1e9:.1f} ns")
+          f"slew {params.slew_rate / 1e6:.1f} V/us, step tail {params.settling_time * 1e9:.1f} ns, "
+          f"integration {params.integration_time * 1e9:.1f} ns")
     print(f"# {label}: swap step {params.swap_steps[0] * 1e6:+.1f} uV at {params.swap_outputs[0]:+.3f} V and "
           f"{params.swap_steps[1] * 1e6:+.1f} uV at {params.swap_outputs[1]:+.3f} V, residue loop "
           f"{params.residue_unity_frequency / 1e6:.2f} MHz with {params.residue_resistance / 1e3:.2f} kOhm")

@@ -214,12 +214,14 @@ print beta ota_gain dc_miss
 
 
 def ota_slew(context):
-    """Output slope between 20 and 80 % of a 0.8 V differential step driven through Cs."""
+    """Slope between 20 and 80 % of a 0.8 V differential step driven through Cs, and the time constant
+    of the tail, from the times at which 20 mV and 2 mV of the step are left."""
     title, circuit = bench_circuit("ota_dc", [
         ("vsig_p sig_p incm dc 0 ac 0.5", "vsig_p sig_p_src incm pulse(0 0.8 20n 1n 1n 1u 2u)\nrsig_p sig_p_src sig_p 1k"),
         ("vsig_n sig_n incm dc 0 ac -0.5", "vsig_n sig_n_src incm pulse(0 -0.8 20n 1n 1n 1u 2u)\nrsig_n sig_n_src sig_n 1k"),
     ])
     body = circuit + """
+.options reltol=1e-4
 .control
 save outp outn
 tran 0.05n 400n
@@ -228,18 +230,25 @@ meas tran u_start find u at=19n
 meas tran u_end find u at=390n
 let u20 = u_start + 0.2 * (u_end - u_start)
 let u80 = u_start + 0.8 * (u_end - u_start)
+let direction = (u_end - u_start) / abs(u_end - u_start)
+let near = u_end - 0.02 * direction
+let nearer = u_end - 0.002 * direction
 meas tran t20 when u=$&u20 cross=last
 meas tran t80 when u=$&u80 cross=last
+meas tran t_near when u=$&near cross=1 td=25n
+meas tran t_nearer when u=$&nearer cross=1 td=25n
 let slew_v_per_us = abs(u80 - u20) / (t80 - t20) * 1e-6
+let tail_ns = (t_nearer - t_near) / ln(10) * 1e9
 let step_v = u_end - u_start
-print slew_v_per_us step_v
+print slew_v_per_us tail_ns step_v
 .endc
 .end
 """
-    values = context.simulate("ota_slew", context.deck(title + ", slew", body), ["slew_v_per_us", "step_v"])
-    if not (0.5 < abs(values["step_v"]) < 1.0 and values["slew_v_per_us"] > 0.1):
+    names = ["slew_v_per_us", "tail_ns", "step_v"]
+    values = context.simulate("ota_slew", context.deck(title + ", slew", body), names)
+    if not (0.5 < abs(values["step_v"]) < 1.0 and values["slew_v_per_us"] > 0.1 and 0.1 < values["tail_ns"] < 500):
         raise BlockError(f"{context.label}: the slew run reads {values}")
-    return values["slew_v_per_us"] * 1e6
+    return values["slew_v_per_us"] * 1e6, values["tail_ns"] * 1e-9
 
 
 def ota_noise(context):
@@ -675,7 +684,7 @@ def assemble(vref, temperature, caps, gain, loop, residue, slew, noise, swap, ti
         sar_dummy=side_mean(values, SAR_DUMMY),
         gain_outputs=gain["outputs"], gains=gain["gains"], ota_offset=gain["offset"],
         swap_outputs=swap["outputs"], swap_steps=swap["steps"],
-        unity_frequency=loop["ugf_mhz"] * 1e6, phase_margin=loop["pm_deg"], slew_rate=slew,
+        unity_frequency=loop["ugf_mhz"] * 1e6, phase_margin=loop["pm_deg"], slew_rate=slew[0], settling_time=slew[1],
         integration_time=PERIOD / 2 - timing["ph2_delay_ns"] * 1e-9, ota_cycle_noise=0.0,
         residue_unity_frequency=residue["ugf_mhz"] * 1e6, residue_resistance=caps["residue_resistance"],
         track_time=PERIOD - 2 * timing["ph2_delay_ns"] * 1e-9,

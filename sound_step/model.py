@@ -49,6 +49,7 @@ class Parameters:
     unity_frequency: float
     phase_margin: float
     slew_rate: float
+    settling_time: float
     integration_time: float
     ota_cycle_noise: float
 
@@ -94,7 +95,8 @@ def nominal(vref=1.2, temperature=27.0):
         summing_parasitic=0.0, sar_bits=4e-15 * 2.0 ** np.arange(9, 0, -1), sar_dummy=2 * 4e-15,
         gain_outputs=outputs, gains=np.full(outputs.size, 1e12), ota_offset=0.0,
         swap_outputs=np.array([-0.86, 0.0, 0.86]), swap_steps=np.zeros(3),
-        unity_frequency=1e12, phase_margin=90.0, slew_rate=1e15, integration_time=242e-9, ota_cycle_noise=0.0,
+        unity_frequency=1e12, phase_margin=90.0, slew_rate=1e15, settling_time=1e-15, integration_time=242e-9,
+        ota_cycle_noise=0.0,
         residue_unity_frequency=1e12, residue_resistance=0.0, track_time=450e-9,
         threshold_high=0.3 * vref, threshold_low=0.3 * vref, sar_offset=0.0, sar_noise=0.0,
         sources={"all": "ideal"})
@@ -132,11 +134,14 @@ def damping(phase_margin):
 
 
 def settling(params):
-    """Natural frequency and damping of the closed loop, and its crossing in rad/s."""
+    """Natural frequency and damping of the closed loop, and the error below which it settles linearly.
+
+    The envelope decays with the time constant of the measured step response's tail, and the
+    phase margin of the loop run sets the damping.
+    """
     zeta = min(damping(params.phase_margin), 0.999)
-    crossing = 2 * math.pi * params.unity_frequency
-    natural = crossing / math.sqrt(math.sqrt(1 + 4 * zeta**4) - 2 * zeta**2)
-    return natural, zeta, crossing
+    natural = 1 / (zeta * params.settling_time)
+    return natural, zeta, params.slew_rate * params.settling_time
 
 
 def residue_time_constant(params):
@@ -201,13 +206,12 @@ def total_noise(params, code=0):
 # One conversion
 
 @njit(cache=True)
-def _settled(step, time, natural, zeta, crossing, slew_rate):
+def _settled(step, time, natural, zeta, linear, slew_rate):
     """What is left of one step at the end of the phase: slewing first, then second-order settling."""
     size = abs(step)
     if size == 0.0:
         return 0.0
     start = 0.0
-    linear = slew_rate / crossing
     if size > linear:
         start = min((size - linear) / slew_rate, time)
         size = linear
@@ -246,7 +250,7 @@ def _swap_step(u, outputs, steps):
 
 @njit(cache=True)
 def _convert(vins, vref, cs, ci, cp, grid, table, offset, swap_outputs, swap_steps,
-             natural, zeta, crossing, slew_rate, slew_time, cycle_noise, kt_sampling,
+             natural, zeta, linear, slew_rate, slew_time, cycle_noise, kt_sampling,
              track_fraction, kt_array, high, low, caps, total, sar_offset, sar_noise,
              seed, noisy, codes, coarse, fine, residues):
     if noisy:
@@ -272,7 +276,7 @@ def _convert(vins, vref, cs, ci, cp, grid, table, offset, swap_outputs, swap_ste
             for _ in range(3):
                 settled = u + cs / ci * (sample - d * vref) - ((ci + cs + cp) * new_error - (ci + cp) * error) / ci
                 new_error = sign * offset + _error(settled, grid, table)
-            settled -= _settled(settled - u, slew_time, natural, zeta, crossing, slew_rate)
+            settled -= _settled(settled - u, slew_time, natural, zeta, linear, slew_rate)
             if noisy:
                 settled += cycle_noise * np.random.standard_normal()
             u = settled
@@ -328,7 +332,7 @@ def run(params, vins, trim_code=0, seed=None):
     ci = params.integration + on
     cp = params.summing_parasitic + off
     grid, table = error_table(params)
-    natural, zeta, crossing = settling(params)
+    natural, zeta, linear = settling(params)
     kt = BOLTZMANN * (params.temperature + CELSIUS)
     caps = np.ascontiguousarray(params.sar_bits, dtype=float)
     if caps.shape != (SWITCHED_BITS,):
@@ -343,7 +347,7 @@ def run(params, vins, trim_code=0, seed=None):
     fine = np.empty(size, np.int64)
     residues = np.empty(size, float)
     _convert(vins, params.vref, params.sampling, ci, cp, grid, table, params.ota_offset, swap_outputs, swap_steps,
-             natural, zeta, crossing, params.slew_rate, params.integration_time, params.ota_cycle_noise,
+             natural, zeta, linear, params.slew_rate, params.integration_time, params.ota_cycle_noise,
              math.sqrt(4 * kt / params.sampling), track_fraction, math.sqrt(2 * kt / total),
              params.threshold_high, params.threshold_low, caps, total, params.sar_offset, params.sar_noise,
              0 if seed is None else int(seed), seed is not None, codes, coarse, fine, residues)

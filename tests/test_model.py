@@ -78,9 +78,20 @@ def test_slow_loop_loses_charge_and_fast_loop_does_not():
     vin = 0.004
     fast = model.run(ideal(), [vin]).residues[0]
     assert fast == pytest.approx(64 * 0.5 * vin, rel=1e-9)
-    slow = replace(ideal(), unity_frequency=2e6, phase_margin=89.0)
-    left = math.exp(-2 * math.pi * 2e6 * slow.integration_time)
+    slow = replace(ideal(), settling_time=80e-9, phase_margin=89.0)
+    time = slow.integration_time / 80e-9
+    left = (1 + time) * math.exp(-time)
     assert model.run(slow, [vin]).residues[0] == pytest.approx(fast * (1 - left), rel=0.05)
+
+
+def test_slewing_leaves_more_of_a_large_step():
+    params = replace(ideal(), settling_time=20e-9, phase_margin=60.0, slew_rate=3e6)
+    natural, zeta, linear = model.settling(params)
+    assert linear == pytest.approx(0.06)
+    small = model._settled(0.05, 240e-9, natural, zeta, linear, params.slew_rate) / 0.05
+    large = model._settled(0.5, 240e-9, natural, zeta, linear, params.slew_rate) / 0.5
+    assert model._settled(-0.5, 240e-9, natural, zeta, linear, params.slew_rate) / -0.5 == pytest.approx(large)
+    assert abs(large) > 100 * abs(small)
 
 
 def test_halving_cs_doubles_the_ktc_noise_power():
