@@ -123,7 +123,7 @@ def main():
           f"INL {np.abs(found['inl']).max():.3f} LSB, DNL {found['dnl'].min():+.3f} to {found['dnl'].max():+.3f} LSB")
 
     # mismatch samples
-    worst_inl, worst_dnl, passing, untrimmed, trimmed, codes = 0.0, 0.0, 0, 0.0, 0.0, []
+    worst_inl, worst_dnl, passing, untrimmed, trimmed, codes, falling = 0.0, 0.0, 0, 0.0, 0.0, [], 0
     for seed in SAMPLES:
         at_corner = model.draw(corner, mismatch, details["units"], seed)
         at_trim = model.draw(trimmed_at, mismatch, details["units"], seed)
@@ -134,10 +134,12 @@ def main():
         found = model.linearity(vins, model.codes(at_corner, vins, result.code))
         worst_inl = max(worst_inl, float(np.abs(found["inl"]).max()))
         worst_dnl = min(worst_dnl, float(found["dnl"].min()))
+        falling = max(falling, found["falling"])
         untrimmed = max(untrimmed, float(np.abs(before).max()) / model.LSB_COUNTS)
         trimmed = max(trimmed, float(np.abs(after).max()) / model.LSB_COUNTS)
         passing += int(np.abs(after).max() <= model.LSB_COUNTS)
     print(f"# {len(SAMPLES)} mismatch samples: trim codes {' '.join(str(code) for code in codes)}")
+    print(f"# the ramp's dout14 steps back at most {falling} times in one sample")
     print(f"# seam steps over {len(model.transitions(corner, nominal.code))} transitions a sample, "
           f"largest {trimmed:.3f} LSB after trim and {untrimmed:.3f} LSB at code 0")
 

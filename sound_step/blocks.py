@@ -1,5 +1,6 @@
 """Block runs that give the error model its parameters at one corner, through signoff's header and netlist."""
 
+import json
 import math
 import os
 import re
@@ -624,6 +625,7 @@ def parameters(env, folder, condition="corner"):
     threshold = quantizer(context)
     sar = sar_comparator(context)
     params = assemble(context.vref, temperature, caps, gain, loop, residue, slew, noise, swap, timing, threshold, sar)
+    record(params, folder / "parameters.json")
     return params, {"context": context, "units": units(caps), "loop": loop, "residue": residue, "timing": timing}
 
 
@@ -707,6 +709,14 @@ def ota_cycle_noise(params, noise):
     """
     sampled = model.sampled_noise(noise["frequencies"], noise["density"], PERIOD)
     return sampled * (1 - params.feedback_factor(0)), sampled
+
+
+def record(params, path):
+    """The parameters as JSON beside the runs that gave them, for reading after the bench."""
+    fields = {}
+    for name, value in vars(params).items():
+        fields[name] = value.tolist() if isinstance(value, np.ndarray) else value
+    Path(path).write_text(json.dumps(fields, indent=1, default=float) + "\n")
 
 
 def units(caps):

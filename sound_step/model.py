@@ -406,22 +406,27 @@ def ramp(vref, low=-1.0, high=1.0, lsb_fraction=0.25):
 
 
 def linearity(vins, words):
-    """INL (end-point line) and DNL of dout14 in LSB from a rising ramp."""
+    """INL (end-point line) and DNL of dout14 in LSB from the code density of a uniform ramp.
+
+    Code density copes with a seam that makes the output step back, where transition levels would not.
+    The two end codes are left out because the ramp starts and ends inside them.
+    """
+    vins = np.asarray(vins, float)
+    steps = np.diff(vins)
+    if steps.size < 2 or np.any(steps <= 0) or np.ptp(steps) > 1e-6 * steps.mean():
+        raise ModelError("linearity needs a rising ramp of equal steps")
     out = dout14(words)
-    if np.any(np.diff(out) < 0):
-        bad = int(np.argmax(np.diff(out) < 0))
-        raise ModelError(f"dout14 falls at {vins[bad]:+.6f} V on a rising ramp")
-    first, last = int(out[0]) + 1, int(out[-1])
-    if last - first < 2:
+    first, last = int(out.min()), int(out.max())
+    if last - first < 4:
         raise ModelError("the ramp crosses too few codes")
-    levels = np.arange(first, last + 1)
-    edges = vins[np.searchsorted(out, levels, side="left")]
-    widths = np.diff(edges)
-    ideal = (edges[-1] - edges[0]) / (levels[-1] - levels[0])
-    line = edges[0] + ideal * (levels - levels[0])
-    inl = (edges - line) / ideal
+    levels = np.arange(first + 1, last)
+    widths = np.bincount(out - first, minlength=last - first + 1)[1:-1] * steps.mean()
+    ideal = widths.sum() / widths.size
     dnl = widths / ideal - 1
-    return {"inl": inl, "dnl": dnl, "levels": levels, "missing": int(np.sum(widths <= 0))}
+    edges = np.concatenate([[0.0], np.cumsum(widths)])
+    inl = (edges - ideal * np.arange(edges.size)) / ideal
+    return {"inl": inl, "dnl": dnl, "levels": levels, "missing": int(np.sum(widths == 0)),
+            "falling": int(np.sum(np.diff(out) < 0))}
 
 
 def transitions(params, trim_code=0, low=-1.0, high=1.0):

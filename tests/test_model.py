@@ -45,6 +45,14 @@ def test_gain_error_gives_its_seam_step_with_its_sign(error):
     assert np.all(np.sign(steps) == -np.sign(error))
 
 
+def test_linearity_counts_a_seam_that_steps_back():
+    params = replace(ideal(), sampling=ideal().sampling * 1.006)
+    vins = model.ramp(VREF, -0.2, 0.2)
+    found = model.linearity(vins, model.codes(params, vins))
+    assert found["falling"] > 0
+    assert found["dnl"].max() > 0.5
+
+
 def test_ideal_seam_is_flat():
     _, steps = model.seam_steps(ideal(), 0)
     assert np.abs(steps).max() < 0.1

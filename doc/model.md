@@ -1,0 +1,55 @@
+# Error model
+
+The error model converts DC inputs and sine records the way the converter does, cycle by cycle, with every error taken from short block runs at the corner being judged. It lives in `sound_step/model.py`. The block runs are in `sound_step/blocks.py`, and the signoff command bench `benches/model.py` runs both as the benches `model` and `model_noise`. Linearity, seam and spectra need tens of thousands of conversions, which the transistor converter cannot give in CI, so these rows are judged on the model.
+
+## How a conversion is modelled
+
+Each of the 64 integrations moves the differential output u by the charge of Cs, less what the amplifier leaves behind:
+
+    u[k] = u[k-1] + G·(vin − d·Vref) − ((Ci + Cs + Cp)·e[k] − (Ci + Cp)·e[k-1]) / Ci − s[k]
+
+G is Cs over Ci with the engaged trim units, and Cp is everything else on the summing node: the OTA's input capacitance, the wiring and the trim units parked on vcm. The summing-node error e is the OTA's input offset, with the sign of the chopper (+ for cycles 1 to 32, − for 33 to 64), plus the integral of du/A(u) over the measured gain against output level, so the gain's fall-off at large swing is in it. Because e depends on the new output, each cycle solves the equation by a few fixed-point steps. The settling error s is what remains of the step when ph2 opens. The amplifier slews at the measured rate until the step left is the slew rate times the tail time constant, and from there it settles as a second-order loop whose envelope has that time constant and whose damping comes from the loop's phase margin.
+
+After the strobe of cycle 32 the chopper swaps. The held output moves by the step that the swap run measured at that output level, and the change of the offset's sign moves charge through Cp. The quantizer decides hi and lo on u against its measured threshold, and the decision after cycle k sets d for cycle k + 1. N is the sum of the 63 decisions that are applied.
+
+In cycle 65 the SAR array tracks u through its series resistor, and the tracked residue falls short by exp(−t/τ), where τ is the residue loop's time constant plus the resistor times the array. The SAR then compares the residue against levels made by its own capacitors: after each decision the next level moves by ± C_bit·Vref / C_total, with C_total the sum of the switched bits and the dummy. The comparator's offset is added to every comparison. D = 256·N + S − 512 and dout14 are formed as in ss_control.
+
+With a seed, the model adds noise: kT/C of both Cs plates in both phases (4kT/Cs a cycle, differential), the OTA's noise a cycle, kT/C of the array at the end of tracking, and the SAR comparator's noise in every comparison. Without a seed it is noiseless, which is how INL, DNL and the seam are taken.
+
+Mismatch is drawn per sample on each side of every capacitor instance (Cs, Ci, each trim group, each SAR bit and the dummy) with the relative sigma of one unit over the square root of its unit count, which is how the kit scales an instance with `mult`. The P and N sides are averaged.
+
+## Parameters
+
+| Parameter | Block run | How it is read |
+|---|---|---|
+| Cs, Ci, trim units, SAR bits and dummy | `capacitors` | every cap_mim_m3_1 instance of ss_integrator and ss_sar as written (w, l, mult, m), in an AC run at 1 MHz with the corner's kit parameters |
+| residue series resistor | `capacitors` | xrsp of ss_sar in the same AC run |
+| unit mismatch (5 fF and 4 fF units) | `mismatch` | 200 separate units of each size in a copy of the header with MC_MM_SWITCH=1 and seed 7 |
+| OTA gain against output | `ota_gain` | the circuit of `ota_dc` with level shifts in its DC feedback, 13 output levels from −1 to +1 V, gain at 1 Hz |
+| OTA offset | `ota_gain` | input difference at 0 V output |
+| OTA input capacitance | `feedback` | the circuit of `ota_loop`, input over output at 100 kHz, less the bench's Cs and Ci |
+| loop unity-gain frequency and phase margin | `ota_loop` | the project's testbench as it stands |
+| slew rate and tail time constant | `ota_slew` | the circuit of `ota_dc` with a 0.8 V differential step through Cs: slope from 20 to 80 %, and the time from 20 mV to 2 mV left |
+| swap step | `ota_swap` | the circuit of `ota_swap`, u held near +0.86 and −0.86 V, output moved by the swap |
+| integration and tracking time | `phases` | ss_phase_gen's ph2 delay after the rising clock edge |
+| residue loop | `ota_residue` | the project's testbench as it stands |
+| quantizer threshold | `quantizer` | two ss_strongarm on the ladder's taps, strobed every 100 ns over a staircase of u in 2.5 mV steps |
+| SAR comparator offset | `sar_offset` | ss_sar_comp strobed every 250 ns over a staircase in 0.2 mV steps at 1.0 V common mode |
+| SAR comparator noise | `sar_noise` | `.noise` of the preamp from 1 kHz to 10 GHz over its gain |
+| OTA noise | `ota_noise` | the circuit of `ota_noise`, output density from 100 Hz to 1 GHz |
+
+The OTA's noise enters as the charge it leaves on Ci. When Cs opens, the summing node holds β times the output noise, and Cs + Cp carry that charge onto Ci, so each integration adds (1 − β) times the output noise to u, with the chopper's sign. The variance of that chopped sum of 64 samples is taken from the output density with the sum's own frequency response, so the flicker noise that one chop per conversion cancels is left out and what it does not cancel stays in. The figure is an estimate from `.noise`, because ngspice devices are silent in transient.
+
+A run that gives no figure, a figure that is not a number, a decision pattern that is not one clean step over a staircase, or an operating point off its target fails the bench. Nothing has a default.
+
+## Trim
+
+The trim code of each mismatch sample is found by the product procedure (`sound_step/trim.py`) on the model with the parameters of the trim condition: the corner's process at 27 °C and 1.8 V, from a second set of block runs on a copy of the header. The procedure starts at the far code −8 and reads the transition nearest +0.5 V that the model predicts. The code is then held for every figure at the corner's own temperature and supply. At tt the two conditions are the same and one set of runs serves both.
+
+## Figures
+
+The rows are taken as follows. INL and DNL come from a quarter-LSB ramp over ±1 V (65,537 conversions), noiseless, on dout14, with INL against the end-point line. Both are the worst over the 40 mismatch samples. The seam step is measured at every coarse transition (104 of them over full scale) from 8 inputs a count apart on each side, 16 counts from the transition, with the fine part's slope taken out. A sample passes when every step is within one LSB (5/3 count) after trim. SNDR is a −1 dBFS sine at 109.2 Hz (17 cycles in 4,096 conversions, one conversion every 38 µs) with noise on, on the nominal converter.
+
+## Using the model from another bench
+
+`blocks.parameters(env, folder)` runs the block runs at the bench's corner and returns the parameters and the unit counts for mismatch. `model.codes(params, vins, trim_code)` then returns the words D of DC inputs, and `model.run` also returns N, S and the residue.
