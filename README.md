@@ -13,7 +13,7 @@ Sound-step is a 14-bit extended-range analog-to-digital converter hard macro on 
 
 ## Results
 
-Every figure below comes from the CI run of commit 47bc576 (`.ci/run` on a clean clone, 8 cores, empty HOME, `signoff run` of both configurations), unless a row says otherwise. The amplifier ss_ota is its extracted layout (capacitance only) in every testbench, and the other blocks are schematics with estimated wire loads. The error model is not built yet, so no figure comes from the model. Limits are the specification's; rows marked as the project's own are checks of the design review and of the blocks.
+Every figure below comes from the CI run of commit 47bc576 (`.ci/run` on a clean clone, 8 cores, empty HOME, `signoff run` of both configurations), unless a row says otherwise. The amplifier ss_ota is its extracted layout (capacitance only) in every testbench, and the other blocks are schematics with estimated wire loads. Rows marked as the model's come from the converter's error model (error model page), from single `signoff sim` runs of the work tree at commit 4696f95. Limits are the specification's; rows marked as the project's own are checks of the design review and of the blocks.
 
 | Row | Figure | Limit | tt | slow_cold | fast_hot | Status |
 |---|---|---|---|---|---|---|
@@ -26,7 +26,12 @@ Every figure below comes from the CI run of commit 47bc576 (`.ci/run` on a clean
 | conv_gain_error | gain error from ±0.9 of full scale (%) | ±2 | 0.057 | 0.029 | 0.090 | met |
 | supply_current | VDDA current over a conversion (µA) | ≤ 100 at tt | 87.9 | | | met |
 | conv_offset_mismatch | offset at 0 V, 8 mismatch samples at tt (LSB) | ±16 | +2.7, +0.9, −0.9, +1.5, +2.1, +4.5, +0.3, +1.5 | | | met |
-| model_agreement, trim_seam, model_inl, model_dnl, model_seam, model_noise | | | | | | open: the model and the trim procedure are not built |
+| model_agreement, trim_seam | | | | | | open: convert does not run the model yet, and no trim figure is recorded here |
+| model_inl (model) | INL after trim, worst of 40 mismatch samples (LSB) | ≤ 2 | 0.50 | 0.74 | 0.61 | met |
+| model_dnl (model) | DNL after trim, worst of 40 mismatch samples (LSB) | ≥ −0.9 | −0.75 | **−1.00** | **−1.00** | open: the trim settles one code off in some samples |
+| model_seam (model) | samples of 40 with every seam step within 1 LSB after trim | ≥ 38 | 40 | 40 | 40 | met |
+| model_noise (model) | input-referred noise at 85 °C, estimated from .noise (µVrms) | ≤ 60 | **64.2** | 56.8 | **73.7** | open: the OTA's sampled noise |
+| model_sndr (model, stretch) | −1 dBFS, 109 Hz sine (dB) | ≥ 78 | 79.2 | 80.5 | 77.6 | printed |
 | logic_checked, logic_failures, logic_reset | RTL conversions checked, failures, unknown bits after reset | ≥ 1000, 0, 0 | 1241, 0, 0 | | | met |
 | flow_violations, flow_setup_slack, flow_hold_slack | | | | | | open: the flow is not set up |
 | convert_decisions (own) | wrong comparator decisions, latched and registered, ±0.9 of full scale | 0 | **3** | 0 | 0 | failed in this run; see below |

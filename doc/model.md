@@ -20,23 +20,23 @@ Mismatch is drawn per sample on each side of every capacitor instance (Cs, Ci, e
 
 ## Parameters
 
-| Parameter | Block run | How it is read |
-|---|---|---|
-| Cs, Ci, trim units, SAR bits and dummy | `capacitors` | every cap_mim_m3_1 instance of ss_integrator and ss_sar as written (w, l, mult, m), in an AC run at 1 MHz with the corner's kit parameters |
-| residue series resistor | `capacitors` | xrsp of ss_sar in the same AC run |
-| unit mismatch (5 fF and 4 fF units) | `mismatch` | 200 separate units of each size in a copy of the header with MC_MM_SWITCH=1 and seed 7 |
-| OTA gain against output | `ota_gain` | the circuit of `ota_dc` with level shifts in its DC feedback, 13 output levels from −1 to +1 V, gain at 1 Hz |
-| OTA offset | `ota_gain` | input difference at 0 V output |
-| OTA input capacitance | `feedback` | the circuit of `ota_loop`, input over output at 100 kHz, less the bench's Cs and Ci |
-| loop unity-gain frequency and phase margin | `ota_loop` | the project's testbench as it stands |
-| slew rate and tail time constant | `ota_slew` | the circuit of `ota_dc` with a 0.8 V differential step through Cs: slope from 20 to 80 %, and the time from 20 mV to 2 mV left |
-| swap step | `ota_swap` | the circuit of `ota_swap`, u held near +0.86 and −0.86 V, output moved by the swap |
-| integration and tracking time | `phases` | ss_phase_gen's ph2 delay after the rising clock edge |
-| residue loop | `ota_residue` | the project's testbench as it stands |
-| quantizer threshold | `quantizer` | two ss_strongarm on the ladder's taps, strobed every 100 ns over a staircase of u in 2.5 mV steps |
-| SAR comparator offset | `sar_offset` | ss_sar_comp strobed every 250 ns over a staircase in 0.2 mV steps at 1.0 V common mode |
-| SAR comparator noise | `sar_noise` | `.noise` of the preamp from 1 kHz to 10 GHz over its gain |
-| OTA noise | `ota_noise` | the circuit of `ota_noise`, output density from 100 Hz to 1 GHz |
+| Parameter | Block run | How it is read | tt |
+|---|---|---|---|
+| Cs, Ci, trim units, SAR bits and dummy | `capacitors` | every cap_mim_m3_1 instance of ss_integrator and ss_sar as written (w, l, mult, m), in an AC run at 1 MHz with the corner's kit parameters | Cs 0.999 pF, Ci 1.957 pF + 75 fF of trim |
+| residue series resistor | `capacitors` | xrsp of ss_sar in the same AC run | 10.07 kΩ |
+| unit mismatch (5 fF and 4 fF units) | `mismatch` | 200 separate units of each size in a copy of the header with MC_MM_SWITCH=1 and seed 7 | 0.332 %, 0.339 % |
+| OTA gain against output | `ota_gain` | the circuit of `ota_dc` with level shifts in its DC feedback, 13 output levels from −1 to +1 V, gain at 1 Hz | 114.5 dB at 0 V, 112.6 dB at ±1 V |
+| OTA offset | `ota_gain` | input difference at 0 V output | below 1 nV |
+| OTA input capacitance | `feedback` | the circuit of `ota_loop`, input over output at 100 kHz, less the bench's Cs and Ci | 1.63 pF |
+| loop unity-gain frequency and phase margin | `ota_loop` | the project's testbench as it stands | 6.84 MHz, 63.3° |
+| slew rate and tail time constant | `ota_slew` | the circuit of `ota_dc` with a 0.8 V differential step through Cs: slope from 20 to 80 %, and the time from 20 mV to 2 mV left | 7.5 V/µs, 12.3 ns |
+| swap step | `ota_swap` | the circuit of `ota_swap`, u held near +0.86 and −0.86 V, output moved by the swap | +136 µV, −186 µV |
+| integration and tracking time | `phases` | ss_phase_gen's ph2 delay after the rising clock edge | 242 ns, 484 ns |
+| residue loop | `ota_residue` | the project's testbench as it stands | 7.89 MHz |
+| quantizer threshold | `quantizer` | two ss_strongarm on the ladder's taps, strobed every 100 ns over a staircase of u in 2.5 mV steps | 363.75 mV |
+| SAR comparator offset | `sar_offset` | ss_sar_comp strobed every 250 ns over a staircase in 0.2 mV steps at 1.0 V common mode | +0.1 mV |
+| SAR comparator noise | `sar_noise` | `.noise` of the preamp from 1 kHz to 10 GHz over its gain | 143 µVrms |
+| OTA noise | `ota_noise` | the circuit of `ota_noise`, output density from 100 Hz to 1 GHz | 76 nV/√Hz white at the output |
 
 The OTA's noise enters as the charge it leaves on Ci. When Cs opens, the summing node holds β times the output noise, and Cs + Cp carry that charge onto Ci, so each integration adds (1 − β) times the output noise to u, with the chopper's sign. The variance of that chopped sum of 64 samples is taken from the output density with the sum's own frequency response, so the flicker noise that one chop per conversion cancels is left out and what it does not cancel stays in. The figure is an estimate from `.noise`, because ngspice devices are silent in transient.
 
@@ -49,6 +49,25 @@ The trim code of each mismatch sample is found by the product procedure (`sound_
 ## Figures
 
 The rows are taken as follows. INL and DNL come from a quarter-LSB ramp over ±1 V (65,537 conversions), noiseless, on dout14, with INL against the end-point line. Both are the worst over the 40 mismatch samples. The seam step is measured at every coarse transition (104 of them over full scale) from 8 inputs a count apart on each side, 16 counts from the transition, with the fine part's slope taken out. A sample passes when every step is within one LSB (5/3 count) after trim. SNDR is a −1 dBFS sine at 109.2 Hz (17 cycles in 4,096 conversions, one conversion every 38 µs) with noise on, on the nominal converter.
+
+The figures below are from the model, with the extracted ss_ota and the other blocks as schematics in the block runs. They were made by `signoff sim signoff/sound_step.toml model --corner CORNER` and `... model_noise --corner CORNER` in the work tree of branch `model` at commit 4696f95 (runs `model-tt-2`, `model-slow_cold-3`, `model-fast_hot-3` and `model-noise-CORNER` under /work/runs). The noise is taken at 85 °C at every corner.
+
+| Row | Limit | tt | slow_cold | fast_hot |
+|---|---|---|---|---|
+| model_inl (LSB) | ≤ 2 | 0.50 | 0.74 | 0.61 |
+| model_dnl (LSB) | ≥ −0.9 | −0.75 | **−1.00** | **−1.00** |
+| model_seam (samples of 40) | ≥ 38 | 40 | 40 | 40 |
+| model_seam_untrimmed (LSB, stretch) | ≤ 1 | 0.26 | 0.60 | 0.17 |
+| largest seam step after trim (LSB) | | 0.26 | 0.51 | 0.51 |
+| model_sndr (dB, stretch) | ≥ 78 | 79.2 | 80.5 | **77.6** |
+| model_noise at 85 °C (µVrms) | ≤ 60 | **64.2** | 56.8 | **73.7** |
+| trim code of the nominal converter | | 0 | −1 | 0 |
+
+DNL misses at slow_cold and fast_hot where the trim procedure settles one code from the best (design note on the trimmed seam and DNL). The noise misses at tt and fast_hot, where the OTA's sampled noise dominates (design note on the input-referred noise).
+
+## Speed and run time
+
+The model converts 79,000 to 92,000 inputs a second on one thread (the 65,537-point ramp in under a second), after a few seconds of numba compilation. A whole `model` bench took 226 s of ngspice CPU for the block runs at tt, where one set of runs serves both conditions, and 520 to 530 s at slow_cold and fast_hot, where the trim condition needs a second set. The two swap transients take most of each set. The model itself adds about 70 s, mostly the 40 samples' ramps and seam scans. `model_noise` runs only the capacitors, the feedback factor, the OTA noise and the SAR comparator, in about 15 s.
 
 ## Using the model from another bench
 
