@@ -18,7 +18,6 @@ TRIM_CONDITION = {"temp": 27.0, "vdd": 1.8}
 MISMATCH_SEED = 7
 MISMATCH_UNITS = 200
 GAIN_OUTPUTS = (-1.0, -0.86, -0.7, -0.5, -0.3, -0.1, 0.0, 0.1, 0.3, 0.5, 0.7, 0.86, 1.0)
-SWAP_OUTPUTS = (0.86, 0.0, -0.86)
 QUANTIZER_LEVELS = np.round(np.arange(0.320, 0.4001, 0.0025), 6)
 SAR_LEVELS = np.round(np.arange(-1.2e-3, 1.2001e-3, 0.2e-3), 7)
 SAR_COMMON_MODE = 1.0
