@@ -12,7 +12,7 @@ A dout14 code is one or two counts of D wide (0.6 or 1.2 LSB). A seam step of +0
 | 0 | +0.71 to +0.86 | −0.14 to +0.14 |
 | +1 | +1.29 to +1.43 | +0.57 to +0.71 |
 
-At slow_cold the residue falls 0.30 % short of u at the end of the tracking cycle (residue loop of 6.2 MHz plus 10.8 kΩ into the 5.1 pF array, 81 ns against 475 ns), which is the +0.76 count at code 0, and code −1 takes it out. The procedure chose code 0 in 2 of the 40 samples at slow_cold and code +1 in 11 of the 40 at fast_hot, each one code from the best, and those samples carry the +0.71 to +0.86 count steps. The procedure reads a step in grains of 0.4 count and moves only beyond 0.52 count, so a reading off by half a count settles one code away. The untrimmed seam at fast_hot is at most 0.17 LSB (0.29 count), so code 0 alone would have kept those samples away from a closed code.
+At slow_cold the residue falls 0.30 % short of u at the end of the tracking cycle (residue loop of 6.2 MHz plus 10.8 kΩ into the 5.1 pF array, 81 ns against 475 ns), which is the +0.76 count at code 0, and code −1 takes it out. The procedure chose code 0 in 2 of the 40 samples at slow_cold and code +1 in 11 of the 40 at fast_hot, each one code from the best, and those samples carry the +0.71 to +0.86 count steps. The procedure reads a step in grains of 0.4 count and moves only beyond 0.52 count, so a reading off by half a count settles one code away. The untrimmed seam at fast_hot is at most 0.17 LSB (0.29 count). Converting the same 40 samples at code 0, from the parameters that run wrote and its printed unit mismatch, gives a worst DNL of −0.5 LSB, so the converter itself meets the row there once each sample has its best code.
 
 ## Fix
 
