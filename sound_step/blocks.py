@@ -702,12 +702,19 @@ def assemble(vref, temperature, caps, gain, loop, residue, slew, noise, swap, ti
 def ota_cycle_noise(params, noise):
     """Charge noise that the OTA leaves on Ci in one integration, as volts on u.
 
-    When Cs opens, the summing node holds beta times the output noise, and (Cs + Cp) carries that
-    charge onto Ci, which is (1 - beta) times the output noise on u. onoise of ota_noise is the
-    output noise of every device whatever its reference source, and the chop's sign applies to it.
+    When Cs opens, the summing node holds beta times the output noise, and only Cs carries that
+    charge away. Cp and the idle trim units stay on the summing node, so their share comes back
+    in the next integration and does not add up over the cycles. Each integration therefore adds
+    (Cs / Ci) beta times the output noise to u. onoise of ota_noise is the output noise of every
+    device whatever its reference source, and the chop's sign applies to it.
     """
     sampled = model.sampled_noise(noise["frequencies"], noise["density"], PERIOD)
-    return sampled * (1 - params.feedback_factor(0)), sampled
+    return sampled * island_share(params), sampled
+
+
+def island_share(params):
+    """Part of the sampled output noise that stays on Ci after one integration: (Cs / Ci) beta."""
+    return params.interstage_gain(0) * params.feedback_factor(0)
 
 
 def record(params, path):

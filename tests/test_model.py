@@ -208,3 +208,36 @@ def test_mismatch_draw_is_fixed_by_its_seed_and_scaled_by_units():
     lsb = np.std([sample.sar_bits[-1] for sample in samples]) / params.sar_bits[-1]
     assert msb == pytest.approx(0.003 / math.sqrt(2 * 512), rel=0.15)
     assert lsb == pytest.approx(0.003 / math.sqrt(2 * 2), rel=0.15)
+
+
+def integrate_with_summing_noise(cs, ci, cp, noise, rng, cycles=64, runs=4000):
+    """Output of an ideal-OTA integrator at zero input whose OTA noise sits on the summing node.
+
+    The OTA forces the summing node to its noise sample in both phases. In each integration Cs, which
+    sampled 0 V, joins the node, and the output follows from the charge on the node; Cs then leaves
+    with the charge of the summing node's voltage. Returns the output's spread after the last cycle.
+    """
+    charge = np.zeros(runs)
+    for _ in range(cycles):
+        summing = noise * rng.standard_normal(runs)
+        output = summing - (charge - (cp + cs) * summing) / ci
+        charge = ci * (summing - output) + cp * summing
+    summing = noise * rng.standard_normal(runs)
+    output = summing - (charge - cp * summing) / ci
+    return np.std(output)
+
+
+@pytest.mark.parametrize("cp", [0.0, 1.6e-12])
+def test_ota_noise_left_on_ci_follows_cs_not_cp(cp):
+    cs, ci, noise = 1.0e-12, 2.0e-12, 100e-6
+    rng = np.random.default_rng(17)
+    seen = integrate_with_summing_noise(cs, ci, cp, noise, rng)
+    last = (ci + cp) / ci * noise
+    accumulated = math.sqrt(seen**2 - last**2)
+    expected = math.sqrt(64) * (cs / ci) * noise
+    assert accumulated == pytest.approx(expected, rel=0.08)
+
+    # the model's share of the sampled output noise, whose in-band level is noise / beta
+    params = replace(ideal(), sampling=cs, integration=ci - 8 * ideal().trim_units[-1], summing_parasitic=cp)
+    beta = params.feedback_factor(0)
+    assert math.sqrt(64) * blocks.island_share(params) * noise / beta == pytest.approx(expected, rel=0.03)

@@ -38,7 +38,7 @@ Mismatch is drawn per sample on each side of every capacitor instance (Cs, Ci, e
 | SAR comparator noise | `sar_noise` | `.noise` of the preamp from 1 kHz to 10 GHz over its gain | 143 µVrms |
 | OTA noise | `ota_noise` | the circuit of `ota_noise`, output density from 100 Hz to 1 GHz | 76 nV/√Hz white at the output |
 
-The OTA's noise enters as the charge it leaves on Ci. When Cs opens, the summing node holds β times the output noise, and Cs + Cp carry that charge onto Ci, so each integration adds (1 − β) times the output noise to u, with the chopper's sign. The variance of that chopped sum of 64 samples is taken from the output density with the sum's own frequency response, so the flicker noise that one chop per conversion cancels is left out and what it does not cancel stays in. The figure is an estimate from `.noise`, because ngspice devices are silent in transient.
+The OTA's noise enters as the charge it leaves on Ci. When Cs opens, the summing node holds β times the output noise, and Cs carries that charge away. The OTA's input capacitance and the idle trim units stay on the summing node, so their share returns in the next integration, and each integration adds (Cs/Ci)·β times the output noise to u, with the chopper's sign (design note on the input-referred noise). The variance of that chopped sum of 64 samples is taken from the output density with the sum's own frequency response, so the flicker noise that one chop per conversion cancels is left out and what it does not cancel stays in. The figure is an estimate from `.noise`, because ngspice devices are silent in transient.
 
 A run that gives no figure, a figure that is not a number, a decision pattern that is not one clean step over a staircase, or an operating point off its target fails the bench. Nothing has a default.
 
@@ -60,10 +60,10 @@ The figures below are from the model, with the extracted ss_ota and the other bl
 | model_seam_untrimmed (LSB, stretch) | ≤ 1 | 0.26 | 0.60 | 0.17 |
 | largest seam step after trim (LSB) | | 0.26 | 0.51 | 0.51 |
 | model_sndr (dB, stretch) | ≥ 78 | 79.2 | 80.5 | **77.6** |
-| model_noise at 85 °C (µVrms) | ≤ 60 | **64.2** | 56.8 | **73.7** |
+| model_noise at 85 °C (µVrms) | ≤ 60 | 29.6 | 28.6 | 30.8 |
 | trim code of the nominal converter | | 0 | −1 | 0 |
 
-DNL misses at slow_cold and fast_hot where the trim procedure settles one code from the best (design note on the trimmed seam and DNL). The noise misses at tt and fast_hot, where the OTA's sampled noise dominates (design note on the input-referred noise).
+DNL misses at slow_cold and fast_hot where the trim procedure settles one code from the best (design note on the trimmed seam and DNL). The noise row is met. It is from a later run (`model_noise` at each corner, work tree of the commit that added `blocks.island_share`), after the first estimate, 64.2, 56.8 and 73.7 µVrms, was found to count the OTA's input capacitance as carrying noise charge away (design note on the input-referred noise).
 
 ## Speed and run time
 
