@@ -2,6 +2,7 @@
 """Transistor conversions of the whole converter, run as a signoff command bench."""
 
 import argparse
+import concurrent.futures
 import os
 import re
 import subprocess
@@ -12,7 +13,7 @@ from pathlib import Path
 ROOT = Path(__file__).resolve().parent.parent
 sys.path.insert(0, str(ROOT))
 
-from sound_step import decisions, measure  # noqa: E402
+from sound_step import blocks, decisions, measure, model  # noqa: E402
 
 LEVELS = ["ss_integrator", "ss_quantizer", "ss_sar", "ss_analog", "ss_digital", "sound_step"]
 PERIOD = 500e-9
@@ -557,7 +558,7 @@ def summary(results, overhead, started):
     print(f"start_drift_mv = {max((item['start']['drift'] for item in results), key=abs):.3f}")
 
 
-def convert(env, folder, vins, tag, cold=False, settings=FAST):
+def convert(env, folder, vins, tag, cold=False, settings=FAST, trim=0):
     """Run one conversion for each input side by side, one ngspice thread each."""
     started = time.time()
     delays, swap = prepare(env, folder)
@@ -566,11 +567,64 @@ def convert(env, folder, vins, tag, cold=False, settings=FAST):
         start = COLD_START
     else:
         start = WARM_START
-        overhead, nodes = idle_seed(env, folder, delays)
+        overhead, nodes = idle_seed(env, folder, delays, trim)
         print(f"# idle run seeded {nodes} nodes in {overhead:.0f} s of CPU")
-    results = batch(env, folder, vins, tag, delays, swap, start, not cold, settings)
+    results = batch(env, folder, vins, tag, delays, swap, start, not cold, settings, trim)
     summary(results, overhead, started)
     return results
+
+
+def at_trim_condition(env):
+    return (float(os.environ.get("SIGNOFF_TEMP", "nan")) == blocks.TRIM_CONDITION["temp"]
+            and float(env["vdd"]) == blocks.TRIM_CONDITION["vdd"])
+
+
+def model_runs(env, folder):
+    """The model's block runs, each set in its own folder, failing the bench on any missing figure."""
+    try:
+        return blocks.parameters(env, folder / "model", "corner")[0]
+    except blocks.BlockError as error:
+        raise SystemExit(f"convert: model block runs: {error}") from None
+
+
+def full_scale(env, folder, vref):
+    """Both conversions at the trim code that the model finds at 27 C and 1.8 V, and the model's codes beside them."""
+    started = time.process_time()
+    with concurrent.futures.ThreadPoolExecutor(max_workers=1) as pool:
+        if at_trim_condition(env):
+            corner = model_runs(env, folder)
+            trimmed_at, pending = corner, None
+        else:
+            try:
+                trimmed_at = blocks.parameters(env, folder / "model", "trim")[0]
+            except blocks.BlockError as error:
+                raise SystemExit(f"convert: model block runs at the trim condition: {error}") from None
+            # The corner's own block runs go beside the conversions, a third ngspice process.
+            pending = pool.submit(model_runs, env, folder)
+        try:
+            found = model.find_trim(trimmed_at)
+        except Exception as error:
+            raise SystemExit(f"convert: the trim procedure failed on the model: {error}") from None
+        print(f"# trim code {found.code:+d} from the model at 27 C and 1.8 V (far code {found.far_code:+d} read "
+              f"{found.far_step:+.2f} counts, {found.step:+.2f} at the code)")
+        results = convert(env, folder, [0.9, -0.9], "fs", trim=found.code)
+        corner = pending.result() if pending else corner
+    predicted = [int(word) for word in model.codes(corner, [item["vin"] for item in results], found.code)]
+    for item, word in zip(results, predicted):
+        print(f"# model at {item['vin']:+.4f} V: {word}, transistors {item['code']}, {item['code'] - word:+d} counts")
+    print(f"# model block runs and procedure took {time.process_time() - started:.0f} s of this process's CPU; "
+          f"the block runs' ngspice CPU is in their folders under model/")
+    offset, gain_error = measure.offset_and_gain([(item["vin"], item["code"]) for item in results], vref)
+    count = vref / 2**14 / measure.LSB_V
+    print(f"trim_code = {found.code}")
+    print(f"offset_lsb = {offset:.3f}")
+    print(f"gain_error_pct = {gain_error:.4f}")
+    print(f"ivdda_ua = {max(item['current'] for item in results) * 1e6:.2f}")
+    print(f"code_pos = {results[0]['code']}")
+    print(f"code_neg = {results[1]['code']}")
+    print(f"model_code_pos = {predicted[0]}")
+    print(f"model_code_neg = {predicted[1]}")
+    print(f"agreement_lsb = {max(abs(item['code'] - word) for item, word in zip(results, predicted)) * count:.3f}")
 
 
 def window(env, folder):
@@ -632,14 +686,13 @@ def main():
         print(f"offset_lsb = {measure.offset_of_zero(result['code'], vref):.3f}")
         print(f"code = {result['code']}")
         return
-    results = convert(env, folder, [0.9, -0.9], "fs", args.cold)
-    offset, gain_error = measure.offset_and_gain([(item["vin"], item["code"]) for item in results], vref)
-    print(f"offset_lsb = {offset:.3f}")
-    print(f"gain_error_pct = {gain_error:.4f}")
-    print(f"ivdda_ua = {max(item['current'] for item in results) * 1e6:.2f}")
-    print(f"code_pos = {results[0]['code']}")
-    print(f"code_neg = {results[1]['code']}")
-
+    if args.cold:
+        results = convert(env, folder, [0.9, -0.9], "fs", args.cold)
+        offset, gain_error = measure.offset_and_gain([(item["vin"], item["code"]) for item in results], vref)
+        print(f"offset_lsb = {offset:.3f}")
+        print(f"gain_error_pct = {gain_error:.4f}")
+        return
+    full_scale(env, folder, vref)
 
 if __name__ == "__main__":
     main()

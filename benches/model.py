@@ -17,24 +17,12 @@ SAMPLES = range(1, 41)
 SINE_PERIOD = 38e-6
 SINE_LENGTH = 4096
 SINE_SEED = 11
-MID_SCALE = 0.5
-
-
-def converter(params):
-    """The trim procedure's view of the model: a batch of DC inputs in, output words out."""
-    def convert(inputs, code):
-        return [int(word) for word in model.codes(params, inputs, code)]
-    return convert
 
 
 def trim_code(params):
-    """Trim code from the product procedure at the transition nearest mid-scale, as the model predicts it."""
-    places = model.transitions(params, 0)
-    if places.size == 0:
-        raise SystemExit("model: no coarse transition found")
-    place = float(places[np.argmin(np.abs(places - MID_SCALE))])
+    """Trim code from the product procedure at the transition that the tester uses."""
     try:
-        return trim.find_code(converter(params), place, vref=params.vref), place
+        return model.find_trim(params), trim.nominal_transition(params.vref)
     except trim.TrimError as error:
         raise SystemExit(f"model: the trim procedure failed: {error}") from None
 

@@ -10,26 +10,7 @@ sys.path.insert(0, str(ROOT))
 sys.path.insert(0, str(ROOT / "benches"))
 
 import convert as bench  # noqa: E402
-from sound_step import digital, measure, trim  # noqa: E402
-
-
-def coarse(vin, vref):
-    found = digital.ideal_decisions(vin, vref)
-    return digital.coarse_count(found.hi, found.lo)
-
-
-def nominal_transition(vref):
-    """Input where the ideal loop's coarse count first steps from 0 to 1."""
-    low, high = 0.0, 0.1 * vref
-    if coarse(low, vref) != 0 or coarse(high, vref) < 1:
-        raise SystemExit("trim: the ideal loop has no transition from 0 to 1 below 0.1 of vref")
-    for _ in range(50):
-        middle = (low + high) / 2
-        if coarse(middle, vref) >= 1:
-            high = middle
-        else:
-            low = middle
-    return high
+from sound_step import measure, trim  # noqa: E402
 
 
 def label(code):
@@ -52,7 +33,10 @@ def main():
     folder = Path(env["dir"])
     vref = float(env["vref"])
     started = time.time()
-    transition = nominal_transition(vref)
+    try:
+        transition = trim.nominal_transition(vref)
+    except trim.TrimError as error:
+        raise SystemExit(f"trim: {error}") from None
     print(f"# nominal transition from coarse count 0 to 1 at {transition * 1e3:.4f} mV")
     delays, swap = bench.prepare(env, folder)
     results = []

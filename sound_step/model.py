@@ -6,7 +6,7 @@ from dataclasses import dataclass, field, replace
 import numpy as np
 from numba import njit
 
-from sound_step import digital
+from sound_step import digital, trim
 
 BOLTZMANN = 1.380649e-23
 CELSIUS = 273.15
@@ -479,3 +479,15 @@ def sine_record(params, trim_code, seed, amplitude_dbfs=-1.0, frequency=100.0, l
     signal = spectrum[cycles]
     rest = spectrum.sum() - signal
     return {"sndr_db": 10 * math.log10(signal / rest), "tone_hz": tone, "cycles": cycles}
+
+
+def converter(params):
+    """The trim procedure's view of the model: a batch of DC inputs in, output words out."""
+    def convert(inputs, code):
+        return [int(word) for word in codes(params, inputs, code)]
+    return convert
+
+
+def find_trim(params):
+    """The product trim procedure run on the model, at the transition that the tester uses."""
+    return trim.find_code(converter(params), trim.nominal_transition(params.vref), vref=params.vref)

@@ -23,8 +23,9 @@ BRACKET_COUNTS = 48
 OFFSETS = (0.0, 0.25, 0.5, 0.75)
 
 # A point is read to a quarter count, and the slope correction scales the difference of two points
-# by 256 / (256 - 96), so a step reads in grains of 0.4 counts. A code is moved only when the step
-# is beyond half a code by more than half a grain, to avoid chasing the grain.
+# by 256 / (256 - 96), so a step reads in grains of 0.4 counts. A code whose step reads within half a
+# code less half a grain of zero is the best one. Otherwise the next code toward zero is read too and
+# the smaller step kept, because a grain's error near half a code could leave one code from the best.
 GRAIN = digital.COARSE_WEIGHT / (digital.COARSE_WEIGHT - 2 * BRACKET_COUNTS) / len(OFFSETS)
 MOVES = 2
 
@@ -48,6 +49,24 @@ class Result:
     step: float
     conversions: int
     steps: dict = field(default_factory=dict)
+
+
+def nominal_transition(vref):
+    """Input where the ideal loop's coarse count first steps from 0 to 1, the transition that the tester uses."""
+    def coarse(vin):
+        found = digital.ideal_decisions(vin, vref)
+        return digital.coarse_count(found.hi, found.lo)
+
+    low, high = 0.0, 0.1 * vref
+    if coarse(low) != 0 or coarse(high) < 1:
+        raise TrimError("the ideal loop has no transition from 0 to 1 below 0.1 of vref")
+    for _ in range(50):
+        middle = (low + high) / 2
+        if coarse(middle) >= 1:
+            high = middle
+        else:
+            low = middle
+    return high
 
 
 def points(transition_volts, vref):
@@ -140,17 +159,17 @@ def find_code(convert, transition_volts, *, vref, sensitivity=SENSITIVITY, codes
             raise TrimError(f"the seam step moved {seen:+.3f} counts a code from code {far} to code {code}, "
                             f"against {sensitivity:+.3f} by design; the points may not straddle the transition")
 
-    # Bounded moves
-    current, direction = code, 0
+    # Toward zero until the step changes sign or is clearly the smallest
+    current = code
     for _ in range(MOVES):
-        if abs(steps[current]) <= abs(sensitivity) / 2 + GRAIN / 2:
+        if abs(steps[current]) <= abs(sensitivity) / 2 - GRAIN / 2:
             break
-        toward = -1 if steps[current] * sensitivity > 0 else 1
-        following = current + toward
-        if (direction and toward != direction) or following not in codes or following in steps:
+        following = current + (-1 if steps[current] * sensitivity > 0 else 1)
+        if following not in codes or following in steps:
             break
-        direction = toward
         measure(following)
+        if steps[following] * steps[current] <= 0:
+            break
         current = following
 
     chosen = min(steps, key=lambda candidate: (abs(steps[candidate]), abs(candidate - code)))

@@ -141,3 +141,14 @@ def test_points_straddle_the_transition_with_sub_count_offsets():
 def test_bad_reference_raises(vref):
     with pytest.raises(trim.TrimError, match="vref"):
         trim.measure_step(converter(0.0), TRANSITION, 0, vref=vref)
+
+
+def test_chosen_code_is_never_far_from_the_best():
+    # A trim unit 10 % larger than designed puts the first pick a code off in part of the range.
+    excess = []
+    for error in [index * 0.0005 for index in range(-30, 31)]:
+        for offset in (0.0, 0.3, 0.55):
+            result = trim.find_code(converter(error, offset=offset, unit=1.1), TRANSITION, vref=VREF)
+            best = min(abs(seam(error, code, 1.1)) for code in trim.CODES)
+            excess.append(abs(seam(error, result.code, 1.1)) - best)
+    assert max(excess) < 0.4

@@ -3,15 +3,18 @@ from pathlib import Path
 
 import pytest
 
+from sound_step import digital, trim
+
 SPEC = importlib.util.spec_from_file_location("trim_bench", Path(__file__).resolve().parent.parent / "benches/trim.py")
 bench = importlib.util.module_from_spec(SPEC)
 SPEC.loader.exec_module(bench)
 
 
 def test_transition_beside_zero():
-    assert bench.nominal_transition(1.2) == pytest.approx(0.36 / 31.5, abs=1e-9)
-    assert bench.coarse(0.0114, 1.2) == 0
-    assert bench.coarse(0.0115, 1.2) == 1
+    assert trim.nominal_transition(1.2) == pytest.approx(0.36 / 31.5, abs=1e-9)
+    for vin, count in ((0.0114, 0), (0.0115, 1)):
+        found = digital.ideal_decisions(vin, 1.2)
+        assert digital.coarse_count(found.hi, found.lo) == count
 
 
 def results(counts):
