@@ -105,12 +105,14 @@ def main():
     nominal, place = trim_code(trimmed_at)
     words = model.codes(corner, vins, nominal.code)
     found = model.linearity(vins, words)
+    curves = {"nominal_levels": found["levels"], "nominal_inl": found["inl"], "nominal_dnl": found["dnl"]}
     print(f"# nominal: trim code {nominal.code} (far code {nominal.far_code} read {nominal.far_step:+.2f} counts, "
           f"{nominal.step:+.2f} at the code) at the transition at {place:+.5f} V; "
           f"INL {np.abs(found['inl']).max():.3f} LSB, DNL {found['dnl'].min():+.3f} to {found['dnl'].max():+.3f} LSB")
 
     # mismatch samples
     worst_inl, worst_dnl, passing, untrimmed, trimmed, codes, falling = 0.0, 0.0, 0, 0.0, 0.0, [], 0
+    steps_before, steps_after = [], []
     for seed in SAMPLES:
         at_corner = model.draw(corner, mismatch, details["units"], seed)
         at_trim = model.draw(trimmed_at, mismatch, details["units"], seed)
@@ -118,8 +120,12 @@ def main():
         codes.append(result.code)
         _, before = model.seam_steps(at_corner, 0)
         _, after = model.seam_steps(at_corner, result.code)
+        steps_before.append(before)
+        steps_after.append(after)
         found = model.linearity(vins, model.codes(at_corner, vins, result.code))
         worst_inl = max(worst_inl, float(np.abs(found["inl"]).max()))
+        if found["dnl"].min() < worst_dnl or "worst_dnl" not in curves:
+            curves.update(worst_levels=found["levels"], worst_inl=found["inl"], worst_dnl=found["dnl"], worst_seed=seed)
         worst_dnl = min(worst_dnl, float(found["dnl"].min()))
         falling = max(falling, found["falling"])
         untrimmed = max(untrimmed, float(np.abs(before).max()) / model.LSB_COUNTS)
@@ -129,6 +135,12 @@ def main():
     print(f"# the ramp's dout14 steps back at most {falling} times in one sample")
     print(f"# seam steps over {len(model.transitions(corner, nominal.code))} transitions a sample, "
           f"largest {trimmed:.3f} LSB after trim and {untrimmed:.3f} LSB at code 0")
+
+    # curves for the datasheet's plots, kept in the run folder only
+    width = max(len(item) for item in steps_before + steps_after)
+    padded = [np.pad(np.asarray(item, float), (0, width - len(item)), constant_values=np.nan) for item in steps_before + steps_after]
+    np.savez_compressed(Path(env["dir"]) / "model_curves.npz", codes=np.array(codes),
+                        before=np.array(padded[:len(SAMPLES)]), after=np.array(padded[len(SAMPLES):]), **curves)
 
     # sine
     sine = model.sine_record(corner, nominal.code, SINE_SEED, length=SINE_LENGTH, period=SINE_PERIOD)
