@@ -76,7 +76,7 @@ results in the README.
      - major
      - Each trim point is the mean over four sub-count input offsets, and the run starts from the
        far code.
-     - Not yet: waits for the trim procedure.
+     - ``trim`` at tt (row ``trim_seam``); the procedure is in the trim document.
    * - R10
      - CI needs about 30 transistor conversions, which do not fit 30 minutes at 8 minutes each.
      - major

@@ -26,7 +26,9 @@ Every figure below comes from the CI run of commit 47bc576 (`.ci/run` on a clean
 | conv_gain_error | gain error from ±0.9 of full scale (%) | ±2 | 0.057 | 0.029 | 0.090 | met |
 | supply_current | VDDA current over a conversion (µA) | ≤ 100 at tt | 87.9 | | | met |
 | conv_offset_mismatch | offset at 0 V, 8 mismatch samples at tt (LSB) | ±16 | +2.7, +0.9, −0.9, +1.5, +2.1, +4.5, +0.3, +1.5 | | | met |
-| model_agreement, trim_seam, model_inl, model_dnl, model_seam, model_noise | | | | | | open: the model and the trim procedure are not built |
+| trim_seam | seam step after the trim procedure, one mid-scale transition (LSB) | ≤ 1 | 0.000 (code 0) | | | met in a single run (`signoff sim` of the work tree of commit 23fd77c, tt), not yet in CI |
+| trim_decisions (own) | wrong comparator decisions, latched and registered, over the 24 conversions of the trim | 0 | 0 | | | met in the same single run |
+| model_agreement, model_inl, model_dnl, model_seam, model_noise | | | | | | open: the model is not built |
 | logic_checked, logic_failures, logic_reset | RTL conversions checked, failures, unknown bits after reset | ≥ 1000, 0, 0 | 1241, 0, 0 | | | met |
 | flow_violations, flow_setup_slack, flow_hold_slack | | | | | | open: the flow is not set up |
 | convert_decisions (own) | wrong comparator decisions, latched and registered, ±0.9 of full scale | 0 | **3** | 0 | 0 | failed in this run; see below |
@@ -53,7 +55,7 @@ The converter configuration ended in SIGNOFF FAIL in that run, on two rows. The 
 
 The drawn OTA's own configuration (`signoff/ss_ota.toml`, kind analog) ended in SIGNOFF PASS in the same run: DRC clean in KLayout's deck and Magic's full rules, LVS matched, ota_pm 63.3°, 65.1° and 62.3° on the extracted netlist, and its three planted faults caught. The cell is 445.7 × 98.1 µm (43,862 µm², `ss_ota.area_um2`), and it is pictured in `doc/plots/ss_ota_layout.png` (made by `doc/plots/ss_ota_layout_plot.py` from the GDS that `make layout` draws). Its output stage runs at 16 µA, and its CMFB replica takes its current through a sensed path of its own (design notes on the ringing after the strobe and the swap, and on the CMFB replica).
 
-The transistor conversions at ±0.9 of full scale read 12296 and −12308 at tt, 12292 and −12291 at slow_cold and 12304 and −12294 at fast_hot, against an ideal ±12288, all at trim code 0000. The untrimmed seam, the trimmed figures and the model's agreement wait for the trim procedure and the model. Figures at four crossed corners are on the crossed-corners page (`doc/crossed-corners.md`).
+The transistor conversions at ±0.9 of full scale read 12296 and −12308 at tt, 12292 and −12291 at slow_cold and 12304 and −12294 at fast_hot, against an ideal ±12288, all at trim code 0000. The trim procedure picks code 0000 at tt (trim document), with a seam step of −5.6 counts at code −8, +0.8 at +1 and 0.0 at 0000, so those conversions are also the trimmed ones at tt. The untrimmed seam over mismatch and the model's agreement wait for the model. Figures at four crossed corners are on the crossed-corners page (`doc/crossed-corners.md`).
 
 ### Run time
 
@@ -106,10 +108,10 @@ dout14, the saturated 14-bit word round(0.6·D), is computed by the logic and le
 | `cells/` | xschem leaf cells on nfet_01v8, nfet_01v8_lvt, pfet_01v8, res_high_po and cap_mim_m3_1 |
 | `netlist/` | hand-written SPICE levels: ss_integrator, ss_quantizer, ss_sar, ss_analog, ss_digital (the logic through d_cosim) and sound_step |
 | `rtl/` | ss_control in SystemVerilog, its self-checking testbench and reset test |
-| `benches/` | ngspice decks and the command benches (`convert.py`, `logic.py`) |
-| `sound_step/` | Python: the output word's equations and the conversion measurements |
+| `benches/` | ngspice decks and the command benches (`convert.py`, `trim.py`, `logic.py`) |
+| `sound_step/` | Python: the output word's equations, the conversion measurements and the production trim procedure |
 | `layout/` | the Magic script that draws ss_ota (`make layout` writes build/layout/ss_ota.gds) |
 | `signoff/` | the sign-off configurations (the converter, and the drawn OTA of kind analog), the locked limits, the open items, and the reference runs in `signoff/reference/` |
 | `corners/` | the crossed-corner configuration, run by `make crossed` |
 | `tests/` | Python tests, test inputs in `tests/cases/`, planted faults in `tests/faults/` |
-| `doc/` | datasheet, design review, converter run time, crossed corners, design notes and plots |
+| `doc/` | datasheet, design review, trim procedure, converter run time, crossed corners, design notes and plots |

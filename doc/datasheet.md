@@ -38,7 +38,7 @@ All bias levels come from the reference, so the converter is ratiometric.
 
 ## Trim
 
-The interstage gain G = Cs/Ci is trimmed by adding units of 5 fF to Ci, which is built of 392 fixed units of the same cell. The pins `trim3…trim0` are a two's complement code t, and 8 + t units are engaged, so 0000 is the middle of the range. A step of one unit changes G by 0.25 %, and the range is about ±2 %. A larger code lowers G. The trim procedure that picks the code on a tester is not built yet, so every transistor figure below is at code 0000.
+The interstage gain G = Cs/Ci is trimmed by adding units of 5 fF to Ci, which is built of 392 fixed units of the same cell. The pins `trim3…trim0` are a two's complement code t, and 8 + t units are engaged, so 0000 is the middle of the range. A step of one unit changes G by 0.25 %, and the range is about ±2 %. A larger code lowers G. A tester picks the code from the seam step it measures in the words at the coarse transition beside 0 V, starting from code −8 and confirming the pick with one more measurement (trim document). On transistors at tt the procedure chose 0000, with a seam step of 0.0 counts there, so every transistor figure below is at code 0000.
 
 ## Results
 
