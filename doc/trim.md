@@ -6,7 +6,7 @@ A tester sees only D, so the procedure finds the code from words read on either 
 
 ## The transition
 
-We use the transition beside 0 V where the coarse count N steps from 0 to 1. Below it no decision of cycles 1 to 63 is taken, and the last of them fires once 63 half-steps of the input reach the upper threshold, so it lies at 0.36 V/31.5 = 11.43 mV (156 counts at Vref = 1.2 V). The bench finds it by bisection on the ideal loop in `sound_step.digital`. A quantizer threshold off by δ moves it by δ/31.5, and the converter's input offset moves it by the offset itself. Its position is not needed exactly, because both points only have to lie on either side of it.
+We use the transition beside 0 V where the coarse count N steps from 0 to 1. Below it none of the decisions of cycles 1 to 63 is taken. The one of cycle 63 is the first to fire, once 63 half-steps of the input reach the upper threshold, so the transition lies at 0.36 V/31.5 = 11.43 mV (156 counts at Vref = 1.2 V). The bench finds it by bisection on the ideal loop in `sound_step.digital`. A quantizer threshold off by δ moves it by δ/31.5, and the converter's input offset moves it by the offset itself. Its position is not needed exactly, because both points only have to lie on either side of it.
 
 ## One measurement
 
@@ -33,15 +33,13 @@ in counts, taking the slope from the same e as the seam. Each point is read in g
 4. If the step at the picked code is larger than 0.52 counts (half a code plus half a grain), move one code toward zero step and measure again, at most twice and always in the same direction.
 5. Keep the measured code with the smallest step.
 
-Most parts need two measurements (16 conversions) and none more than four (32). A conversion takes 76 cycles and the next start may follow one cycle after `done`, so eight conversions take 0.31 ms at 2 MHz and the whole trim 0.62 to 1.23 ms of converter time. The tester's DC source must settle at each of the eight inputs of a measurement, and that settling, not the converter, sets the test time.
+The procedure takes two to four measurements (16 to 32 conversions), and the run at tt below took three. A conversion takes 76 cycles and the next start may follow one cycle after `done`, so eight conversions take 0.31 ms at 2 MHz and the whole trim 0.62 to 1.23 ms of converter time. The tester's DC source must settle at each of the eight inputs of a measurement, and that settling, not the converter, sets the test time.
 
 ## Transistor bench
 
 The `trim` bench (`benches/trim.py`) runs the procedure at tt on whole transistor conversions. Each measurement seeds the converter from its own idle run at that trim code and then runs its eight conversions side by side, one ngspice thread each, with the step control, forced steps and decision checks of the `convert` bench. The trim pins are tied through 1 kΩ to vccd or to ground. The bench also reads the coarse count of each conversion, which a tester cannot, and stops if the four points below and the four above are not exactly one transition apart. It prints `seam_lsb`, the magnitude of the step at the chosen code in LSB, together with the codes, the far step, the wrong decisions over every conversion and the idle state before each start.
 
 ## Results
-
-Every figure below is from transistor conversions at tt with ss_ota as its extracted layout (capacitance only) and the other blocks as schematics.
 
 Every figure below comes from transistor conversions at tt in the work tree of commit 23fd77c (`signoff sim signoff/sound_step.toml trim --corner tt --out /work/runs/trim-tt`), with ss_ota as its extracted layout (capacitance only) and the other blocks as schematics. The run was held to three cores, so its eight conversions of each measurement shared them.
 
