@@ -2,6 +2,7 @@
 """The converter's error model at one corner, on parameters from block runs at that corner."""
 
 import argparse
+import concurrent.futures
 import sys
 import time
 from pathlib import Path
@@ -74,12 +75,16 @@ def main():
 
         # block runs
         started = time.process_time()
-        corner, details = blocks.parameters(env, folder, "corner")
-        if corner.temperature == blocks.TRIM_CONDITION["temp"] and float(env["vdd"]) == blocks.TRIM_CONDITION["vdd"]:
+        if float(env["temp"]) == blocks.TRIM_CONDITION["temp"] and float(env["vdd"]) == blocks.TRIM_CONDITION["vdd"]:
+            corner, details = blocks.parameters(env, folder, "corner")
             trimmed_at, trim_details = corner, details
             print("# the corner is the trim condition, so one set of block runs serves both")
         else:
-            trimmed_at, trim_details = blocks.parameters(env, folder, "trim")
+            # both sets side by side, two ngspice processes
+            with concurrent.futures.ThreadPoolExecutor(max_workers=2) as pool:
+                at_trim = pool.submit(blocks.parameters, env, folder, "trim")
+                corner, details = blocks.parameters(env, folder, "corner")
+                trimmed_at, trim_details = at_trim.result()
         mismatch = blocks.mismatch(details["context"], env)
         seconds = sum(details["context"].seconds.values())
         if trim_details is not details:
