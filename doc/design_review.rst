@@ -303,3 +303,28 @@ the circuits and benches, and no limit was eased.
      - Output stage at 16 µA and a two-device chain (design note on the ringing after the
        strobe and the swap).
      - ``chop_swap_step`` at every corner, ``ota_pm``, ``ota_residue_pm``, ``ota_reset_pm``.
+   * - M1
+     - Found while building the error model: its first noise estimate let each integration leave
+       (1 − β) of the OTA's sampled output noise on Ci, as if the OTA's 1.6 pF input capacitance
+       left the summing node with Cs. It read 64.2 µVrms at tt and 73.7 µVrms at fast_hot at 85 °C.
+     - major
+     - Only Cs carries noise charge away, so each integration leaves (Cs/Ci)·β of it (design
+       note on the input-referred noise).
+     - ``model_noise`` at every corner; the charge-integration test in ``tests/test_model.py``.
+   * - M2
+     - The trim procedure read the seam in grains of 0.4 count and moved a code only beyond 0.52
+       count, so in 2 of 40 model samples at slow_cold and 11 of 40 at fast_hot it settled one
+       code from the best. Seam steps of up to 0.86 count then closed one-count dout14 codes and
+       the model's DNL read −1.0 LSB.
+     - serious
+     - Unless the step reads clearly below half a code, the procedure also reads the next code
+       toward zero and keeps the smaller step (design note on the trimmed seam and DNL).
+     - ``model_dnl`` at every corner; ``test_chosen_code_is_never_far_from_the_best``.
+   * - C6
+     - At slow devices, 1.98 V and −40 °C (a crossed corner) the OTA testbenches found no
+       operating point, because the start point of the output gates followed the supply as at
+       the signed-off corners, 1.09 V against a vbp near 0.86 V.
+     - minor
+     - The start point is the configuration's parameter gate_start (design note on the
+       ota_loop start point).
+     - ``make crossed``, crossed-corners page.

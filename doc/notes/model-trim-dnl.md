@@ -16,4 +16,6 @@ At slow_cold the residue falls 0.30 % short of u at the end of the tracking cycl
 
 ## Fix
 
-Not done here, because the procedure is product code of its own. Reading both neighbours of the chosen code and keeping the smallest step, or more sub-count offsets a point, would bring the residual to half a code (0.32 count). A shorter residue time constant at slow_cold would also centre the untrimmed seam there.
+The procedure now reads the next code toward zero whenever the confirmed step is not clearly below half a code (0.32 count less half a grain), and keeps the code with the smaller step, walking at most two codes. On a synthetic converter whose trim unit is 10 % larger than designed, over a sweep of gain errors and sub-count offsets, the chosen code's true seam is never more than 0.32 count worse than the best code's, against 0.71 count before (`test_chosen_code_is_never_far_from_the_best`). The procedure takes 2.75 measurements on average there, against 2.26. The model and the convert bench now also trim at the transition that the tester uses, beside 0 V, rather than at the one the model finds nearest 0.5 V.
+
+With it, `model` reads a lowest DNL of −0.75 LSB at slow_cold and at fast_hot, 40 of 40 samples within the seam row, and the largest step after trim 0.51 and 0.43 LSB (`signoff sim signoff/sound_step.toml model --corner CORNER --out /work/runs/me-model-CORNER`, work tree of the commit that changed the procedure, model). The trim codes at fast_hot are 0 in 37 samples, +1 in one and −1 in two. A shorter residue time constant at slow_cold would still centre the untrimmed seam there, which code −1 now takes out.
