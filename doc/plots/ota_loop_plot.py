@@ -1,9 +1,16 @@
 #!/usr/bin/env python3
-"""Loop gain of ss_ota in the integration phase at tt, from the ota_loop testbench, as doc/plots/ota_loop.png."""
+"""Loop gain of the extracted ss_ota in the integration phase, as doc/plots/ota_loop.png.
+
+Usage: ota_loop_plot.py RUN_FOLDER "label of the run"
+RUN_FOLDER is the ota_loop folder that `signoff sim signoff/ss_ota.toml ota_loop --corner tt` leaves
+(spec/ota_loop/tt), whose deck and cells.spice hold the extracted netlist.
+"""
 
 import os
 import re
+import shutil
 import subprocess
+import sys
 import tempfile
 from pathlib import Path
 
@@ -14,17 +21,22 @@ import matplotlib.pyplot as plt  # noqa: E402
 import numpy as np  # noqa: E402
 
 ROOT = Path(__file__).resolve().parents[2]
-KIT = Path(os.environ.get("PDK_ROOT", "/opt/pdk")) / "sky130A/libs.tech/combined/sky130.lib.spice"
 
 
 def main():
-    deck = (ROOT / "benches/ota_loop.sp").read_text()
-    cells = "\n".join(f".include {path}" for path in sorted((ROOT / "build/cells").glob("*.spice")))
-    header = f".lib {KIT} tt\n.temp 27\n.param vdd=1.8 vref=1.2 vccd=1.8 vincm=0.6\n{cells}\n"
-    title, body = deck.split("\n", 1)
-    body = re.sub(r"(?m)^print pm_deg.*$", "\\g<0>\nwrdata loop.txt loop_db loop_deg", body)
+    if len(sys.argv) != 3:
+        raise SystemExit(__doc__)
+    source, label = Path(sys.argv[1]), sys.argv[2]
+    deck = source / "run.sp"
+    if not deck.is_file() or not (source / "cells.spice").is_file():
+        raise SystemExit(f"{source} holds no run.sp and cells.spice of an ota_loop run")
+    text = deck.read_text()
+    text, count = re.subn(r"(?m)^print pm_deg.*$", "\\g<0>\nwrdata loop.txt loop_db loop_deg", text)
+    if count != 1:
+        raise SystemExit("the ota_loop deck has no single 'print pm_deg' line")
     with tempfile.TemporaryDirectory() as folder:
-        (Path(folder) / "plot.sp").write_text(f"{title}\n{header}{body}")
+        shutil.copy(source / "cells.spice", folder)
+        (Path(folder) / "plot.sp").write_text(text)
         init = Path(folder) / "init"
         init.mkdir()
         (init / ".spiceinit").write_text("set num_threads=1\nset ngbehavior=hsa\nset ng_nomodcheck\n")
@@ -41,7 +53,7 @@ def main():
     top.semilogx(frequency, gain)
     top.axhline(0, color="grey", linewidth=0.5)
     top.set_ylabel("loop gain (dB)")
-    top.set_title("ss_ota loop gain, integration phase, tt (schematic)")
+    top.set_title(f"ss_ota loop gain, integration phase, extracted ({label})", fontsize=9)
     bottom.semilogx(frequency, phase)
     bottom.axhline(-180, color="grey", linewidth=0.5)
     bottom.set_ylabel("phase (deg)")
