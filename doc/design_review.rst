@@ -317,8 +317,8 @@ the circuits and benches, and no limit was eased.
        code from the best. Seam steps of up to 0.86 count then closed one-count dout14 codes and
        the model's DNL read −1.0 LSB.
      - serious
-     - Unless the step reads clearly below half a code, the procedure also reads the next code
-       toward zero and keeps the smaller step (design note on the trimmed seam and DNL).
+     - The procedure fits a line through all its readings, the far code's included, and takes
+       the read code nearest its crossing (design note on the trimmed seam and DNL).
      - ``model_dnl`` at every corner; ``test_chosen_code_is_never_far_from_the_best``.
    * - C6
      - At slow devices, 1.98 V and −40 °C (a crossed corner) the OTA testbenches found no

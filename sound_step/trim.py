@@ -120,6 +120,23 @@ def _step(convert, transition_volts, code, vref):
     return step
 
 
+def crossing(steps):
+    """Code where the line through the readings, in 1 / (1 - step / 256), gives no seam."""
+    weight = digital.COARSE_WEIGHT
+    found = sorted(steps.items())
+    codes = [float(code) for code, _ in found]
+    lines = [1 / (1 - step / weight) for _, step in found]
+    count = len(codes)
+    mean_code, mean_line = sum(codes) / count, sum(lines) / count
+    spread = sum((code - mean_code) ** 2 for code in codes)
+    if count < 2 or spread == 0:
+        raise TrimError("a crossing needs readings at two codes or more")
+    slope = sum((code - mean_code) * (line - mean_line) for code, line in zip(codes, lines)) / spread
+    if slope == 0:
+        raise TrimError("the seam step does not change with the trim code")
+    return mean_code + (1 - mean_line) / slope
+
+
 def measure_step(convert, transition_volts, code, *, vref):
     """Seam step in counts at one trim code, from 8 conversions in one call of convert."""
     _check(transition_volts, vref)
@@ -159,19 +176,15 @@ def find_code(convert, transition_volts, *, vref, sensitivity=SENSITIVITY, codes
             raise TrimError(f"the seam step moved {seen:+.3f} counts a code from code {far} to code {code}, "
                             f"against {sensitivity:+.3f} by design; the points may not straddle the transition")
 
-    # Toward zero until the step changes sign or is clearly the smallest
-    current = code
-    for _ in range(MOVES):
-        if abs(steps[current]) <= abs(sensitivity) / 2 - GRAIN / 2:
+    # Fit and move
+    # The fine part's gain is 400 / (400 + u * code) times its error, so 1 / (1 - step / 256) is a straight
+    # line in the code. A line through every reading weighs the far code's large step against the grain of
+    # the reading near zero, and the code nearest its crossing is read before it is taken.
+    for _ in range(MOVES + 1):
+        best = min(codes, key=lambda candidate: (abs(candidate - crossing(steps)), candidate))
+        if best in steps:
             break
-        following = current + (-1 if steps[current] * sensitivity > 0 else 1)
-        if following not in codes or following in steps:
-            break
-        measure(following)
-        if steps[following] * steps[current] <= 0:
-            break
-        current = following
-
-    chosen = min(steps, key=lambda candidate: (abs(steps[candidate]), abs(candidate - code)))
+        measure(best)
+    chosen = min(steps, key=lambda candidate: (abs(candidate - crossing(steps)), candidate))
     return Result(code=chosen, far_code=far, far_step=far_step, step=steps[chosen],
                   conversions=len(steps) * 2 * len(OFFSETS), steps=dict(steps))

@@ -63,20 +63,29 @@ def test_confirmation_moves_when_the_units_are_smaller():
     calls = []
     result = trim.find_code(converter(0.01, unit=0.8, calls=calls), TRANSITION, vref=VREF)
     assert result.code == 5
-    assert calls == [-8, 3, 4, 5]
-    assert result.conversions == 32
+    assert calls[:2] == [-8, 3]
+    assert calls[-1] == 5
+    assert result.conversions == 8 * len(calls)
     assert abs(result.step) < 0.3
 
 
-def test_moves_are_bounded():
-    calls = []
-    result = trim.find_code(converter(0.01, unit=0.7, calls=calls), TRANSITION, vref=VREF)
-    assert calls[0] == -8
-    assert len(calls) == 2 + trim.MOVES
-    assert calls[2:] == [calls[1] + 1, calls[1] + 2]
-    assert result.code == calls[-1]
-    assert abs(result.step) > trim.SENSITIVITY / 2
-    assert result.step == pytest.approx(seam(0.01, result.code, unit=0.7), abs=0.4)
+def test_moves_are_bounded_and_the_code_is_read():
+    for unit in (0.8, 1.0, 1.2):
+        for error in (-0.012, -0.004, 0.003, 0.011):
+            calls = []
+            result = trim.find_code(converter(error, unit=unit, calls=calls), TRANSITION, vref=VREF)
+            assert len(calls) <= 2 + trim.MOVES + 1
+            assert len(set(calls)) == len(calls)
+            assert result.code in calls
+            assert result.step == pytest.approx(seam(error, result.code, unit=unit), abs=0.4)
+
+
+def test_crossing_of_the_readings():
+    # readings of a fine part 1 % high with the designed unit
+    steps = {code: seam(0.01, code) for code in (-8, 4, 5)}
+    assert trim.crossing(steps) == pytest.approx(4.0, abs=1e-6)
+    with pytest.raises(trim.TrimError, match="two codes"):
+        trim.crossing({3: 0.5})
 
 
 def test_sensitivity_far_from_the_units_raises():

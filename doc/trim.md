@@ -30,8 +30,10 @@ in counts, taking the slope from the same e as the seam. Each point is read in g
 1. Measure the step at the code farthest from the expected one. With the expected code 0 that is −8, where G is 2 % high, so the step is large and its sign is sure.
 2. Pick the code that the designed sensitivity of 0.64 counts a code puts nearest to zero step, t = −8 − step/0.64. A target more than one code outside −8 to +7 fails the part.
 3. Measure the step at the picked code. When the two codes are four or more apart, the step must have moved by 0.64 counts a code within a factor of 1.5 either way. Otherwise the procedure stops, since the points most likely missed the transition or the trim pins are not reaching the bank.
-4. If the step at the picked code is larger than 0.52 counts (half a code plus half a grain), move one code toward zero step and measure again, at most twice and always in the same direction.
-5. Keep the measured code with the smallest step.
+4. Fit a line through every reading so far, in 1/(1 − step/256) against the code. That quantity is the fine part's gain, which is 400/(400 + u·t) times its error for a trim unit u, so it is straight in the code whatever u is. The far code's large step then weighs against the grain of the reading near zero.
+5. Read the code nearest the line's crossing, if it has not been read, and fit again, at most three times. Keep the read code nearest the crossing.
+
+A reading is good to a grain, so a rule that keeps the smaller of two neighbouring readings settles one code from the best whenever both sit near half a code. In the error model that left seam steps of up to 0.86 count and closed one-count dout14 codes (design note on the trimmed seam and DNL). The line uses the far reading as well, and on a synthetic converter with a trim unit 10 % off the chosen code's seam is never more than 0.26 count worse than the best code's.
 
 The procedure takes two to four measurements (16 to 32 conversions), and the run at tt below took three. A conversion takes 76 cycles and the next start may follow one cycle after `done`, so eight conversions take 0.31 ms at 2 MHz and the whole trim 0.62 to 1.23 ms of converter time. The tester's DC source must settle at each of the eight inputs of a measurement, and that settling, not the converter, sets the test time.
 
@@ -49,6 +51,6 @@ Every figure below comes from transistor conversions at tt in the work tree of c
 | +1 | 109, 110, 110, 110 | 206, 206, 206, 207 | +0.8 | picked, then moved |
 | 0 | 110, 110, 110, 111 | 206, 206, 206, 207 | 0.0 | chosen |
 
-The far step of −5.6 counts put the target at code +0.75, so the procedure picked +1. The step there read +0.8 counts, more than the 0.52 counts beyond which it moves a code, so it measured code 0, where the step read 0.0. Between codes −8 and +1 the step moved by 0.71 counts a code against the designed 0.64. The chosen code is 0, and `seam_lsb` is 0.000 (the reading's grain is 0.4 counts, 0.24 LSB), against the limit of 1 LSB. The converter at tt therefore needs no trim, within a grain.
+The far step of −5.6 counts put the target at code +0.75, so the procedure picked +1. The step there read +0.8 counts. That run used an earlier rule, which moved one code toward zero whenever a step read more than 0.52 counts, so it measured code 0, where the step read 0.0. The present rule reads the same three codes here, because the line through the first two readings crosses zero near code −0.1. Between codes −8 and +1 the step moved by 0.71 counts a code against the designed 0.64. The chosen code is 0, and `seam_lsb` is 0.000 (the reading's grain is 0.4 counts, 0.24 LSB), against the limit of 1 LSB. The converter at tt therefore needs no trim, within a grain.
 
 Every point had coarse count 0 below the transition and 1 above it. The 24 conversions took 0 wrong decisions, latched or registered (row `trim_decisions`). The idle state before each start sat 11.19 mV above vcm in common mode with 0.009 mV differential, and moved −0.02 mV over the last idle cycle. A conversion cost 614 s of CPU with its share of the three idle seeds (581 to 626 s for the conversions themselves, by batch), and the whole bench took 89 minutes.

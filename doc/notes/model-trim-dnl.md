@@ -16,6 +16,8 @@ At slow_cold the residue falls 0.30 % short of u at the end of the tracking cycl
 
 ## Fix
 
-The procedure now reads the next code toward zero whenever the confirmed step is not clearly below half a code (0.32 count less half a grain), and keeps the code with the smaller step, walking at most two codes. On a synthetic converter whose trim unit is 10 % larger than designed, over a sweep of gain errors and sub-count offsets, the chosen code's true seam is never more than 0.32 count worse than the best code's, against 0.71 count before (`test_chosen_code_is_never_far_from_the_best`). The procedure takes 2.75 measurements on average there, against 2.26. The model and the convert bench now also trim at the transition that the tester uses, beside 0 V, rather than at the one the model finds nearest 0.5 V.
+A first fix read the next code toward zero whenever the confirmed step was not clearly below half a code and kept the smaller step. It passed at slow_cold and fast_hot (−0.75 LSB) but moved ten samples at tt from code 0 to −1, where the reading beside 0 V sits about a quarter count above the seam elsewhere, and DNL read −1.0 LSB there (`signoff sim signoff/sound_step.toml model --corner tt --out /work/runs/me-model-tt`).
 
-With it, `model` reads a lowest DNL of −0.75 LSB at slow_cold and at fast_hot, 40 of 40 samples within the seam row, and the largest step after trim 0.51 and 0.43 LSB (`signoff sim signoff/sound_step.toml model --corner CORNER --out /work/runs/me-model-CORNER`, work tree of the commit that changed the procedure, model). The trim codes at fast_hot are 0 in 37 samples, +1 in one and −1 in two. A shorter residue time constant at slow_cold would still centre the untrimmed seam there, which code −1 now takes out.
+The procedure now fits a line through all its readings, the far code's included, in 1/(1 − step/256), which is straight in the code for any trim unit, and takes the read code nearest the crossing (trim document). Offline, on the parameters that the three `model` runs wrote (tt from `/work/runs/me-model-tt`, the others from `/work/runs/me-model-slow_cold` and `/work/runs/me-model-fast_hot`) with the same mismatch draws, the lowest DNL over 40 samples is −0.75 LSB at tt and at slow_cold and −0.50 LSB at fast_hot, and the largest seam step after trim is 0.43 LSB at each corner. These figures come from the model. On the synthetic converter of the trim tests the chosen code is never more than 0.26 count worse than the best one, against 0.71 count for the rule that moved only beyond 0.52 count.
+
+The margin is small. A one-count dout14 code narrowed by a 0.7-count seam step is 0.17 LSB wide, and the quarter-LSB ramp then misses it, and reads −1.0, about one time in three. The seam after trim is limited by the reading's grain and by how far the seam at the measured transition differs from the others. A shorter residue time constant at slow_cold would also centre the untrimmed seam there.
