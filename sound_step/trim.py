@@ -179,12 +179,13 @@ def find_code(convert, transition_volts, *, vref, sensitivity=SENSITIVITY, codes
     # Fit and move
     # The fine part's gain is 400 / (400 + u * code) times its error, so 1 / (1 - step / 256) is a straight
     # line in the code. A line through every reading weighs the far code's large step against the grain of
-    # the reading near zero, and the code nearest its crossing is read before it is taken.
+    # the reading near zero, and the code nearest its crossing is read before it is taken. A crossing halfway
+    # between two codes takes the one nearer the expected code.
     for _ in range(MOVES + 1):
-        best = min(codes, key=lambda candidate: (abs(candidate - crossing(steps)), candidate))
+        best = min(codes, key=lambda candidate: (abs(candidate - crossing(steps)), abs(candidate - expected), candidate))
         if best in steps:
             break
         measure(best)
-    chosen = min(steps, key=lambda candidate: (abs(candidate - crossing(steps)), candidate))
+    chosen = min(steps, key=lambda candidate: (abs(candidate - crossing(steps)), abs(candidate - expected), candidate))
     return Result(code=chosen, far_code=far, far_step=far_step, step=steps[chosen],
                   conversions=len(steps) * 2 * len(OFFSETS), steps=dict(steps))
