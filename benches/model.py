@@ -21,11 +21,19 @@ SINE_SEED = 11
 
 
 def trim_code(params):
-    """Trim code from the product procedure at the transition that the tester uses."""
+    """Trim code from the product procedure at the transition that the tester uses.
+
+    A part that the procedure rejects is a failing part. It keeps code 0000, as an untrimmed part
+    would, so that its figures are still printed and judged, and it never counts as passing the seam.
+    """
     try:
-        return model.find_trim(params), trim.nominal_transition(params.vref)
+        return model.find_trim(params), None
     except trim.TrimError as error:
-        raise SystemExit(f"model: the trim procedure failed: {error}") from None
+        return Rejected(), str(error)
+
+
+class Rejected:
+    code, far_code, far_step, step = 0, 0, float("nan"), float("nan")
 
 
 def show(params, label):
@@ -107,7 +115,10 @@ def main():
     print(f"# {vins.size} conversions of the ramp at {rate:.0f} conversions a second, one thread")
 
     # nominal converter
-    nominal, place = trim_code(trimmed_at)
+    nominal, nominal_refused = trim_code(trimmed_at)
+    place = trim.nominal_transition(corner.vref)
+    if nominal_refused:
+        print(f"# nominal: the trim procedure rejected the converter ({nominal_refused}); figures at code 0000")
     words = model.codes(corner, vins, nominal.code)
     found = model.linearity(vins, words)
     curves = {"nominal_levels": found["levels"], "nominal_inl": found["inl"], "nominal_dnl": found["dnl"]}
@@ -117,11 +128,12 @@ def main():
 
     # mismatch samples
     worst_inl, worst_dnl, passing, untrimmed, trimmed, codes, falling = 0.0, 0.0, 0, 0.0, 0.0, [], 0
-    steps_before, steps_after = [], []
+    steps_before, steps_after, rejected = [], [], 0
     for seed in SAMPLES:
         at_corner = model.draw(corner, mismatch, details["units"], seed)
         at_trim = model.draw(trimmed_at, mismatch, details["units"], seed)
-        result, _ = trim_code(at_trim)
+        result, refused = trim_code(at_trim)
+        rejected += int(refused is not None)
         codes.append(result.code)
         _, before = model.seam_steps(at_corner, 0)
         _, after = model.seam_steps(at_corner, result.code)
@@ -135,7 +147,7 @@ def main():
         falling = max(falling, found["falling"])
         untrimmed = max(untrimmed, float(np.abs(before).max()) / model.LSB_COUNTS)
         trimmed = max(trimmed, float(np.abs(after).max()) / model.LSB_COUNTS)
-        passing += int(np.abs(after).max() <= model.LSB_COUNTS)
+        passing += int(np.abs(after).max() <= model.LSB_COUNTS and refused is None)
     print(f"# {len(SAMPLES)} mismatch samples: trim codes {' '.join(str(code) for code in codes)}")
     print(f"# the ramp's dout14 steps back at most {falling} times in one sample")
     print(f"# seam steps over {len(model.transitions(corner, nominal.code))} transitions a sample, "
@@ -155,6 +167,7 @@ def main():
 
     print(f"conversions_per_s = {rate:.0f}")
     print(f"trim_code = {nominal.code}")
+    print(f"trim_rejected = {rejected + int(nominal_refused is not None)}")
     print(f"inl_lsb = {worst_inl:.4f}")
     print(f"dnl_min_lsb = {worst_dnl:.4f}")
     print(f"seam_pass_count = {passing}")

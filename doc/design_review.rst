@@ -328,3 +328,10 @@ the circuits and benches, and no limit was eased.
      - The start point is the configuration's parameter gate_start (design note on the
        ota_loop start point).
      - ``make crossed``, crossed-corners page.
+   * - M3
+     - In the CI run of commit ea88083 the transistors at fast_hot read 12296 and −12312 at ±0.9 of
+       full scale and the error model 12288 and −12289, 13.8 LSB apart against the 8 LSB allowed.
+     - major
+     - Not fixed. The fast_hot codes move by 8 to 18 counts between runs with no change to the
+       analog path, and the model has no leakage (design note on the model agreement at fast_hot).
+     - ``model_agreement``, open in ``signoff/pending``.

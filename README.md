@@ -13,63 +13,81 @@ Sound-step is a 14-bit extended-range analog-to-digital converter hard macro on 
 
 ## Results
 
-Every figure below comes from the CI run of commit 47bc576 (`.ci/run` on a clean clone, 8 cores, empty HOME, `signoff run` of both configurations), unless a row says otherwise. The amplifier ss_ota is its extracted layout (capacitance only) in every testbench, and the other blocks are schematics with estimated wire loads. Rows marked as the model's come from the converter's error model (error model page), from single `signoff sim` runs of the work tree at commit 4696f95. Limits are the specification's; rows marked as the project's own are checks of the design review and of the blocks.
+Every figure in the table below comes from the CI run of commit ea88083 (`.ci/run` on a clean clone, 8 cores, empty HOME, `signoff run` of both configurations, table made from its report by `doc/results_table.py`). "Transistors" is the converter or its block in ngspice, with ss_ota as its extracted layout (capacitance only) and the other blocks as schematics with junction areas and estimated wire loads. "Model" is the converter's error model (model page), whose every parameter comes from block runs at the same corner inside the same bench. "Routed layout" is ss_control after the stock OpenROAD flow, timed with its extracted parasitics. Limits are the specification's, and rows marked (own) are the project's checks of its design review and its blocks.
 
-| Row | Figure | Limit | tt | slow_cold | fast_hot | Status |
-|---|---|---|---|---|---|---|
-| bias_startup | start-up after the supply ramp (µs) | ≤ 10 | 0.18 | 1.23 | 0.13 | met |
-| ota_dc_gain | OTA DC gain (dB) | ≥ 72 | 114.5 | 113.8 | 113.2 | met |
-| ota_pm | OTA loop, integration phase, extracted, worse chop state (°) | ≥ 55 | 63.3 | 65.1 | 62.3 | met |
-| ota_cm_pm | common-mode loop, worst of integration, sampling and residue phases (°) | ≥ 45 | 64.1 | 64.0 | 62.6 | met |
-| ota_residue_pm | OTA loop in the residue cycle (°) | ≥ 45 | 56.0 | 58.1 | 55.2 | met |
-| conv_offset | offset from ±0.9 of full scale (LSB) | ±16 | 0.9 | 0.6 | 3.3 | met |
-| conv_gain_error | gain error from ±0.9 of full scale (%) | ±2 | 0.057 | 0.029 | 0.090 | met |
-| supply_current | VDDA current over a conversion (µA) | ≤ 100 at tt | 87.9 | | | met |
-| conv_offset_mismatch | offset at 0 V, 8 mismatch samples at tt (LSB) | ±16 | +2.7, +0.9, −0.9, +1.5, +2.1, +4.5, +0.3, +1.5 | | | met |
-| trim_seam | seam step after the trim procedure, one mid-scale transition (LSB) | ≤ 1 | 0.000 (code 0) | | | met in a single run (`signoff sim` of the work tree of commit 23fd77c, tt), not yet in CI |
-| trim_decisions (own) | wrong comparator decisions, latched and registered, over the 24 conversions of the trim | 0 | 0 | | | met in the same single run |
-| model_inl (model) | INL after trim, worst of 40 mismatch samples (LSB) | ≤ 2 | 0.50 | 0.74 | 0.61 | met |
-| model_dnl (model) | DNL after trim, worst of 40 mismatch samples (LSB) | ≥ −0.9 | −0.75 | **−1.00** | **−1.00** | open: the trim settles one code off in some samples |
-| model_seam (model) | samples of 40 with every seam step within 1 LSB after trim | ≥ 38 | 40 | 40 | 40 | met |
-| model_noise (model) | input-referred noise at 85 °C, estimated from .noise (µVrms) | ≤ 60 | 29.6 | 28.6 | 30.8 | met (design note on the input-referred noise) |
-| model_sndr (model, stretch) | −1 dBFS, 109 Hz sine (dB) | ≥ 78 | 79.2 | 80.5 | 77.6 | printed |
-| logic_checked, logic_failures, logic_reset | RTL conversions checked, failures, unknown bits after reset | ≥ 1000, 0, 0 | 1241, 0, 0 | | | met |
-| flow_violations, flow_setup_slack, flow_hold_slack | route violations, worst setup and hold slack of the slow and fast corners with 5% derate (ns), from `signoff sim` of `flow` on commit 5b5aed7 | 0, ≥ 0, ≥ 0 | 0, 0.727, 0.228 | | | met |
-| convert_decisions (own) | wrong comparator decisions, latched and registered, ±0.9 of full scale | 0 | **3** | 0 | 0 | failed in this run; see below |
-| convert_zero_decisions (own) | the same, 0 V, 8 mismatch samples | 0 | **2** (sample 2), 0 in the others | | | failed in this run; see below |
-| convert_cold_decisions (own) | the same, 16 cycles after an all-zero start | 0 | | 0 | 0 | met |
-| convert_start_cm, convert_start_diff, convert_start_drift (own) | idle state before cycle 0 (mV) | ±30, ±2, ±1 | 11.4, 0.009, −0.18 | 7.6, 0.009, −0.43 | 14.9, 0.007, −0.06 | met |
-| cold_start_offset (own) | offset at 0 V, 16 cycles after an all-zero start (LSB) | ±16 | | 0.3 | 0.9 | met |
-| cmfb_recovery (own) | common mode within 20 mV of vcm from discharged CMFB capacitors (µs) | ≤ 8 | 2.18 | 1.18 | 1.67 | met |
-| ota_reset_pm (own) | loop in reset and idle, Ci shorted through switch and resistor (°) | ≥ 40 | 50.9 | 53.2 | 49.8 | met |
-| ota_pm_sum_cm, ota_residue_pm_sum_cm (own) | both loops with the summing nodes at 0.7 and 0.9 V, worst (°) | ≥ 55, ≥ 45 | 62.9, 55.6 | 60.5, 53.5 | 62.0, 54.8 | met |
-| chop_swap_step (own) | held output moved by one chopper swap (count) | ≤ 0.25 | 0.072 | 0.143 | 0.096 | met |
-| chop_after_strobe, chop_before_ph2 (own) | swap after the strobe, before the next ph2 (ns) | ≥ 10, ≥ 50 | 63.8, 174.1 | 93.0, 137.9 | 49.3, 192.0 | met |
-| chop_input_lag, chop_input_break (own) | input chopper after the inner ones, break before make (ns) | ≥ 0.3, ≥ 0 | 0.85, 0.21 | 1.18, 0.47 | 0.66, 0.11 | met |
-| ph2_end_even_step, ph2_end_idle_ripple (own) | ph2-end step that follows the size of d (count), idle ripple (mV) | ≤ 0.02, ≤ 2 | 0.0173, 1.23 | 0.0002, 1.18 | 0.0137, 1.46 | met |
-| integrator_sum_cm (own) | summing-node common mode off 0.8 V, input common mode 0.5 and 0.7 V (mV) | ≤ 120 | | 73.5, 78.4 | | met |
-| switch_in_ron, switch_ron_levels, switch_ron_vrefp (own) | switch on-resistance (kΩ) | ≤ 8, ≤ 2, ≤ 2 | 0.19, 0.47, 0.47 | 7.54, 1.22, 0.81 | 0.06, 0.22, 0.22 | met |
-| phase_nonoverlap, phase_ph2_delay, phase_ph1e_lead (own) | (ns) | ≥ 2, 5 to 15, 1 to 5 | 4.82, 7.78, 2.06 | 8.16, 12.49, 3.06 | 3.38, 5.68, 1.57 | met |
-| strongarm_threshold, strongarm_decide (own) | quantizer threshold of u (mV), decision at 1 mV (ns) | 340 to 380, ≤ 5 | 363.7, 1.04 | 363.7, 1.53 | 363.7, 0.83 | met |
-| sar_comp_offset, sar_comp_decide (own) | (mV), decision at 0.5 mV (ns) | ±1, ≤ 5 | −0.014, 0.68 | −0.009, 1.04 | −0.016, 0.51 | met |
-| ladder_vcm, ladder_vthp, ladder_vthn (own) | ladder taps (V) | ±5 mV | 0.7999, 0.9799, 0.6200 | 0.7999, 0.9799, 0.6200 | 0.7999, 0.9799, 0.6200 | met |
-| cosim_code (own) | code of a replayed conversion through d_cosim | −5900 | −5900 | −5900 | −5900 | met |
+| Row | Limit | Unit | tt | slow_cold | fast_hot | Source | Status |
+|---|---|---|---|---|---|---|---|
+| bias_startup | ≤ 10 | us | 0.183 | 1.23 | 0.13 | transistors | met |
+| ota_pm | ≥ 55 | deg | 63.27 | 65.08 | 62.35 | transistors | met |
+| ota_cm_pm | ≥ 45 | deg | 64.05 | 63.98 | 62.57 | transistors | met |
+| ota_residue_pm | ≥ 45 | deg | 56.03 | 58.1 | 55.19 | transistors | met |
+| ota_dc_gain | ≥ 72 | dB | 114.5 | 113.8 | 113.2 | transistors | met |
+| conv_offset | ±16 | LSB | 0.9 | 0.3 | -4.5 | transistors | met |
+| conv_gain_error | ±2 | % | 0.0651 | 0.0326 | 0.1302 | transistors | met |
+| conv_offset_mismatch | ±16 | LSB | 2.7 (sample 1), 0.9 (sample 2), -0.9 (sample 3), 1.5 (sample 4), 2.1 (sample 5), 4.5 (sample 6), 0.3 (sample 7), 1.5 (sample 8) |  |  | transistors | met |
+| model_agreement | ≤ 8 | LSB | 5.4 | 3 | 13.8 | transistors | missed |
+| supply_current | ≤ 100 | uA | 87.7 |  |  | transistors | met |
+| trim_seam | ≤ 1 | LSB | 0 |  |  | transistors | met |
+| model_inl | ≤ 2 | LSB | 0.8487 | 0.7463 | 0.7725 | model | met |
+| model_dnl | ≥ -0.9 | LSB | -0.75 | -0.75 | -0.5 | model | met |
+| model_seam | ≥ 38 |  | 40 | 40 | 40 | model | met |
+| model_seam_untrimmed | ≤ 1 | LSB | 0.2571 | 0.6 | 0.1714 | model | met (stretch) |
+| model_noise | ≤ 60 | uVrms | 29.57 (temp=85) | 28.56 (temp=85) | 30.83 (temp=85) | model | met |
+| model_sndr | ≥ 78 | dB | 81.91 | 82.66 | 81.81 | model | met (stretch) |
+| logic_failures | ≤ 0 |  | 0 |  |  | RTL | met |
+| logic_checked | ≥ 1000 |  | 1241 |  |  | RTL | met |
+| logic_reset | ≤ 0 |  | 0 |  |  | RTL | met |
+| flow_violations | ≤ 0 |  | 0 |  |  | routed layout | met |
+| flow_setup_slack | ≥ 0 | ns | 0.7273 |  |  | routed layout | met |
+| flow_hold_slack | ≥ 0 | ns | 0.2284 |  |  | routed layout | met |
+| integrator_sum_cm (own) | ≤ 120 | mV |  | 73.48 (vincm=0.5), 78.44 (vincm=0.7) |  | transistors | met |
+| cold_start_offset (own) | ±16 | LSB |  | 0.3 | 0.9 | transistors | met |
+| cmfb_recovery (own) | ≤ 8 | us | 2.184 | 1.18 | 1.671 | transistors | met |
+| convert_decisions (own) | ≤ 0 |  | 0 | 0 | 0 | transistors | met |
+| convert_zero_decisions (own) | ≤ 0 |  | 0 (sample 1), 0 (sample 2), 0 (sample 3), 0 (sample 4), 0 (sample 5), 0 (sample 6), 0 (sample 7), 0 (sample 8) |  |  | transistors | met |
+| convert_cold_decisions (own) | ≤ 0 |  |  | 0 | 0 | transistors | met |
+| trim_decisions (own) | ≤ 0 |  | 0 |  |  | transistors | met |
+| convert_start_cm (own) | ±30 | mV | 11.38 | 7.635 | 14.86 | transistors | met |
+| convert_start_diff (own) | ±2 | mV | 0.009 | 0.009 | 0.007 | transistors | met |
+| convert_start_drift (own) | ±1 | mV | -0.175 | -0.431 | -0.061 | transistors | met |
+| switch_in_ron (own) | ≤ 8 | kOhm | 0.1891 | 7.536 | 0.06427 | transistors | met |
+| switch_ron_levels (own) | ≤ 2 | kOhm | 0.4654 | 1.219 | 0.2162 | transistors | met |
+| switch_ron_vrefp (own) | ≤ 2 | kOhm | 0.4654 | 0.8076 | 0.2162 | transistors | met |
+| phase_nonoverlap (own) | ≥ 2 | ns | 4.82 | 8.159 | 3.377 | transistors | met |
+| phase_ph2_delay (own) | ≥ 5, ≤ 15 | ns | 7.781 | 12.49 | 5.681 | transistors | met |
+| phase_ph1e_lead (own) | ≥ 1, ≤ 5 | ns | 2.062 | 3.063 | 1.571 | transistors | met |
+| strongarm_threshold (own) | ≥ 340, ≤ 380 | mV | 363.7 | 363.7 | 363.7 | transistors | met |
+| strongarm_decide (own) | ≤ 5 | ns | 1.037 | 1.529 | 0.8311 | transistors | met |
+| sar_comp_offset (own) | ±1 | mV | -0.0136 | -0.008829 | -0.01577 | transistors | met |
+| sar_comp_decide (own) | ≤ 5 | ns | 0.6764 | 1.042 | 0.5145 | transistors | met |
+| ladder_vcm (own) | ≥ 0.795, ≤ 0.805 | V | 0.7999, 0.7999 | 0.7999, 0.7999 | 0.7999, 0.7999 | transistors | met |
+| ladder_vthp (own) | ≥ 0.975, ≤ 0.985 | V | 0.9799, 0.9799 | 0.9799, 0.9799 | 0.9799, 0.9799 | transistors | met |
+| ladder_vthn (own) | ≥ 0.615, ≤ 0.625 | V | 0.62, 0.62 | 0.62 | 0.62, 0.62 | transistors | met |
+| cosim_code (own) | ≥ -5900, ≤ -5900 |  | -5900 | -5900 | -5900 | transistors | met |
+| ota_reset_pm (own) | ≥ 40 | deg | 50.94 | 53.24 | 49.79 | transistors | met |
+| ph2_end_even_step (own) | ≤ 0.02 | count | 0.01734 | 0.0002377 | 0.01373 | transistors | met |
+| ph2_end_idle_ripple (own) | ≤ 2 | mV | 1.232 | 1.179 | 1.461 | transistors | met |
+| ota_pm_sum_cm (own) | ≥ 55 | deg | 63.7 (sum_cm=0.7), 62.85 (sum_cm=0.9) | 65.76 (sum_cm=0.7), 60.52 (sum_cm=0.9) | 62.8 (sum_cm=0.7), 61.98 (sum_cm=0.9) | transistors | met |
+| ota_residue_pm_sum_cm (own) | ≥ 45 | deg | 56.46 (sum_cm=0.7), 55.6 (sum_cm=0.9) | 58.83 (sum_cm=0.7), 53.49 (sum_cm=0.9) | 55.63 (sum_cm=0.7), 54.83 (sum_cm=0.9) | transistors | met |
+| chop_swap_step (own) | ≤ 0.25 | count | 0.07198 | 0.1428 | 0.096 | transistors | met |
+| chop_after_strobe (own) | ≥ 10 | ns | 63.81 | 93 | 49.25 | transistors | met |
+| chop_before_ph2 (own) | ≥ 50 | ns | 174.1 | 137.9 | 192 | transistors | met |
+| chop_input_lag (own) | ≥ 0.3 | ns | 0.845 | 1.178 | 0.655 | transistors | met |
+| chop_input_break (own) | ≥ 0 | ns | 0.208 | 0.465 | 0.112 | transistors | met |
 
-The converter configuration ended in SIGNOFF FAIL in that run, on two rows. The conversion at +0.9 of full scale at tt latched hi low in cycle 56 on an input 256 mV above its threshold and lo high in cycle 63 on one 1125 mV below it, and the logic registered the first of them (3 wrong in `convert`). Mismatch sample 2 of `convert_zero` latched and registered hi high in cycle 36 on −354 mV. We did not look at those waveforms. In the CI run before it (commit 6f4f912) mismatch sample 6 failed the same way, and its waveforms showed a StrongARM that had decided right at its strobe and whose held outputs moved to the other state in a quiet 14.5 ns step, through the ringing that the trapezoidal rule leaves in capacitor currents (design note on trapezoidal ringing); the damping added after that run (xmu 0.45) was not enough. The codes there still read 12296 and +1. The deck of the first conversion, rerun by hand to the end of cycle 64, failed the same two decisions at the 20 ns step ceiling of that commit and decided every cycle right at 10 ns and at 5 ns, and sample 2's deck decided every cycle right at 10 ns. The benches now use the 10 ns ceiling. No whole CI ran at that setting; single runs at it (`signoff sim` of commit 8e2aaf0, tt) read 12296 and −12294 in `convert` and 4, 1, −2, 2, 3, 7, 0 and 2 in the eight mismatch samples of `convert_zero`, all with no wrong decision, at 610 to 645 s of CPU a conversion (712 s a conversion in `convert` with its share of the seed).
+The converter configuration ended in SIGNOFF FAIL in that run, on two items. model_agreement missed at fast_hot, where the transistors read 12296 and −12312 at ±0.9 of full scale and the model 12288 and −12289 (13.8 LSB against 8, design note on the model agreement at fast_hot). That row is now in `signoff/pending` with its figure. The planted fault sar_bit_short was not counted as caught, because the model bench stopped when the trim procedure rejected the faulty converter, and a row with no value is not a failure in the sign-off's terms. The bench now keeps a rejected part at code 0000 and prints its figures, which fail (below). The drawn OTA's configuration ended in SIGNOFF PASS: DRC clean, LVS matched, ota_pm on the extracted netlist, and its three planted faults caught. Every other row of the converter was met, 54 of the 55 items of its specification check.
 
-The drawn OTA's own configuration (`signoff/ss_ota.toml`, kind analog) ended in SIGNOFF PASS in the same run: DRC clean in KLayout's deck and Magic's full rules, LVS matched, ota_pm 63.3°, 65.1° and 62.3° on the extracted netlist, and its three planted faults caught. The cell is 445.7 × 98.1 µm (43,862 µm², `ss_ota.area_um2`), and it is pictured in `doc/plots/ss_ota_layout.png` (made by `doc/plots/ss_ota_layout_plot.py` from the GDS that `make layout` draws). Its output stage runs at 16 µA, and its CMFB replica takes its current through a sensed path of its own (design notes on the ringing after the strobe and the swap, and on the CMFB replica).
+The transistor conversions at ±0.9 of full scale read 12297 and −12295 at tt, 12292 and −12292 at slow_cold and 12296 and −12312 at fast_hot, against an ideal ±12288, at the trim code that the model finds at 27 °C and 1.8 V for each process (−1, −1 and 0). The trim procedure on transistors at tt read the seam at code −8 (−5.6 counts), +1 (+0.8) and 0 (0.0) and chose 0000, with no wrong decision in its 24 conversions (trim page). The model's rows are met at every corner: INL at most 0.85 LSB, DNL no lower than −0.75 LSB, all 40 mismatch samples within one LSB of seam after trim, noise 28.6 to 30.8 µVrms at 85 °C, and SNDR 81.8 to 82.7 dB (stretch). At tt the untrimmed seam is already within 0.26 LSB, and the procedure's reading beside 0 V sits about a quarter count above the seam elsewhere, so trimming leaves up to 0.43 LSB there (design note on the trimmed seam and DNL). The stock OpenROAD flow routed ss_control with no violation and 0.73 ns of setup and 0.23 ns of hold slack at its worse corner (page on the stock flow). Figures at four crossed corners are on the crossed-corners page.
 
-The transistor conversions at ±0.9 of full scale read 12296 and −12308 at tt, 12292 and −12291 at slow_cold and 12304 and −12294 at fast_hot, against an ideal ±12288, all at trim code 0000. The trim procedure picks code 0000 at tt (trim document), with a seam step of −5.6 counts at code −8, +0.8 at +1 and 0.0 at 0000, so those conversions are also the trimmed ones at tt. The untrimmed seam over mismatch and the model's agreement wait for the model. Figures at four crossed corners are on the crossed-corners page (`doc/crossed-corners.md`).
+The drawn OTA is 445.7 × 98.1 µm (43,862 µm², `ss_ota.area_um2`), pictured in `doc/plots/ss_ota_layout.png`. The datasheet repeats this table with its plots.
 
 ### Run time
 
-In the CI run above one conversion cost 573 to 625 s of CPU in `convert` (589, 624 and 573 s at tt, slow_cold and fast_hot for +0.9 of full scale), 562 to 608 s in `convert_zero` and 583 and 628 s in `convert_cold` at fast_hot and slow_cold (one ngspice thread, measured inside the bench, six to eight simulators sharing 8 cores), plus 100 to 150 s of idle seed a bench. The target of 300 s is missed. The 10 ns step ceiling adds about 10% (the hand reruns above). The first cut took 1588 s. The converter holds 650 transistors (986 in the first cut). Raising chgtol from 1e-14 to 3e-14 C took a conversion at tt from about 640 to 490 s, but the common mode then drifted −0.79 mV over the last idle cycle against the ±1 mV of convert_start_drift, so the benches keep the default (converter run-time document).
+In that run one transistor conversion cost 590 to 650 s of CPU in `convert` (623, 650 and 590 s at tt, slow_cold and fast_hot, with the share of the idle seed), 627 to 751 s in the eight samples of `convert_zero`, and 662 s in `trim`, one ngspice thread each and measured inside the bench. The target of 300 s is missed. The first cut took 1588 s, and every attempt since is in the converter run-time document. The model converts 63,000 to 67,000 inputs a second on one thread (`model` in the same run), about forty million times as fast as a transistor conversion.
 
-The benches run trapezoidal integration at trtol 7 and xmu 0.45, a 10 ns step ceiling, and forced steps across every judged strobe, across the rising clock edge where the logic takes that decision and across the chopper swap, whose edges each conversion checks. They start from an idle run at their corner. They count the decisions that disagree with the comparator input, both as the comparators latched them and as ss_control registered them (the DAC selection of the next cycle, the SAR register and the last bit of the code), and they stop when a code differs from the one its registered bits make. The settings, the comparison with tight tolerances, where the time goes and every attempt are in the converter run-time document. `make window` and `make convert-tight` rerun the references.
+The benches run trapezoidal integration at trtol 7 and xmu 0.45, a 10 ns step ceiling, and forced steps across every judged strobe, across the rising clock edge where the logic takes that decision and across the chopper swap. They start from an idle run at their corner and count the decisions that disagree with the comparator input, as the comparators latched them and as ss_control registered them. `make window` and `make convert-tight` rerun the references.
 
-The whole `.ci/run` took 57 minutes (294 CPU-minutes) with six signoff jobs, while two other simulators ran beside it for part of the time.
-
-The loop gain of the OTA at tt is plotted in `doc/plots/ota_loop.png` (made by `doc/plots/ota_loop_plot.py` from the `ota_loop` testbench).
+The whole `.ci/run` took 96 minutes on 8 cores, with the trim's 24 conversions, the model at three corners in its own bench and beside each `convert`, and the stock flow in it, against the 60 minutes aimed at. The trim bench starts only once the conversions listed before it in the specification are under way, and its three batches of eight conversions then run one after the other, so it sets the end of the run. The limit for a CI run is 120 minutes.
 
 ## Getting started
 
@@ -78,7 +96,7 @@ The project needs the SKY130 PDK under `$PDK_ROOT`, ngspice, xschem, Magic, Icar
 On a fresh machine two commands do all the set-up, each installing the Python packages it needs and building the netlists and the logic first:
 
 ```
-make convert          # one transistor conversion at each of +0.9 and -0.9 of full scale at tt; prints the codes (about 12 minutes)
+make convert          # the model's block runs, then one transistor conversion at each of +0.9 and -0.9 of full scale at tt; prints the codes (about 20 minutes)
 make test             # the Python and RTL tests
 ```
 
@@ -118,4 +136,4 @@ While designing, one bench at one corner is run with `signoff sim signoff/sound_
 | `signoff/` | the sign-off configurations (the converter, and the drawn OTA of kind analog), the locked limits, the open items, and the reference runs in `signoff/reference/` |
 | `corners/` | the crossed-corner configuration, run by `make crossed` |
 | `tests/` | Python tests, test inputs in `tests/cases/`, planted faults in `tests/faults/` |
-| `doc/` | datasheet, design review, trim procedure, converter run time, crossed corners, design notes and plots |
+| `doc/` | datasheet, design review, error model, trim procedure, stock flow, converter run time, crossed corners, design notes, plots with their scripts, and the results-table script |

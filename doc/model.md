@@ -50,24 +50,24 @@ The trim code of each mismatch sample is found by the product procedure (`sound_
 
 The rows are taken as follows. INL and DNL come from a quarter-LSB ramp over ±1 V (65,537 conversions), noiseless, on dout14, with INL against the end-point line. Both are the worst over the 40 mismatch samples. The seam step is measured at every coarse transition (104 of them over full scale) from 8 inputs a count apart on each side, 16 counts from the transition, with the fine part's slope taken out. A sample passes when every step is within one LSB (5/3 count) after trim. SNDR is a −1 dBFS sine at 109.2 Hz (17 cycles in 4,096 conversions, one conversion every 38 µs) with noise on, on the nominal converter.
 
-The figures below are from the model, with the extracted ss_ota and the other blocks as schematics in the block runs. They were made by `signoff sim signoff/sound_step.toml model --corner CORNER` and `... model_noise --corner CORNER` in the work tree of branch `model` at commit 4696f95 (runs `model-tt-2`, `model-slow_cold-3`, `model-fast_hot-3` and `model-noise-CORNER` under /work/runs). The noise is taken at 85 °C at every corner.
+The figures below are from the model, with the extracted ss_ota and the other blocks as schematics in the block runs, from the `model` and `model_noise` benches of the CI run of commit ea88083. The noise is taken at 85 °C at every corner.
 
 | Row | Limit | tt | slow_cold | fast_hot |
 |---|---|---|---|---|
-| model_inl (LSB) | ≤ 2 | 0.50 | 0.74 | 0.61 |
-| model_dnl (LSB) | ≥ −0.9 | −0.75 | **−1.00** | **−1.00** |
+| model_inl (LSB) | ≤ 2 | 0.85 | 0.75 | 0.77 |
+| model_dnl (LSB) | ≥ −0.9 | −0.75 | −0.75 | −0.50 |
 | model_seam (samples of 40) | ≥ 38 | 40 | 40 | 40 |
 | model_seam_untrimmed (LSB, stretch) | ≤ 1 | 0.26 | 0.60 | 0.17 |
-| largest seam step after trim (LSB) | | 0.26 | 0.51 | 0.51 |
-| model_sndr (dB, stretch) | ≥ 78 | 79.2 | 80.5 | **77.6** |
+| largest seam step after trim (LSB) | | 0.43 | 0.51 | 0.43 |
+| model_sndr (dB, stretch) | ≥ 78 | 81.9 | 82.7 | 81.8 |
 | model_noise at 85 °C (µVrms) | ≤ 60 | 29.6 | 28.6 | 30.8 |
-| trim code of the nominal converter | | 0 | −1 | 0 |
+| trim code of the nominal converter | | −1 | −1 | 0 |
 
-DNL misses at slow_cold and fast_hot where the trim procedure settles one code from the best (design note on the trimmed seam and DNL). The noise row is met. It is from a later run (`model_noise` at each corner, work tree of the commit that added `blocks.island_share`), after the first estimate, 64.2, 56.8 and 73.7 µVrms, was found to count the OTA's input capacitance as carrying noise charge away (design note on the input-referred noise).
+Every row is met. The first version of the model, before the trim procedure fitted a line through its readings and before the noise estimate was corrected, read a DNL of −1.00 LSB at slow_cold and fast_hot and a noise of 64.2, 56.8 and 73.7 µVrms (work tree of branch `model` at commit 4696f95; design notes on the trimmed seam and DNL and on the input-referred noise). At tt the procedure's reading beside 0 V sits about a quarter count above the seam elsewhere, so the trim leaves a larger seam there than code 0000 does, 0.43 against 0.26 LSB, still well within the row.
 
 ## Speed and run time
 
-The model converts 79,000 to 92,000 inputs a second on one thread (the 65,537-point ramp in under a second), after a few seconds of numba compilation. A whole `model` bench took 226 s of ngspice CPU for the block runs at tt, where one set of runs serves both conditions, and 520 to 530 s at slow_cold and fast_hot, where the trim condition needs a second set. The two swap transients take most of each set. The model itself adds about 70 s, mostly the 40 samples' ramps and seam scans. `model_noise` runs only the capacitors, the feedback factor, the OTA noise and the SAR comparator, in about 15 s.
+The model converts 63,000 to 67,000 inputs a second on one thread in the CI run (79,000 to 92,000 in earlier single runs on a quieter machine), so the 65,537-point ramp takes about a second after a few seconds of numba compilation. One transistor conversion takes about 620 s of CPU. A whole `model` bench took 226 s of ngspice CPU for the block runs at tt, where one set of runs serves both conditions, and 520 to 530 s at slow_cold and fast_hot, where the trim condition needs a second set, which runs beside the first. The two swap transients take most of each set. The model itself adds about 70 s, mostly the 40 samples' ramps and seam scans. `model_noise` runs only the capacitors, the feedback factor, the OTA noise and the SAR comparator, in about 15 s.
 
 ## Using the model from another bench
 

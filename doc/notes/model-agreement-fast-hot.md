@@ -1,0 +1,19 @@
+# Model agreement at fast_hot
+
+`convert` runs the error model on its own two DC inputs, from its own block runs at the corner, with the trim code that the model finds at 27 °C and 1.8 V, and prints the largest difference from the transistor codes. At tt and slow_cold the two agree within the specification's 8 LSB, at fast_hot they do not. These figures come from the transistors (extracted ss_ota, other blocks schematic) and from the model.
+
+| Corner | Trim code | Transistors at +0.9, −0.9 of full scale | Model | Largest difference | Run |
+|---|---|---|---|---|---|
+| tt | −1 | 12297, −12295 | 12288, −12289 | 9 counts, 5.4 LSB | `signoff sim ... convert --corner tt --out /work/runs/me-convert-tt`, commit 3ef6b9b |
+| slow_cold | −1 | 12292, −12292 | 12287, −12288 | 5 counts, 3.0 LSB | `signoff sim ... convert --corner slow_cold --out /work/runs/me-convert-sc`, commit 3ef6b9b |
+| fast_hot | 0 | 12296, −12312 | 12288, −12289 | 23 counts, 13.8 LSB | CI run of commit ea88083 |
+
+## What we know
+
+The model puts both codes within one count of ideal at every corner, because its gain and offset errors are small. The transistors read a gain error of +0.13 % and an offset of −8 counts at fast_hot. The same conversions at fast_hot read 12304 and −12294 in the CI run of commit 47bc576 and 12292 and −12290 in that of commit 8b12bef, so the transistor codes at this corner have moved by 8 to 18 counts between runs whose analog path differed only in the OTA's output stage and CMFB replica (the earlier pair) or not at all (the later pair: the logic gained its dout14 pins and the trim pins a driven code). The codes at tt moved by 5 to 6 counts when only chgtol changed (converter run-time document). Part of the difference is therefore the fast step control's own error, which is largest where the devices are fastest.
+
+The model has no junction leakage, which is largest at 85 °C and would add an offset that grows over the 64 integrations, and it takes the reference as exactly 1.2 V at the pin.
+
+## Status
+
+Not fixed, one attempt (this run). The row stays in the open items with its figure. The next steps are to run the fast_hot conversions with the tight step control of `make convert-tight` to split the simulator's error from the circuit's, and to add the summing nodes' leakage to the block runs if the tight run keeps the offset.
