@@ -241,3 +241,16 @@ def test_ota_noise_left_on_ci_follows_cs_not_cp(cp):
     params = replace(ideal(), sampling=cs, integration=ci - 8 * ideal().trim_units[-1], summing_parasitic=cp)
     beta = params.feedback_factor(0)
     assert math.sqrt(64) * blocks.island_share(params) * noise / beta == pytest.approx(expected, rel=0.03)
+
+
+def test_bench_keeps_a_rejected_part_at_code_0000():
+    import importlib.util
+    from pathlib import Path
+    spec = importlib.util.spec_from_file_location("model_bench", Path(__file__).resolve().parent.parent / "benches/model.py")
+    bench = importlib.util.module_from_spec(spec)
+    spec.loader.exec_module(bench)
+    result, refused = bench.trim_code(ideal())
+    assert refused is None and result.code == 0
+    far_off = replace(ideal(), sampling=ideal().sampling * 1.05)
+    result, refused = bench.trim_code(far_off)
+    assert result.code == 0 and "beyond any trim" in refused
