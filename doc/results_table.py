@@ -35,6 +35,8 @@ def limit(row):
 
 
 def source(name):
+    if name == "model_agreement":
+        return "transistors and model"
     if name in MODEL_ROWS:
         return "model"
     if name.startswith("flow_"):
@@ -58,7 +60,8 @@ def main():
         for item in csv.DictReader(handle):
             values.setdefault(item["row"], []).append((item["where"], item["value"], item["unit"]))
     for line in (folder / "table.md").read_text().splitlines()[2:]:
-        cells = [cell.strip() for cell in line.strip().strip("|").split("|")]
+        # a description may hold an escaped "|"
+        cells = [cell.strip().replace("\x00", "|") for cell in line.replace("\\|", "\x00").strip().strip("|").split("|")]
         if len(cells) == 8:
             statuses[cells[0]] = cells[7]
     print("| Row | Limit | Unit | tt | slow_cold | fast_hot | Source | Status |")

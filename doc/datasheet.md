@@ -86,7 +86,7 @@ Every figure in the table below comes from the CI run of commit ea88083 (`.ci/ru
 | conv_offset | ±16 | LSB | 0.9 | 0.3 | -4.5 | transistors | met |
 | conv_gain_error | ±2 | % | 0.0651 | 0.0326 | 0.1302 | transistors | met |
 | conv_offset_mismatch | ±16 | LSB | 2.7 (sample 1), 0.9 (sample 2), -0.9 (sample 3), 1.5 (sample 4), 2.1 (sample 5), 4.5 (sample 6), 0.3 (sample 7), 1.5 (sample 8) |  |  | transistors | met |
-| model_agreement | ≤ 8 | LSB | 5.4 | 3 | 13.8 | transistors | missed |
+| model_agreement | ≤ 8 | LSB | 5.4 | 3 | 13.8 | transistors and model | missed |
 | supply_current | ≤ 100 | uA | 87.7 |  |  | transistors | met |
 | trim_seam | ≤ 1 | LSB | 0 |  |  | transistors | met |
 | model_inl | ≤ 2 | LSB | 0.8487 | 0.7463 | 0.7725 | model | met |
