@@ -75,7 +75,7 @@ Every figure in the table below comes from the CI run of commit ea88083 (`.ci/ru
 | chop_input_lag (own) | ≥ 0.3 | ns | 0.845 | 1.178 | 0.655 | transistors | met |
 | chop_input_break (own) | ≥ 0 | ns | 0.208 | 0.465 | 0.112 | transistors | met |
 
-The converter configuration ended in SIGNOFF FAIL in that run, on two items. model_agreement missed at fast_hot, where the transistors read 12296 and −12312 at ±0.9 of full scale and the model 12288 and −12289 (13.8 LSB against 8, design note on the model agreement at fast_hot). That row is now in `signoff/pending` with its figure. The planted fault sar_bit_short was not counted as caught, because the model bench stopped when the trim procedure rejected the faulty converter, and a row with no value is not a failure in the sign-off's terms. The bench now keeps a rejected part at code 0000 and prints its figures. On the faulty copy at tt they read an INL of 23.0 LSB, a DNL of −1 and 0 of 40 samples within the seam row (`signoff sim signoff/sound_step.toml model --corner tt` on a patched work tree of commit 31914ab), and on the design they read as in the table. That change and the open item came after the run, and no whole CI ran on them. The drawn OTA's configuration ended in SIGNOFF PASS: DRC clean, LVS matched, ota_pm on the extracted netlist, and its three planted faults caught. Every other row of the converter was met, 54 of the 55 items of its specification check.
+The converter configuration ended in SIGNOFF FAIL in that run, on two items. model_agreement missed at fast_hot, where the transistors read 12296 and −12312 at ±0.9 of full scale and the model 12288 and −12289 (13.8 LSB against 8, design note on the model agreement at fast_hot). That row is now in `signoff/pending` with its figure. The planted fault sar_bit_short was not counted as caught, because the model bench stopped when the trim procedure rejected the faulty converter, and a row with no value is not a failure in the sign-off's terms. The bench now keeps a rejected part at code 0000 and prints its figures. On the faulty copy at tt they read an INL of 23.0 LSB, a DNL of −1 and 0 of 40 samples within the seam row (`signoff sim signoff/sound_step.toml model --corner tt` on a copy of commit ea88083 with the fault patched in and the changed model bench), and on the design they read as in the table. That change and the open item came after the run, and no whole CI ran on them. The drawn OTA's configuration ended in SIGNOFF PASS: DRC clean, LVS matched, ota_pm on the extracted netlist, and its three planted faults caught. Every other row of the converter was met, 54 of the 55 items of its specification check.
 
 The transistor conversions at ±0.9 of full scale read 12297 and −12295 at tt, 12292 and −12292 at slow_cold and 12296 and −12312 at fast_hot, against an ideal ±12288, at the trim code that the model finds at 27 °C and 1.8 V for each process (−1, −1 and 0). The trim procedure on transistors at tt read the seam at code −8 (−5.6 counts), +1 (+0.8) and 0 (0.0) and chose 0000, with no wrong decision in its 24 conversions (trim page). The model's rows are met at every corner: INL at most 0.85 LSB, DNL no lower than −0.75 LSB, all 40 mismatch samples within one LSB of seam after trim, noise 28.6 to 30.8 µVrms at 85 °C, and SNDR 81.8 to 82.7 dB (stretch). At tt the untrimmed seam is already within 0.26 LSB, and the procedure's reading beside 0 V sits about a quarter count above the seam elsewhere, so trimming leaves up to 0.43 LSB there (design note on the trimmed seam and DNL). The stock OpenROAD flow routed ss_control with no violation and 0.73 ns of setup and 0.23 ns of hold slack at its worse corner (page on the stock flow). Figures at four crossed corners are on the crossed-corners page.
 
