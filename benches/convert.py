@@ -60,6 +60,8 @@ REGENERATION = 2.5e-9
 CHOP_CYCLE = 32
 CHOP = "xdut.xanalog.ota_chop"
 CHOP_INPUT = "xdut.xanalog.ota_chx"
+# The integrator holds its last output through the sampling phase of cycle 64, before the residue cycle.
+HELD_CYCLE = 64
 EDGE_SPAN = (-0.5e-9, 1.5e-9)
 
 
@@ -375,6 +377,9 @@ def conversion(env, vin, start, settings, delays, cycles, seeded, stop=None, swa
         measures += [f"meas tran tdone when v(done)={float(env['vccd']) / 2:.4g} rise=1",
                      f"meas tran ivdda avg i(vvdda) from={start:.4g} to={done_edge:.4g}"]
         measures += [f"meas tran {node} find v({node}) at={done_edge + 0.3 * PERIOD:.4g}" for node in CODE]
+        held = start + (HELD_CYCLE + 1) * PERIOD - 2e-9
+        measures += [f"meas tran heldp find v({OUTP}) at={held:.6e}",
+                     f"meas tran heldn find v({OUTN}) at={held:.6e}"]
     else:
         measures += [f"meas tran endp find v({OUTP}) at={stop - 1e-9:.6e}",
                      f"meas tran endn find v({OUTN}) at={stop - 1e-9:.6e}"]
@@ -515,7 +520,7 @@ def batch(env, folder, vins, tag, delays, swap, start=WARM_START, seeded=True, s
     results = []
     for (vin, (name, (text, cpu))) in zip(vins, logs.items()):
         values = measure.read_values(text, ["tdone", "ivdda", "startp", "startn", "startcm", "earlyp", "earlyn",
-                                            "tchop", "tchx"] + CODE + strobe_names(cycles))
+                                            "tchop", "tchx", "heldp", "heldn"] + CODE + strobe_names(cycles))
         if abs(values["tdone"] - done_edge) > 0.2 * PERIOD:
             raise SystemExit(f"convert: done rose at {values['tdone'] * 1e6:.3f} us, not {done_edge * 1e6:.3f} us")
         check_strobes(values, start, cycles, delays)
@@ -526,6 +531,11 @@ def batch(env, folder, vins, tag, delays, swap, start=WARM_START, seeded=True, s
         figures = start_figures(values)
         stats = run_statistics(text)
         near_q, near_s = decisions.closest_call(quantizer), decisions.closest_call(sar)
+        coarse = sum(step.step for step in steps)
+        held = values["heldp"] - values["heldn"]
+        vref = float(env["vref"])
+        unrounded = measure.held_code(coarse, held, vref)
+        ideal = measure.ideal_sar_word(coarse, held, vref)
         print(f"# {name}: vin = {vin:+.4f} V, code = {code}, ivdda = {-values['ivdda'] * 1e6:.2f} uA, cpu {cpu:.0f} s")
         print(f"#   chopper swap {moved[0] * 1e9:.2f} and {moved[1] * 1e9:.2f} ns after the clock's falling edge of cycle {CHOP_CYCLE}")
         print(f"#   start: common mode {figures['cm']:+.2f} mV off vcm, differential {figures['diff']:+.2f} mV, "
@@ -536,12 +546,15 @@ def batch(env, folder, vins, tag, delays, swap, start=WARM_START, seeded=True, s
         print(f"#   {count} registered bits, coarse count {sum(step.step for step in steps):+d}, {len(registered)} wrong"
               + "".join(f"; {item}" for item in registered))
         print(f"#   registered unlike the latched level: {', '.join(differing(values, cycles, steps, high)) or 'none'}")
+        print(f"#   held u at the end of cycle {HELD_CYCLE} {held * 1e3:+.3f} mV, word {unrounded:.2f} before the SAR, "
+              f"{ideal} from an ideal SAR; the coarse loop is {unrounded - measure.ideal_code(vin, vref):+.2f} counts "
+              f"off ideal and the SAR {code - ideal:+d} off an ideal SAR")
         print(f"#   {stats['accepted']:.0f} points, {stats['rejected']:.0f} rejected, "
               f"{stats['iterations'] / stats['accepted']:.2f} iterations a point, "
               f"load {100 * stats['load'] / stats['analysis']:.0f}% of the analysis")
         results.append({"vin": vin, "code": code, "current": -values["ivdda"], "wrong": len(found),
                         "registered": len(registered), "start": figures, "cpu": cpu, "trim": trim,
-                        "coarse": sum(step.step for step in steps)})
+                        "coarse": coarse, "held_u": held, "unrounded": unrounded, "ideal_sar": ideal})
     return results
 
 

@@ -3,6 +3,8 @@
 import math
 import re
 
+from sound_step import digital
+
 FULL_SCALE_V = 2.0
 LSB_V = FULL_SCALE_V / 2**14
 CODE_BITS = 16
@@ -70,6 +72,36 @@ def offset_and_gain(points, vref):
 def offset_of_zero(code, vref):
     """Offset in LSB of one conversion at 0 V."""
     return code_to_volts(code, vref) / LSB_V
+
+
+def ideal_code(vin, vref):
+    """The word of a perfect converter before rounding, 16384 vin / vref."""
+    vin, vref = _finite(vin, "vin"), _finite(vref, "vref")
+    if vref <= 0:
+        raise MeasurementError(f"vref must be positive, got {vref:g}")
+    return vin * 2**14 / vref
+
+
+def held_code(coarse, held_u, vref):
+    """The word before the SAR rounds it: 256 N + 512 u / vref from the coarse count and the held output."""
+    held_u, vref = _finite(held_u, "held output"), _finite(vref, "vref")
+    if vref <= 0:
+        raise MeasurementError(f"vref must be positive, got {vref:g}")
+    if isinstance(coarse, bool) or not isinstance(coarse, int) or abs(coarse) > digital.COARSE_RAIL:
+        raise MeasurementError(f"coarse count {coarse!r} is not an integer within +-{digital.COARSE_RAIL}")
+    return digital.COARSE_WEIGHT * coarse + digital.SAR_OFFSET * held_u / vref
+
+
+def ideal_sar_word(coarse, held_u, vref):
+    """The word that an ideal SAR, resolving the held output over +-vref, makes with the coarse count."""
+    held_code(coarse, held_u, vref)
+    return digital.code(coarse, digital.fine_code(digital.sar_search(held_u, vref)))
+
+
+def _finite(value, name):
+    if isinstance(value, bool) or not isinstance(value, (int, float)) or not math.isfinite(value):
+        raise MeasurementError(f"{name} is not a finite number: {value!r}")
+    return float(value)
 
 
 def raw_point(text, at, tolerance=1e-12):

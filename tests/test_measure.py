@@ -99,3 +99,32 @@ def test_raw_point_fails_off_the_grid_or_garbled():
         measure.raw_point(text.split("Values:")[0], 12e-6)
     with pytest.raises(measure.MeasurementError):
         measure.raw_point(text.replace("\t2\tv(xdut.outp)", "\t7\tv(xdut.outp)"), 12e-6)
+
+
+def test_held_output_splits_the_word():
+    # u = +0.6 V with N = 47 is 256*47 + 256 counts before the SAR rounds it
+    assert measure.held_code(47, 0.6, VREF) == pytest.approx(12288.0)
+    assert measure.held_code(-47, -0.6, VREF) == pytest.approx(-12288.0)
+    assert measure.ideal_sar_word(47, 0.6, VREF) == 12288
+    # a quarter count below the grid rounds down, a wrong sign would land 600 counts away
+    assert measure.ideal_sar_word(3, -0.25 * VREF / 512, VREF) == 256 * 3 - 1
+    assert measure.ideal_code(0.9, VREF) == pytest.approx(12288.0)
+    assert measure.ideal_code(-0.3, VREF) == pytest.approx(-4096.0)
+
+
+def test_held_output_clips_at_the_sar_range():
+    assert measure.ideal_sar_word(0, 2 * VREF, VREF) == 511
+    assert measure.ideal_sar_word(0, -2 * VREF, VREF) == -512
+
+
+def test_held_output_rejects_garbled_inputs():
+    with pytest.raises(measure.MeasurementError):
+        measure.held_code(47.5, 0.1, VREF)
+    with pytest.raises(measure.MeasurementError):
+        measure.held_code(64, 0.1, VREF)
+    with pytest.raises(measure.MeasurementError):
+        measure.held_code(1, float("nan"), VREF)
+    with pytest.raises(measure.MeasurementError):
+        measure.ideal_sar_word(1, 0.1, 0.0)
+    with pytest.raises(measure.MeasurementError):
+        measure.ideal_code(0.1, -1.2)
