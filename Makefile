@@ -4,7 +4,7 @@ XSCHEMRC := $(PDK_ROOT)/sky130A/libs.tech/xschem/xschemrc
 CELLS := $(basename $(notdir $(wildcard cells/*.sch)))
 NETLISTS := $(CELLS:%=build/cells/%.spice)
 
-.PHONY: all deps netlist rtl layout flow test convert window convert-tight crossed clean
+.PHONY: all deps netlist rtl layout flow test convert window reference reference-finer crossed clean
 
 all: netlist rtl layout
 
@@ -61,9 +61,14 @@ convert: deps all
 window: deps all
 	for corner in tt slow_cold fast_hot; do signoff sim signoff/reference/sound_step_reference.toml window --corner $$corner || exit 1; done
 
-# one conversion at +0.9 of full scale with tight step control, typical corner (about an hour)
-convert-tight: deps all
-	signoff sim signoff/reference/sound_step_reference.toml convert_tight --corner tt
+# whole conversions at +-0.9 and +-0.6 of full scale with the fast and the tight step control,
+# eight ngspice processes at a time, one corner after another (about two hours on 8 cores)
+reference: deps all
+	for corner in tt slow_cold fast_hot; do signoff sim signoff/reference/sound_step_reference.toml reference --corner $$corner --out build/reference/$$corner || exit 1; done
+
+# the tight conversion at +0.9 of full scale against one with a 2 ns step ceiling, fast_hot
+reference-finer: deps all
+	signoff sim signoff/reference/sound_step_reference.toml finer --corner fast_hot --out build/reference/finer
 
 # each block's short testbenches at the four crossed corners, outside CI
 CROSSED_BENCHES := bias_startup ladder phase_gen switch_ron strongarm sar_comp ota_dc ota_loop ota_residue ota_cm ota_reset ota_cm_start ota_swap

@@ -50,19 +50,34 @@ REGISTER = [f"xdut.sar_up{bit}" for bit in range(8, -1, -1)]
 # is 10 ns, where the deck that had flipped two decisions at 20 ns decided every one right.
 FAST = {"name": "fast", "xtrtol": 7, "reltol": 1e-3, "chgtol": 1e-14, "xmu": 0.45, "max_step": 10e-9, "spacing": 0.5e-9,
         "edge_spacing": 0.5e-9}
+# At fast_hot a relative tolerance of 1e-3 let charge wander on the integrator and on the SAR's
+# floating top plates: whole conversions at +-0.9 of full scale read 12296 and -12312 where the
+# tight runs read 12303 and -12300, the SAR part alone 19 counts off at -0.9. At 1e-4 they read
+# the tight codes exactly, for 2.8 times the CPU.
+FAST_BY_CORNER = {"fast_hot": dict(FAST, name="fast_fine", reltol=1e-4)}
 TIGHT = {"name": "tight", "xtrtol": 1, "reltol": 1e-4, "chgtol": 1e-14, "xmu": 0.5, "max_step": 10e-9, "spacing": 0.2e-9,
          "edge_spacing": 0.2e-9}
+FINER = dict(TIGHT, name="finer", max_step=2e-9)
 REGENERATION = 2.5e-9
 # The chopper swaps during the strobe of cycle 32, timed by an RC delay in ss_chop, and no source
 # edge forces a small step there. A 12 ns step across the swap once left a held StrongARM decision
 # at its metastable point, so the swap gets forced steps of its own, over a wider span than the
-# strobes because its delay is ten times longer.
+# strobes because its delay is ten times longer. The span starts at the rising edge of cycle 32,
+# where the logic raises the request: while the RC node of ss_chop crawls through its inverter's
+# threshold, steps of a nanosecond or more flipped the retiming flip-flop with its clock at rest
+# and swapped the amplifier up to 280 ns early (ss_chop alone, several step controls).
+CHOP_REQUEST = -PERIOD / 2
 CHOP_CYCLE = 32
 CHOP = "xdut.xanalog.ota_chop"
 CHOP_INPUT = "xdut.xanalog.ota_chx"
 # The integrator holds its last output through the sampling phase of cycle 64, before the residue cycle.
 HELD_CYCLE = 64
 EDGE_SPAN = (-0.5e-9, 1.5e-9)
+
+
+def fast_settings(env):
+    """The fast step control of the corner."""
+    return FAST_BY_CORNER.get(env["corner"], FAST)
 
 
 def environment():
@@ -163,6 +178,11 @@ def swap_span(swap):
     """Earliest and latest chopper edge that the swap's breakpoints cover, after the clock's falling edge."""
     first, last = min(swap), max(swap)
     return first - max(5e-9, 0.2 * first), last + max(5e-9, 0.2 * last)
+
+
+def chop_window(swap):
+    """Forced steps from the chop request at the rising edge of cycle 32 to past the swap, after its falling edge."""
+    return CHOP_REQUEST - EDGE_SPAN[1], swap_span(swap)[1]
 
 
 def strobe_span(delays):
@@ -287,7 +307,7 @@ def idle_seed(env, folder, delays, trim=0, name="seed"):
 .ic v({CMFB}.cmc)={balance:.6f}
 .options interp
 .control
-{step_control(FAST, IDLE + PERIOD, step=IDLE / 4)}
+{step_control(fast_settings(env), IDLE + PERIOD, step=IDLE / 4)}
 set filetype=ascii
 write {name}.raw
 .endc
@@ -369,7 +389,7 @@ def conversion(env, vin, start, settings, delays, cycles, seeded, stop=None, swa
     swap_points = None
     if swap is not None:
         moment = start + CHOP_CYCLE * PERIOD + PERIOD / 2
-        swap_points = (moment, swap_span(swap))
+        swap_points = (moment, chop_window(swap))
         saves += [CHOP, CHOP_INPUT]
         measures += [f"meas tran tchop when v({CHOP})={vdd / 2:.4g} rise=1 td={moment:.6e}",
                      f"meas tran tchx when v({CHOP_INPUT})={vdd / 2:.4g} rise=1 td={moment:.6e}"]
@@ -508,17 +528,21 @@ def prepare(env, folder):
     return delays, swap
 
 
-def batch(env, folder, vins, tag, delays, swap, start=WARM_START, seeded=True, settings=FAST, trim=0, seed="seed"):
+def batch(env, folder, vins, tag, delays, swap, start=WARM_START, seeded=True, settings=None, trim=0, seed="seed"):
     """Whole conversions of the inputs side by side, one ngspice thread each, every decision judged."""
+    settings = settings or fast_settings(env)
     cycles = {"quantizer": QUANTIZER_CYCLES, "sar": SAR_CYCLES, "registered": QUANTIZER_CYCLES}
     done_edge = start + CYCLES * PERIOD
-    runs = [run(folder, f"{tag}{index}", conversion(env, vin, start, settings, delays, cycles, seeded, swap=swap,
+    chosen = settings if isinstance(settings, list) else [settings] * len(vins)
+    if len(chosen) != len(vins):
+        raise SystemExit("convert: one set of step-control settings per input")
+    runs = [run(folder, f"{tag}{index}", conversion(env, vin, start, item, delays, cycles, seeded, swap=swap,
                                                      trim=trim, seed=seed))
-            for index, vin in enumerate(vins)]
+            for index, (vin, item) in enumerate(zip(vins, chosen))]
     logs = finish(folder, runs)
     high = float(env["vccd"])
     results = []
-    for (vin, (name, (text, cpu))) in zip(vins, logs.items()):
+    for (vin, item, (name, (text, cpu))) in zip(vins, chosen, logs.items()):
         values = measure.read_values(text, ["tdone", "ivdda", "startp", "startn", "startcm", "earlyp", "earlyn",
                                             "tchop", "tchx", "heldp", "heldn"] + CODE + strobe_names(cycles))
         if abs(values["tdone"] - done_edge) > 0.2 * PERIOD:
@@ -536,7 +560,8 @@ def batch(env, folder, vins, tag, delays, swap, start=WARM_START, seeded=True, s
         vref = float(env["vref"])
         unrounded = measure.held_code(coarse, held, vref)
         ideal = measure.ideal_sar_word(coarse, held, vref)
-        print(f"# {name}: vin = {vin:+.4f} V, code = {code}, ivdda = {-values['ivdda'] * 1e6:.2f} uA, cpu {cpu:.0f} s")
+        print(f"# {name}: vin = {vin:+.4f} V, code = {code}, ivdda = {-values['ivdda'] * 1e6:.2f} uA, cpu {cpu:.0f} s, "
+              f"{item['name']} step control")
         print(f"#   chopper swap {moved[0] * 1e9:.2f} and {moved[1] * 1e9:.2f} ns after the clock's falling edge of cycle {CHOP_CYCLE}")
         print(f"#   start: common mode {figures['cm']:+.2f} mV off vcm, differential {figures['diff']:+.2f} mV, "
               f"common mode moved {figures['drift']:+.2f} mV over the last idle cycle")
@@ -554,7 +579,8 @@ def batch(env, folder, vins, tag, delays, swap, start=WARM_START, seeded=True, s
               f"load {100 * stats['load'] / stats['analysis']:.0f}% of the analysis")
         results.append({"vin": vin, "code": code, "current": -values["ivdda"], "wrong": len(found),
                         "registered": len(registered), "start": figures, "cpu": cpu, "trim": trim,
-                        "coarse": coarse, "held_u": held, "unrounded": unrounded, "ideal_sar": ideal})
+                        "coarse": coarse, "held_u": held, "unrounded": unrounded, "ideal_sar": ideal,
+                        "settings": item["name"]})
     return results
 
 
@@ -571,7 +597,7 @@ def summary(results, overhead, started):
     print(f"start_drift_mv = {max((item['start']['drift'] for item in results), key=abs):.3f}")
 
 
-def convert(env, folder, vins, tag, cold=False, settings=FAST, trim=0):
+def convert(env, folder, vins, tag, cold=False, settings=None, trim=0):
     """Run one conversion for each input side by side, one ngspice thread each."""
     started = time.time()
     delays, swap = prepare(env, folder)
@@ -600,6 +626,24 @@ def model_runs(env, folder):
         raise SystemExit(f"convert: model block runs: {error}") from None
 
 
+def model_trim(parameters):
+    """The trim procedure on the model at the trim condition, as the tester would run it on this part."""
+    try:
+        found = model.find_trim(parameters)
+    except Exception as error:
+        raise SystemExit(f"convert: the trim procedure failed on the model: {error}") from None
+    print(f"# trim code {found.code:+d} from the model at 27 C and 1.8 V (far code {found.far_code:+d} read "
+          f"{found.far_step:+.2f} counts, {found.step:+.2f} at the code)")
+    return found
+
+
+def trim_condition_runs(env, folder):
+    try:
+        return blocks.parameters(env, folder / "model", "trim")[0]
+    except blocks.BlockError as error:
+        raise SystemExit(f"convert: model block runs at the trim condition: {error}") from None
+
+
 def full_scale(env, folder, vref):
     """Both conversions at the trim code that the model finds at 27 C and 1.8 V, and the model's codes beside them."""
     started = time.process_time()
@@ -608,18 +652,10 @@ def full_scale(env, folder, vref):
             corner = model_runs(env, folder)
             trimmed_at, pending = corner, None
         else:
-            try:
-                trimmed_at = blocks.parameters(env, folder / "model", "trim")[0]
-            except blocks.BlockError as error:
-                raise SystemExit(f"convert: model block runs at the trim condition: {error}") from None
+            trimmed_at = trim_condition_runs(env, folder)
             # The corner's own block runs go beside the conversions, a third ngspice process.
             pending = pool.submit(model_runs, env, folder)
-        try:
-            found = model.find_trim(trimmed_at)
-        except Exception as error:
-            raise SystemExit(f"convert: the trim procedure failed on the model: {error}") from None
-        print(f"# trim code {found.code:+d} from the model at 27 C and 1.8 V (far code {found.far_code:+d} read "
-              f"{found.far_step:+.2f} counts, {found.step:+.2f} at the code)")
+        found = model_trim(trimmed_at)
         results = convert(env, folder, [0.9, -0.9], "fs", trim=found.code)
         corner = pending.result() if pending else corner
     predicted = [int(word) for word in model.codes(corner, [item["vin"] for item in results], found.code)]
@@ -648,14 +684,14 @@ def window(env, folder):
     start = WARM_START
     stop = start + WINDOW_CYCLES * PERIOD
     cycles = {"quantizer": range(1, WINDOW_CYCLES), "sar": range(0), "registered": range(1, WINDOW_CYCLES - 1)}
-    settings = [FAST, TIGHT]
-    runs = [run(folder, f"window_{item['name']}", conversion(env, 0.9, start, item, delays, cycles, True, stop))
-            for item in settings]
+    settings = {"fast": fast_settings(env), "tight": TIGHT}
+    runs = [run(folder, f"window_{label}", conversion(env, 0.9, start, item, delays, cycles, True, stop))
+            for label, item in settings.items()]
     logs = finish(folder, runs)
     high = float(env["vccd"])
     seen = {}
-    for item in settings:
-        text, cpu = logs[f"window_{item['name']}"]
+    for label, item in settings.items():
+        text, cpu = logs[f"window_{label}"]
         values = measure.read_values(text, ["endp", "endn"] + strobe_names(cycles))
         values["endu"] = values["endp"] - values["endn"]
         check_strobes(values, start, cycles, delays)
@@ -665,16 +701,45 @@ def window(env, folder):
         stats = run_statistics(text)
         span = (stop) * 1e6
         bits = "".join("1" if decision.level > high / 2 else "0" for decision in quantizer)
-        seen[item["name"]] = (values["endu"], bits)
+        seen[label] = (values["endu"], bits)
         print(f"# {item['name']}: cpu {cpu:.0f} s, {stats['accepted'] / span:.0f} points and {stats['rejected'] / span:.0f} "
               f"rejected a microsecond, {stats['iterations'] / stats['accepted']:.2f} iterations a point, "
               f"{1e3 * stats['analysis'] / stats['iterations']:.2f} ms an iteration, load {100 * stats['load'] / stats['analysis']:.0f}%")
         print(f"# {item['name']}: decisions hi/lo {bits}, u at the end {values['endu'] * 1e3:.3f} mV, {len(found)} wrong")
-        print(f"window_{item['name']}_cpu_s = {cpu:.1f}")
-        print(f"window_{item['name']}_wrong_decisions = {len(found)}")
+        print(f"window_{label}_cpu_s = {cpu:.1f}")
+        print(f"window_{label}_wrong_decisions = {len(found)}")
     differing = sum(a != b for a, b in zip(seen["fast"][1], seen["tight"][1]))
     print(f"window_decisions_differing = {differing}")
     print(f"window_u_error_mv = {(seen['fast'][0] - seen['tight'][0]) * 1e3:.4f}")
+
+
+def reference(env, folder, inputs, pairs):
+    """Conversions of each input under each pair of step-control settings side by side, and their differences."""
+    started = time.time()
+    trimmed_at = model_runs(env, folder) if at_trim_condition(env) else trim_condition_runs(env, folder)
+    found = model_trim(trimmed_at)
+    delays, swap = prepare(env, folder)
+    overhead, nodes = idle_seed(env, folder, delays, found.code)
+    print(f"# idle run seeded {nodes} nodes in {overhead:.0f} s of CPU")
+    vins = [vin for vin in inputs for _ in pairs]
+    chosen = [item for _ in inputs for item in pairs]
+    results = batch(env, folder, vins, "ref", delays, swap, trim=found.code, settings=chosen)
+    worst = 0
+    for at in range(0, len(results), len(pairs)):
+        first, second = results[at:at + len(pairs)]
+        gap = first["code"] - second["code"]
+        worst = max(worst, abs(gap))
+        print(f"# {first['vin']:+.4f} V: {first['settings']} {first['code']} (coarse {first['coarse']:+d}, "
+              f"{first['unrounded']:.2f} before the SAR, cpu {first['cpu']:.0f} s), {second['settings']} {second['code']} "
+              f"(coarse {second['coarse']:+d}, {second['unrounded']:.2f} before the SAR, cpu {second['cpu']:.0f} s), "
+              f"{gap:+d} counts")
+    for item in results:
+        name = f"{item['settings']}_{'pos' if item['vin'] > 0 else 'neg'}{round(abs(item['vin']) * 10)}"
+        print(f"{name}_code = {item['code']}")
+        print(f"{name}_cpu_s = {item['cpu']:.0f}")
+    print(f"reference_trim_code = {found.code}")
+    print(f"reference_worst_counts = {worst}")
+    summary(results, overhead, started)
 
 
 def main():
@@ -682,7 +747,10 @@ def main():
     parser.add_argument("--zero", action="store_true", help="one conversion at 0 V")
     parser.add_argument("--cold", action="store_true", help="start from every node at 0 V")
     parser.add_argument("--window", action="store_true", help="the first 8 cycles, fast against tight step control")
-    parser.add_argument("--tight", action="store_true", help="one conversion at +0.9 of full scale with tight step control")
+    parser.add_argument("--reference", action="store_true",
+                        help="conversions at +-0.9 and +-0.6 of full scale with the fast and the tight step control")
+    parser.add_argument("--finer", action="store_true",
+                        help="one conversion at +0.9 of full scale with the tight step control and with a 2 ns ceiling")
     args = parser.parse_args()
     env = environment()
     folder = Path(env["dir"])
@@ -690,9 +758,11 @@ def main():
     if args.window:
         window(env, folder)
         return
-    if args.tight:
-        (result,) = convert(env, folder, [0.9], "tight", settings=TIGHT)
-        print(f"code_pos = {result['code']}")
+    if args.reference:
+        reference(env, folder, [0.9, -0.9, 0.6, -0.6], [fast_settings(env), TIGHT])
+        return
+    if args.finer:
+        reference(env, folder, [0.9], [TIGHT, FINER])
         return
     if args.zero:
         (result,) = convert(env, folder, [0.0], "zero", args.cold)

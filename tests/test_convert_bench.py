@@ -61,3 +61,24 @@ def test_trim_pins_carry_the_twos_complement(code, levels):
 def test_trim_code_outside_the_range_stops():
     with pytest.raises(SystemExit):
         bench.trim_lines(8)
+
+
+def test_chop_window_runs_from_the_request_to_past_the_swap():
+    swap = (63.7e-9, 64.4e-9)
+    early, late = bench.chop_window(swap)
+    assert early == pytest.approx(-PERIOD / 2 - bench.EDGE_SPAN[1])
+    assert late == pytest.approx(bench.swap_span(swap)[1])
+    assert late > max(swap) + 5e-9
+    fall = START + 32.5 * PERIOD
+    text = bench.breakpoints(bench.FAST, (20e-9, 20.1e-9), [], [], swap=(fall, (early, late)))
+    corners = [float(item) for item in re.findall(r"\d\.\d+e[-+]\d+", text)]
+    assert min(corners) == pytest.approx(fall + early, abs=1e-12)
+    assert max(corners) >= fall + late - 1e-12
+    assert max(b - a for a, b in zip(corners, corners[1:])) <= bench.FAST["spacing"] + 1e-12
+
+
+def test_fast_settings_follow_the_corner():
+    assert bench.fast_settings({"corner": "tt"}) is bench.FAST
+    for corner, settings in bench.FAST_BY_CORNER.items():
+        assert bench.fast_settings({"corner": corner}) is settings
+        assert settings["reltol"] <= bench.FAST["reltol"]
