@@ -13,7 +13,7 @@ from pathlib import Path
 ROOT = Path(__file__).resolve().parent.parent
 sys.path.insert(0, str(ROOT))
 
-from sound_step import blocks, decisions, measure, model  # noqa: E402
+from sound_step import blocks, decisions, measure, model, thresholds  # noqa: E402
 
 LEVELS = ["ss_integrator", "ss_quantizer", "ss_sar", "ss_analog", "ss_digital", "sound_step"]
 PERIOD = 500e-9
@@ -63,6 +63,7 @@ CHOP_INPUT = "xdut.xanalog.ota_chx"
 # The integrator holds its last output through the sampling phase of cycle 64, before the residue cycle.
 HELD_CYCLE = 64
 EDGE_SPAN = (-0.5e-9, 1.5e-9)
+THRESHOLD_DECK = ROOT / "benches/strongarm_threshold.sp"
 
 
 def environment():
@@ -315,6 +316,7 @@ def strobe_measures(start, cycles, delays, vdd):
             f"meas tran qn{cycle} find v({OUTN}) at={strobe:.6e}",
             f"meas tran qtp{cycle} find v(xdut.xanalog.vthp) at={strobe:.6e}",
             f"meas tran qtn{cycle} find v(xdut.xanalog.vthn) at={strobe:.6e}",
+            f"meas tran qc{cycle} find v(xdut.xanalog.vcm) at={strobe:.6e}",
             f"meas tran qh{cycle} find v(xdut.hi) at={latched:.6e}",
             f"meas tran ql{cycle} find v(xdut.lo) at={latched:.6e}",
         ]
@@ -432,9 +434,9 @@ def strobe_names(cycles):
     return names
 
 
-def judge(values, cycles, high):
+def judge(values, cycles, high, levels):
     """Wrong decisions of one run as the comparators latched them, with the closest call of each comparator."""
-    quantizer = decisions.quantizer_decisions(values, cycles["quantizer"])
+    quantizer = decisions.quantizer_decisions(values, cycles["quantizer"], levels)
     sar = decisions.sar_decisions(values, cycles["sar"]) if cycles["sar"] else []
     found = decisions.wrong(quantizer, high, decisions.QUANTIZER_OVERDRIVE_V)
     if sar:
@@ -442,10 +444,10 @@ def judge(values, cycles, high):
     return found, quantizer, sar
 
 
-def judge_registered(values, cycles, high, code=None):
+def judge_registered(values, cycles, high, levels, code=None):
     """Wrong decisions of one run as the logic registered them. With a code, the SAR register and the
     last bit, which only the code carries, are judged too, and the code must be one the bits can make."""
-    steps = decisions.registered_steps(values, cycles["registered"], high)
+    steps = decisions.registered_steps(values, cycles["registered"], high, levels)
     found = [f"{step.name} registered {step.step:+d} on hi {step.hi_drive * 1e3:+.1f} mV, lo {step.lo_drive * 1e3:+.1f} mV"
              for step in decisions.wrong_steps(steps, decisions.QUANTIZER_OVERDRIVE_V)]
     count = len(steps)
@@ -469,7 +471,7 @@ def differing(values, cycles, steps, high):
     names = []
     for step in steps:
         cycle = int(step.name.removeprefix("step"))
-        hi, lo = (values[name] > high / 2 for name in decisions.quantizer_names(cycle)[4:])
+        hi, lo = (values[name] > high / 2 for name in decisions.quantizer_names(cycle)[-2:])
         if step.step != int(hi and not lo) - int(lo and not hi):
             names.append(step.name)
     if cycles["sar"]:
@@ -499,16 +501,57 @@ def start_figures(values):
     return {"cm": ((p + n) / 2 - vcm) * 1e3, "diff": (p - n) * 1e3, "drift": ((p + n) / 2 - early) * 1e3}
 
 
+def quantizer_thresholds(env, folder, delays):
+    """Each quantizer comparator's threshold against the common mode, with this run's mismatch draw.
+
+    The kit draws mismatch per device in netlist order, so a testbench of the StrongARMs alone gets
+    another draw. The converter's deck is therefore loaded once, without an analysis, to print every
+    StrongARM device's delvto, and the threshold testbench runs with those values altered in. The
+    draw deck quits from its control section, because ngspice in batch mode fails a deck that runs
+    no analysis.
+    """
+    try:
+        devices = thresholds.strongarm_devices(Path(env["netlist"]).read_text())
+    except (OSError, measure.MeasurementError) as error:
+        raise SystemExit(f"convert: StrongARM devices: {error}") from None
+    prints = "\n".join(thresholds.draw_prints(devices))
+    text = circuit(env, 0.0, WARM_START, FAST, delays, IDLE, hold_reset=True) + f"""
+.control
+set num_threads=1
+{prints}
+quit 0
+.endc
+.end
+"""
+    log, draw_cpu = finish(folder, [run(folder, "draw", text)])["draw"]
+    try:
+        draw = thresholds.read_draw(log, devices)
+        template = THRESHOLD_DECK.read_text().split("\n", 1)[1]
+        deck = "* quantizer thresholds with the converter's mismatch draw\n" + header(env) + thresholds.threshold_deck(template, draw)
+    except (OSError, measure.MeasurementError) as error:
+        raise SystemExit(f"convert: mismatch draw of the quantizer: {error}") from None
+    log, search_cpu = finish(folder, [run(folder, "thresholds", deck)])["thresholds"]
+    try:
+        levels = thresholds.read_thresholds(log)
+    except measure.MeasurementError as error:
+        raise SystemExit(f"convert: quantizer thresholds: {error}") from None
+    return levels, draw_cpu + search_cpu
+
+
 def prepare(env, folder):
-    """The levels in the run folder and the strobe timing at the corner."""
+    """The levels in the run folder, the strobe timing and the quantizer thresholds at the corner and sample."""
     (folder / "levels.spice").write_text(levels_text(folder))
     delays, swap = strobe_timing(env, folder)
     print(f"# strobe {delays[0] * 1e9:.2f} ns and SAR strobe {delays[1] * 1e9:.2f} ns after the clock's falling edge, "
           f"chopper swap at {swap[0] * 1e9:.2f} and {swap[1] * 1e9:.2f} ns")
-    return delays, swap
+    levels, cpu = quantizer_thresholds(env, folder, delays)
+    print(f"# quantizer thresholds with this run's draw, taps {levels.taps * 1e3:.1f} mV apart, in {cpu:.0f} s of CPU:")
+    for shift, hi, lo in zip(levels.shifts, levels.hi, levels.lo):
+        print(f"#   common mode {shift * 1e3:+.0f} mV off vcm: hi {hi * 1e3:.1f} mV, lo {lo * 1e3:.1f} mV")
+    return delays, swap, levels, cpu
 
 
-def batch(env, folder, vins, tag, delays, swap, start=WARM_START, seeded=True, settings=FAST, trim=0, seed="seed"):
+def batch(env, folder, vins, tag, delays, swap, levels, start=WARM_START, seeded=True, settings=FAST, trim=0, seed="seed"):
     """Whole conversions of the inputs side by side, one ngspice thread each, every decision judged."""
     cycles = {"quantizer": QUANTIZER_CYCLES, "sar": SAR_CYCLES, "registered": QUANTIZER_CYCLES}
     done_edge = start + CYCLES * PERIOD
@@ -526,11 +569,14 @@ def batch(env, folder, vins, tag, delays, swap, start=WARM_START, seeded=True, s
         check_strobes(values, start, cycles, delays)
         moved = check_swap(values, start, swap)
         code = measure.code_from_levels([values[bit] for bit in CODE], high)
-        found, quantizer, sar = judge(values, cycles, high)
-        registered, count, steps = judge_registered(values, cycles, high, code)
+        try:
+            found, quantizer, sar = judge(values, cycles, high, levels)
+            registered, count, steps = judge_registered(values, cycles, high, levels, code)
+        except measure.MeasurementError as error:
+            raise SystemExit(f"convert: {name}: {error}") from None
         figures = start_figures(values)
         stats = run_statistics(text)
-        near_q, near_s = decisions.closest_call(quantizer), decisions.closest_call(sar)
+        near = [decisions.closest_call(quantizer, prefix) for prefix in ("hi", "lo")] + [decisions.closest_call(sar)]
         coarse = sum(step.step for step in steps)
         held = values["heldp"] - values["heldn"]
         vref = float(env["vref"])
@@ -542,7 +588,10 @@ def batch(env, folder, vins, tag, delays, swap, start=WARM_START, seeded=True, s
               f"common mode moved {figures['drift']:+.2f} mV over the last idle cycle")
         print(f"#   {len(quantizer)} quantizer and {len(sar)} SAR decisions, {len(found)} wrong"
               + "".join(f"; {item.name} on {item.drive * 1e3:+.1f} mV read {item.level:.2f} V" for item in found))
-        print(f"#   closest calls: {near_q.name} on {near_q.drive * 1e3:+.2f} mV, {near_s.name} on {near_s.drive * 1e3:+.2f} mV")
+        print("#   " + "; ".join(threshold_span(quantizer, prefix) for prefix in ("hi", "lo")))
+        print(f"#   closest calls: {near[0].name} {near[0].drive * 1e3:+.2f} mV from {near[0].threshold * 1e3:.1f} mV, "
+              f"{near[1].name} {near[1].drive * 1e3:+.2f} mV from {near[1].threshold * 1e3:.1f} mV, "
+              f"{near[2].name} on {near[2].drive * 1e3:+.2f} mV")
         print(f"#   {count} registered bits, coarse count {sum(step.step for step in steps):+d}, {len(registered)} wrong"
               + "".join(f"; {item}" for item in registered))
         print(f"#   registered unlike the latched level: {', '.join(differing(values, cycles, steps, high)) or 'none'}")
@@ -556,6 +605,14 @@ def batch(env, folder, vins, tag, delays, swap, start=WARM_START, seeded=True, s
                         "registered": len(registered), "start": figures, "cpu": cpu, "trim": trim,
                         "coarse": coarse, "held_u": held, "unrounded": unrounded, "ideal_sar": ideal})
     return results
+
+
+def threshold_span(quantizer, prefix):
+    """One comparator's threshold over the common modes of its strobes."""
+    chosen = [item for item in quantizer if item.name.startswith(prefix)]
+    low, high = min(chosen, key=lambda item: item.shift), max(chosen, key=lambda item: item.shift)
+    return (f"{prefix} threshold {low.threshold * 1e3:.1f} mV at {low.shift * 1e3:+.1f} mV to "
+            f"{high.threshold * 1e3:.1f} mV at {high.shift * 1e3:+.1f} mV of common mode")
 
 
 def summary(results, overhead, started):
@@ -574,15 +631,15 @@ def summary(results, overhead, started):
 def convert(env, folder, vins, tag, cold=False, settings=FAST, trim=0):
     """Run one conversion for each input side by side, one ngspice thread each."""
     started = time.time()
-    delays, swap = prepare(env, folder)
-    overhead = 0.0
+    delays, swap, levels, overhead = prepare(env, folder)
     if cold:
         start = COLD_START
     else:
         start = WARM_START
-        overhead, nodes = idle_seed(env, folder, delays, trim)
-        print(f"# idle run seeded {nodes} nodes in {overhead:.0f} s of CPU")
-    results = batch(env, folder, vins, tag, delays, swap, start, not cold, settings, trim)
+        cpu, nodes = idle_seed(env, folder, delays, trim)
+        overhead += cpu
+        print(f"# idle run seeded {nodes} nodes in {cpu:.0f} s of CPU")
+    results = batch(env, folder, vins, tag, delays, swap, levels, start, not cold, settings, trim)
     summary(results, overhead, started)
     return results
 
@@ -642,8 +699,7 @@ def full_scale(env, folder, vref):
 
 def window(env, folder):
     """The first 8 cycles of a conversion at +0.9 of full scale, with fast and tight step control side by side."""
-    (folder / "levels.spice").write_text(levels_text(folder))
-    delays, _ = strobe_timing(env, folder)
+    delays, _, levels, _ = prepare(env, folder)
     idle_seed(env, folder, delays)
     start = WARM_START
     stop = start + WINDOW_CYCLES * PERIOD
@@ -659,8 +715,8 @@ def window(env, folder):
         values = measure.read_values(text, ["endp", "endn"] + strobe_names(cycles))
         values["endu"] = values["endp"] - values["endn"]
         check_strobes(values, start, cycles, delays)
-        found, quantizer, _ = judge(values, cycles, high)
-        registered, _, _ = judge_registered(values, cycles, high)
+        found, quantizer, _ = judge(values, cycles, high, levels)
+        registered, _, _ = judge_registered(values, cycles, high, levels)
         found += registered
         stats = run_statistics(text)
         span = (stop) * 1e6

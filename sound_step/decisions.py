@@ -6,10 +6,11 @@ from dataclasses import dataclass
 
 from sound_step.measure import MeasurementError
 
-# A decision is only called wrong when its input is clearly on the other side. The quantizer's
-# threshold moves by tens of millivolts with the output common mode, and the SAR comparator's
-# offset is 5 mV (sigma) under mismatch.
-QUANTIZER_OVERDRIVE_V = 0.04
+# A decision is only called wrong when its input is clearly on the other side. Each quantizer
+# decision is judged against its comparator's own threshold, measured with the run's mismatch draw at
+# the common mode of its strobe; the overdrive covers the error of that measurement. The SAR
+# comparator is judged against zero and its offset is 5 mV (sigma) under mismatch.
+QUANTIZER_OVERDRIVE_V = 0.010
 SAR_OVERDRIVE_V = 0.015
 
 
@@ -18,11 +19,13 @@ class Decision:
     name: str
     drive: float
     level: float
+    threshold: float = math.nan
+    shift: float = math.nan
 
 
 def quantizer_names(cycle):
-    """outp, outn, vthp and vthn at the strobe, then hi and lo as latched."""
-    return [f"qp{cycle}", f"qn{cycle}", f"qtp{cycle}", f"qtn{cycle}", f"qh{cycle}", f"ql{cycle}"]
+    """outp, outn, vthp, vthn and vcm at the strobe, then hi and lo as latched."""
+    return [f"qp{cycle}", f"qn{cycle}", f"qtp{cycle}", f"qtn{cycle}", f"qc{cycle}", f"qh{cycle}", f"ql{cycle}"]
 
 
 def sar_names(cycle):
@@ -30,16 +33,22 @@ def sar_names(cycle):
     return [f"sn{cycle}", f"sp{cycle}", f"sq{cycle}"]
 
 
-def quantizer_decisions(values, cycles):
-    """Both quantizer decisions of each cycle: hi asks u above the threshold, lo asks -u above it."""
+def quantizer_decisions(values, cycles, thresholds):
+    """Both quantizer decisions of each cycle: hi asks u above its threshold, lo asks -u above its own.
+
+    Each threshold is the tap difference at the strobe plus that comparator's offset from it at the
+    strobe's common mode, which thresholds gives.
+    """
     decisions = []
     for cycle in cycles:
-        outp, outn, vthp, vthn, hi, lo = (_value(values, name) for name in quantizer_names(cycle))
-        u, threshold = outp - outn, vthp - vthn
-        if not 0.1 < threshold < 1.0:
-            raise MeasurementError(f"quantizer threshold of cycle {cycle} reads {threshold:g} V")
-        decisions.append(Decision(f"hi{cycle}", u - threshold, hi))
-        decisions.append(Decision(f"lo{cycle}", -u - threshold, lo))
+        outp, outn, vthp, vthn, vcm, hi, lo = (_value(values, name) for name in quantizer_names(cycle))
+        u, taps = outp - outn, vthp - vthn
+        if not 0.1 < taps < 1.0:
+            raise MeasurementError(f"quantizer taps of cycle {cycle} read {taps:g} V apart")
+        shift = (outp + outn) / 2 - vcm
+        for name, drive, level in (("hi", u, hi), ("lo", -u, lo)):
+            threshold = taps + thresholds.offset(name, shift)
+            decisions.append(Decision(f"{name}{cycle}", drive - threshold, level, threshold, shift))
     return decisions
 
 
@@ -72,11 +81,12 @@ def wrong(decisions, high, overdrive):
     return found
 
 
-def closest_call(decisions):
-    """The decision with the smallest input, which shows how near the check came to a call."""
-    if not decisions:
-        raise MeasurementError("no decisions")
-    return min(decisions, key=lambda decision: abs(decision.drive))
+def closest_call(decisions, prefix=""):
+    """The decision with the smallest input, which shows how near the check came to a call; a prefix picks one comparator."""
+    chosen = [decision for decision in decisions if decision.name.startswith(prefix)]
+    if not chosen:
+        raise MeasurementError(f"no decisions{' of ' + prefix if prefix else ''}")
+    return min(chosen, key=lambda decision: abs(decision.drive))
 
 
 def _value(values, name):
@@ -126,14 +136,14 @@ def logic_bit(values, name, high):
     raise MeasurementError(f"{name} reads {level:g} V, neither 0 nor 1")
 
 
-def registered_steps(values, cycles, high):
+def registered_steps(values, cycles, high, thresholds):
     """The step registered from each cycle's quantizer decisions, with the comparator inputs at its strobe."""
     steps = []
     for cycle in cycles:
         up, down, zero = (logic_bit(values, name, high) for name in step_names(cycle))
         if up + down + zero != 1:
             raise MeasurementError(f"the DAC selection after cycle {cycle} reads up {up}, down {down}, zero {zero}")
-        (hi, lo) = quantizer_decisions(values, [cycle])
+        (hi, lo) = quantizer_decisions(values, [cycle], thresholds)
         steps.append(Step(f"step{cycle}", up - down, hi.drive, lo.drive))
     return steps
 

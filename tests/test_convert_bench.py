@@ -61,3 +61,30 @@ def test_trim_pins_carry_the_twos_complement(code, levels):
 def test_trim_code_outside_the_range_stops():
     with pytest.raises(SystemExit):
         bench.trim_lines(8)
+
+
+def test_each_quantizer_strobe_reads_the_common_mode_tap():
+    lines = bench.strobe_measures(START, {"quantizer": [7], "sar": []}, (20e-9, 20e-9), 1.8)
+    found = [line for line in lines if line.split()[2] == "qc7"]
+    assert len(found) == 1
+    assert "v(xdut.xanalog.vcm)" in found[0]
+    assert float(re.search(r"at=(\S+)", found[0])[1]) == pytest.approx(START + 7.5 * PERIOD + 20e-9)
+
+
+def test_threshold_span_names_both_ends_in_either_order():
+    from sound_step.decisions import Decision
+    low = Decision("hi3", 0.1, 0.0, 0.421, -0.03)
+    high = Decision("hi9", 0.1, 0.0, 0.301, 0.03)
+    other = Decision("lo3", 0.1, 0.0, 0.2, 0.09)
+    for items in ([low, high, other], [other, high, low]):
+        assert bench.threshold_span(items, "hi") == ("hi threshold 421.0 mV at -30.0 mV to 301.0 mV at +30.0 mV "
+                                                     "of common mode")
+
+
+def test_thresholds_without_a_strongarm_in_the_netlist_stop(tmp_path):
+    netlist = tmp_path / "cells.spice"
+    netlist.write_text(".subckt ss_ladder a b\nr1 a b 1k\n.ends\n")
+    env = {"netlist": str(netlist), "header": str(tmp_path / "header.spice"), "vdd": "1.8", "vref": "1.2",
+           "vccd": "1.8", "vincm": "0.6"}
+    with pytest.raises(SystemExit, match="StrongARM"):
+        bench.quantizer_thresholds(env, tmp_path, (20e-9, 20e-9))

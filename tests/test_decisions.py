@@ -2,14 +2,20 @@ import pytest
 
 from sound_step import decisions, measure
 from sound_step.decisions import Decision
+from sound_step.thresholds import Thresholds
 
 HIGH = 1.8
 OVERDRIVE = 0.015
+QUANTIZER_OVERDRIVE = decisions.QUANTIZER_OVERDRIVE_V
+# both comparators exactly at the taps at every common mode
+EXACT = Thresholds((-0.1, 0.1), (0.36, 0.36), (0.36, 0.36), 0.36)
+# hi rises by 2 mV and lo by 1 mV for each mV that the common mode falls, lo 20 mV low at vcm
+SLOPED = Thresholds((-0.1, 0.0, 0.1), (0.56, 0.36, 0.16), (0.44, 0.34, 0.24), 0.36)
 
 
-def quantizer_values(cycle, u, hi, lo, threshold=0.36):
-    return {f"qp{cycle}": 0.8 + u / 2, f"qn{cycle}": 0.8 - u / 2, f"qtp{cycle}": 0.8 + threshold / 2,
-            f"qtn{cycle}": 0.8 - threshold / 2, f"qh{cycle}": hi, f"ql{cycle}": lo}
+def quantizer_values(cycle, u, hi, lo, threshold=0.36, cm=0.0):
+    return {f"qp{cycle}": 0.8 + cm + u / 2, f"qn{cycle}": 0.8 + cm - u / 2, f"qtp{cycle}": 0.8 + threshold / 2,
+            f"qtn{cycle}": 0.8 - threshold / 2, f"qc{cycle}": 0.8, f"qh{cycle}": hi, f"ql{cycle}": lo}
 
 
 def sar_values(cycle, drive, level):
@@ -43,16 +49,16 @@ def test_a_level_between_the_rails_is_wrong():
 def test_quantizer_sign_of_each_comparator():
     # u = +0.42 V is above the 0.36 V threshold: hi must be 1 and lo 0
     values = quantizer_values(5, 0.42, HIGH, 0.0)
-    assert decisions.wrong(decisions.quantizer_decisions(values, [5]), HIGH, 0.04) == []
+    assert decisions.wrong(decisions.quantizer_decisions(values, [5], EXACT), HIGH, QUANTIZER_OVERDRIVE) == []
     swapped = quantizer_values(5, 0.42, 0.0, HIGH)
-    names = [item.name for item in decisions.wrong(decisions.quantizer_decisions(swapped, [5]), HIGH, 0.04)]
+    names = [item.name for item in decisions.wrong(decisions.quantizer_decisions(swapped, [5], EXACT), HIGH, QUANTIZER_OVERDRIVE)]
     assert names == ["hi5", "lo5"]
     # u = -0.42 V asks lo
     values = quantizer_values(6, -0.42, 0.0, HIGH)
-    assert decisions.wrong(decisions.quantizer_decisions(values, [6]), HIGH, 0.04) == []
+    assert decisions.wrong(decisions.quantizer_decisions(values, [6], EXACT), HIGH, QUANTIZER_OVERDRIVE) == []
     # u = 0 asks neither, and a hi set there is wrong
     values = quantizer_values(7, 0.0, HIGH, 0.0)
-    assert [item.name for item in decisions.wrong(decisions.quantizer_decisions(values, [7]), HIGH, 0.04)] == ["hi7"]
+    assert [item.name for item in decisions.wrong(decisions.quantizer_decisions(values, [7], EXACT), HIGH, QUANTIZER_OVERDRIVE)] == ["hi7"]
 
 
 def test_wrong_decisions_found_in_either_order():
@@ -67,15 +73,70 @@ def test_closest_call_in_either_order():
     assert decisions.closest_call([far, near]) == near
 
 
+def test_closest_call_of_one_comparator():
+    hi, lo = Decision("hi3", 0.05, HIGH), Decision("lo3", 0.001, 0.0)
+    assert decisions.closest_call([hi, lo], "hi") == hi
+    assert decisions.closest_call([lo, hi], "lo") == lo
+    with pytest.raises(measure.MeasurementError):
+        decisions.closest_call([hi, lo], "sar")
+
+
+def test_each_comparator_is_judged_on_its_own_threshold():
+    # at vcm hi sits at 0.36 V and lo at 0.34 V: u = -0.355 V asks lo, which the taps alone would not
+    (hi, lo) = decisions.quantizer_decisions(quantizer_values(2, -0.355, 0.0, HIGH), [2], SLOPED)
+    assert hi.threshold == pytest.approx(0.36) and lo.threshold == pytest.approx(0.34)
+    assert lo.drive == pytest.approx(0.015)
+    assert decisions.wrong([hi, lo], HIGH, QUANTIZER_OVERDRIVE) == []
+    found = decisions.wrong(decisions.quantizer_decisions(quantizer_values(2, -0.355, 0.0, 0.0), [2], SLOPED),
+                            HIGH, QUANTIZER_OVERDRIVE)
+    assert [item.name for item in found] == ["lo2"]
+
+
+def test_threshold_follows_the_common_mode_with_its_sign():
+    # common mode 30 mV low: hi at 0.42 V, so hi = 0 on u = 0.40 V is right and on u = 0.44 V wrong
+    (hi, _) = decisions.quantizer_decisions(quantizer_values(4, 0.40, 0.0, 0.0, cm=-0.03), [4], SLOPED)
+    assert hi.shift == pytest.approx(-0.03)
+    assert hi.threshold == pytest.approx(0.42)
+    assert decisions.wrong([hi], HIGH, QUANTIZER_OVERDRIVE) == []
+    (hi, _) = decisions.quantizer_decisions(quantizer_values(4, 0.44, 0.0, 0.0, cm=-0.03), [4], SLOPED)
+    assert hi.drive == pytest.approx(0.02)
+    assert decisions.wrong([hi], HIGH, QUANTIZER_OVERDRIVE) == [hi]
+    # common mode 30 mV high: hi at 0.30 V, so hi = 0 on u = 0.33 V is wrong
+    (hi, _) = decisions.quantizer_decisions(quantizer_values(4, 0.33, 0.0, 0.0, cm=0.03), [4], SLOPED)
+    assert decisions.wrong([hi], HIGH, QUANTIZER_OVERDRIVE) == [hi]
+
+
+def test_ignored_inputs_of_a_high_threshold_are_not_wrong():
+    # hi 90 mV above the taps at a common mode 30 mV low, as in a mismatch sample: inputs of +44.6 to
+    # +94.5 mV over the taps that hi ignored are right, and the same inputs against the taps alone are wrong
+    raised = Thresholds((-0.06, 0.0), (0.51, 0.39), (0.36, 0.36), 0.36)
+    values = {}
+    for cycle, over in zip(range(24, 27), (0.0446, 0.07, 0.0945)):
+        values |= quantizer_values(cycle, 0.36 + over, 0.0, 0.0, cm=-0.0302)
+    cycles = range(24, 27)
+    assert decisions.wrong(decisions.quantizer_decisions(values, cycles, raised), HIGH, QUANTIZER_OVERDRIVE) == []
+    found = decisions.wrong(decisions.quantizer_decisions(values, cycles, EXACT), HIGH, QUANTIZER_OVERDRIVE)
+    assert [item.name for item in found] == ["hi24", "hi25", "hi26"]
+
+
+def test_common_mode_outside_the_measured_span_fails():
+    with pytest.raises(measure.MeasurementError):
+        decisions.quantizer_decisions(quantizer_values(4, 0.1, 0.0, 0.0, cm=-0.15), [4], SLOPED)
+
+
 def test_missing_or_garbled_input_fails():
     values = quantizer_values(3, 0.1, 0.0, 0.0)
     del values["qp3"]
     with pytest.raises(measure.MeasurementError):
-        decisions.quantizer_decisions(values, [3])
+        decisions.quantizer_decisions(values, [3], EXACT)
+    values = quantizer_values(3, 0.1, 0.0, 0.0)
+    del values["qc3"]
+    with pytest.raises(measure.MeasurementError):
+        decisions.quantizer_decisions(values, [3], EXACT)
     with pytest.raises(measure.MeasurementError):
         decisions.sar_decisions(sar_values(9, float("nan"), 0.0), [9])
     with pytest.raises(measure.MeasurementError):
-        decisions.quantizer_decisions(quantizer_values(4, 0.1, 0.0, 0.0, threshold=0.0), [4])
+        decisions.quantizer_decisions(quantizer_values(4, 0.1, 0.0, 0.0, threshold=0.0), [4], EXACT)
     with pytest.raises(measure.MeasurementError):
         decisions.wrong([], HIGH, OVERDRIVE)
 
@@ -107,58 +168,58 @@ def register_values(bits, drives):
 
 def test_registered_steps_follow_the_selection_lines():
     values = step_values(2, 0.5, 1) | step_values(3, -0.5, -1) | step_values(4, 0.0, 0)
-    steps = decisions.registered_steps(values, [2, 3, 4], HIGH)
+    steps = decisions.registered_steps(values, [2, 3, 4], HIGH, EXACT)
     assert [(step.name, step.step) for step in steps] == [("step2", 1), ("step3", -1), ("step4", 0)]
     assert steps[0].hi_drive == pytest.approx(0.14)
     assert steps[0].lo_drive == pytest.approx(-0.86)
-    assert decisions.wrong_steps(steps, 0.04) == []
+    assert decisions.wrong_steps(steps, QUANTIZER_OVERDRIVE) == []
 
 
 def test_wrong_steps_with_sign():
     # u = +0.5 V asks an up step, u = -0.5 V a down step, u = 0 a zero step
     cases = [(0.5, -1), (0.5, 0), (-0.5, 1), (-0.5, 0), (0.0, 1), (0.0, -1)]
     for u, step in cases:
-        steps = decisions.registered_steps(step_values(7, u, step), [7], HIGH)
-        assert decisions.wrong_steps(steps, 0.04) == steps, (u, step)
+        steps = decisions.registered_steps(step_values(7, u, step), [7], HIGH, EXACT)
+        assert decisions.wrong_steps(steps, QUANTIZER_OVERDRIVE) == steps, (u, step)
 
 
 def test_steps_inside_the_overdrive_are_not_judged():
-    # u 30 mV above the 0.36 V threshold may give an up or a zero step, 50 mV above only an up step
+    # u 8 mV above the 0.36 V threshold may give an up or a zero step, 12 mV above only an up step
     for step in (1, 0):
-        steps = decisions.registered_steps(step_values(9, 0.39, step), [9], HIGH)
-        assert decisions.wrong_steps(steps, 0.04) == []
-    steps = decisions.registered_steps(step_values(9, 0.41, 0), [9], HIGH)
-    assert len(decisions.wrong_steps(steps, 0.04)) == 1
-    steps = decisions.registered_steps(step_values(9, -0.39, 0), [9], HIGH)
-    assert decisions.wrong_steps(steps, 0.04) == []
+        steps = decisions.registered_steps(step_values(9, 0.368, step), [9], HIGH, EXACT)
+        assert decisions.wrong_steps(steps, QUANTIZER_OVERDRIVE) == []
+    steps = decisions.registered_steps(step_values(9, 0.372, 0), [9], HIGH, EXACT)
+    assert len(decisions.wrong_steps(steps, QUANTIZER_OVERDRIVE)) == 1
+    steps = decisions.registered_steps(step_values(9, -0.368, 0), [9], HIGH, EXACT)
+    assert decisions.wrong_steps(steps, QUANTIZER_OVERDRIVE) == []
 
 
 def test_wrong_steps_found_in_either_order():
     values = step_values(2, 0.5, 1) | step_values(3, 0.5, -1)
-    good, bad = decisions.registered_steps(values, [2, 3], HIGH)
-    assert decisions.wrong_steps([good, bad], 0.04) == [bad]
-    assert decisions.wrong_steps([bad, good], 0.04) == [bad]
+    good, bad = decisions.registered_steps(values, [2, 3], HIGH, EXACT)
+    assert decisions.wrong_steps([good, bad], QUANTIZER_OVERDRIVE) == [bad]
+    assert decisions.wrong_steps([bad, good], QUANTIZER_OVERDRIVE) == [bad]
 
 
 def test_garbled_or_missing_selection_fails():
     values = step_values(5, 0.5, 1)
     values["dd5"] = HIGH
     with pytest.raises(measure.MeasurementError):
-        decisions.registered_steps(values, [5], HIGH)
+        decisions.registered_steps(values, [5], HIGH, EXACT)
     values = step_values(5, 0.5, 0)
     values["dz5"] = 0.0
     with pytest.raises(measure.MeasurementError):
-        decisions.registered_steps(values, [5], HIGH)
+        decisions.registered_steps(values, [5], HIGH, EXACT)
     values = step_values(5, 0.5, 1)
     values["du5"] = HIGH / 2
     with pytest.raises(measure.MeasurementError):
-        decisions.registered_steps(values, [5], HIGH)
+        decisions.registered_steps(values, [5], HIGH, EXACT)
     values = step_values(5, 0.5, 1)
     del values["dz5"]
     with pytest.raises(measure.MeasurementError):
-        decisions.registered_steps(values, [5], HIGH)
+        decisions.registered_steps(values, [5], HIGH, EXACT)
     with pytest.raises(measure.MeasurementError):
-        decisions.wrong_steps([], 0.04)
+        decisions.wrong_steps([], QUANTIZER_OVERDRIVE)
 
 
 def test_register_bits_keep_their_cycles():
@@ -186,21 +247,21 @@ def test_code_of_the_registered_bits():
     # N = +2 from three up steps and one down step, sar_up = 100000011 (259), last bit 1
     values = step_values(2, 0.5, 1) | step_values(3, 0.5, 1) | step_values(4, -0.5, -1) | step_values(5, 0.5, 1)
     values |= step_values(6, 0.0, 0)
-    steps = decisions.registered_steps(values, range(2, 7), HIGH)
+    steps = decisions.registered_steps(values, range(2, 7), HIGH, EXACT)
     register = decisions.register_decisions(register_values([1, 0, 0, 0, 0, 0, 0, 1, 1], [0.0] * 10), range(66, 75), HIGH)
     code = 256 * 2 + (2 * 259 + 1) - 512
     assert decisions.code_of(steps, register, HIGH, 1) == code == 519
     assert decisions.last_bit(code, steps, register, HIGH) == 1
     assert decisions.last_bit(code - 1, steps, register, HIGH) == 0
     # a coarse count of -2 gives a code 1024 lower
-    negative = decisions.registered_steps(values | step_values(2, -0.5, -1) | step_values(3, -0.5, -1), range(2, 7), HIGH)
+    negative = decisions.registered_steps(values | step_values(2, -0.5, -1) | step_values(3, -0.5, -1), range(2, 7), HIGH, EXACT)
     assert decisions.code_of(negative, register, HIGH, 1) == code - 1024
 
 
 def test_a_code_the_registered_bits_cannot_make_fails():
     # the case of mismatch sample 7: the register gives S = 512 and the code reads 128
     values = step_values(2, 0.0, 0)
-    steps = decisions.registered_steps(values, [2], HIGH)
+    steps = decisions.registered_steps(values, [2], HIGH, EXACT)
     register = decisions.register_decisions(register_values([1] + [0] * 8, [0.0] * 10), range(66, 75), HIGH)
     assert decisions.last_bit(0, steps, register, HIGH) == 0
     for code in (128, 2, -1, 256):
