@@ -85,8 +85,11 @@ if error_end gt 20m
 end
 meas tran recovered when cm_error=0.02 cross=last
 meas tran idd_idle avg i(vmeas_ota) from=15u to=20u
+meas tran cm_end find v(cm_average) at=19.9u
+meas tran vcm_idle find v(vcm) at=19.9u
 let recover_us = recovered * 1e6
 let idd_idle_ua = idd_idle * 1e6
+let cm_offset_mv = (cm_end - vcm_idle) * 1e3
 
 * With the summing nodes also parked on vcm the outputs are tied to the CMFB reference, which
 * leaves the CMFB no error to act on; run 2 shows how far the OTA then pulls the vcm tap.
@@ -98,6 +101,7 @@ meas tran vcm_nominal find v(vcm_src) at=19.9u
 let vcm_pull_mv = (vcm_end - vcm_nominal) * 1e3
 let recover_us = tran1.recover_us
 let idd_idle_ua = tran1.idd_idle_ua
-print recover_us idd_idle_ua vcm_pull_mv
+let cm_offset_mv = tran1.cm_offset_mv
+print recover_us idd_idle_ua vcm_pull_mv cm_offset_mv
 .endc
 .end

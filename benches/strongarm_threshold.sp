@@ -50,8 +50,8 @@ let taps_mv = 1000 * (v(vthp) - v(vthn))
 echo "taps_mv = $&taps_mv"
 destroy all
 
-* common-mode shifts of the inputs from vcm, in V
-set shifts = ( -0.09 -0.06 -0.03 0 0.03 0.06 0.09 )
+* common-mode shifts of the inputs from vcm, in V: the output common mode's range under mismatch
+set shifts = ( -0.06 0 0.06 )
 
 * bisection of w over 0.1 to 0.7 V, both comparators at once, to 0.6 mV
 set index = 0
@@ -100,6 +100,8 @@ foreach shift $shifts
   echo "shift_mv_$index = $&shift_mv"
   echo "hi_mv_$index = $&hi_mv"
   echo "lo_mv_$index = $&lo_mv"
+  echo "threshold_mv_$index = $&hi_mv"
+  echo "threshold_mv_$index = $&lo_mv"
   let next = $index + 1
   set index = "$&next"
 end

@@ -12,6 +12,9 @@ COMPARATORS = ("hi", "lo")
 WINDOW_V = (0.1, 0.7)
 EDGE_V = 1e-3
 MARKER = "set num_threads=1"
+# Common-mode shifts from vcm at which the converter's thresholds are measured. The threshold is close
+# to linear in the shift, and 30 mV apart the linear reading between points is within about 1.2 mV.
+SHIFTS_V = (-0.09, -0.06, -0.03, 0.0, 0.03, 0.06, 0.09)
 
 _DRAW = re.compile(r"^@m\.(\S+)\[delvto\]\s*=\s*(\S+)", re.M | re.I)
 
@@ -59,11 +62,16 @@ def read_draw(text, devices):
     return draw
 
 
-def threshold_deck(template, draw):
-    """The threshold testbench with the converter's draw altered into both comparators before any analysis."""
+def threshold_deck(template, draw, shifts=SHIFTS_V):
+    """The threshold testbench with the converter's draw altered into both comparators before any analysis,
+    searched at the given common-mode shifts."""
     lines = template.splitlines()
     if MARKER not in lines:
         raise MeasurementError(f"the threshold testbench has no '{MARKER}' line")
+    points = [index for index, line in enumerate(lines) if line.startswith("set shifts = (")]
+    if len(points) != 1:
+        raise MeasurementError("the threshold testbench has no single 'set shifts' line")
+    lines[points[0]] = "set shifts = ( " + " ".join(f"{shift:g}" for shift in shifts) + " )"
     at = lines.index(MARKER) + 1
     alters = [f"alter @m.x{comparator}.{device}[delvto] = {value:.9g}" for (comparator, device), value in draw.items()]
     return "\n".join(lines[:at] + alters + lines[at:]) + "\n"

@@ -66,15 +66,23 @@ def test_missing_draw_fails():
         thresholds.read_draw(draw_text(values), DEVICES)
 
 
+TEMPLATE = "vsup vdda 0 1.8\n.control\nset num_threads=1\nop\nset shifts = ( -0.05 0 0.05 )\n.endc\n"
+
+
 def test_alters_go_before_the_first_analysis():
-    template = "vsup vdda 0 1.8\n.control\nset num_threads=1\nop\n.endc\n"
-    deck = thresholds.threshold_deck(template, {("hi", DEVICES[0]): 0.02, ("lo", DEVICES[1]): -0.01})
+    deck = thresholds.threshold_deck(TEMPLATE, {("hi", DEVICES[0]): 0.02, ("lo", DEVICES[1]): -0.01}, (-0.03, 0.0))
     lines = deck.splitlines()
     assert lines[3] == "alter @m.xhi.xm1.msky130_fd_pr__nfet_01v8_lvt[delvto] = 0.02"
     assert lines[4] == "alter @m.xlo.xm8.msky130_fd_pr__pfet_01v8[delvto] = -0.01"
     assert lines.index("op") == 5
+    assert lines[6] == "set shifts = ( -0.03 0 )"
+
+
+def test_a_template_without_its_marks_fails():
     with pytest.raises(MeasurementError):
-        thresholds.threshold_deck("op\n", {})
+        thresholds.threshold_deck("op\nset shifts = ( 0 )\n", {})
+    with pytest.raises(MeasurementError):
+        thresholds.threshold_deck(TEMPLATE.replace("set shifts", "set points"), {})
 
 
 def test_thresholds_between_and_at_the_points():

@@ -49,8 +49,8 @@ At each judged strobe the bench reads the comparator's input, and it reads the l
 
 | Comparator | Cycles | Input | Decision | Overdrive |
 |---|---|---|---|---|
-| quantizer, hi | 1 to 63 | (outp − outn) − (vthp − vthn) | hi | 40 mV |
-| quantizer, lo | 1 to 63 | −(outp − outn) − (vthp − vthn) | lo | 40 mV |
+| quantizer, hi | 1 to 63 | (outp − outn) − (vthp − vthn) − Δhi(cm) | hi | 10 mV |
+| quantizer, lo | 1 to 63 | −(outp − outn) − (vthp − vthn) − Δlo(cm) | lo | 10 mV |
 | SAR | 66 to 75 | tpn − tpp | sar_q | 15 mV |
 
 The logic registers those decisions at that edge, and the bench reads its bridge outputs a quarter cycle later:
@@ -61,9 +61,9 @@ The logic registers those decisions at that edge, and the bench reads its bridge
 | SAR, 66 to 74 | sar_up8 to sar_up0 | 75 |
 | SAR, 75 | the last bit of the code | none (worked out from the code) |
 
-A latched decision is wrong when it disagrees with the sign of an input larger than the overdrive, or when its level is neither low nor high. A registered step is wrong when no pair of hi and lo allowed by the two inputs makes it, so a zero step is right when both inputs are below −40 mV or when either one lies within ±40 mV. The code must equal 256·N + 2·U + b0 − 512, where N is the sum of the registered steps, U the value of sar_up and b0 is 0 or 1. The bench takes b0 from that equation and judges it against the input of cycle 75. A registered line that reads between the rails, a selection with other than one line high, or a code that no b0 can make stops the bench, because then the bench has misread a bit.
+A latched decision is wrong when it disagrees with the sign of an input larger than the overdrive, or when its level is neither low nor high. A registered step is wrong when no pair of hi and lo allowed by the two inputs makes it, so a zero step is right when both inputs are below −10 mV or when either one lies within ±10 mV. The code must equal 256·N + 2·U + b0 − 512, where N is the sum of the registered steps, U the value of sar_up and b0 is 0 or 1. The bench takes b0 from that equation and judges it against the input of cycle 75. A registered line that reads between the rails, a selection with other than one line high, or a code that no b0 can make stops the bench, because then the bench has misread a bit.
 
-The quantizer's overdrive covers the threshold shift with the output common mode (tens of millivolts, design review D7). The SAR's is three times the comparator's 5 mV (sigma) offset under mismatch. `wrong_decisions` is the count of latched and registered decisions over the bench's conversions that are wrong, and the bench also prints the two parts (`latched_wrong_decisions`, `registered_wrong_decisions`), each conversion's closest calls and the registered bits that differ from the latched levels. A measure that fails, or a value that is missing or not a number, stops the bench. The check is `sound_step/decisions.py`.
+Δhi and Δlo are each comparator's own threshold less the tap difference, at the common mode of the strobe, cm = (outp + outn)/2 − vcm. Mismatch and the common mode move the differential-difference threshold by tens of millivolts (design review F3), so the bench measures both once for each run folder, before its conversions. It loads the converter's deck without an analysis and prints delvto of every StrongARM device, which is where the kit puts each device's mismatch draw, and then runs the `strongarm_threshold` testbench with those values altered into its two comparators. The testbench bisects each threshold to 0.6 mV at common-mode shifts of −90 to +90 mV in 30 mV steps, and the bench reads between them linearly. A strobe whose common mode lies outside that span, or a draw or threshold that cannot be read, stops the bench. The 10 mV overdrive covers the bisection (0.3 mV), the linear reading (1.2 mV at most) and the difference between the testbench's 1 kOhm and 1 pF source and the converter's own output and sister comparator (see the design note on the quantizer threshold under mismatch). Transient decisions in ngspice are noiseless, so comparator noise takes no share of it. The SAR's is three times the comparator's 5 mV (sigma) offset under mismatch. `wrong_decisions` is the count of latched and registered decisions over the bench's conversions that are wrong, and the bench also prints the two parts (`latched_wrong_decisions`, `registered_wrong_decisions`), each conversion's closest calls and the registered bits that differ from the latched levels. A measure that fails, or a value that is missing or not a number, stops the bench. The check is `sound_step/decisions.py`.
 
 ## Results on the drawn OTA
 
