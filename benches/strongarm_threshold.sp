@@ -51,7 +51,7 @@ echo "taps_mv = $&taps_mv"
 destroy all
 
 * common-mode shifts of the inputs from vcm, in V: the output common mode's range under mismatch
-set shifts = ( -0.06 0 0.06 )
+set shifts = ( -0.09 0 0.09 )
 
 * bisection of w over 0.1 to 0.7 V, both comparators at once, to 0.6 mV
 set index = 0
