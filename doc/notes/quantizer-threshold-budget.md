@@ -12,3 +12,7 @@ We checked this on the ideal loop of `sound_step/digital.py` (same update, same 
 ## Worst case seen
 
 Inside the first-cut converter at tt the lower threshold read 0.318 to 0.341 V against 0.364 V on the `strongarm` testbench, so it was 23 to 46 mV low, which is the harmless direction. In the first cycles after a start from the op-based guess, when the output common mode was still 0.68 V, the threshold was more than 90 mV off. Even 90 mV high would leave the peak near 0.95 V, inside the 1.1 V swing. The budget is therefore 0.24 V upward for each threshold at full scale, and the worst error seen uses less than half of it. The converter testbenches now start from the idle steady state, so the common-mode error of the first cycles no longer appears in their runs.
+
+## Mismatch and common mode
+
+The StrongARM's threshold follows the output common mode at about 2 mV a mV below vcm, and mismatch spreads it by 18 mV (sigma). Over 30 samples at tt the highest threshold with the inputs 90 mV below vcm was 587.8 mV, 228 mV above 360 mV and 12 mV inside this budget (design note on the StrongARM's threshold under mismatch). A low output common mode also takes swing from the low output directly, so the swing binds before this budget does once the common mode is more than about 50 mV below vcm (design note on the output common mode under mismatch).

@@ -1,0 +1,41 @@
+# ss_strongarm: threshold under mismatch and output common mode
+
+Each quantizer comparator is a differential-difference StrongARM. The signal pair (M1, M3) sees the integrator output, and the reference pair (M2, M4) sees the taps vthp and vthn, 0.36 V apart around vcm. The comparator flips when the two pairs draw equal differential currents, so its threshold is the tap difference scaled by the ratio of the reference pair's transconductance to the signal pair's. That ratio is 1 only while both pairs sit at the same common mode. When the output common mode drops, the signal pair loses transconductance and the threshold rises, and mismatch of the four input devices and of the latch adds a shift of its own.
+
+## Testbench
+
+`strongarm_threshold` drives both comparators as ss_quantizer does, with the taps from ss_ladder, one strobe from ss_phase_gen and each input through 1 kOhm and 1 pF. Each trial starts from the operating point with the clock high and lets it fall at 10 ns, and the comparator decides on the strobe 20 ns later. The threshold on w = inp − inn is bisected over 0.1 to 0.7 V in 10 trials, to 0.6 mV, with the inputs' common mode shifted from vcm by −90, 0 and +90 mV. A trial started from the operating point gives the same threshold to 0.1 mV as one that runs a full clock cycle first. Each sample costs about 50 s of CPU. The converter benches run the same deck at seven shifts with their own draw altered in (design note on the converter's quantizer check).
+
+## Results
+
+Schematic, `signoff sim signoff/sound_step.toml strongarm_threshold --corner tt --samples 30 -j 1` (60 comparators), and the nominal deck at each corner (`--corner tt,slow_cold,fast_hot --samples 0`):
+
+| Common mode off vcm | −90 mV | 0 | +90 mV |
+|---|---|---|---|
+| nominal, tt | 543.8 mV | 360.4 mV | 201.7 mV |
+| mismatch, mean | 541.9 mV | 358.5 mV | 199.8 mV |
+| mismatch, sigma | 18.4 mV | 18.3 mV | 14.5 mV |
+| mismatch, lowest | 489.9 mV | 307.1 mV | 160.1 mV |
+| mismatch, highest | 587.8 mV | 404.4 mV | 235.6 mV |
+
+Without mismatch the corners barely differ below vcm: 543.3 mV at slow_cold and 542.1 mV at fast_hot with the inputs 90 mV low, 360.4 and 359.9 mV at vcm, and 187.6 and 214.0 mV at 90 mV high. The converter benches' threshold step, run on its own in a copy of a signoff run folder at tt with the header's mismatch switch set to 0, so that it copied the delvto values of a converter without mismatch, read 543.8, 360.4 and 201.7 mV at the same three points, so copying the draw reproduces the nominal deck.
+
+The threshold moves by 2.03 to 2.04 mV for each mV that the common mode falls, in every sample, and by 1.6 to 1.9 mV a mV above vcm. That is twice what a square-law pair at the full gate overdrive would give. During the integration phase the weak tail switch (0.5/0.15) holds the tail well above ground, so the pairs run at about 0.18 V of effective overdrive, and the ratio of the two overdrives moves faster. The spread under mismatch, 18 mV (sigma), is about twice the 8 mV that the first cut expected from the input devices alone. We have not split it by device.
+
+## Against the threshold budget
+
+Each threshold may sit up to 0.24 V above 360 mV at full scale (design note on the quantizer threshold budget), so at most 600 mV. The worst comparator of the 30 samples reads 587.8 mV with its inputs 90 mV below vcm, 12 mV inside the budget. The mean plus three sigma at that common mode is 597 mV. The rows `strongarm_threshold_mismatch`, `strongarm_threshold_cm_low` and `strongarm_threshold_cm_high` hold the 30 samples at vcm and at ±90 mV, and `strongarm_threshold_cm_corners` holds the nominal deck at −90 mV at every corner. A threshold at 0 mV or above also keeps the two comparators from deciding together.
+
+The ±90 mV span comes from the output common mode under mismatch, which reached −95.9 and +87.5 mV in the idle testbench of the amplifier (design note on the output common mode under mismatch). At −96 mV the worst sample would read about 600 mV, right at the budget. Note that the budget assumes the output common mode at vcm. A low common mode also takes swing from the low output directly, and the two together are the tighter limit (same note).
+
+## Reducing the common-mode dependence
+
+The circuit was not changed in this round. Two variants were run as scratch decks on the testbench at tt without mismatch, with signoff's header and spiceinit:
+
+| Variant | −90 mV | −45 mV | 0 | +45 mV | +90 mV |
+|---|---|---|---|---|---|
+| design as drawn | 543.8 | 451.9 | 360.4 | 272.6 | 201.7 |
+| tail switch 2/0.15 instead of 0.5/0.15 | 539.7 | 446.6 | 360.4 | 293.7 | 245.6 |
+| taps centred on the inputs' common mode | 360.4 | 360.4 | 360.4 | 360.4 | 360.4 |
+
+A stronger tail switch hardly helps below vcm, which is the side that matters, and it brings back the kickback of the first cut (design note on the StrongARM's kickback). What removes the dependence is giving the reference pair the same common mode as the signal pair. With taps at vcm_out ± 0.18 V the threshold stays at 360.4 mV over the whole ±90 mV, to the bisection's resolution, and only the mismatch spread is left. In the circuit this can be done by sampling the tap difference onto a pair of capacitors during ph2 and stacking them on the held outputs during the strobe, or by a replica of the output common mode that the ladder's taps are referred to. Either would also free the 0.2 V of budget that the common mode now takes at −90 mV. Reducing the output common mode's spread at its source, in the CMFB, helps both the threshold and the swing.
