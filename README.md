@@ -85,6 +85,8 @@ The drawn OTA is 445.7 × 98.1 µm (43,862 µm², `ss_ota.area_um2`), pictured i
 
 In that run one transistor conversion cost 590 to 650 s of CPU in `convert` (623, 650 and 590 s at tt, slow_cold and fast_hot, with the share of the idle seed), 627 to 751 s in the eight samples of `convert_zero`, and 662 s in `trim`, one ngspice thread each and measured inside the bench. The target of 300 s is missed. The first cut took 1588 s, and every attempt since is in the converter run-time document. The model converts 63,000 to 67,000 inputs a second on one thread (`model` in the same run), about forty million times as fast as a transistor conversion.
 
+Each converter run folder also measures its two quantizer thresholds once, with the folder's mismatch draw, for all its conversions and trim codes. That took 78 to 90 s of CPU at tt in the two-sample `convert_zero` run of seed 5 and its replay (design note on the converter's quantizer check), and it comes on top of the CI figures above.
+
 The benches run trapezoidal integration at trtol 7 and xmu 0.45, a 10 ns step ceiling, and forced steps across every judged strobe, across the rising clock edge where the logic takes that decision and across the chopper swap. They start from an idle run at their corner and count the decisions that disagree with the comparator input, as the comparators latched them and as ss_control registered them. `make window` and `make convert-tight` rerun the references.
 
 The whole `.ci/run` took 96 minutes on 8 cores, with the trim's 24 conversions, the model at three corners in its own bench and beside each `convert`, and the stock flow in it, against the 60 minutes aimed at. The trim bench starts only once the conversions listed before it in the specification are under way, and its three batches of eight conversions then run one after the other, so it sets the end of the run. The limit for a CI run is 120 minutes.
