@@ -9,8 +9,9 @@ rrefp vref_src vrefp 20
 rrefn vrefn 0 20
 xlad vrefp vrefn vthp vcm vthn vssa ss_ladder
 
-* one strobe from the real phase generator: clk sits high at the operating point and falls at 10 ns
-vclk clk_src 0 pwl(0 {vccd} 10n {vccd} 11n 0)
+* one strobe from the real phase generator: clk sits high at the operating point and falls at 4 ns.
+* The strobe follows 20 ns later at tt and 31.5 ns later at slow_cold, and each trial ends at 45 ns.
+vclk clk_src 0 pwl(0 {vccd} 4n {vccd} 5n 0)
 rclk clk_src clk 50
 xpg vdda vssa clk ph1 ph1_b ph1e ph1e_b ph2 ph2_b stb stb_b ss_phase_gen
 
@@ -51,7 +52,7 @@ echo "taps_mv = $&taps_mv"
 destroy all
 
 * common-mode shifts of the inputs from vcm, in V: the output common mode's range under mismatch
-set shifts = ( -0.09 0 0.09 )
+set shifts = ( -0.12 0 0.12 )
 
 * bisection of w over 0.1 to 0.7 V, both comparators at once, to 0.6 mV
 set index = 0

@@ -13,8 +13,8 @@ WINDOW_V = (0.1, 0.7)
 EDGE_V = 1e-3
 MARKER = "set num_threads=1"
 # Common-mode shifts from vcm at which the converter's thresholds are measured. The threshold is close
-# to linear in the shift, and 30 mV apart the linear reading between points is within about 1.2 mV.
-SHIFTS_V = (-0.09, -0.06, -0.03, 0.0, 0.03, 0.06, 0.09)
+# to linear in the shift, and 40 mV apart the linear reading between points is within about 2 mV.
+SHIFTS_V = (-0.12, -0.08, -0.04, 0.0, 0.04, 0.08, 0.12)
 
 _DRAW = re.compile(r"^@m\.(\S+)\[delvto\]\s*=\s*(\S+)", re.M | re.I)
 
