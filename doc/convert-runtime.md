@@ -63,7 +63,7 @@ The logic registers those decisions at that edge, and the bench reads its bridge
 
 A latched decision is wrong when it disagrees with the sign of an input larger than the overdrive, or when its level is neither low nor high. A registered step is wrong when no pair of hi and lo allowed by the two inputs makes it, so a zero step is right when both inputs are below −10 mV or when either one lies within ±10 mV. The code must equal 256·N + 2·U + b0 − 512, where N is the sum of the registered steps, U the value of sar_up and b0 is 0 or 1. The bench takes b0 from that equation and judges it against the input of cycle 75. A registered line that reads between the rails, a selection with other than one line high, or a code that no b0 can make stops the bench, because then the bench has misread a bit.
 
-Δhi and Δlo are each comparator's own threshold less the tap difference, at the common mode of the strobe, cm = (outp + outn)/2 − vcm. Mismatch and the common mode move the differential-difference threshold by tens of millivolts (design review F3), so the bench measures both once for each run folder, before its conversions. It loads the converter's deck without an analysis and prints delvto of every StrongARM device, which is where the kit puts each device's mismatch draw, and then runs the `strongarm_threshold` testbench with those values altered into its two comparators. The testbench bisects each threshold to 0.6 mV at common-mode shifts of −90 to +90 mV in 30 mV steps, and the bench reads between them linearly. A strobe whose common mode lies outside that span, or a draw or threshold that cannot be read, stops the bench. The 10 mV overdrive covers the bisection (0.3 mV), the linear reading (1.2 mV at most) and the difference between the testbench's 1 kOhm and 1 pF source and the converter's own output and sister comparator (see the design note on the quantizer threshold under mismatch). Transient decisions in ngspice are noiseless, so comparator noise takes no share of it. The SAR's is three times the comparator's 5 mV (sigma) offset under mismatch. `wrong_decisions` is the count of latched and registered decisions over the bench's conversions that are wrong, and the bench also prints the two parts (`latched_wrong_decisions`, `registered_wrong_decisions`), each conversion's closest calls and the registered bits that differ from the latched levels. A measure that fails, or a value that is missing or not a number, stops the bench. The check is `sound_step/decisions.py`.
+Δhi and Δlo are each comparator's own threshold less the tap difference, at the common mode of the strobe, cm = (outp + outn)/2 − vcm. Mismatch and the common mode move the differential-difference threshold by tens of millivolts (design review F3), so the bench measures both once for each run folder, before its conversions. It loads the converter's deck without an analysis and prints delvto of every StrongARM device, which is where the kit puts each device's mismatch draw, and then runs the `strongarm_threshold` testbench with those values altered into its two comparators. The testbench bisects each threshold to 0.6 mV at common-mode shifts of −120 to +120 mV in 40 mV steps, and the bench reads between them linearly. A strobe whose common mode lies outside that span, or a draw or threshold that cannot be read, stops the bench. The 10 mV overdrive covers the bisection (0.3 mV), the linear reading (2.1 mV at most, against points 10 mV apart in mismatch sample 50001) and the difference between the testbench's 1 kOhm and 1 pF source and the converter's own output and sister comparator (see the design note on the quantizer threshold under mismatch). Transient decisions in ngspice are noiseless, so comparator noise takes no share of it. The SAR's is three times the comparator's 5 mV (sigma) offset under mismatch. `wrong_decisions` is the count of latched and registered decisions over the bench's conversions that are wrong, and the bench also prints the two parts (`latched_wrong_decisions`, `registered_wrong_decisions`), each conversion's closest calls and the registered bits that differ from the latched levels. A measure that fails, or a value that is missing or not a number, stops the bench. The check is `sound_step/decisions.py`.
 
 ## Results on the drawn OTA
 

@@ -15,4 +15,4 @@ Inside the first-cut converter at tt the lower threshold read 0.318 to 0.341 V a
 
 ## Mismatch and common mode
 
-The StrongARM's threshold follows the output common mode at about 2 mV a mV below vcm, and mismatch spreads it by 18 mV (sigma). Over 30 samples at tt the highest threshold with the inputs 90 mV below vcm was 587.8 mV, 228 mV above 360 mV and 12 mV inside this budget (design note on the StrongARM's threshold under mismatch). A low output common mode also takes swing from the low output directly, so the swing binds before this budget does once the common mode is more than about 50 mV below vcm (design note on the output common mode under mismatch).
+The StrongARM's threshold follows the output common mode at about 2 mV a mV below vcm, and mismatch spreads it by 18 mV (sigma). Over 30 samples at tt the highest threshold with the inputs 90 mV below vcm was 587.8 mV, 12 mV inside this budget, and with the inputs 120 mV below vcm, where the common mode at the strobes can reach under mismatch, it was 648.7 mV, 49 mV over it (design note on the StrongARM's threshold under mismatch). A low output common mode also takes swing from the low output directly, so the swing binds before this budget does once the common mode is more than about 50 mV below vcm (design note on the output common mode under mismatch).
