@@ -85,7 +85,7 @@ The drawn OTA is 445.7 × 98.1 µm (43,862 µm², `ss_ota.area_um2`), pictured i
 
 In that run one transistor conversion cost 590 to 650 s of CPU in `convert` (623, 650 and 590 s at tt, slow_cold and fast_hot, with the share of the idle seed), 627 to 751 s in the eight samples of `convert_zero`, and 662 s in `trim`, one ngspice thread each and measured inside the bench. The target of 300 s is missed. The first cut took 1588 s, and every attempt since is in the converter run-time document. The model converts 63,000 to 67,000 inputs a second on one thread (`model` in the same run), about forty million times as fast as a transistor conversion.
 
-Each converter run folder also measures its two quantizer thresholds once, with the folder's mismatch draw, for all its conversions and trim codes. That took 78 to 90 s of CPU at tt in the two-sample `convert_zero` run of seed 5 and its replay (design note on the converter's quantizer check), and it comes on top of the CI figures above.
+Each converter run folder also measures its two quantizer thresholds once, with the folder's mismatch draw, for all its conversions and trim codes. That took 78 to 121 s of CPU a folder in the runs listed in the design note on the converter's quantizer check, and it comes on top of the CI figures above.
 
 The benches run trapezoidal integration at trtol 7 and xmu 0.45, a 10 ns step ceiling, and forced steps across every judged strobe, across the rising clock edge where the logic takes that decision and across the chopper swap. They start from an idle run at their corner and count the decisions that disagree with the comparator input, as the comparators latched them and as ss_control registered them. `make window` and `make convert-tight` rerun the references.
 
