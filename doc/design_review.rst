@@ -332,6 +332,54 @@ the circuits and benches, and no limit was eased.
      - In the CI run of commit ea88083 the transistors at fast_hot read 12296 and −12312 at ±0.9 of
        full scale and the error model 12288 and −12289, 13.8 LSB apart against the 8 LSB allowed.
      - major
-     - Not fixed. The fast_hot codes move by 8 to 18 counts between runs with no change to the
-       analog path, and the model has no leakage (design note on the model agreement at fast_hot).
-     - ``model_agreement``, open in ``signoff/pending``.
+     - Split into F1 and F2 below. The fast step control was 7 to 12 counts off at fast_hot, and
+       the circuit carries a gain error that the model lacked.
+     - ``model_agreement`` at every corner.
+   * - F1
+     - The fast step control was wrong at fast_hot over a whole conversion. It read 12296 and
+       −12312 at ±0.9 of full scale where the tight settings read 12303 and −12300, and the SAR
+       alone read 19 counts off the held output at −0.9. An 8-cycle window had agreed within
+       0.2 count.
+     - serious
+     - reltol 1e-4 at fast_hot (2.8 times the CPU), the other corners unchanged; every bench prints
+       the held output at the end of cycle 64 and the word an ideal SAR makes of it (design note on
+       the step control at fast_hot).
+     - ``make reference`` and ``make reference-finer``, recorded in the converter run-time document.
+   * - F2
+     - With a right step control the circuit still carried a gain error at fast_hot that the model
+       did not have: the coarse loop alone read +15.9 and −11.8 counts at ±0.9 of full scale
+       (tight run), about +0.11 %.
+     - serious
+     - Part of it is the ph2-end charge step that follows d, which the ph2_end testbench misread at
+       its default tolerance (row M4), and part the reference's drop across its source resistance
+       at the bottom plates. Both are model terms from block runs at the corner (design note on the
+       converter's gain error).
+     - ``model_agreement`` at every corner.
+   * - F3
+     - The decision check judged hi on u − (vthp − vthn) with 40 mV of overdrive. In mismatch
+       sample 50001 at tt the output common mode sat 30 mV below vcm, the threshold rose by about
+       90 mV, and six right decisions of the hi StrongARM were counted wrong twice each.
+     - serious
+     - Each quantizer decision is judged against its comparator's own threshold at the corner,
+       sample and strobe common mode, measured in the same bench with the run's mismatch draw
+       (design note on the quantizer decisions judged against the taps).
+     - ``convert_zero_decisions`` and every converter bench's ``wrong_decisions``.
+   * - F6
+     - Found while checking F1: at several step controls, ss_chop's retiming flip-flop flipped in a
+       quiet step of about 0.8 ns while its clock sat at the rails, and the amplifier swapped about
+       280 ns early, inside the integration of cycle 32. The tight runs retime correctly.
+     - serious
+     - Forced steps 0.5 ns apart from the chop request at the rising edge of cycle 32 to past the
+       swap (design note on the retiming flip-flop).
+     - The chop-edge check of every conversion; ss_chop alone at eight step controls.
+   * - F7
+     - Found while building F3: the StrongARM's threshold follows the output common mode at about
+       2 mV a mV, and mismatch of the CMFB takes the common mode at the strobes to about −110 mV.
+       With the inputs 120 mV below vcm the threshold reads 604 mV without mismatch and up to
+       649 mV over 30 samples, beyond the 0.24 V budget above 0.36 V.
+     - major
+     - Not fixed. Centring the reference pair on the output common mode would remove the
+       dependence (design notes on the StrongARM's threshold and on the output common mode under
+       mismatch).
+     - ``strongarm_threshold_cm_low`` and ``strongarm_threshold_cm_corners``, open in
+       ``signoff/pending``.

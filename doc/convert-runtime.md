@@ -22,16 +22,17 @@ Each conversion prints where it started, measured 5 ns before the clock edge tha
 
 ## Step control
 
-| Setting | Fast (benches) | Tight (references) |
-|---|---|---|
-| integration | trapezoidal | trapezoidal |
-| trtol | 7 (`set xtrtol=7`) | 1 (the XSPICE default) |
-| reltol | 1e-3 | 1e-4 |
-| chgtol | 1e-14 C (the default) | 1e-14 C (the default) |
-| xmu (trapezoidal coefficient) | 0.45 | 0.5 (the default) |
-| step ceiling | 10 ns | 10 ns |
-| breakpoints across each judged strobe | 0.5 ns apart | 0.2 ns apart |
-| breakpoints across each rising edge that registers a judged decision, −0.5 to +1.5 ns | 0.5 ns apart | 0.2 ns apart |
+| Setting | Fast (benches), tt and slow_cold | Fast (benches), fast_hot | Tight (references) |
+|---|---|---|---|
+| integration | trapezoidal | trapezoidal | trapezoidal |
+| trtol | 7 (`set xtrtol=7`) | 7 | 1 (the XSPICE default) |
+| reltol | 1e-3 | 1e-4 | 1e-4 |
+| chgtol | 1e-14 C (the default) | 1e-14 C | 1e-14 C |
+| xmu (trapezoidal coefficient) | 0.45 | 0.45 | 0.5 (the default) |
+| step ceiling | 10 ns | 10 ns | 10 ns (2 ns in `make reference-finer`) |
+| breakpoints across each judged strobe | 0.5 ns apart | 0.5 ns apart | 0.2 ns apart |
+| breakpoints across each rising edge that registers a judged decision, −0.5 to +1.5 ns | 0.5 ns apart | 0.5 ns apart | 0.2 ns apart |
+| breakpoints from the chop request (rising edge of cycle 32) to past the swap | 0.5 ns apart | 0.5 ns apart | 0.2 ns apart |
 
 The d_cosim model and its bridges make ngspice lower trtol to 1 for the whole circuit, and `set xtrtol=7` restores the default. At trtol 7 a regenerating comparator can be crossed in one step, so each strobe whose decision is judged gets breakpoints from a bench-only PWL source into a resistor that touches no circuit node. After each breakpoint ngspice takes a step of a tenth of the gap to the next one, so no step inside the span is longer than about 0.25 ns.
 
@@ -104,6 +105,29 @@ The ideal codes are ±12288 at ±0.9 of full scale and −1 or 0 at 0 V. The two
 The failing case of design review D1 (−0.4321 V at slow_cold, −5953 against −5900) reads −5903 with no wrong decision (scratch run of the bench's deck with signoff's `.spiceinit`, 50 ns step ceiling, 456 s). The cold starts are settled by cycle 0 at both corners: their common mode sits where the seeded runs start, and it moved by less than 0.2 mV over the last idle cycle.
 
 The target of 300 s a conversion is missed by about half at every corner. The best figures are 377 to 468 s for the conversion itself and 415 to 504 s with the seed's share. For the whole `.ci/run` we estimate 16 conversions in 13 bench runs of 8 to 11 minutes each, which take about 40 minutes on 4 signoff jobs (`.ci/run` gives signoff one job for every two cores, because `convert` runs two ngspice processes). No CI run was made with these settings.
+
+## Fast against tight on whole conversions
+
+An 8-cycle window is not enough to trust the fast settings: at fast_hot it agreed with the tight run within 0.2 count, while whole conversions at reltol 1e-3 were 7 and 12 counts off (design note on the step control at fast_hot). The fast settings are therefore compared with the tight ones on whole conversions at ±0.9 and ±0.6 of full scale at each corner. Every conversion below decided every judged comparison right (0 latched and 0 registered wrong decisions), and its held output at the end of cycle 64 gives the part of the code that the coarse loop made.
+
+| Corner | Input | Fast code | Tight code | Fast less tight | Coarse loop, fast / tight (counts off ideal) | CPU fast / tight (s) |
+|---|---|---|---|---|---|---|
+| tt | +0.9 | 12297 | 12296 | +1 | +9.38 / +8.74 | 360 / 1588 |
+| tt | −0.9 | −12295 | −12295 | 0 | −6.47 / −6.22 | 365 / 1594 |
+| tt | +0.6 | 8199 | 8199 | 0 | +7.69 / +7.17 | 328 / 1649 |
+| tt | −0.6 | −8197 | −8197 | 0 | −4.64 / −4.50 | 308 / 1660 |
+| slow_cold | +0.9 | 12292 | 12292 | 0 | +4.69 / +4.87 | 393 / 1691 |
+| slow_cold | −0.9 | −12292 | −12292 | 0 | −3.37 / −3.48 | 387 / 1680 |
+| slow_cold | +0.6 | 8196 | 8196 | 0 | +4.11 / +4.44 | 317 / 1718 |
+| slow_cold | −0.6 | −8195 | −8195 | 0 | −2.77 / −2.98 | 326 / 1720 |
+| fast_hot | +0.9 | 12303 | 12303 | 0 | +15.63 / +15.93 | 935 / 1591 |
+| fast_hot | −0.9 | −12300 | −12300 | 0 | −11.55 / −11.83 | 944 / 1595 |
+| fast_hot | +0.6 | 8204 | 8204 | 0 | +12.16 / +12.41 | 830 / 1554 |
+| fast_hot | −0.6 | −8200 | −8201 | +1 | −7.93 / −8.14 | 837 / 1587 |
+
+The largest difference is one count, against the three allowed. The tight conversion at fast_hot and +0.9 of full scale, rerun with a 2 ns step ceiling, read 12303 again, with its held output 0.06 mV (0.03 count) from the 10 ns run (1558 s). At fast_hot the old fast settings (reltol 1e-3) read 12296 and −12312 at ±0.9 (336 and 356 s), 7 and 12 counts off.
+
+These runs are scratch runs of the bench's own functions (`batch` with the fast and the tight settings side by side, ngspice through `signoff sim` of a scratch configuration, one folder a bench) on the transistors with ss_ota extracted, commit 6aff747 with the chop-request breakpoints added, at trim code −1 at tt and slow_cold and 0 at fast_hot, which the model picks at 27 °C and 1.8 V. The fast runs at fast_hot and ±0.9 of full scale were made before the chop-request breakpoints were added. The tight runs shared the 8 cores with 8 to 16 other simulators, so their CPU times are high by perhaps a third. The quantizer was judged against the taps with a 40 mV overdrive in these runs, before the check against each comparator's own threshold was built. `make reference` reruns the whole comparison at the three corners with the trim code that the model picks (eight processes at a time, about two hours on 8 cores), and `make reference-finer` the 2 ns run at fast_hot.
 
 ## Fast against tight on one window
 
