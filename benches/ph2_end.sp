@@ -104,7 +104,9 @@ meas tran ph2_fall when v(ph2)=0.8 fall=1 td=15.2u
 let step_up_count = (up_after - up_before) / count_v
 let step_zero_count = (zr_after - zr_before) / count_v
 let step_dn_count = (dn_after - dn_before) / count_v
-* The odd part follows d and sums to a coarse-step gain error, which the trim takes up.
+* The odd part follows d and sums to N times itself, so it shortens or lengthens the DAC step.
+* The trim matches the interstage gain to that step and cannot take it out, so it stays as a gain
+* error of the whole converter, N times the odd part in counts. The error model carries it.
 * The even part follows |d| and sums over the nonzero decisions, which is nonlinear in the input.
 let step_odd_count = (step_up_count - step_dn_count) / 2
 let step_even_count = (step_up_count + step_dn_count) / 2 - step_zero_count

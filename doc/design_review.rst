@@ -220,9 +220,11 @@ the circuits and benches, and no limit was eased.
        could reach Ci and depend on d.
      - minor
      - Measured, and no ph2e added. The step that follows d is at most 0.155 count a cycle
-       (slow_cold), 0.06% of a coarse step, so it is a gain error that the trim takes up. The
-       step that follows the size of d is at most 0.0072 count a cycle (tt), under 0.4 count of
-       bow over the 53 nonzero decisions of a full-scale input.
+       (slow_cold), 0.06% of a coarse step. It changes the DAC step, which the trim cannot tell
+       from the interstage gain at a seam, so it stays as a gain error of the whole converter
+       and the error model carries it (M4). The step that follows the size of d is at most
+       0.0072 count a cycle (tt), under 0.4 count of bow over the 53 nonzero decisions of a
+       full-scale input.
      - Rows ``ph2_end_even_step`` (at most 0.02 count) and ``ph2_end_idle_ripple``.
    * - C1
      - Choppers at the output pins sit inside every loop. With the summing nodes at 0.9 V the
@@ -335,3 +337,15 @@ the circuits and benches, and no limit was eased.
      - Not fixed. The fast_hot codes move by 8 to 18 counts between runs with no change to the
        analog path, and the model has no leakage (design note on the model agreement at fast_hot).
      - ``model_agreement``, open in ``signoff/pending``.
+   * - M4
+     - The ph2_end testbench and D8 took the part of the ph2-end step that follows d for an
+       interstage-gain error that the trim takes up. It is an error ε of the DAC step. With the
+       interstage gain G(1 + g) the word is D = (1 + g)·X − 256·N·(g − ε), so D − X = g·r +
+       256·N·ε whatever trim code is chosen, r being the fine part of X. At fast_hot the odd
+       part of −0.0087 count a cycle gives about −0.42 count at +0.9 of full scale.
+     - minor
+     - The testbench's comment is corrected, and the error model takes the constant, odd and
+       even parts of the step from a run of the ph2_end testbench at its corner (error model
+       page).
+     - The ph2-end tests in ``tests/test_model.py``; the ``model`` bench prints the three parts
+       at every corner.
