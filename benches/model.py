@@ -5,6 +5,7 @@ import argparse
 import concurrent.futures
 import sys
 import time
+from dataclasses import replace
 from pathlib import Path
 
 import numpy as np
@@ -18,6 +19,7 @@ SAMPLES = range(1, 41)
 SINE_PERIOD = 38e-6
 SINE_LENGTH = 4096
 SINE_SEED = 11
+FULL_SCALE = [0.9, -0.9]
 
 
 def trim_code(params):
@@ -52,6 +54,9 @@ def show(params, label):
           f"{params.residue_unity_frequency / 1e6:.2f} MHz with {params.residue_resistance / 1e3:.2f} kOhm")
     print(f"# {label}: quantizer threshold {params.threshold_high * 1e3:.2f} mV, SAR comparator offset "
           f"{params.sar_offset * 1e3:+.3f} mV and noise {params.sar_noise * 1e6:.0f} uVrms (.noise of the preamp)")
+    count = 2 * params.vref / 1024
+    print(f"# {label}: ph2-end step {params.ph2_end_constant / count:+.4f} count constant, "
+          f"{params.ph2_end_odd / count:+.4f} odd and {params.ph2_end_even / count:+.4f} even in d, a cycle")
 
 
 def noise_bench(env, folder):
@@ -98,6 +103,9 @@ def main():
         if trim_details is not details:
             seconds += sum(trim_details["context"].seconds.values())
         print(f"# block runs took {seconds:.0f} s of CPU")
+        sets = [details] if trim_details is details else [details, trim_details]
+        step_seconds = " and ".join(f"{item['context'].seconds['ph2_end']:.0f}" for item in sets)
+        print(f"# of which the ph2_end runs took {step_seconds} s")
     except blocks.BlockError as error:
         raise SystemExit(f"model: {error}") from None
     show(corner, "corner")
@@ -125,6 +133,16 @@ def main():
     print(f"# nominal: trim code {nominal.code} (far code {nominal.far_code} read {nominal.far_step:+.2f} counts, "
           f"{nominal.step:+.2f} at the code) at the transition at {place:+.5f} V; "
           f"INL {np.abs(found['inl']).max():.3f} LSB, DNL {found['dnl'].min():+.3f} to {found['dnl'].max():+.3f} LSB")
+
+    # full scale, as convert converts it
+    full_scale = model.run(corner, FULL_SCALE, nominal.code)
+    without = model.codes(replace(corner, ph2_end_constant=0.0, ph2_end_odd=0.0, ph2_end_even=0.0), FULL_SCALE,
+                          nominal.code)
+    count = 2 * corner.vref / 1024
+    for vin, word, coarse, other in zip(FULL_SCALE, full_scale.codes, full_scale.coarse, without):
+        print(f"# nominal at {vin:+.1f} V: {word} against an ideal {vin * model.COUNTS_PER_VREF / corner.vref:.1f}, "
+              f"{other} without the ph2-end step, whose odd part gives N = {coarse} times "
+              f"{corner.ph2_end_odd / count:+.4f} = {coarse * corner.ph2_end_odd / count:+.2f} counts")
 
     # mismatch samples
     worst_inl, worst_dnl, passing, untrimmed, trimmed, codes, falling = 0.0, 0.0, 0, 0.0, 0.0, [], 0
@@ -167,6 +185,8 @@ def main():
 
     print(f"conversions_per_s = {rate:.0f}")
     print(f"trim_code = {nominal.code}")
+    print(f"code_pos = {full_scale.codes[0]}")
+    print(f"code_neg = {full_scale.codes[1]}")
     print(f"trim_rejected = {rejected + int(nominal_refused is not None)}")
     print(f"inl_lsb = {worst_inl:.4f}")
     print(f"dnl_min_lsb = {worst_dnl:.4f}")

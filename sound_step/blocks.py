@@ -138,7 +138,7 @@ def whole_bench(context, bench, names):
     """One of the project's testbenches run as it stands, for the figures it prints."""
     text = (ROOT / "benches" / f"{bench}.sp").read_text()
     title, _, rest = text.partition("\n")
-    return context.simulate(bench, context.deck(title, rest), names)
+    return context.simulate(bench, context.deck(title, rest.replace("$ROOT", str(ROOT))), names)
 
 
 # OTA
@@ -323,6 +323,37 @@ def ota_swap(context):
     if not (outputs[0] < -0.5 and outputs[1] > 0.5) or np.any(np.abs(steps) > 10 * count):
         raise BlockError(f"{context.label}: the swap run reads {values}")
     return {"outputs": outputs, "steps": steps}
+
+
+PH2_END_FIGURES = ["step_up_count", "step_zero_count", "step_dn_count", "u_up_v", "u_dn_v"]
+PH2_END_LIMIT_COUNTS = 1.0
+
+
+def ph2_end(context):
+    """Step of u as ph2 ends, by d, from the project's ph2_end testbench as it stands."""
+    return ph2_end_parts(whole_bench(context, "ph2_end", PH2_END_FIGURES), context.vref, context.label)
+
+
+def ph2_end_parts(values, vref, label):
+    """Constant, odd and even parts of the ph2-end step in volts on u, from the steps for d = +1, 0 and -1 in counts.
+
+    Each integration of the testbench starts from reset, so u must sit near -G Vref after d = +1 and
+    near +G Vref after d = -1. A step beyond a count is a reading taken at the wrong moment, because the
+    design's steps have stayed under 0.2 count.
+    """
+    missing = [name for name in PH2_END_FIGURES if name not in values]
+    if missing:
+        raise BlockError(f"{label}: ph2_end gives no " + ", ".join(missing))
+    if not all(math.isfinite(values[name]) for name in PH2_END_FIGURES):
+        raise BlockError(f"{label}: ph2_end reads {values}")
+    steps = [values["step_up_count"], values["step_zero_count"], values["step_dn_count"]]
+    near = 0.05 * vref
+    if (max(abs(step) for step in steps) > PH2_END_LIMIT_COUNTS or abs(values["u_up_v"] + vref / 2) > near
+            or abs(values["u_dn_v"] - vref / 2) > near):
+        raise BlockError(f"{label}: ph2_end reads {values}")
+    count = 2 * vref / 1024
+    up, zero, down = (step * count for step in steps)
+    return {"constant": zero, "odd": (up - down) / 2, "even": (up + down) / 2 - zero}
 
 
 def phases(context):
@@ -623,7 +654,9 @@ def parameters(env, folder, condition="corner"):
     timing = phases(context)
     threshold = quantizer(context)
     sar = sar_comparator(context)
-    params = assemble(context.vref, temperature, caps, gain, loop, residue, slew, noise, swap, timing, threshold, sar)
+    step = ph2_end(context)
+    params = assemble(context.vref, temperature, caps, gain, loop, residue, slew, noise, swap, timing, threshold, sar,
+                      step)
     record(params, folder / "parameters.json")
     return params, {"context": context, "units": units(caps), "loop": loop, "residue": residue, "timing": timing}
 
@@ -661,7 +694,7 @@ def side_mean(values, pair):
     return 0.5 * (values[pair[0]] + values[pair[1]])
 
 
-def assemble(vref, temperature, caps, gain, loop, residue, slew, noise, swap, timing, threshold, sar):
+def assemble(vref, temperature, caps, gain, loop, residue, slew, noise, swap, timing, threshold, sar, step):
     """Parameters from the figures of the block runs."""
     values = caps["values"]
     integration_wires = wiring(ROOT / "netlist/ss_integrator.spice")
@@ -687,6 +720,7 @@ def assemble(vref, temperature, caps, gain, loop, residue, slew, noise, swap, ti
         swap_outputs=swap["outputs"], swap_steps=swap["steps"],
         unity_frequency=loop["ugf_mhz"] * 1e6, phase_margin=loop["pm_deg"], slew_rate=slew[0], settling_time=slew[1],
         integration_time=PERIOD / 2 - timing["ph2_delay_ns"] * 1e-9, ota_cycle_noise=0.0,
+        ph2_end_constant=step["constant"], ph2_end_odd=step["odd"], ph2_end_even=step["even"],
         residue_unity_frequency=residue["ugf_mhz"] * 1e6, residue_resistance=caps["residue_resistance"],
         track_time=PERIOD - 2 * timing["ph2_delay_ns"] * 1e-9,
         threshold_high=threshold, threshold_low=threshold,

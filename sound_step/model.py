@@ -53,6 +53,11 @@ class Parameters:
     integration_time: float
     ota_cycle_noise: float
 
+    # charge step on u as ph2 ends, by the d of that integration: constant + odd d + even |d|
+    ph2_end_constant: float
+    ph2_end_odd: float
+    ph2_end_even: float
+
     # residue sampling onto the SAR array
     residue_unity_frequency: float
     residue_resistance: float
@@ -96,7 +101,7 @@ def nominal(vref=1.2, temperature=27.0):
         gain_outputs=outputs, gains=np.full(outputs.size, 1e12), ota_offset=0.0,
         swap_outputs=np.array([-0.86, 0.0, 0.86]), swap_steps=np.zeros(3),
         unity_frequency=1e12, phase_margin=90.0, slew_rate=1e15, settling_time=1e-15, integration_time=242e-9,
-        ota_cycle_noise=0.0,
+        ota_cycle_noise=0.0, ph2_end_constant=0.0, ph2_end_odd=0.0, ph2_end_even=0.0,
         residue_unity_frequency=1e12, residue_resistance=0.0, track_time=450e-9,
         threshold_high=0.3 * vref, threshold_low=0.3 * vref, sar_offset=0.0, sar_noise=0.0,
         sources={"all": "ideal"})
@@ -251,7 +256,7 @@ def _swap_step(u, outputs, steps):
 @njit(cache=True)
 def _convert(vins, vref, cs, ci, cp, grid, table, offset, swap_outputs, swap_steps,
              natural, zeta, linear, slew_rate, slew_time, cycle_noise, kt_sampling,
-             track_fraction, kt_array, high, low, caps, total, sar_offset, sar_noise,
+             step_constant, step_odd, step_even, track_fraction, kt_array, high, low, caps, total, sar_offset, sar_noise,
              seed, noisy, codes, coarse, fine, residues):
     if noisy:
         np.random.seed(seed)
@@ -279,7 +284,10 @@ def _convert(vins, vref, cs, ci, cp, grid, table, offset, swap_outputs, swap_ste
             settled -= _settled(settled - u, slew_time, natural, zeta, linear, slew_rate)
             if noisy:
                 settled += cycle_noise * np.random.standard_normal()
-            u = settled
+
+            # Charge reaches Ci as ph2 opens, and its part that follows d acts as an error of the DAC step.
+            # The trim matches the interstage gain to that step, so it stays as a gain error of the whole word.
+            u = settled + step_constant + step_odd * d + step_even * abs(d)
             error = new_error
 
             # the swap after the strobe of cycle 32 moves the held output
@@ -348,7 +356,8 @@ def run(params, vins, trim_code=0, seed=None):
     residues = np.empty(size, float)
     _convert(vins, params.vref, params.sampling, ci, cp, grid, table, params.ota_offset, swap_outputs, swap_steps,
              natural, zeta, linear, params.slew_rate, params.integration_time, params.ota_cycle_noise,
-             math.sqrt(4 * kt / params.sampling), track_fraction, math.sqrt(2 * kt / total),
+             math.sqrt(4 * kt / params.sampling), params.ph2_end_constant, params.ph2_end_odd,
+             params.ph2_end_even, track_fraction, math.sqrt(2 * kt / total),
              params.threshold_high, params.threshold_low, caps, total, params.sar_offset, params.sar_noise,
              0 if seed is None else int(seed), seed is not None, codes, coarse, fine, residues)
     return Result(codes, coarse, fine, residues)

@@ -254,3 +254,123 @@ def test_bench_keeps_a_rejected_part_at_code_0000():
     far_off = replace(ideal(), sampling=ideal().sampling * 1.05)
     result, refused = bench.trim_code(far_off)
     assert result.code == 0 and "beyond any trim" in refused
+
+
+# ph2-end step
+
+COUNT = 2 * VREF / 1024
+
+
+def full_scale_errors(params, trim_code=0):
+    """D - X at +0.9 and -0.9 V, each the mean over 8 inputs a count apart, and the coarse counts."""
+    offsets = np.arange(8) / 8 * VREF / 2**14
+    errors, coarse = [], []
+    for vin in (0.9, -0.9):
+        inputs = vin + offsets
+        result = model.run(params, inputs, trim_code)
+        errors.append(float(np.mean(result.codes - inputs * 2**14 / VREF)))
+        coarse.append(result.coarse)
+    return np.array(errors), coarse
+
+
+def with_step(constant=0.0, odd=0.0, even=0.0):
+    return replace(ideal(), ph2_end_constant=constant * COUNT, ph2_end_odd=odd * COUNT, ph2_end_even=even * COUNT)
+
+
+@pytest.mark.parametrize("odd", [0.25, -0.25])
+def test_odd_ph2_end_step_is_a_gain_error_of_n_steps(odd):
+    base, _ = full_scale_errors(ideal())
+    errors, coarse = full_scale_errors(with_step(odd=odd))
+    moved = errors - base
+    assert moved == pytest.approx([np.mean(coarse[0]) * odd, np.mean(coarse[1]) * odd], abs=0.3)
+    assert moved == pytest.approx([48 * odd, -48 * odd], abs=1.0)
+
+
+def test_trim_cannot_take_out_the_odd_step():
+    # A DAC step 0.5 % short. seam_steps takes out a slope between the transitions that this error does
+    # not have, so it reads the step 256/224 too large.
+    epsilon = 0.005
+    params = with_step(odd=256 * epsilon)
+    _, untrimmed = model.seam_steps(params, 0)
+    assert np.mean(untrimmed) == pytest.approx(256 * epsilon * 256 / 224, abs=0.1)
+    code = model.find_trim(params).code
+    assert code < 0
+
+    # D - X = g r + 256 N epsilon at any interstage gain error g, r being the fine part of X
+    gain = params.interstage_gain(code) / params.interstage_gain(0) - 1
+    offsets = np.arange(8) / 8 * VREF / 2**14
+    errors, _ = full_scale_errors(params, code)
+    base, _ = full_scale_errors(ideal())
+    for index, vin in enumerate((0.9, -0.9)):
+        inputs = vin + offsets
+        coarse = model.run(params, inputs, code).coarse
+        ideal_words = inputs * 2**14 / VREF
+        expected = np.mean(gain * (ideal_words - 256 * coarse) + 256 * coarse * epsilon)
+        assert errors[index] - base[index] == pytest.approx(expected, abs=0.5)
+    assert errors - base == pytest.approx([epsilon * 12288, -epsilon * 12288], abs=3.0)
+
+
+def test_even_ph2_end_step_moves_both_ends_alike():
+    base, _ = full_scale_errors(ideal())
+    errors, _ = full_scale_errors(with_step(even=0.25))
+    moved = errors - base
+    assert moved == pytest.approx([12.0, 12.0], abs=1.0)
+    assert moved[0] - moved[1] == pytest.approx(0.0, abs=0.3)
+
+
+STEP_LOG = """step_up_count = 0.0298
+step_zero_count = 0.0522
+step_dn_count = 0.0472
+u_up_v = -0.5993
+u_dn_v = 0.5991
+"""
+
+
+def test_ph2_end_parts_split_by_d():
+    values = blocks.measure.read_values(STEP_LOG, blocks.PH2_END_FIGURES)
+    parts = blocks.ph2_end_parts(values, VREF, "test")
+    assert parts["constant"] / COUNT == pytest.approx(0.0522)
+    assert parts["odd"] / COUNT == pytest.approx(-0.0087)
+    assert parts["even"] / COUNT == pytest.approx(-0.0137)
+    values.update(step_up_count=0.0472, step_dn_count=0.0298)
+    assert blocks.ph2_end_parts(values, VREF, "test")["odd"] / COUNT == pytest.approx(0.0087)
+
+
+@pytest.mark.parametrize("change", [
+    {"step_dn_count": None}, {"u_up_v": None}, {"step_zero_count": math.nan}, {"step_up_count": 3.0},
+    {"u_up_v": 0.5993, "u_dn_v": -0.5991}, {"u_dn_v": 0.0}])
+def test_missing_or_garbled_ph2_end_reading_fails(change):
+    values = blocks.measure.read_values(STEP_LOG, blocks.PH2_END_FIGURES)
+    for name, value in change.items():
+        if value is None:
+            del values[name]
+        else:
+            values[name] = value
+    with pytest.raises(blocks.BlockError):
+        blocks.ph2_end_parts(values, VREF, "test")
+
+
+@pytest.mark.parametrize("log, fails", [
+    (STEP_LOG, False),
+    (STEP_LOG.replace("step_dn_count = 0.0472\n", ""), True),
+    (STEP_LOG.replace("0.0522", "failed"), True),
+    (STEP_LOG.replace("-0.5993", "nan"), True)])
+def test_ph2_end_block_run_reads_the_testbench_log(tmp_path, monkeypatch, log, fails):
+    simulator = tmp_path / "bin" / "ngspice"
+    simulator.parent.mkdir()
+    simulator.write_text('#!/bin/sh\ncat "$STEP_LOG_FILE"\n')
+    simulator.chmod(0o755)
+    (tmp_path / "step.log").write_text(log)
+    monkeypatch.setenv("PATH", f"{simulator.parent}:{blocks.os.environ['PATH']}")
+    monkeypatch.setenv("STEP_LOG_FILE", str(tmp_path / "step.log"))
+    context = blocks.Context(tmp_path / "runs", tmp_path / "header.spice", tmp_path / "cells.spice", "test")
+    context.vref = VREF
+    if fails:
+        with pytest.raises(blocks.BlockError):
+            blocks.ph2_end(context)
+        return
+    parts = blocks.ph2_end(context)
+    assert parts["odd"] / COUNT == pytest.approx(-0.0087)
+    deck = (tmp_path / "runs" / "ph2_end.sp").read_text()
+    assert "$ROOT" not in deck and f"{blocks.ROOT}/netlist/ss_integrator.spice" in deck
+    assert context.seconds["ph2_end"] >= 0
