@@ -10,6 +10,8 @@ Each of the 64 integrations moves the differential output u by the charge of Cs,
 
 G is Cs over Ci with the engaged trim units, and Cp is everything else on the summing node: the OTA's input capacitance, the wiring and the trim units parked on vcm. The summing-node error e is the OTA's input offset, with the sign of the chopper (+ for cycles 1 to 32, − for 33 to 64), plus the integral of du/A(u) over the measured gain against output level, so the gain's fall-off at large swing is in it. Because e depends on the new output, each cycle solves the equation by a few fixed-point steps. The settling error s is what remains of the step when ph2 opens. The amplifier slews at the measured rate until the step left is the slew rate times the tail time constant, and from there it settles as a second-order loop whose envelope has that time constant and whose damping comes from the loop's phase margin.
 
+As ph2 falls, the switches leave a charge on Ci that depends on the decision of that integration, and u moves by c + o·d + e·|d|. The constant part c adds 64·c to every conversion, an offset. The odd part o sums to N·o, which is a DAC step of Vref·(1 − o/256). The trim cannot take that out, because at a seam it looks like an interstage-gain error and the trim answers it with g, which leaves D − X = g·r + N·o (r being the fine part of the word). So o is a gain error of the whole converter, N·o counts at the input whose coarse count is N. The even part e sums over the nonzero decisions, which is a bow.
+
 After the strobe of cycle 32 the chopper swaps. The held output moves by the step that the swap run measured at that output level, and the change of the offset's sign moves charge through Cp. The quantizer decides hi and lo on u against its measured threshold, and the decision after cycle k sets d for cycle k + 1. N is the sum of the 63 decisions that are applied.
 
 In cycle 65 the SAR array tracks u through its series resistor, and the tracked residue falls short by exp(−t/τ), where τ is the residue loop's time constant plus the resistor times the array. The SAR then compares the residue against levels made by its own capacitors: after each decision the next level moves by ± C_bit·Vref / C_total, with C_total the sum of the switched bits and the dummy. The comparator's offset is added to every comparison. D = 256·N + S − 512 and dout14 are formed as in ss_control.
@@ -37,8 +39,11 @@ Mismatch is drawn per sample on each side of every capacitor instance (Cs, Ci, e
 | SAR comparator offset | `sar_offset` | ss_sar_comp strobed every 250 ns over a staircase in 0.2 mV steps at 1.0 V common mode | +0.1 mV |
 | SAR comparator noise | `sar_noise` | `.noise` of the preamp from 1 kHz to 10 GHz over its gain | 143 µVrms |
 | OTA noise | `ota_noise` | the circuit of `ota_noise`, output density from 100 Hz to 1 GHz | 76 nV/√Hz white at the output |
+| ph2-end step by d | `ph2_end` | the project's testbench as it stands: u before and after ph2 falls for d = +1, 0 and −1, each integration from reset at 0 V in, split into the step at d = 0, half the difference and the mean of the other two less the step at d = 0 | +0.046, +0.085 and −0.017 count a cycle (constant, odd, even; run `model-tt` below) |
 
 The OTA's noise enters as the charge it leaves on Ci. When Cs opens, the summing node holds β times the output noise, and Cs carries that charge away. The OTA's input capacitance and the idle trim units stay on the summing node, so their share returns in the next integration, and each integration adds (Cs/Ci)·β times the output noise to u, with the chopper's sign (design note on the input-referred noise). The variance of that chopped sum of 64 samples is taken from the output density with the sum's own frequency response, so the flicker noise that one chop per conversion cancels is left out and what it does not cancel stays in. The figure is an estimate from `.noise`, because ngspice devices are silent in transient.
+
+The ph2-end step is taken in the chopper's direct state and at 0 V in, and the model adds it in both halves of the conversion and at every input. Its run fails when u after the d = +1 or d = −1 integration is more than 5 % of Vref from ∓Vref/2, or when a step is beyond one count, because that means the testbench read u at the wrong moment.
 
 A run that gives no figure, a figure that is not a number, a decision pattern that is not one clean step over a staircase, or an operating point off its target fails the bench. Nothing has a default.
 
@@ -65,9 +70,32 @@ The figures below are from the model, with the extracted ss_ota and the other bl
 
 Every row is met. The first version of the model, before the trim procedure fitted a line through its readings and before the noise estimate was corrected, read a DNL of −1.00 LSB at slow_cold and fast_hot and a noise of 64.2, 56.8 and 73.7 µVrms (work tree of branch `model` at commit 4696f95; design notes on the trimmed seam and DNL and on the input-referred noise). At tt the procedure's reading beside 0 V sits about a quarter count above the seam elsewhere, so the trim leaves a larger seam there than code 0000 does, 0.43 against 0.26 LSB, still well within the row.
 
+### With the ph2-end step
+
+The table below compares single runs of the `model` bench with and without the ph2-end step, one corner at a time: `signoff sim signoff/sound_step.toml model --corner CORNER --out /work/wt/ph2end-runs/model-CORNER` on the work tree of commit ebf46a0 (with the step), and the same command on a copy of commit 6aff747 into `base-model-CORNER` (without it). Every figure comes from the model, with the extracted ss_ota and the other blocks as schematics in the block runs. The codes are those of the nominal converter at its trim code. For the runs without the step they were computed afterwards from the parameters that each run recorded, with the model of commit 6aff747.
+
+| Figure | Limit | tt | slow_cold | fast_hot |
+|---|---|---|---|---|
+| ph2-end step at the corner: constant, odd, even (count a cycle) | | +0.046, +0.085, −0.017 | +0.020, +0.159, −0.000 | +0.052, −0.009, −0.014 |
+| the same at the trim condition | | as at the corner | +0.030, +0.086, −0.012 | +0.048, +0.097, −0.006 |
+| model_inl (LSB) | ≤ 2 | 0.85 → 0.91 | 0.75 → 0.81 | 0.77 → 0.99 |
+| model_dnl (LSB) | ≥ −0.9 | −0.75 → −0.75 | −0.75 → −0.75 | −0.50 → −0.50 |
+| model_seam (samples of 40) | ≥ 38 | 40 → 40 | 40 → 40 | 40 → 40 |
+| model_seam_untrimmed (LSB, stretch) | ≤ 1 | 0.26 → 0.34 | 0.60 → 0.77 | 0.17 → 0.26 |
+| largest seam step after trim (LSB) | | 0.43 → 0.43 | 0.51 → 0.34 | 0.43 → 0.51 |
+| model_sndr (dB, stretch) | ≥ 78 | 81.9 → 81.4 | 82.7 → 82.6 | 81.8 → 81.4 |
+| trim code of the nominal converter | | −1 → −1 | −1 → −1 | 0 → 0 |
+| codes at +0.9 and −0.9 of full scale | | 12288, −12289 → 12294, −12291 | 12287, −12288 → 12296, −12294 | 12288, −12289 → 12290, −12285 |
+
+Every row is still met. The odd part moves the codes at ±0.9 of full scale by N·o with N = ±47: ±4.0 counts at tt, ±7.5 at slow_cold and ∓0.4 at fast_hot. The constant part adds 64·c to both ends (+2.9, +1.3 and +3.3 counts), and the even part about 47·e (−0.8, 0.0 and −0.6 counts). Because an input near 0 V makes almost no nonzero decisions, the even part bends the transfer curve into a shallow V, up to 47·|e| from the end-point line (0.5 LSB at tt and 0.4 LSB at fast_hot).
+
+The transistor codes of the CI run of commit ea88083 (12297 and −12295 at tt, 12292 and −12292 at slow_cold, 12296 and −12312 at fast_hot) are 2.4, 2.4 and 16.2 LSB from the model's codes with the step, against 5.4, 3.0 and 13.8 LSB without it. That comparison mixes runs. `convert`, whose model codes now carry the step as well, was not run on this change.
+
+The odd part changes sign between fast_hot and the other corners, and it moved from −0.009 to +0.018 count at fast_hot when the testbench's step ceiling went from 5 to 20 ns (design note on the ph2-end step), so it is known to a few hundredths of a count.
+
 ## Speed and run time
 
-The model converts 63,000 to 67,000 inputs a second on one thread in the CI run (79,000 to 92,000 in earlier single runs on a quieter machine), so the 65,537-point ramp takes about a second after a few seconds of numba compilation. One transistor conversion takes about 620 s of CPU. A whole `model` bench took 226 s of ngspice CPU for the block runs at tt, where one set of runs serves both conditions, and 520 to 530 s at slow_cold and fast_hot, where the trim condition needs a second set, which runs beside the first. The two swap transients take most of each set. The model itself adds about 70 s, mostly the 40 samples' ramps and seam scans. `model_noise` runs only the capacitors, the feedback factor, the OTA noise and the SAR comparator, in about 15 s.
+The model converts 63,000 to 67,000 inputs a second on one thread in the CI run (79,000 to 92,000 in earlier single runs on a quieter machine), so the 65,537-point ramp takes about a second after a few seconds of numba compilation. One transistor conversion takes about 620 s of CPU. A whole `model` bench took 226 s of ngspice CPU for the block runs at tt, where one set of runs serves both conditions, and 520 to 530 s at slow_cold and fast_hot, where the trim condition needs a second set, which runs beside the first. The two swap transients take most of each set. The model itself adds about 70 s, mostly the 40 samples' ramps and seam scans. The `ph2_end` run added 96 s of CPU at tt and 61 to 69 s for each of the two conditions at slow_cold and fast_hot in the runs of the table above, where the block runs took 214, 360 and 333 s in all against 161, 264 and 349 s without it. The machine was shared with other work during those runs, so these times move by tens of seconds from run to run. `model_noise` runs only the capacitors, the feedback factor, the OTA noise and the SAR comparator, in about 15 s.
 
 ## Using the model from another bench
 

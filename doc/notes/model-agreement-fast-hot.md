@@ -12,6 +12,8 @@
 
 The model puts both codes within one count of ideal at every corner, because its gain and offset errors are small. The transistors read a gain error of +0.13 % and an offset of −8 counts at fast_hot. The same conversions at fast_hot read 12304 and −12294 in the CI run of commit 47bc576 and 12292 and −12290 in that of commit 8b12bef, so the transistor codes at this corner have moved by 8 to 18 counts between runs whose analog path differed only in the OTA's output stage and CMFB replica (the earlier pair) or not at all (the later pair: the logic gained its dout14 pins and the trim pins a driven code). The codes at tt moved by 5 to 6 counts when only chgtol changed (converter run-time document). Part of the difference is therefore the fast step control's own error, which is largest where the devices are fastest.
 
+The model now carries the ph2-end step from a run of the `ph2_end` testbench at the corner (design note on the ph2-end step). In single `model` runs at the nominal trim code it moved the model's codes at fast_hot from 12288 and −12289 to 12290 and −12285, mostly by the offset of its constant part, which takes the model 4 counts further from the transistors at −0.9 of full scale. At tt and slow_cold it brought the model within 4 counts of the CI run's transistor codes (`signoff sim signoff/sound_step.toml model --corner CORNER`, run folders `/work/wt/ph2end-runs/model-CORNER`, against `base-model-CORNER` without the step). `convert` was not rerun with the step.
+
 The model has no junction leakage, which is largest at 85 °C and would add an offset that grows over the 64 integrations, and it takes the reference as exactly 1.2 V at the pin.
 
 ## Status
