@@ -318,6 +318,12 @@ def test_even_ph2_end_step_moves_both_ends_alike():
     assert moved[0] - moved[1] == pytest.approx(0.0, abs=0.3)
 
 
+def test_constant_ph2_end_step_is_an_offset_of_64_steps():
+    base, _ = full_scale_errors(ideal())
+    errors, _ = full_scale_errors(with_step(constant=-0.1))
+    assert errors - base == pytest.approx([-6.4, -6.4], abs=0.3)
+
+
 STEP_LOG = """step_up_count = 0.0298
 step_zero_count = 0.0522
 step_dn_count = 0.0472
