@@ -10,7 +10,7 @@ Each of the 64 integrations moves the differential output u by the charge of Cs,
 
 G is Cs over Ci with the engaged trim units, and Cp is everything else on the summing node: the OTA's input capacitance, the wiring and the trim units parked on vcm. The summing-node error e is the OTA's input offset, with the sign of the chopper (+ for cycles 1 to 32, − for 33 to 64), plus the integral of du/A(u) over the measured gain against output level, so the gain's fall-off at large swing is in it. Because e depends on the new output, each cycle solves the equation by a few fixed-point steps. The settling error s is what remains of the step when ph2 opens. The amplifier slews at the measured rate until the step left is the slew rate times the tail time constant, and from there it settles as a second-order loop whose envelope has that time constant and whose damping comes from the loop's phase margin.
 
-As ph2 falls, the switches leave a charge on Ci that depends on the decision of that integration, and u moves by c + o·d + e·|d|. The constant part c adds 64·c to every conversion, an offset. The odd part o sums to N·o, which is a DAC step of Vref·(1 − o/256). The trim cannot take that out, because at a seam it looks like an interstage-gain error and the trim answers it with g, which leaves D − X = g·r + N·o (r being the fine part of the word). So o is a gain error of the whole converter, N·o counts at the input whose coarse count is N. The even part e sums over the nonzero decisions, which is a bow.
+As ph2 falls, the switches leave a charge on Ci that depends on the decision of that integration, and u moves by c + o·d + b·|d|. The constant part c adds 64·c to every conversion, an offset. The odd part o sums to N·o, which is a DAC step of Vref·(1 − o/256). The trim cannot take that out, because at a seam it looks like an interstage-gain error and the trim answers it with g, which leaves D − X = g·r + N·o (r being the fine part of the word). So o is a gain error of the whole converter, N·o counts at the input whose coarse count is N. The even part b sums over the nonzero decisions, which is a bow.
 
 After the strobe of cycle 32 the chopper swaps. The held output moves by the step that the swap run measured at that output level, and the change of the offset's sign moves charge through Cp. The quantizer decides hi and lo on u against its measured threshold, and the decision after cycle k sets d for cycle k + 1. N is the sum of the 63 decisions that are applied.
 
@@ -87,7 +87,7 @@ The table below compares single runs of the `model` bench with and without the p
 | trim code of the nominal converter | | −1 → −1 | −1 → −1 | 0 → 0 |
 | codes at +0.9 and −0.9 of full scale | | 12288, −12289 → 12294, −12291 | 12287, −12288 → 12296, −12294 | 12288, −12289 → 12290, −12285 |
 
-Every row is still met. The odd part moves the codes at ±0.9 of full scale by N·o with N = ±47: ±4.0 counts at tt, ±7.5 at slow_cold and ∓0.4 at fast_hot. The constant part adds 64·c to both ends (+2.9, +1.3 and +3.3 counts), and the even part about 47·e (−0.8, 0.0 and −0.6 counts). Because an input near 0 V makes almost no nonzero decisions, the even part bends the transfer curve into a shallow V, up to 47·|e| from the end-point line (0.5 LSB at tt and 0.4 LSB at fast_hot).
+Every row is still met. The odd part moves the codes at ±0.9 of full scale by N·o with N = ±47: ±4.0 counts at tt, ±7.5 at slow_cold and ∓0.4 at fast_hot. The constant part adds 64·c to both ends (+2.9, +1.3 and +3.3 counts), and the even part about 47·b (−0.8, 0.0 and −0.6 counts). Because an input near 0 V makes almost no nonzero decisions, the even part bends the transfer curve into a shallow V, up to 47·|b| from the end-point line (0.5 LSB at tt and 0.4 LSB at fast_hot).
 
 The transistor codes of the CI run of commit ea88083 (12297 and −12295 at tt, 12292 and −12292 at slow_cold, 12296 and −12312 at fast_hot) are 2.4, 2.4 and 16.2 LSB from the model's codes with the step, against 5.4, 3.0 and 13.8 LSB without it. That comparison mixes runs. `convert`, whose model codes now carry the step as well, was not run on this change.
 

@@ -1,6 +1,6 @@
 # The ph2-end step in the error model
 
-When ph2 falls, the DAC and input switches open and leave a little charge on Ci. The `ph2_end` testbench measures the step that this puts on u after one integration with d = +1, 0 and −1, each from reset at 0 V in, and splits it into a constant part (the step at d = 0), an odd part that follows d and an even part that follows |d|. At fast_hot it read +0.0298, +0.0522 and +0.0472 count for d = +1, 0 and −1, so −0.0087 count odd and −0.0137 count even a cycle (`signoff sim signoff/sound_step.toml ph2_end --corner fast_hot`, run folder `/work/wt/ph2end-runs/ph2_end-fast_hot`, schematics with the extracted ss_ota).
+When ph2 falls, the switches of the integration phase (the DAC switches and those between Cs and the summing nodes) open and leave a little charge on Ci. The `ph2_end` testbench measures the step that this puts on u after one integration with d = +1, 0 and −1, each from reset at 0 V in, and splits it into a constant part (the step at d = 0), an odd part that follows d and an even part that follows |d|. At fast_hot it read +0.0298, +0.0522 and +0.0472 count for d = +1, 0 and −1, so −0.0087 count odd and −0.0137 count even a cycle (`signoff sim signoff/sound_step.toml ph2_end --corner fast_hot`, run folder `/work/wt/ph2end-runs/ph2_end-fast_hot`, schematics with the extracted ss_ota).
 
 ## Cause
 
