@@ -341,11 +341,13 @@ the circuits and benches, and no limit was eased.
      - The ph2_end testbench and D8 took the part of the ph2-end step that follows d for an
        interstage-gain error that the trim takes up. It is an error ε of the DAC step. With the
        interstage gain G(1 + g) the word is D = (1 + g)·X − 256·N·(g − ε), so D − X = g·r +
-       256·N·ε whatever trim code is chosen, r being the fine part of X. At fast_hot the odd
-       part of −0.0087 count a cycle gives about −0.42 count at +0.9 of full scale.
+       256·N·ε whatever trim code is chosen, r being the fine part of X. At slow_cold the odd
+       part of +0.159 count a cycle gives +7.5 counts at +0.9 of full scale.
      - minor
      - The testbench's comment is corrected, and the error model takes the constant, odd and
        even parts of the step from a run of the ph2_end testbench at its corner (error model
        page).
      - The ph2-end tests in ``tests/test_model.py``; the ``model`` bench prints the three parts
-       at every corner.
+       at every corner. At fast_hot the testbench reads −0.009 count where a tight-tolerance run
+       of its deck reads +0.147 count, so the model's term is wrong there. Open (design note on
+       the ph2-end step).

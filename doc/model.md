@@ -91,7 +91,7 @@ Every row is still met. The odd part moves the codes at ±0.9 of full scale by N
 
 The transistor codes of the CI run of commit ea88083 (12297 and −12295 at tt, 12292 and −12292 at slow_cold, 12296 and −12312 at fast_hot) are 2.4, 2.4 and 16.2 LSB from the model's codes with the step, against 5.4, 3.0 and 13.8 LSB without it. That comparison mixes runs. `convert`, whose model codes now carry the step as well, was not run on this change.
 
-The odd part changes sign between fast_hot and the other corners, and it moved from −0.009 to +0.018 count at fast_hot when the testbench's step ceiling went from 5 to 20 ns (design note on the ph2-end step), so it is known to a few hundredths of a count.
+At fast_hot the testbench reads the odd part as −0.009 count, where its deck with tight tolerances (reltol 1e-4, trtol 1, 1 ns ceiling) reads +0.147 count, close to the other corners. At tt the two agree within 0.001 count. The model's fast_hot figures above therefore leave out about +6.9 counts at +0.9 and −6.9 at −0.9 of full scale, which is not fixed (design note on the ph2-end step).
 
 ## Speed and run time
 

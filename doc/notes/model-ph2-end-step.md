@@ -22,4 +22,23 @@ The testbench's comment and the review row are corrected, and the error model no
 
 The trim procedure reads a DAC-step error 1.6 times too large. It takes out the slope between its two points as if every seam error were an interstage-gain error, which changes that slope, and a DAC-step error does not. For a DAC step 0.5 % short in the ideal model the procedure chose code −3 (g = 0.75 %) where −2 nulls the seam better, and `model.seam_steps`, which takes out the slope in the same way over its 32 counts, reads such a step 256/224 too large. At the measured odd parts, a few hundredths of a count, this moves the seam by about 0.01 count, so we left the procedure as it is.
 
-The odd part depends on the simulator's step control at the level that matters here. The same fast_hot deck with a step ceiling of 20 ns instead of 5 ns read +0.0612, +0.0636 and +0.0259 count, an odd part of +0.0176 against −0.0087 count, at the same CPU time (scratch copy of the run's deck, one ngspice run). The model uses the testbench as it stands, and its odd part should be read as a few hundredths of a count of either sign rather than as an exact figure.
+The odd part at fast_hot depends on the simulator's step control. We reran the testbench's deck with tight settings (reltol 1e-4, trtol 1 and a 1 ns step ceiling) at tt and fast_hot, and with a 20 ns ceiling at fast_hot (scratch copies of the decks in `/work/wt/ph2end-runs/scratch-tmax`, one ngspice run each). All figures are counts a cycle from the schematics with the extracted ss_ota.
+
+| Deck | Corner | d = +1 | d = 0 | d = −1 | Odd | Even | CPU |
+|---|---|---|---|---|---|---|---|
+| testbench as it stands (5 ns ceiling) | tt | +0.1135 | +0.0459 | −0.0564 | +0.0849 | −0.0173 | 96 s |
+| tight | tt | +0.1161 | +0.0374 | −0.0516 | +0.0839 | −0.0051 | 480 s |
+| testbench as it stands | fast_hot | +0.0298 | +0.0522 | +0.0472 | −0.0087 | −0.0137 | 61 s |
+| 20 ns ceiling | fast_hot | +0.0612 | +0.0636 | +0.0259 | +0.0176 | −0.0200 | 111 s |
+| tight | fast_hot | +0.2002 | +0.0565 | −0.0934 | +0.1468 | −0.0031 | 420 s |
+| 1 ns ceiling | fast_hot | +0.0581 | +0.0413 | +0.0237 | +0.0172 | −0.0004 | 319 s |
+| reltol 1e-4 | fast_hot | +0.1952 | +0.0566 | −0.0884 | +0.1418 | −0.0032 | 388 s |
+
+At tt the testbench and the tight deck agree on the odd part within 0.001 count. At fast_hot they do not: the tight deck reads +0.147 count, like the other corners, where the testbench reads −0.009. With the tight figure the odd part would put about +6.9 counts at +0.9 of full scale and −6.9 at −0.9 at fast_hot, about half of the gain error that whole transistor conversions at fast_hot read with tight step control (+15 and −12 counts, design review of the landed specification, F2). The testbench's CPU times are those of the `model` runs' block runs, and the tight decks ran on a shared machine.
+
+The relative tolerance is what matters. At reltol 1e-3 the simulator's tolerance on each output node, near 0.8 V, is about a millivolt, and the odd part is 0.02 to 0.4 mV of u, so the testbench cannot be relied on for it. At tt it happened to agree with the tight deck. reltol 1e-4 alone comes within 0.005 count of the tight deck at fast_hot, but it costs about six times the CPU of the testbench, most of it in the 30 reset cycles that let the CMFB settle. Raising the tolerance only for the last cycles by stopping the transient and resuming it did not work, because ngspice kept reltol at 1e-3 after the resume (two scratch runs).
+
+## Status
+
+The model's term is fed by the testbench as it stands, so at fast_hot it carries an odd part of −0.009 count where a tight run reads +0.147. The fix is not done. The next step is to run the testbench at reltol 1e-4 with fewer reset cycles, checked against the tight deck at every corner, so that the block run stays near its present CPU time.
+
