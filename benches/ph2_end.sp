@@ -21,18 +21,17 @@ vclk clk_src 0 pulse(0 {vccd} 0 1n 1n 249n 500n)
 rclk clk_src clk 50
 xphase vdda vssa clk ph1 ph1_b ph1e ph1e_b ph2 ph2_b stb stb_b ss_phase_gen
 
-* Control lines as the logic sets them, 1 ns after each clock rise. Cycles 0 to 29 hold
-* reset, long enough for the CMFB to settle from the operating point; cycles 30, 32 and 34
-* integrate with d = +1, 0 and -1, each after a reset cycle.
+* Control lines as the logic sets them, 1 ns after each clock rise. Cycles 0 to 3 hold
+* reset; cycles 4, 6 and 8 integrate with d = +1, 0 and -1, each after a reset cycle.
 .param lo = 0
 .param hi = {vccd}
-vrst rst_src 0 pwl(0 {hi} 15.001u {hi} 15.002u {lo} 15.501u {lo} 15.502u {hi} 16.001u {hi} 16.002u {lo}
-+ 16.501u {lo} 16.502u {hi} 17.001u {hi} 17.002u {lo} 17.501u {lo} 17.502u {hi})
-ven en_src 0 pwl(0 {lo} 15.001u {lo} 15.002u {hi} 15.501u {hi} 15.502u {lo} 16.001u {lo} 16.002u {hi}
-+ 16.501u {hi} 16.502u {lo} 17.001u {lo} 17.002u {hi} 17.501u {hi} 17.502u {lo})
-vup up_src 0 pwl(0 {lo} 15.001u {lo} 15.002u {hi} 15.501u {hi} 15.502u {lo})
-vzr zr_src 0 pwl(0 {lo} 16.001u {lo} 16.002u {hi} 16.501u {hi} 16.502u {lo})
-vdn dn_src 0 pwl(0 {lo} 17.001u {lo} 17.002u {hi} 17.501u {hi} 17.502u {lo})
+vrst rst_src 0 pwl(0 {hi} 2.001u {hi} 2.002u {lo} 2.501u {lo} 2.502u {hi} 3.001u {hi} 3.002u {lo}
++ 3.501u {lo} 3.502u {hi} 4.001u {hi} 4.002u {lo} 4.501u {lo} 4.502u {hi})
+ven en_src 0 pwl(0 {lo} 2.001u {lo} 2.002u {hi} 2.501u {hi} 2.502u {lo} 3.001u {lo} 3.002u {hi}
++ 3.501u {hi} 3.502u {lo} 4.001u {lo} 4.002u {hi} 4.501u {hi} 4.502u {lo})
+vup up_src 0 pwl(0 {lo} 2.001u {lo} 2.002u {hi} 2.501u {hi} 2.502u {lo})
+vzr zr_src 0 pwl(0 {lo} 3.001u {lo} 3.002u {hi} 3.501u {hi} 3.502u {lo})
+vdn dn_src 0 pwl(0 {lo} 4.001u {lo} 4.002u {hi} 4.501u {hi} 4.502u {lo})
 vsmp smp_src 0 {hi}
 rrst rst_src int_rst 500
 ren en_src int_en 500
@@ -73,33 +72,54 @@ xsar vdda vssa ib_sar outp outn vrefp vrefn stb sar_top sar_lo sar_lo
 + sar_pk sar_pk sar_pk sar_pk sar_pk sar_pk sar_pk sar_pk sar_pk
 + sar_q ss_sar
 
+* CMFB start
+* The control node cmc sits on capacitors and has no DC path while the phases are static, so
+* a plain operating point leaves it at 0 V and the outputs at the rail, and the CMFB then needs
+* about 7 us (slow_cold) to settle. This servo sets cmc at the operating point so that the
+* outputs sit at vcm. Its inductor keeps its operating-point current through the transient,
+* which leaves the CMFB free to settle the last few millivolts in the idle cycles.
+ecm_sense cm_sense 0 vol='0.5 * (v(outp) + v(outn))'
+rcm_filter cm_sense cm_filtered 1g
+ccm_filter cm_filtered 0 1
+eservo servo 0 vol='0.88 + 10 * (v(cm_filtered) - v(vcm))'
+rservo servo servo_l 1meg
+lservo servo_l xint.xota.cmc 1e12
+.nodeset v(outp)=0.8 v(outn)=0.8 v(xint.sump)=0.8 v(xint.sumn)=0.8 v(xint.xota.cmc)=0.66
++ v(xint.xota.fp)={vdd-0.3} v(xint.xota.fn)={vdd-0.3} v(xint.xota.xp)=0.66 v(xint.xota.xn)=0.66
++ v(xint.xota.tail)=0.3 v(xint.xota.ncm)={vdd-1.12} v(xint.xota.g1)=0.8 v(xint.xota.g2)=0.8
++ v(xint.xota.cp)={vdd-0.3} v(xint.xota.cn)={vdd-0.3} v(xint.xota.np)=0.25 v(xint.xota.nn)=0.25
++ v(xint.xota.gp)={gate_start} v(xint.xota.gn)={gate_start}
+
+* Step control. The step is tens of microvolts on outputs near 0.8 V, which the default reltol of
+* 1e-3 does not resolve (it read the odd part at fast_hot as -0.009 count against +0.147). These
+* settings come within 0.001 count of reltol 1e-5 with a 0.5 ns ceiling at the three corners.
 .csparam vref_c={vref}
-.options klu
+.options klu reltol=2e-4 trtol=1
 .control
 set num_threads=1
 save outp outn ph2
-tran 0.2n 17.6u 0 5n
+tran 0.2n 4.6u 0 1n
 let u = v(outp) - v(outn)
 let count_v = 2 * vref_c / 1024
 
 * idle state before the first integration
 let cm = (v(outp) + v(outn)) / 2
-meas tran start_cm find cm at=14.99u
-meas tran start_diff find u at=14.99u
-meas tran idle_u_max max u from=14.5u to=15u
-meas tran idle_u_min min u from=14.5u to=15u
+meas tran start_cm find cm at=1.99u
+meas tran start_diff find u at=1.99u
+meas tran idle_u_max max u from=1.5u to=2u
+meas tran idle_u_min min u from=1.5u to=2u
 let start_cm_mv = 1e3 * (start_cm - 2 / 3 * vref_c)
 let start_diff_mv = 1e3 * start_diff
 let idle_ripple_mv = 1e3 * (idle_u_max - idle_u_min)
 
 * u just before ph2 falls and late in the following ph1
-meas tran up_before find u at=15.245u
-meas tran up_after find u at=15.47u
-meas tran zr_before find u at=16.245u
-meas tran zr_after find u at=16.47u
-meas tran dn_before find u at=17.245u
-meas tran dn_after find u at=17.47u
-meas tran ph2_fall when v(ph2)=0.8 fall=1 td=15.2u
+meas tran up_before find u at=2.245u
+meas tran up_after find u at=2.47u
+meas tran zr_before find u at=3.245u
+meas tran zr_after find u at=3.47u
+meas tran dn_before find u at=4.245u
+meas tran dn_after find u at=4.47u
+meas tran ph2_fall when v(ph2)=0.8 fall=1 td=2.2u
 
 let step_up_count = (up_after - up_before) / count_v
 let step_zero_count = (zr_after - zr_before) / count_v
@@ -114,7 +134,7 @@ let step_even_abs_count = abs(step_even_count)
 let step_odd_pct_of_coarse = 100 * step_odd_count * count_v / (0.5 * vref_c)
 let u_up_v = up_before
 let u_dn_v = dn_before
-let ph2_fall_ns = (ph2_fall - 15.25u) * 1e9
+let ph2_fall_ns = (ph2_fall - 2.25u) * 1e9
 print start_cm_mv start_diff_mv idle_ripple_mv step_up_count step_zero_count step_dn_count step_odd_count step_even_count step_even_abs_count step_odd_pct_of_coarse u_up_v u_dn_v ph2_fall_ns
 .endc
 .end

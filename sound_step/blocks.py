@@ -325,8 +325,9 @@ def ota_swap(context):
     return {"outputs": outputs, "steps": steps}
 
 
-PH2_END_FIGURES = ["step_up_count", "step_zero_count", "step_dn_count", "u_up_v", "u_dn_v"]
+PH2_END_FIGURES = ["step_up_count", "step_zero_count", "step_dn_count", "u_up_v", "u_dn_v", "start_cm_mv"]
 PH2_END_LIMIT_COUNTS = 1.0
+PH2_END_START_CM_MV = 40.0
 
 
 def ph2_end(context):
@@ -339,7 +340,9 @@ def ph2_end_parts(values, vref, label):
 
     Each integration of the testbench starts from reset, so u must sit near -G Vref after d = +1 and
     near +G Vref after d = -1. A step beyond a count is a reading taken at the wrong moment, because the
-    design's steps have stayed under 0.2 count.
+    design's steps have stayed under 0.2 count. The testbench starts its CMFB from a servo at the
+    operating point and idles only 4 cycles, so an output common mode far off vcm before the first
+    integration means that start failed; the running CMFB settles 6 to 17 mV above vcm.
     """
     missing = [name for name in PH2_END_FIGURES if name not in values]
     if missing:
@@ -349,7 +352,7 @@ def ph2_end_parts(values, vref, label):
     steps = [values["step_up_count"], values["step_zero_count"], values["step_dn_count"]]
     near = 0.05 * vref
     if (max(abs(step) for step in steps) > PH2_END_LIMIT_COUNTS or abs(values["u_up_v"] + vref / 2) > near
-            or abs(values["u_dn_v"] - vref / 2) > near):
+            or abs(values["u_dn_v"] - vref / 2) > near or abs(values["start_cm_mv"]) > PH2_END_START_CM_MV):
         raise BlockError(f"{label}: ph2_end reads {values}")
     count = 2 * vref / 1024
     up, zero, down = (step * count for step in steps)

@@ -329,6 +329,7 @@ step_zero_count = 0.0522
 step_dn_count = 0.0472
 u_up_v = -0.5993
 u_dn_v = 0.5991
+start_cm_mv = 14.4
 """
 
 
@@ -344,7 +345,8 @@ def test_ph2_end_parts_split_by_d():
 
 @pytest.mark.parametrize("change", [
     {"step_dn_count": None}, {"u_up_v": None}, {"step_zero_count": math.nan}, {"step_up_count": 3.0},
-    {"u_up_v": 0.5993, "u_dn_v": -0.5991}, {"u_dn_v": 0.0}])
+    {"u_up_v": 0.5993, "u_dn_v": -0.5991}, {"u_dn_v": 0.0}, {"start_cm_mv": None}, {"start_cm_mv": 180.0},
+    {"start_cm_mv": -45.0}])
 def test_missing_or_garbled_ph2_end_reading_fails(change):
     values = blocks.measure.read_values(STEP_LOG, blocks.PH2_END_FIGURES)
     for name, value in change.items():
@@ -360,7 +362,8 @@ def test_missing_or_garbled_ph2_end_reading_fails(change):
     (STEP_LOG, False),
     (STEP_LOG.replace("step_dn_count = 0.0472\n", ""), True),
     (STEP_LOG.replace("0.0522", "failed"), True),
-    (STEP_LOG.replace("-0.5993", "nan"), True)])
+    (STEP_LOG.replace("-0.5993", "nan"), True),
+    (STEP_LOG.replace("start_cm_mv = 14.4", "start_cm_mv = 612.0"), True)])
 def test_ph2_end_block_run_reads_the_testbench_log(tmp_path, monkeypatch, log, fails):
     simulator = tmp_path / "bin" / "ngspice"
     simulator.parent.mkdir()
