@@ -219,12 +219,12 @@ the circuits and benches, and no limit was eased.
      - The end of ph2 has no early phase on the summing-node side, so the DAC switches' charge
        could reach Ci and depend on d.
      - minor
-     - Measured, and no ph2e added. The step that follows d is at most 0.155 count a cycle
-       (slow_cold), 0.06% of a coarse step. It changes the DAC step, which the trim cannot tell
+     - Measured, and no ph2e added. The step that follows d is at most 0.147 count a cycle
+       (fast_hot), 0.06% of a coarse step. It changes the DAC step, which the trim cannot tell
        from the interstage gain at a seam, so it stays as a gain error of the whole converter
        and the error model carries it (M4). The step that follows the size of d is at most
-       0.0072 count a cycle (tt), under 0.4 count of bow over the 53 nonzero decisions of a
-       full-scale input.
+       0.0077 count a cycle (slow_cold), about 0.4 count of bow over the 53 nonzero decisions
+       of a full-scale input.
      - Rows ``ph2_end_even_step`` (at most 0.02 count) and ``ph2_end_idle_ripple``.
    * - C1
      - Choppers at the output pins sit inside every loop. With the summing nodes at 0.9 V the
@@ -341,13 +341,14 @@ the circuits and benches, and no limit was eased.
      - The ph2_end testbench and D8 took the part of the ph2-end step that follows d for an
        interstage-gain error that the trim takes up. It is an error ε of the DAC step. With the
        interstage gain G(1 + g) the word is D = (1 + g)·X − 256·N·(g − ε), so D − X = g·r +
-       256·N·ε whatever trim code is chosen, r being the fine part of X. At slow_cold the odd
-       part of +0.159 count a cycle gives +7.5 counts at +0.9 of full scale.
+       256·N·ε whatever trim code is chosen, r being the fine part of X. At fast_hot the odd
+       part of +0.147 count a cycle gives +6.9 counts at +0.9 of full scale.
      - minor
      - The testbench's comment is corrected, and the error model takes the constant, odd and
        even parts of the step from a run of the ph2_end testbench at its corner (error model
        page).
      - The ph2-end tests in ``tests/test_model.py``; the ``model`` bench prints the three parts
-       at every corner. At fast_hot the testbench reads −0.009 count where a tight-tolerance run
-       of its deck reads +0.147 count, so the model's term is wrong there. Open (design note on
-       the ph2-end step).
+       at every corner. The testbench had read the odd part at fast_hot as −0.009 count at the
+       default reltol. It now runs at reltol 2e-4, trtol 1 and a 1 ns ceiling and agrees with
+       reltol 1e-5 within 0.001 count on every part at the three corners (design note on the
+       ph2_end testbench's step control and start).

@@ -12,7 +12,7 @@ so at a seam, where N steps by one, D steps by 256·(ε − g). The trim nulls t
 
     D − X = g·r + 256·N·ε
 
-with r = X − 256·N the fine part of the word. The term 256·N·ε grows with the input and stays whatever trim code is chosen, so it is a gain error of the whole converter. At fast_hot it is about −0.42 count at +0.9 of full scale (N = 48) and +0.42 count at −0.9.
+with r = X − 256·N the fine part of the word. The term 256·N·ε grows with the input and stays whatever trim code is chosen, so it is a gain error of the whole converter. With the odd part of +0.147 count that the corrected testbench reads at fast_hot, it is about +7 counts at +0.9 of full scale (N = 47) and −7 counts at −0.9.
 
 ## Fix
 
@@ -40,5 +40,4 @@ The relative tolerance is what matters. At reltol 1e-3 the simulator's tolerance
 
 ## Status
 
-The model's term is fed by the testbench as it stands, so at fast_hot it carries an odd part of −0.009 count where a tight run reads +0.147. The fix is not done. The next step is to run the testbench at reltol 1e-4 with fewer reset cycles, checked against the tight deck at every corner, so that the block run stays near its present CPU time.
-
+Fixed. The testbench now runs at reltol 2e-4, trtol 1 and a 1 ns ceiling and starts its CMFB at balance, which brings every part within 0.001 count a cycle of reltol 1e-5 at the three corners for about twice the CPU of the old run (design note on the ph2_end testbench's step control and start). The model takes its term from that run.
