@@ -76,8 +76,9 @@ xsar vdda vssa ib_sar outp outn vrefp vrefn stb sar_top sar_lo sar_lo
 * The control node cmc sits on capacitors and has no DC path while the phases are static, so
 * a plain operating point leaves it at 0 V and the outputs at the rail, and the CMFB then needs
 * about 7 us (slow_cold) to settle. This servo sets cmc at the operating point so that the
-* outputs sit at vcm. Its inductor keeps its operating-point current through the transient,
-* which leaves the CMFB free to settle the last few millivolts in the idle cycles.
+* outputs sit within a few millivolts of vcm. Its inductor keeps its operating-point current
+* through the transient, so the servo then does nothing and the CMFB settles the rest in the
+* idle cycles.
 ecm_sense cm_sense 0 vol='0.5 * (v(outp) + v(outn))'
 rcm_filter cm_sense cm_filtered 1g
 ccm_filter cm_filtered 0 1
