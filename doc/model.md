@@ -39,11 +39,13 @@ Mismatch is drawn per sample on each side of every capacitor instance (Cs, Ci, e
 | SAR comparator offset | `sar_offset` | ss_sar_comp strobed every 250 ns over a staircase in 0.2 mV steps at 1.0 V common mode | +0.1 mV |
 | SAR comparator noise | `sar_noise` | `.noise` of the preamp from 1 kHz to 10 GHz over its gain | 143 µVrms |
 | OTA noise | `ota_noise` | the circuit of `ota_noise`, output density from 100 Hz to 1 GHz | 76 nV/√Hz white at the output |
-| ph2-end step by d | `ph2_end` | the project's testbench as it stands: u before and after ph2 falls for d = +1, 0 and −1, each integration from reset at 0 V in, split into the step at d = 0, half the difference and the mean of the other two less the step at d = 0 | +0.046, +0.085 and −0.017 count a cycle (constant, odd, even; run `model-tt` below) |
+| ph2-end step by d | `ph2_end` | the project's testbench as it stands: u before and after ph2 falls for d = +1, 0 and −1, each integration from reset at 0 V in, split into the step at d = 0, half the difference and the mean of the other two less the step at d = 0 | +0.037, +0.084 and −0.005 count a cycle (constant, odd, even; run `model2-tt` below) |
 
 The OTA's noise enters as the charge it leaves on Ci. When Cs opens, the summing node holds β times the output noise, and Cs carries that charge away. The OTA's input capacitance and the idle trim units stay on the summing node, so their share returns in the next integration, and each integration adds (Cs/Ci)·β times the output noise to u, with the chopper's sign (design note on the input-referred noise). The variance of that chopped sum of 64 samples is taken from the output density with the sum's own frequency response, so the flicker noise that one chop per conversion cancels is left out and what it does not cancel stays in. The figure is an estimate from `.noise`, because ngspice devices are silent in transient.
 
-The ph2-end step is taken in the chopper's direct state and at 0 V in, and the model adds it in both halves of the conversion and at every input. Its run fails when u after the d = +1 or d = −1 integration is more than 5 % of Vref from ∓Vref/2, or when a step is beyond one count, because that means the testbench read u at the wrong moment.
+The ph2-end step is taken in the chopper's direct state and at 0 V in, and the model adds it in both halves of the conversion and at every input. Its run fails when u after the d = +1 or d = −1 integration is more than 5 % of Vref from ∓Vref/2, or when a step is beyond one count, because that means the testbench read u at the wrong moment. It also fails when the output common mode before the first integration is more than 40 mV off vcm, because the testbench idles only 4 cycles after a servo has set its CMFB at the operating point, and a start that failed would leave the outputs far off.
+
+The step is tens of microvolts on outputs near 0.8 V, so the testbench runs at reltol 2e-4, trtol 1 and a 1 ns step ceiling. Against its deck at reltol 1e-5, trtol 1 and a 0.5 ns ceiling it agrees within 0.001 count a cycle on every part at tt, slow_cold and fast_hot, where ngspice's default reltol of 1e-3 was off by up to 0.155 count (design note on the ph2_end testbench's step control and start).
 
 A run that gives no figure, a figure that is not a number, a decision pattern that is not one clean step over a staircase, or an operating point off its target fails the bench. Nothing has a default.
 
@@ -72,30 +74,28 @@ Every row is met. The first version of the model, before the trim procedure fitt
 
 ### With the ph2-end step
 
-The table below compares single runs of the `model` bench with and without the ph2-end step, one corner at a time: `signoff sim signoff/sound_step.toml model --corner CORNER --out /work/wt/ph2end-runs/model-CORNER` on the work tree of commit ebf46a0 (with the step), and the same command on a copy of commit 6aff747 into `base-model-CORNER` (without it). Every figure comes from the model, with the extracted ss_ota and the other blocks as schematics in the block runs. The codes are those of the nominal converter at its trim code. For the runs without the step they were computed afterwards from the parameters that each run recorded, with the model of commit 6aff747.
+The table below compares single runs of the `model` bench without the ph2-end step, with the step as the testbench read it at ngspice's default reltol, and with the step from the testbench at reltol 2e-4, trtol 1 and a 1 ns ceiling, one corner at a time. The commands were `signoff sim signoff/sound_step.toml model --corner CORNER --out DIR` on a copy of commit 6aff747 (folders `/work/wt/ph2end-runs/base-model-CORNER`), on the work tree of commit ebf46a0 (`model-CORNER`) and on that of commit e3a65d0 (`model2-CORNER`; at fast_hot commit 99dd0d8, which changed only a comment of the testbench). Every figure comes from the model, with the extracted ss_ota and the other blocks as schematics in the block runs. The codes are those of the nominal converter at its trim code. For the runs without the step they were computed afterwards from the parameters that each run recorded, with the model of commit 6aff747.
 
 | Figure | Limit | tt | slow_cold | fast_hot |
 |---|---|---|---|---|
-| ph2-end step at the corner: constant, odd, even (count a cycle) | | +0.046, +0.085, −0.017 | +0.020, +0.159, −0.000 | +0.052, −0.009, −0.014 |
-| the same at the trim condition | | as at the corner | +0.030, +0.086, −0.012 | +0.048, +0.097, −0.006 |
-| model_inl (LSB) | ≤ 2 | 0.85 → 0.91 | 0.75 → 0.81 | 0.77 → 0.99 |
-| model_dnl (LSB) | ≥ −0.9 | −0.75 → −0.75 | −0.75 → −0.75 | −0.50 → −0.50 |
-| model_seam (samples of 40) | ≥ 38 | 40 → 40 | 40 → 40 | 40 → 40 |
-| model_seam_untrimmed (LSB, stretch) | ≤ 1 | 0.26 → 0.34 | 0.60 → 0.77 | 0.17 → 0.26 |
-| largest seam step after trim (LSB) | | 0.43 → 0.43 | 0.51 → 0.34 | 0.43 → 0.51 |
-| model_sndr (dB, stretch) | ≥ 78 | 81.9 → 81.4 | 82.7 → 82.6 | 81.8 → 81.4 |
-| trim code of the nominal converter | | −1 → −1 | −1 → −1 | 0 → 0 |
-| codes at +0.9 and −0.9 of full scale | | 12288, −12289 → 12294, −12291 | 12287, −12288 → 12296, −12294 | 12288, −12289 → 12290, −12285 |
+| ph2-end step at the corner: constant, odd, even (count a cycle) | | none → +0.046, +0.085, −0.017 → +0.037, +0.084, −0.005 | none → +0.020, +0.159, −0.000 → +0.018, +0.117, −0.008 | none → +0.052, −0.009, −0.014 → +0.057, +0.147, −0.003 |
+| the same at the trim condition | | as at the corner | none → +0.030, +0.086, −0.012 → +0.030, +0.068, −0.008 | none → +0.048, +0.097, −0.006 → +0.048, +0.109, −0.003 |
+| model_inl (LSB) | ≤ 2 | 0.85 → 0.91 → 0.71 | 0.75 → 0.81 → 0.71 | 0.77 → 0.99 → 0.86 |
+| model_dnl (LSB) | ≥ −0.9 | −0.75 → −0.75 → −0.75 | −0.75 → −0.75 → −0.75 | −0.50 → −0.50 → −0.75 |
+| model_seam (samples of 40) | ≥ 38 | 40 → 40 → 40 | 40 → 40 → 40 | 40 → 40 → 40 |
+| model_seam_untrimmed (LSB, stretch) | ≤ 1 | 0.26 → 0.34 → 0.26 | 0.60 → 0.77 → 0.69 | 0.17 → 0.26 → 0.26 |
+| largest seam step after trim (LSB) | | 0.43 → 0.43 → 0.43 | 0.51 → 0.34 → 0.34 | 0.43 → 0.51 → 0.43 |
+| model_sndr (dB, stretch) | ≥ 78 | 81.9 → 81.4 → 82.1 | 82.7 → 82.6 → 82.4 | 81.8 → 81.4 → 81.5 |
+| trim code of the nominal converter | | −1 → −1 → 0 | −1 → −1 → −1 | 0 → 0 → −1 |
+| codes at +0.9 and −0.9 of full scale | | 12288, −12289 → 12294, −12291 → 12293, −12290 | 12287, −12288 → 12296, −12294 → 12294, −12293 | 12288, −12289 → 12290, −12285 → 12299, −12293 |
 
-Every row is still met. The odd part moves the codes at ±0.9 of full scale by N·o with N = ±47: ±4.0 counts at tt, ±7.5 at slow_cold and ∓0.4 at fast_hot. The constant part adds 64·c to both ends (+2.9, +1.3 and +3.3 counts), and the even part about 47·b (−0.8, 0.0 and −0.6 counts). Because an input near 0 V makes almost no nonzero decisions, the even part bends the transfer curve into a shallow V, up to 47·|b| from the end-point line (0.5 LSB at tt and 0.4 LSB at fast_hot).
+Every row is still met. The odd part moves the codes at ±0.9 of full scale by N·o with N = ±47: ±3.95 counts at tt, ±5.47 at slow_cold and ±6.89 at fast_hot with the corrected step. The constant part adds 64·c to both ends (+2.4, +1.1 and +3.6 counts), and the even part about 47·b (−0.2, −0.4 and −0.1 counts). Because an input near 0 V makes almost no nonzero decisions, the even part bends the transfer curve into a shallow V, up to 47·|b| from the end-point line, now at most 0.36 count (0.22 LSB, slow_cold). The trim code of the nominal converter moved from −1 to 0 at tt and from 0 to −1 at fast_hot.
 
-The transistor codes of the CI run of commit ea88083 (12297 and −12295 at tt, 12292 and −12292 at slow_cold, 12296 and −12312 at fast_hot) are 2.4, 2.4 and 16.2 LSB from the model's codes with the step, against 5.4, 3.0 and 13.8 LSB without it. That comparison mixes runs. `convert`, whose model codes now carry the step as well, was not run on this change.
-
-At fast_hot the testbench reads the odd part as −0.009 count, where its deck with tight tolerances (reltol 1e-4, trtol 1, 1 ns ceiling) reads +0.147 count, close to the other corners. At tt the two agree within 0.001 count. The model's fast_hot figures above therefore leave out about +6.9 counts at +0.9 and −6.9 at −0.9 of full scale, which is not fixed (design note on the ph2-end step).
+The transistor codes of the CI run of commit ea88083 (12297 and −12295 at tt, 12292 and −12292 at slow_cold, 12296 and −12312 at fast_hot) are 3.0, 1.2 and 11.4 LSB from the model's codes with the corrected step, against 5.4, 3.0 and 13.8 LSB without it. That comparison mixes runs, and the fast_hot transistor codes came from the fast step control, which the design review of the landed specification (F1) found wrong there. Its tight conversions at fast_hot read 12303 and −12300, 4 and 7 counts (4.2 LSB) from the model's corrected codes. `convert` was not run on this change.
 
 ## Speed and run time
 
-The model converts 63,000 to 67,000 inputs a second on one thread in the CI run (79,000 to 92,000 in earlier single runs on a quieter machine), so the 65,537-point ramp takes about a second after a few seconds of numba compilation. One transistor conversion takes about 620 s of CPU. A whole `model` bench took 226 s of ngspice CPU for the block runs at tt, where one set of runs serves both conditions, and 520 to 530 s at slow_cold and fast_hot, where the trim condition needs a second set, which runs beside the first. The two swap transients take most of each set. The model itself adds about 70 s, mostly the 40 samples' ramps and seam scans. The `ph2_end` run added 96 s of CPU at tt and 61 to 69 s for each of the two conditions at slow_cold and fast_hot in the runs of the table above, where the block runs took 214, 360 and 333 s in all against 161, 264 and 349 s without it. The machine was shared with other work during those runs, so these times move by tens of seconds from run to run. `model_noise` runs only the capacitors, the feedback factor, the OTA noise and the SAR comparator, in about 15 s.
+The model converts 63,000 to 67,000 inputs a second on one thread in the CI run (79,000 to 92,000 in earlier single runs on a quieter machine), so the 65,537-point ramp takes about a second after a few seconds of numba compilation. One transistor conversion takes about 620 s of CPU. A whole `model` bench took 226 s of ngspice CPU for the block runs at tt, where one set of runs serves both conditions, and 520 to 530 s at slow_cold and fast_hot, where the trim condition needs a second set, which runs beside the first. The two swap transients take most of each set. The model itself adds about 70 s, mostly the 40 samples' ramps and seam scans. The `ph2_end` run takes 175 s of CPU at tt and 119 to 135 s for each of the two conditions at slow_cold and fast_hot in the `model2` runs of the table above, where the block runs took 318, 541 and 487 s in all. At the default reltol and with 30 reset cycles it took 96 s and 61 to 69 s, and the block runs 214, 360 and 333 s (161, 264 and 349 s without the step). The machine was shared with other work during those runs, so these times move by tens of seconds from run to run. `model_noise` runs only the capacitors, the feedback factor, the OTA noise and the SAR comparator, in about 15 s.
 
 ## Using the model from another bench
 

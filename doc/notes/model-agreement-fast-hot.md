@@ -14,6 +14,8 @@ The model puts both codes within one count of ideal at every corner, because its
 
 The model now carries the ph2-end step from a run of the `ph2_end` testbench at the corner (design note on the ph2-end step). In single `model` runs at the nominal trim code it moved the model's codes at fast_hot from 12288 and −12289 to 12290 and −12285, mostly by the offset of its constant part, which takes the model 4 counts further from the transistors at −0.9 of full scale. At tt and slow_cold it brought the model within 4 counts of the CI run's transistor codes (`signoff sim signoff/sound_step.toml model --corner CORNER`, run folders `/work/wt/ph2end-runs/model-CORNER`, against `base-model-CORNER` without the step). `convert` was not rerun with the step.
 
+That step was read at ngspice's default reltol, which put its odd part at fast_hot at −0.009 count a cycle. With the testbench's step control corrected (design note on the ph2_end testbench's step control and start) it reads +0.147 count, and the model's codes at fast_hot become 12299 and −12293 (run folder `/work/wt/ph2end-runs/model2-fast_hot`, commit 99dd0d8). That is 3 and 19 counts from the CI run's transistor codes, and 4 and 7 counts from the tight transistor conversions of the design review of the landed specification (F1), which read 12303 and −12300.
+
 The model has no junction leakage, which is largest at 85 °C and would add an offset that grows over the 64 integrations, and it takes the reference as exactly 1.2 V at the pin.
 
 ## Status

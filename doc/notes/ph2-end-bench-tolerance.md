@@ -38,6 +38,6 @@ trtol 1 is what fast_hot needs, and the 1 ns ceiling is what slow_cold needs. Th
 
 The last row is the testbench as it stood, 30 reset cycles from a plain operating point, at the reference settings. It agrees with the short deck at the same settings within 0.0001 count on every part, so the shorter start does not move the step. At reltol 1e-4 the two starts had also agreed within 0.0004 count at fast_hot with 6 reset cycles. The shorter start was compared with the old one at fast_hot only.
 
-The idle ripple over the last reset cycle reads 1.23, 1.33 and 1.50 mV with the chosen settings, against 1.23, 1.18 and 1.46 mV with the old start and tolerance, and the even part stays under 0.008 count, so the rows `ph2_end_even_step` and `ph2_end_idle_ripple` still hold.
+The committed testbench, run as `signoff sim signoff/sound_step.toml ph2_end --corner CORNER` on commit e3a65d0 (folders `/work/wt/ph2end-runs/ph2end2-CORNER`), reads the same figures as the chosen rows to the fourth decimal, in 169, 164 and 173 s of CPU at tt, slow_cold and fast_hot. The idle ripple over the last reset cycle reads 1.23, 1.33 and 1.50 mV with the chosen settings, against 1.23, 1.18 and 1.46 mV with the old start and tolerance, and the even part stays under 0.008 count, so the rows `ph2_end_even_step` and `ph2_end_idle_ripple` still hold.
 
 Every figure in this note comes from the schematics with the extracted ss_ota. The runs are scratch copies of the ph2_end decks that the `model` runs of commit ebf46a0 wrote at each corner (folders `/work/wt/ph2end-runs/model-CORNER`), one ngspice run each on one thread, kept in `/work/wt/ph2end-runs/scratch-reltol`. The trim condition was not compared with a reference, and no whole transistor conversion was run on this change.
