@@ -6,7 +6,7 @@ The `ph2_end` testbench reads the charge step that the integration switches leav
 
 At ngspice's default reltol of 1e-3 the solver accepts an error of about 0.8 mV on each output node, which is several times the step. The testbench as it stood read the odd part of the step at fast_hot as −0.009 count a cycle, where its deck at reltol 1e-5, trtol 1 and a 0.5 ns ceiling reads +0.147 count, and at slow_cold as +0.159 against +0.116. At tt it was close on the odd part by chance (+0.085 against +0.083) but read the even part as −0.017 against −0.005. Every odd part is a gain error of the whole converter of N times itself (design note on the ph2-end step), so at fast_hot the model was short of about 7 counts at ±0.9 of full scale.
 
-The tolerance has to hold over the whole run, because ngspice keeps the options of the analysis that it resumes. Most of the old run was the 30 reset cycles that let the CMFB settle from an operating point with its control node at 0 V and the outputs at the rail, which takes about 7 µs at slow_cold. Over that length reltol 1e-4 cost 390 s of CPU at fast_hot, and the reference settings below 1090 s.
+A tighter tolerance cannot be kept to the last cycles, because ngspice keeps an analysis's options when it resumes it (design note on the ph2-end step), so it costs CPU over the whole run. Most of the old run was the 30 reset cycles that let the CMFB settle from an operating point with its control node at 0 V and the outputs at the rail, which takes about 7 µs at slow_cold. Over that length reltol 1e-4 cost 390 s of CPU at fast_hot, and the reference settings below 1090 s.
 
 ## Fix
 
