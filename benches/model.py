@@ -56,7 +56,8 @@ def show(params, label):
           f"{params.sar_offset * 1e3:+.3f} mV and noise {params.sar_noise * 1e6:.0f} uVrms (.noise of the preamp)")
     count = 2 * params.vref / 1024
     print(f"# {label}: ph2-end step {params.ph2_end_constant / count:+.4f} count constant, "
-          f"{params.ph2_end_odd / count:+.4f} odd and {params.ph2_end_even / count:+.4f} even in d, a cycle")
+          f"{params.ph2_end_odd / count:+.4f} odd and {params.ph2_end_even / count:+.4f} even in d, a cycle; "
+          f"DAC reference {params.dac_reference * 1e3:.3f} mV at the bottom plates")
 
 
 def noise_bench(env, folder):

@@ -98,7 +98,7 @@ lservo servo_l xint.xota.cmc 1e12
 .options klu reltol=2e-4 trtol=1
 .control
 set num_threads=1
-save outp outn ph2
+save outp outn ph2 xint.csp_l xint.csn_l
 tran 0.2n 4.6u 0 1n
 let u = v(outp) - v(outn)
 let count_v = 2 * vref_c / 1024
@@ -122,6 +122,12 @@ meas tran dn_before find u at=4.245u
 meas tran dn_after find u at=4.47u
 meas tran ph2_fall when v(ph2)=0.8 fall=1 td=2.2u
 
+* reference across the bottom plates as ph2 ends, below vref by the drop across its source
+let bottom = v(xint.csp_l) - v(xint.csn_l)
+meas tran bottom_up find bottom at=2.245u
+meas tran bottom_dn find bottom at=4.245u
+let dac_ref_v = (bottom_up - bottom_dn) / 2
+
 let step_up_count = (up_after - up_before) / count_v
 let step_zero_count = (zr_after - zr_before) / count_v
 let step_dn_count = (dn_after - dn_before) / count_v
@@ -136,6 +142,6 @@ let step_odd_pct_of_coarse = 100 * step_odd_count * count_v / (0.5 * vref_c)
 let u_up_v = up_before
 let u_dn_v = dn_before
 let ph2_fall_ns = (ph2_fall - 2.25u) * 1e9
-print start_cm_mv start_diff_mv idle_ripple_mv step_up_count step_zero_count step_dn_count step_odd_count step_even_count step_even_abs_count step_odd_pct_of_coarse u_up_v u_dn_v ph2_fall_ns
+print dac_ref_v start_cm_mv start_diff_mv idle_ripple_mv step_up_count step_zero_count step_dn_count step_odd_count step_even_count step_even_abs_count step_odd_pct_of_coarse u_up_v u_dn_v ph2_fall_ns
 .endc
 .end

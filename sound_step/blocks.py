@@ -325,7 +325,9 @@ def ota_swap(context):
     return {"outputs": outputs, "steps": steps}
 
 
-PH2_END_FIGURES = ["step_up_count", "step_zero_count", "step_dn_count", "u_up_v", "u_dn_v", "start_cm_mv"]
+PH2_END_FIGURES = ["step_up_count", "step_zero_count", "step_dn_count", "u_up_v", "u_dn_v", "start_cm_mv", "dac_ref_v"]
+# The reference's source resistance and the switches drop well under a millivolt at the bottom plates.
+DAC_REFERENCE_SPAN = 0.01
 PH2_END_LIMIT_COUNTS = 1.0
 PH2_END_START_CM_MV = 40.0
 
@@ -352,11 +354,12 @@ def ph2_end_parts(values, vref, label):
     steps = [values["step_up_count"], values["step_zero_count"], values["step_dn_count"]]
     near = 0.05 * vref
     if (max(abs(step) for step in steps) > PH2_END_LIMIT_COUNTS or abs(values["u_up_v"] + vref / 2) > near
-            or abs(values["u_dn_v"] - vref / 2) > near or abs(values["start_cm_mv"]) > PH2_END_START_CM_MV):
+            or abs(values["u_dn_v"] - vref / 2) > near or abs(values["start_cm_mv"]) > PH2_END_START_CM_MV
+            or abs(values["dac_ref_v"] / vref - 1) > DAC_REFERENCE_SPAN):
         raise BlockError(f"{label}: ph2_end reads {values}")
     count = 2 * vref / 1024
     up, zero, down = (step * count for step in steps)
-    return {"constant": zero, "odd": (up - down) / 2, "even": (up + down) / 2 - zero}
+    return {"constant": zero, "odd": (up - down) / 2, "even": (up + down) / 2 - zero, "reference": values["dac_ref_v"]}
 
 
 def phases(context):
@@ -724,6 +727,7 @@ def assemble(vref, temperature, caps, gain, loop, residue, slew, noise, swap, ti
         unity_frequency=loop["ugf_mhz"] * 1e6, phase_margin=loop["pm_deg"], slew_rate=slew[0], settling_time=slew[1],
         integration_time=PERIOD / 2 - timing["ph2_delay_ns"] * 1e-9, ota_cycle_noise=0.0,
         ph2_end_constant=step["constant"], ph2_end_odd=step["odd"], ph2_end_even=step["even"],
+        dac_reference=step["reference"],
         residue_unity_frequency=residue["ugf_mhz"] * 1e6, residue_resistance=caps["residue_resistance"],
         track_time=PERIOD - 2 * timing["ph2_delay_ns"] * 1e-9,
         threshold_high=threshold, threshold_low=threshold,

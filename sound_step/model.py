@@ -58,6 +58,9 @@ class Parameters:
     ph2_end_odd: float
     ph2_end_even: float
 
+    # reference across Cs's bottom plates as ph2 ends, below vref by its drop in the source resistance
+    dac_reference: float
+
     # residue sampling onto the SAR array
     residue_unity_frequency: float
     residue_resistance: float
@@ -101,7 +104,7 @@ def nominal(vref=1.2, temperature=27.0):
         gain_outputs=outputs, gains=np.full(outputs.size, 1e12), ota_offset=0.0,
         swap_outputs=np.array([-0.86, 0.0, 0.86]), swap_steps=np.zeros(3),
         unity_frequency=1e12, phase_margin=90.0, slew_rate=1e15, settling_time=1e-15, integration_time=242e-9,
-        ota_cycle_noise=0.0, ph2_end_constant=0.0, ph2_end_odd=0.0, ph2_end_even=0.0,
+        ota_cycle_noise=0.0, ph2_end_constant=0.0, ph2_end_odd=0.0, ph2_end_even=0.0, dac_reference=vref,
         residue_unity_frequency=1e12, residue_resistance=0.0, track_time=450e-9,
         threshold_high=0.3 * vref, threshold_low=0.3 * vref, sar_offset=0.0, sar_noise=0.0,
         sources={"all": "ideal"})
@@ -254,7 +257,7 @@ def _swap_step(u, outputs, steps):
 
 
 @njit(cache=True)
-def _convert(vins, vref, cs, ci, cp, grid, table, offset, swap_outputs, swap_steps,
+def _convert(vins, vref, vdac, cs, ci, cp, grid, table, offset, swap_outputs, swap_steps,
              natural, zeta, linear, slew_rate, slew_time, cycle_noise, kt_sampling,
              step_constant, step_odd, step_even, track_fraction, kt_array, high, low, caps, total, sar_offset, sar_noise,
              seed, noisy, codes, coarse, fine, residues):
@@ -274,12 +277,12 @@ def _convert(vins, vref, cs, ci, cp, grid, table, offset, swap_outputs, swap_ste
             sample = vin
             if noisy:
                 sample += kt_sampling * np.random.standard_normal()
-            target = u + cs / ci * (sample - d * vref)
+            target = u + cs / ci * (sample - d * vdac)
 
             # the summing node ends at the error voltage of the new output, so solve for it
             new_error = sign * offset + _error(target, grid, table)
             for _ in range(3):
-                settled = u + cs / ci * (sample - d * vref) - ((ci + cs + cp) * new_error - (ci + cp) * error) / ci
+                settled = u + cs / ci * (sample - d * vdac) - ((ci + cs + cp) * new_error - (ci + cp) * error) / ci
                 new_error = sign * offset + _error(settled, grid, table)
             settled -= _settled(settled - u, slew_time, natural, zeta, linear, slew_rate)
             if noisy:
@@ -354,7 +357,8 @@ def run(params, vins, trim_code=0, seed=None):
     coarse = np.empty(size, np.int64)
     fine = np.empty(size, np.int64)
     residues = np.empty(size, float)
-    _convert(vins, params.vref, params.sampling, ci, cp, grid, table, params.ota_offset, swap_outputs, swap_steps,
+    _convert(vins, params.vref, params.dac_reference, params.sampling, ci, cp, grid, table, params.ota_offset,
+             swap_outputs, swap_steps,
              natural, zeta, linear, params.slew_rate, params.integration_time, params.ota_cycle_noise,
              math.sqrt(4 * kt / params.sampling), params.ph2_end_constant, params.ph2_end_odd,
              params.ph2_end_even, track_fraction, math.sqrt(2 * kt / total),

@@ -318,6 +318,23 @@ def test_even_ph2_end_step_moves_both_ends_alike():
     assert moved[0] - moved[1] == pytest.approx(0.0, abs=0.3)
 
 
+@pytest.mark.parametrize("drop", [0.001, -0.0005])
+def test_dac_reference_below_vref_is_a_gain_error_of_n_steps(drop):
+    # The DAC step short by a fraction of vref leaves 256 N times that fraction on the word, as the
+    # odd ph2-end step does, whatever the trim. A drop of 0.1 % is +12.3 counts at +0.9 of full scale.
+    base, _ = full_scale_errors(ideal())
+    errors, coarse = full_scale_errors(replace(ideal(), dac_reference=VREF * (1 - drop)))
+    moved = errors - base
+    assert moved == pytest.approx([256 * np.mean(coarse[0]) * drop, 256 * np.mean(coarse[1]) * drop], abs=0.3)
+    assert moved[0] == pytest.approx(-moved[1], abs=0.5)
+    assert np.sign(moved[0]) == np.sign(drop)
+
+
+def test_ph2_end_block_run_reads_the_dac_reference():
+    values = blocks.measure.read_values(STEP_LOG, blocks.PH2_END_FIGURES)
+    assert blocks.ph2_end_parts(values, VREF, "test")["reference"] == pytest.approx(1.19976)
+
+
 def test_constant_ph2_end_step_is_an_offset_of_64_steps():
     base, _ = full_scale_errors(ideal())
     errors, _ = full_scale_errors(with_step(constant=-0.1))
@@ -327,6 +344,7 @@ def test_constant_ph2_end_step_is_an_offset_of_64_steps():
 STEP_LOG = """step_up_count = 0.0298
 step_zero_count = 0.0522
 step_dn_count = 0.0472
+dac_ref_v = 1.19976
 u_up_v = -0.5993
 u_dn_v = 0.5991
 start_cm_mv = 14.4
@@ -346,7 +364,7 @@ def test_ph2_end_parts_split_by_d():
 @pytest.mark.parametrize("change", [
     {"step_dn_count": None}, {"u_up_v": None}, {"step_zero_count": math.nan}, {"step_up_count": 3.0},
     {"u_up_v": 0.5993, "u_dn_v": -0.5991}, {"u_dn_v": 0.0}, {"start_cm_mv": None}, {"start_cm_mv": 180.0},
-    {"start_cm_mv": -45.0}])
+    {"start_cm_mv": -45.0}, {"dac_ref_v": None}, {"dac_ref_v": -1.19976}, {"dac_ref_v": 0.6}])
 def test_missing_or_garbled_ph2_end_reading_fails(change):
     values = blocks.measure.read_values(STEP_LOG, blocks.PH2_END_FIGURES)
     for name, value in change.items():
