@@ -54,15 +54,15 @@ destroy all
 * common-mode shifts of the inputs from vcm, in V: the output common mode's range under mismatch
 set shifts = ( -0.12 0 0.12 )
 
-* bisection of w over 0.1 to 0.7 V, both comparators at once, to 0.6 mV
+* bisection of w over 0.05 to 0.95 V, both comparators at once, to 0.44 mV
 set index = 0
 foreach shift $shifts
   alter vshift dc = $shift
-  set hi_below = 0.1
-  set hi_above = 0.7
-  set lo_below = 0.1
-  set lo_above = 0.7
-  repeat 10
+  set hi_below = 0.05
+  set hi_above = 0.95
+  set lo_below = 0.05
+  set lo_above = 0.95
+  repeat 11
     let hi_mid = ($hi_below + $hi_above) / 2
     let lo_mid = ($lo_below + $lo_above) / 2
     set hi_mid = "$&hi_mid"

@@ -9,12 +9,14 @@ from sound_step.measure import MeasurementError
 QUANTIZER = "xdut.xanalog.xquant"
 COMPARATORS = ("hi", "lo")
 # The testbench bisects w over this window; a threshold this close to either end was never bracketed.
-WINDOW_V = (0.1, 0.7)
+WINDOW_V = (0.05, 0.95)
 EDGE_V = 1e-3
 MARKER = "set num_threads=1"
 # Common-mode shifts from vcm at which the converter's thresholds are measured. The threshold is close
-# to linear in the shift, and 40 mV apart the linear reading between points is within about 2 mV.
-SHIFTS_V = (-0.12, -0.08, -0.04, 0.0, 0.04, 0.08, 0.12)
+# to linear in the shift, and 40 mV apart the linear reading between points is within about 2 mV. The
+# idle common mode under mismatch spread 47 mV (sigma) over 16 samples of ota_cm_start, and the
+# strobes sit 10 to 16 mV below it, so the span reaches -200 mV to keep a low sample inside it.
+SHIFTS_V = (-0.2, -0.16, -0.12, -0.08, -0.04, 0.0, 0.04, 0.08, 0.12, 0.16)
 
 _DRAW = re.compile(r"^@m\.(\S+)\[delvto\]\s*=\s*(\S+)", re.M | re.I)
 

@@ -104,8 +104,8 @@ def test_common_mode_outside_the_points_fails():
 
 
 @pytest.mark.parametrize("old, new", [("hi_mv_1 = 360.0", ""), ("taps_mv = 360.0", ""), ("lo_mv_2 = 250.0", "lo_mv_2 = x"),
-                                      ("shift_mv_2 = 60", "shift_mv_2 = -90"), ("hi_mv_0 = 480.0", "hi_mv_0 = 699.7"),
-                                      ("lo_mv_1 = 350.0", "lo_mv_1 = 100.2")])
+                                      ("shift_mv_2 = 60", "shift_mv_2 = -90"), ("hi_mv_0 = 480.0", "hi_mv_0 = 949.7"),
+                                      ("lo_mv_1 = 350.0", "lo_mv_1 = 50.2")])
 def test_missing_garbled_or_unbracketed_thresholds_fail(old, new):
     with pytest.raises(MeasurementError):
         thresholds.read_thresholds(PRINTOUT.replace(old, new))

@@ -4,7 +4,7 @@ The decision check of the converter benches judged a hi decision on u − (vthp 
 
 The cause is the differential-difference pair. Its threshold is the tap difference scaled by the ratio of the two pairs' transconductances, and the signal pair works at the output common mode while the reference pair works at the taps' common mode. At tt without mismatch the threshold moves by about 2 mV for every mV that the output common mode moves, and in that sample the common mode sat 30 mV below vcm in idle and 24 to 49 mV below it at the strobes. Mismatch of the pairs adds its own shift on top.
 
-Fix: each quantizer decision is now judged against its comparator's own threshold at the corner, the mismatch sample and the common mode of its strobe, with a 10 mV overdrive (converter run-time document, section Decision check). The bench loads the converter's deck once per run folder without an analysis, prints the kit's per-device draw (delvto) of every StrongARM device, and runs the `strongarm_threshold` testbench with those values altered in. The thresholds are bisected at seven common-mode shifts from −120 to +120 mV, and a strobe outside that span, or a draw or threshold that cannot be read, stops the bench. The runs below measured at −90 to +90 mV in 30 mV steps. The span was widened afterwards because the output common mode under mismatch reaches about −110 mV at the strobes (design note on the output common mode under mismatch). In the folder of sample 50001 the wider step read the same thresholds at vcm (370.4 and 379.2 mV), and its linear reading between points 40 mV apart came within 0.5 mV of the old points at −30 and +30 mV and within 2.1 mV at +60 mV.
+Fix: each quantizer decision is now judged against its comparator's own threshold at the corner, the mismatch sample and the common mode of its strobe, with a 10 mV overdrive (converter run-time document, section Decision check). The bench loads the converter's deck once per run folder without an analysis, prints the kit's per-device draw (delvto) of every StrongARM device, and runs the `strongarm_threshold` testbench with those values altered in. The thresholds are bisected at ten common-mode shifts from −200 to +160 mV, and a strobe outside that span, or a draw or threshold that cannot be read, stops the bench. The runs below measured at −90 to +90 mV in 30 mV steps. The span was widened afterwards, first to ±120 mV because the output common mode under mismatch reaches about −110 mV at the strobes (design note on the output common mode under mismatch), then to −200 to +160 mV, so that a sample a few sigma low still lies inside it, over a 0.05 to 0.95 V bisection window. The runs with the last span are those of the CI run in the README. In the folder of sample 50001 the wider step read the same thresholds at vcm (370.4 and 379.2 mV), and its linear reading between points 40 mV apart came within 0.5 mV of the old points at −30 and +30 mV and within 2.1 mV at +60 mV.
 
 | Run | Sample | hi threshold at the strobes | Wrong decisions | Closest hi call |
 |---|---|---|---|---|

@@ -4,7 +4,7 @@ Each quantizer comparator is a differential-difference StrongARM. The signal pai
 
 ## Testbench
 
-`strongarm_threshold` drives both comparators as ss_quantizer does, with the taps from ss_ladder, one strobe from ss_phase_gen and each input through 1 kOhm and 1 pF. Each trial starts from the operating point with the clock high and lets it fall at 4 ns, and the comparator decides on the strobe 20 ns later (31.5 ns at slow_cold). The threshold on w = inp − inn is bisected over 0.1 to 0.7 V in 10 trials, to 0.6 mV, with the inputs' common mode shifted from vcm by −120, 0 and +120 mV. A trial started from the operating point gives the same threshold to 0.1 mV as one that runs a full clock cycle first. Each sample costs about 50 s of CPU. The converter benches run the same deck at seven shifts with their own draw altered in (design note on the converter's quantizer check).
+`strongarm_threshold` drives both comparators as ss_quantizer does, with the taps from ss_ladder, one strobe from ss_phase_gen and each input through 1 kOhm and 1 pF. Each trial starts from the operating point with the clock high and lets it fall at 4 ns, and the comparator decides on the strobe 20 ns later (31.5 ns at slow_cold). The threshold on w = inp − inn is bisected over 0.05 to 0.95 V in 11 trials, to 0.44 mV (0.1 to 0.7 V in 10 trials, to 0.6 mV, in the runs below), with the inputs' common mode shifted from vcm by −120, 0 and +120 mV. A trial started from the operating point gives the same threshold to 0.1 mV as one that runs a full clock cycle first. Each sample costs about 50 s of CPU. The converter benches run the same deck at ten shifts from −200 to +160 mV with their own draw altered in (design note on the converter's quantizer check).
 
 ## Results
 
