@@ -45,7 +45,7 @@ The OTA's noise enters as the charge it leaves on Ci. When Cs opens, the summing
 
 The ph2-end step is taken in the chopper's direct state and at 0 V in, and the model adds it in both halves of the conversion and at every input. Its run fails when u after the d = +1 or d = −1 integration is more than 5 % of Vref from ∓Vref/2, or when a step is beyond one count, because that means the testbench read u at the wrong moment. It also fails when the output common mode before the first integration is more than 40 mV off vcm, because the testbench idles only 4 cycles after a servo has set its CMFB at the operating point, and a start that failed would leave the outputs far off.
 
-The step is tens of microvolts on outputs near 0.8 V, so the testbench runs at reltol 2e-4, trtol 1 and a 1 ns step ceiling. Against its deck at reltol 1e-5, trtol 1 and a 0.5 ns ceiling it agrees within 0.001 count a cycle on every part at tt, slow_cold and fast_hot (largest differences 0.0009, 0.0010 and 0.0001 count, all in the odd part), where ngspice's default reltol of 1e-3 was off by up to 0.155 count. In scratch runs the reference took 308, 231 and 323 s of CPU at the three corners and the chosen settings 165, 134 and 162 s (design note on the ph2_end testbench's step control and start).
+The step is tens of microvolts on outputs near 0.8 V, so the testbench runs at reltol 2e-4, trtol 1 and a 1 ns step ceiling. Against its deck at reltol 1e-5, trtol 1 and a 0.5 ns ceiling it agrees within 0.001 count a cycle on every part at tt, slow_cold and fast_hot (largest differences 0.0009, 0.0010 and 0.0001 count, all in the odd part), where ngspice's default reltol of 1e-3 was off by up to 0.155 count. At the trim condition it comes within 0.0013 count at slow_cold and 0.0020 count at fast_hot. In scratch runs the reference took 308, 231 and 323 s of CPU at the three corners and the chosen settings 165, 134 and 162 s (design note on the ph2_end testbench's step control and start).
 
 A run that gives no figure, a figure that is not a number, a decision pattern that is not one clean step over a staircase, or an operating point off its target fails the bench. Nothing has a default.
 

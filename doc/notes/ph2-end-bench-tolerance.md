@@ -24,7 +24,7 @@ We then tried step controls on the short deck against a reference, the same shor
 | reltol 2e-4, trtol 1, 1 ns (chosen) | 0.0009 | 0.0010 | 0.0001 | 134 to 165 s |
 | reference: reltol 1e-5, trtol 1, 0.5 ns | | | | 231 to 323 s |
 
-trtol 1 is what fast_hot needs, and the 1 ns ceiling is what slow_cold needs. The settings with trtol 7 meet 0.01 count at the three corners, but by as little as 0.0003 count, and their error does not shrink steadily with reltol (at fast_hot reltol 2e-4 came closer than 1e-4). The error model also runs this testbench at the trim condition, where no reference was run, so we chose a setting that stays within a tenth of the limit. Of the two that do, reltol 2e-4 should be the cheaper, although single runs cannot tell them apart. The CPU times are from single runs on a shared machine, where they move by tens of seconds from run to run.
+trtol 1 is what fast_hot needs, and the 1 ns ceiling is what slow_cold needs. The settings with trtol 7 meet 0.01 count at the three corners, but by as little as 0.0003 count, and their error does not shrink steadily with reltol (at fast_hot reltol 2e-4 came closer than 1e-4). The error model also runs this testbench at the trim condition, so we chose a setting that stays within a tenth of the limit at the corners. Of the two that do, reltol 2e-4 should be the cheaper, although single runs cannot tell them apart. The CPU times are from single runs on a shared machine, where they move by tens of seconds from run to run.
 
 | Corner | Deck | d = +1 | d = 0 | d = −1 | Constant | Odd | Even | CPU |
 |---|---|---|---|---|---|---|---|---|
@@ -40,4 +40,6 @@ The last row is the testbench as it stood, 30 reset cycles from a plain operatin
 
 The committed testbench, run as `signoff sim signoff/sound_step.toml ph2_end --corner CORNER` on commit e3a65d0 (folders `/work/wt/ph2end-runs/ph2end2-CORNER`), reads the same figures as the chosen rows to the fourth decimal, in 169, 164 and 173 s of CPU at tt, slow_cold and fast_hot. The idle ripple over the last reset cycle reads 1.23, 1.33 and 1.50 mV with the chosen settings, against 1.23, 1.18 and 1.46 mV with the old start and tolerance, and the even part stays under 0.008 count, so the rows `ph2_end_even_step` and `ph2_end_idle_ripple` still hold.
 
-Every figure in this note comes from the schematics with the extracted ss_ota. The runs are scratch copies of the ph2_end decks that the `model` runs of commit ebf46a0 wrote at each corner (folders `/work/wt/ph2end-runs/model-CORNER`), one ngspice run each on one thread, kept in `/work/wt/ph2end-runs/scratch-reltol`. The trim condition was not compared with a reference, and no whole transistor conversion was run on this change.
+Two further runs check the reference and the trim condition. The reference at slow_cold with a 0.25 ns ceiling reads every part within 0.0001 count of the 0.5 ns reference (291 s of CPU). At the trim condition (the corner's process at 27 °C and 1.8 V) the chosen settings, as the `model2` runs read them, come within 0.0013 count of the reference at slow_cold (odd part +0.0681 against +0.0668) and within 0.0020 count at fast_hot (+0.1089 against +0.1069), which is looser than at the corners but still a fifth of the limit.
+
+Every figure in this note comes from the schematics with the extracted ss_ota. The runs are scratch copies of the ph2_end decks that the `model` runs of commit ebf46a0 wrote at each corner and trim condition (folders `/work/wt/ph2end-runs/model-CORNER`), one ngspice run each on one thread, kept in `/work/wt/ph2end-runs/scratch-reltol`. No whole transistor conversion was run on this change.
