@@ -16,8 +16,8 @@ The model now carries the ph2-end step from a run of the `ph2_end` testbench at 
 
 That step was read at ngspice's default reltol, which put its odd part at fast_hot at −0.009 count a cycle. With the testbench's step control corrected (design note on the ph2_end testbench's step control and start) it reads +0.147 count, and the model's codes at fast_hot become 12299 and −12293 (run folder `/work/wt/ph2end-runs/model2-fast_hot`, commit 99dd0d8). That is 3 and 19 counts from the CI run's transistor codes, and 4 and 7 counts from the tight transistor conversions of the design review of the landed specification (F1), which read 12303 and −12300.
 
-The model has no junction leakage, which is largest at 85 °C and would add an offset that grows over the 64 integrations, and it takes the reference as exactly 1.2 V at the pin.
+Leakage was measured and ruled out (design note on the leakage of the off switches on the summing nodes). The model took the reference as exactly 1.2 V at the pin, while the DAC sees it 0.21 to 0.24 mV lower at the bottom plates (design note on the converter's gain error).
 
 ## Status
 
-Not fixed, one attempt (this run). The row stays in the open items with its figure. The next steps are to run the fast_hot conversions with the tight step control of `make convert-tight` to split the simulator's error from the circuit's, and to add the summing nodes' leakage to the block runs if the tight run keeps the offset.
+Fixed in three steps. The fast step control at fast_hot now runs at reltol 1e-4 and reads the tight codes (design note on the step control at fast_hot). The ph2_end testbench reads the ph2-end step right, and the model carries it (design note on the ph2_end testbench's step control and start). The DAC step in the model uses the reference across the bottom plates as ph2 ends, which the same testbench reads (`dac_ref_v`). With all three, `model` at fast_hot read 12301 and −12295 at its trim code −1 (`signoff sim signoff/sound_step.toml model ph2_end --corner fast_hot`, commit ccdb29f, run folder `/work/runs/val/model-fh`), 2 and 5 counts (3.0 LSB) from the tight transistor conversions. The row is out of the open items, and the CI run in the README gives its figures at the three corners. About 5 counts of the transistors' gain at fast_hot are still not explained by the single integrations of that note.
