@@ -181,7 +181,7 @@ the circuits and benches, and no limit was eased.
        transistors), trapezoidal integration at trtol 7 with a 20 ns ceiling, forced steps only
        at judged strobes. The target of 300 s is still missed (377 to 468 s).
      - CPU time per conversion in ``doc/convert-runtime.md`` and the README; ``make window``
-       and ``make convert-tight`` against tight tolerances.
+       and ``make reference`` against tight tolerances.
    * - D4
      - ``conv_offset_mismatch`` failed five of eight samples (−33.9 to +26.7 LSB). The fold
        sources, sinks and pair give 1.93, 0.73 and 0.53 mV rms.

@@ -87,7 +87,7 @@ In that run one transistor conversion cost 590 to 650 s of CPU in `convert` (623
 
 Each converter run folder also measures its two quantizer thresholds once, with the folder's mismatch draw, for all its conversions and trim codes. That took 78 to 121 s of CPU a folder in the runs listed in the design note on the converter's quantizer check, and it comes on top of the CI figures above.
 
-The benches run trapezoidal integration at trtol 7 and xmu 0.45, a 10 ns step ceiling, and forced steps across every judged strobe, across the rising clock edge where the logic takes that decision and across the chopper swap. They start from an idle run at their corner and count the decisions that disagree with the comparator input, as the comparators latched them and as ss_control registered them. `make window` and `make convert-tight` rerun the references.
+The benches run trapezoidal integration at trtol 7 and xmu 0.45 with a 10 ns step ceiling, at reltol 1e-3 at tt and slow_cold and 1e-4 at fast_hot, with forced steps across every judged strobe, across the rising clock edge where the logic takes that decision and from the chop request to past the chopper swap. They start from an idle run at their corner, print the held output at the end of cycle 64 and the word an ideal SAR makes of it, and count the decisions that disagree with the comparator input, as the comparators latched them and as ss_control registered them. A quantizer decision is judged against its comparator's own threshold, measured in the same bench with the run's mismatch draw at the common mode of its strobe. Whole conversions at ±0.9 and ±0.6 of full scale with these settings read within one count of the tight references at every corner (converter run-time document), and `make reference` and `make reference-finer` rerun them.
 
 The whole `.ci/run` took 96 minutes on 8 cores, with the trim's 24 conversions, the model at three corners in its own bench and beside each `convert`, and the stock flow in it, against the 60 minutes aimed at. The trim bench starts only once the conversions listed before it in the specification are under way, and its three batches of eight conversions then run one after the other, so it sets the end of the run. The limit for a CI run is 120 minutes.
 
@@ -104,7 +104,7 @@ make test             # the Python and RTL tests
 
 CI runs `bash .ci/run`, which also installs missing system packages, builds the netlists, the logic and the OTA's layout, runs `make test` and then `signoff run` on every configuration in `signoff/` (`sound_step.toml`, kind models, and `ss_ota.toml`, kind analog), and prints `signoff/pending`.
 
-Longer runs are make targets outside CI: `make window` and `make convert-tight` compare the fast step control with tight tolerances, and `make crossed` runs each block's short testbenches at four crossed corners. `make flow` hardens ss_control with the stock OpenROAD flow and redraws its picture (page on the stock flow). CI runs the same flow in the `flow` bench.
+Longer runs are make targets outside CI: `make reference` compares whole conversions at ±0.9 and ±0.6 of full scale with the fast and the tight step control at the three corners (about two hours on 8 cores), `make reference-finer` reruns the tight one at fast_hot with a 2 ns step ceiling, `make window` compares the first 8 cycles, and `make crossed` runs each block's short testbenches at four crossed corners. `make flow` hardens ss_control with the stock OpenROAD flow and redraws its picture (page on the stock flow). CI runs the same flow in the `flow` bench.
 
 While designing, one bench at one corner is run with `signoff sim signoff/sound_step.toml BENCH --corner tt`.
 

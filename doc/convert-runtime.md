@@ -155,7 +155,7 @@ Both settings decided hi in cycles 1, 3, 4, 5 and 7 and nothing in cycles 2 and 
 
 ## One tight conversion
 
-`make convert-tight` runs one conversion at +0.9 of full scale at tt with the tight settings.
+An earlier make target, since replaced by `make reference`, ran one conversion at +0.9 of full scale at tt with the tight settings.
 
 | Run | Code | Wrong decisions | Time points | Rejected | CPU (s) |
 |---|---|---|---|---|---|

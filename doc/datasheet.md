@@ -64,6 +64,8 @@ All bias levels come from the reference, so the converter is ratiometric.
 | vthp, vthn: quantizer thresholds | 0.98 V, 0.62 V | ss_ladder |
 | SAR top-plate reset | 1.2 V | vrefp |
 
+The reference input draws about 11 µA (the ladder and the DAC's charge). The integrator's DAC takes its step from the reference at Cs's bottom plates, so the converter's gain follows the drop across the reference's source resistance: with the benches' 20 Ω the DAC sees 0.21 to 0.24 mV less than vrefp, which reads as +0.02 % of gain, about +2.4 counts at ±0.9 of full scale (scratch run of the ph2_end circuit at +0.9 V, transistors, design note on the converter's gain error). The trim cannot take this out. A reference source of 100 Ω would give about +0.1 %.
+
 ## Trim
 
 The interstage gain G = Cs/Ci is trimmed by adding units of 5 fF to Ci, which is built of 392 fixed units of the same cell. The pins `trim3…trim0` are a two's complement code t, and 8 + t units are engaged, so 0000 is the middle of the range. A step of one unit changes G by 0.25 % and the seam step by 0.64 counts, and the range is about ±2 %. A larger code lowers G.
