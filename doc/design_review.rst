@@ -378,7 +378,8 @@ the circuits and benches, and no limit was eased.
      - Found while building F3: the StrongARM's threshold follows the output common mode at about
        2 mV a mV, and mismatch of the CMFB takes the common mode at the strobes to about −110 mV.
        With the inputs 120 mV below vcm the threshold reads 604 mV without mismatch and up to
-       649 mV over 30 samples, beyond the 0.24 V budget above 0.36 V.
+       649 mV over 30 samples (648 mV in the CI run of commit ed6d3d1), beyond the 0.24 V budget
+       above 0.36 V.
      - major
      - Not fixed. Centring the reference pair on the output common mode would remove the
        dependence (design notes on the StrongARM's threshold and on the output common mode under

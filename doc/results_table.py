@@ -13,6 +13,8 @@ from pathlib import Path
 
 ROOT = Path(__file__).resolve().parents[1]
 CORNERS = ["tt", "slow_cold", "fast_hot"]
+# rows with more values than this at a corner show their range
+MOST_LISTED = 16
 MODEL_ROWS = {"model_inl", "model_dnl", "model_seam", "model_seam_untrimmed", "model_noise", "model_sndr"}
 
 
@@ -75,6 +77,11 @@ def main():
             here = [(where, value) for where, value, _ in seen if where.split()[0] == corner]
             if len(here) == 1 and here[0][0] == corner:
                 columns.append(number(here[0][1]))
+            elif len(here) > MOST_LISTED:
+                numbers = [float(value) for _, value in here]
+                samples = {where.split(" ", 1)[1] for where, _ in here if " " in where}
+                columns.append(f"{number(min(numbers))} to {number(max(numbers))} ({len(numbers)} values, "
+                               f"{len(samples)} samples)")
             else:
                 columns.append(", ".join(f"{number(value)} ({where.split(' ', 1)[1]})" if " " in where else number(value)
                                          for where, value in here))

@@ -13,27 +13,27 @@ Sound-step is a 14-bit extended-range analog-to-digital converter hard macro on 
 
 ## Results
 
-Every figure in the table below comes from the CI run of commit ea88083 (`.ci/run` on a clean clone, 8 cores, empty HOME, `signoff run` of both configurations, table made from its report by `doc/results_table.py`). "Transistors" is the converter or its block in ngspice, with ss_ota as its extracted layout (capacitance only) and the other blocks as schematics with junction areas and estimated wire loads. "Model" is the converter's error model (model page), whose every parameter comes from block runs at the same corner inside the same bench. "Routed layout" is ss_control after the stock OpenROAD flow, timed with its extracted parasitics. Limits are the specification's, and rows marked (own) are the project's checks of its design review and its blocks.
+Every figure in the table below comes from the CI run of commit ed6d3d1 (`.ci/run` on a clean clone, 8 cores, empty HOME, `signoff run` of both configurations, table made from its report by `doc/results_table.py`). "Transistors" is the converter or its block in ngspice, with ss_ota as its extracted layout (capacitance only) and the other blocks as schematics with junction areas and estimated wire loads. "Model" is the converter's error model (model page), whose every parameter comes from block runs at the same corner inside the same bench. "Routed layout" is ss_control after the stock OpenROAD flow, timed with its extracted parasitics. Limits are the specification's, and rows marked (own) are the project's checks of its design review and its blocks.
 
 | Row | Limit | Unit | tt | slow_cold | fast_hot | Source | Status |
 |---|---|---|---|---|---|---|---|
+| trim_seam | ≤ 1 | LSB | 0 |  |  | transistors | met |
 | bias_startup | ≤ 10 | us | 0.183 | 1.23 | 0.13 | transistors | met |
 | ota_pm | ≥ 55 | deg | 63.27 | 65.08 | 62.35 | transistors | met |
 | ota_cm_pm | ≥ 45 | deg | 64.05 | 63.98 | 62.57 | transistors | met |
 | ota_residue_pm | ≥ 45 | deg | 56.03 | 58.1 | 55.19 | transistors | met |
 | ota_dc_gain | ≥ 72 | dB | 114.5 | 113.8 | 113.2 | transistors | met |
-| conv_offset | ±16 | LSB | 0.9 | 0.3 | -4.5 | transistors | met |
-| conv_gain_error | ±2 | % | 0.0651 | 0.0326 | 0.1302 | transistors | met |
-| conv_offset_mismatch | ±16 | LSB | 2.7 (sample 1), 0.9 (sample 2), -0.9 (sample 3), 1.5 (sample 4), 2.1 (sample 5), 4.5 (sample 6), 0.3 (sample 7), 1.5 (sample 8) |  |  | transistors | met |
-| model_agreement | ≤ 8 | LSB | 5.4 | 3 | 13.8 | transistors and model | missed |
-| supply_current | ≤ 100 | uA | 87.7 |  |  | transistors | met |
-| trim_seam | ≤ 1 | LSB | 0 |  |  | transistors | met |
-| model_inl | ≤ 2 | LSB | 0.8487 | 0.7463 | 0.7725 | model | met |
-| model_dnl | ≥ -0.9 | LSB | -0.75 | -0.75 | -0.5 | model | met |
+| conv_offset | ±16 | LSB | 0.9 | 0.3 | 1.2 | transistors | met |
+| conv_gain_error | ±2 | % | 0.0651 | 0.0326 | 0.118 | transistors | met |
+| conv_offset_mismatch | ±16 | LSB | 2.1 (sample 1), 0.9 (sample 2), -0.9 (sample 3), 1.5 (sample 4), 2.1 (sample 5), 4.5 (sample 6), 0.3 (sample 7), 1.5 (sample 8) |  |  | transistors | met |
+| model_agreement | ≤ 8 | LSB | 1.2 | 3 | 3.6 | transistors and model | met |
+| supply_current | ≤ 100 | uA | 87.73 |  |  | transistors | met |
+| model_inl | ≤ 2 | LSB | 0.7625 | 0.7903 | 0.7748 | model | met |
+| model_dnl | ≥ -0.9 | LSB | -0.7499 | -0.7498 | -0.7498 | model | met |
 | model_seam | ≥ 38 |  | 40 | 40 | 40 | model | met |
-| model_seam_untrimmed | ≤ 1 | LSB | 0.2571 | 0.6 | 0.1714 | model | met (stretch) |
+| model_seam_untrimmed | ≤ 1 | LSB | 0.3429 | 0.7714 | 0.3429 | model | met (stretch) |
 | model_noise | ≤ 60 | uVrms | 29.57 (temp=85) | 28.56 (temp=85) | 30.83 (temp=85) | model | met |
-| model_sndr | ≥ 78 | dB | 81.91 | 82.66 | 81.81 | model | met (stretch) |
+| model_sndr | ≥ 78 | dB | 81.97 | 82.5 | 81.67 | model | met (stretch) |
 | logic_failures | ≤ 0 |  | 0 |  |  | RTL | met |
 | logic_checked | ≥ 1000 |  | 1241 |  |  | RTL | met |
 | logic_reset | ≤ 0 |  | 0 |  |  | RTL | met |
@@ -41,15 +41,15 @@ Every figure in the table below comes from the CI run of commit ea88083 (`.ci/ru
 | flow_setup_slack | ≥ 0 | ns | 0.7273 |  |  | routed layout | met |
 | flow_hold_slack | ≥ 0 | ns | 0.2284 |  |  | routed layout | met |
 | integrator_sum_cm (own) | ≤ 120 | mV |  | 73.48 (vincm=0.5), 78.44 (vincm=0.7) |  | transistors | met |
-| cold_start_offset (own) | ±16 | LSB |  | 0.3 | 0.9 | transistors | met |
+| cold_start_offset (own) | ±16 | LSB |  | 0.3 | 1.5 | transistors | met |
 | cmfb_recovery (own) | ≤ 8 | us | 2.184 | 1.18 | 1.671 | transistors | met |
 | convert_decisions (own) | ≤ 0 |  | 0 | 0 | 0 | transistors | met |
 | convert_zero_decisions (own) | ≤ 0 |  | 0 (sample 1), 0 (sample 2), 0 (sample 3), 0 (sample 4), 0 (sample 5), 0 (sample 6), 0 (sample 7), 0 (sample 8) |  |  | transistors | met |
 | convert_cold_decisions (own) | ≤ 0 |  |  | 0 | 0 | transistors | met |
 | trim_decisions (own) | ≤ 0 |  | 0 |  |  | transistors | met |
-| convert_start_cm (own) | ±30 | mV | 11.38 | 7.635 | 14.86 | transistors | met |
+| convert_start_cm (own) | ±30 | mV | 11.38 | 7.635 | 16.72 | transistors | met |
 | convert_start_diff (own) | ±2 | mV | 0.009 | 0.009 | 0.007 | transistors | met |
-| convert_start_drift (own) | ±1 | mV | -0.175 | -0.431 | -0.061 | transistors | met |
+| convert_start_drift (own) | ±1 | mV | -0.175 | -0.431 | -0.078 | transistors | met |
 | switch_in_ron (own) | ≤ 8 | kOhm | 0.1891 | 7.536 | 0.06427 | transistors | met |
 | switch_ron_levels (own) | ≤ 2 | kOhm | 0.4654 | 1.219 | 0.2162 | transistors | met |
 | switch_ron_vrefp (own) | ≤ 2 | kOhm | 0.4654 | 0.8076 | 0.2162 | transistors | met |
@@ -57,6 +57,10 @@ Every figure in the table below comes from the CI run of commit ea88083 (`.ci/ru
 | phase_ph2_delay (own) | ≥ 5, ≤ 15 | ns | 7.781 | 12.49 | 5.681 | transistors | met |
 | phase_ph1e_lead (own) | ≥ 1, ≤ 5 | ns | 2.062 | 3.063 | 1.571 | transistors | met |
 | strongarm_threshold (own) | ≥ 340, ≤ 380 | mV | 363.7 | 363.7 | 363.7 | transistors | met |
+| strongarm_threshold_mismatch (own) | ≥ 0, ≤ 600 | mV | 307.3 to 404.4 (60 values, 30 samples) |  |  | transistors | met |
+| strongarm_threshold_cm_low (own) | ≤ 600 | mV | 550.8 to 648.3 (60 values, 30 samples) |  |  | transistors | missed |
+| strongarm_threshold_cm_high (own) | ≥ 0 | mV | 128.4 to 195.2 (59 values, 30 samples) |  |  | transistors | met |
+| strongarm_threshold_cm_corners (own) | ≤ 600 | mV | 604.4 | 603.5 | 603.1 | transistors | missed |
 | strongarm_decide (own) | ≤ 5 | ns | 1.037 | 1.529 | 0.8311 | transistors | met |
 | sar_comp_offset (own) | ±1 | mV | -0.0136 | -0.008829 | -0.01577 | transistors | met |
 | sar_comp_decide (own) | ≤ 5 | ns | 0.6764 | 1.042 | 0.5145 | transistors | met |
@@ -65,8 +69,8 @@ Every figure in the table below comes from the CI run of commit ea88083 (`.ci/ru
 | ladder_vthn (own) | ≥ 0.615, ≤ 0.625 | V | 0.62, 0.62 | 0.62 | 0.62, 0.62 | transistors | met |
 | cosim_code (own) | ≥ -5900, ≤ -5900 |  | -5900 | -5900 | -5900 | transistors | met |
 | ota_reset_pm (own) | ≥ 40 | deg | 50.94 | 53.24 | 49.79 | transistors | met |
-| ph2_end_even_step (own) | ≤ 0.02 | count | 0.01734 | 0.0002377 | 0.01373 | transistors | met |
-| ph2_end_idle_ripple (own) | ≤ 2 | mV | 1.232 | 1.179 | 1.461 | transistors | met |
+| ph2_end_even_step (own) | ≤ 0.02 | count | 0.004943 | 0.007737 | 0.003063 | transistors | met |
+| ph2_end_idle_ripple (own) | ≤ 2 | mV | 1.228 | 1.329 | 1.497 | transistors | met |
 | ota_pm_sum_cm (own) | ≥ 55 | deg | 63.7 (sum_cm=0.7), 62.85 (sum_cm=0.9) | 65.76 (sum_cm=0.7), 60.52 (sum_cm=0.9) | 62.8 (sum_cm=0.7), 61.98 (sum_cm=0.9) | transistors | met |
 | ota_residue_pm_sum_cm (own) | ≥ 45 | deg | 56.46 (sum_cm=0.7), 55.6 (sum_cm=0.9) | 58.83 (sum_cm=0.7), 53.49 (sum_cm=0.9) | 55.63 (sum_cm=0.7), 54.83 (sum_cm=0.9) | transistors | met |
 | chop_swap_step (own) | ≤ 0.25 | count | 0.07198 | 0.1428 | 0.096 | transistors | met |
@@ -75,21 +79,19 @@ Every figure in the table below comes from the CI run of commit ea88083 (`.ci/ru
 | chop_input_lag (own) | ≥ 0.3 | ns | 0.845 | 1.178 | 0.655 | transistors | met |
 | chop_input_break (own) | ≥ 0 | ns | 0.208 | 0.465 | 0.112 | transistors | met |
 
-The converter configuration ended in SIGNOFF FAIL in that run, on two items. model_agreement missed at fast_hot, where the transistors read 12296 and −12312 at ±0.9 of full scale and the model 12288 and −12289 (13.8 LSB against 8, design note on the model agreement at fast_hot). That row is now in `signoff/pending` with its figure. The planted fault sar_bit_short was not counted as caught, because the model bench stopped when the trim procedure rejected the faulty converter, and a row with no value is not a failure in the sign-off's terms. The bench now keeps a rejected part at code 0000 and prints its figures. On the faulty copy at tt they read an INL of 23.0 LSB, a DNL of −1 and 0 of 40 samples within the seam row (`signoff sim signoff/sound_step.toml model --corner tt` on a copy of commit ea88083 with the fault patched in and the changed model bench), and on the design they read as in the table. That change and the open item came after the run, and no whole CI ran on them. The drawn OTA's configuration ended in SIGNOFF PASS: DRC clean, LVS matched, ota_pm on the extracted netlist, and its three planted faults caught. Every other row of the converter was met, 54 of the 55 items of its specification check.
+The converter configuration ended in SIGNOFF OPEN: every row of the specification is met, its two planted faults were caught, and the two rows left open are the project's own, strongarm_threshold_cm_low and strongarm_threshold_cm_corners, both in `signoff/pending`. The StrongARM's threshold follows the output common mode at about 2 mV a mV, so with its inputs 120 mV below vcm, where mismatch of the CMFB can put them, it reads 603 to 604 mV without mismatch and up to 648 mV over 30 samples, against the 600 mV that the quantizer threshold budget allows (design notes on the StrongARM's threshold and on the output common mode under mismatch). The drawn OTA's configuration ended in SIGNOFF PASS: DRC clean, LVS matched, ota_pm on the extracted netlist, and its three planted faults caught.
 
-The transistor conversions at ±0.9 of full scale read 12297 and −12295 at tt, 12292 and −12292 at slow_cold and 12296 and −12312 at fast_hot, against an ideal ±12288, at the trim code that the model finds at 27 °C and 1.8 V for each process (−1, −1 and 0). The trim procedure on transistors at tt read the seam at code −8 (−5.6 counts), +1 (+0.8) and 0 (0.0) and chose 0000, with no wrong decision in its 24 conversions (trim page). The model's rows are met at every corner: INL at most 0.85 LSB, DNL no lower than −0.75 LSB, all 40 mismatch samples within one LSB of seam after trim, noise 28.6 to 30.8 µVrms at 85 °C, and SNDR 81.8 to 82.7 dB (stretch). At tt the untrimmed seam is already within 0.26 LSB, and the procedure's reading beside 0 V sits about a quarter count above the seam elsewhere, so trimming leaves up to 0.43 LSB there (design note on the trimmed seam and DNL). The stock OpenROAD flow routed ss_control with no violation and 0.73 ns of setup and 0.23 ns of hold slack at its worse corner (page on the stock flow). Figures at four crossed corners are on the crossed-corners page.
+The transistor conversions at ±0.9 of full scale read 12297 and −12295 at tt, 12292 and −12292 at slow_cold and 12304 and −12301 at fast_hot, against an ideal ±12288, at the trim code that the model finds at 27 °C and 1.8 V for each process. The model read 12296 and −12293, 12297 and −12297, and 12301 and −12295, so model_agreement is 1.2, 3.0 and 3.6 LSB. The model now carries the ph2-end charge step and the reference's drop at the DAC's bottom plates, which together make most of the converter's gain error of +0.06 % at tt and +0.12 % at fast_hot (design note on the converter's gain error). Every converter bench decided every judged comparison right, each quantizer decision against its own comparator's threshold measured with the run's mismatch draw. The trim procedure on transistors at tt read the seam at code −8 (−5.6 counts), +1 (+0.8) and 0 (0.0) and chose 0000 (trim page). The model's rows are met at every corner: INL at most 0.79 LSB, DNL no lower than −0.75 LSB, all 40 mismatch samples within one LSB of seam after trim, noise 28.6 to 30.8 µVrms at 85 °C, and SNDR 81.7 to 82.5 dB (stretch). The stock OpenROAD flow routed ss_control with no violation and 0.73 ns of setup and 0.23 ns of hold slack at its worse corner (page on the stock flow). Figures at four crossed corners are on the crossed-corners page. The commits after ed6d3d1 change only documents.
 
 The drawn OTA is 445.7 × 98.1 µm (43,862 µm², `ss_ota.area_um2`), pictured in `doc/plots/ss_ota_layout.png`. The datasheet repeats this table with its plots.
 
 ### Run time
 
-In that run one transistor conversion cost 590 to 650 s of CPU in `convert` (623, 650 and 590 s at tt, slow_cold and fast_hot, with the share of the idle seed), 627 to 751 s in the eight samples of `convert_zero`, and 662 s in `trim`, one ngspice thread each and measured inside the bench. The target of 300 s is missed. The first cut took 1588 s, and every attempt since is in the converter run-time document. The model converts 63,000 to 67,000 inputs a second on one thread (`model` in the same run), about forty million times as fast as a transistor conversion.
-
-Each converter run folder also measures its two quantizer thresholds once, with the folder's mismatch draw, for all its conversions and trim codes. That took 78 to 121 s of CPU a folder in the runs listed in the design note on the converter's quantizer check, and it comes on top of the CI figures above.
+In that run one transistor conversion cost 488 s of CPU at tt, 514 s at slow_cold and 1059 s at fast_hot in `convert`, with the shares of the idle seed and of the threshold run, 514 to 590 s in the eight samples of `convert_zero`, 369 and 796 s in `convert_cold` at slow_cold and fast_hot, and 372 s in `trim`, one ngspice thread each and measured inside the bench. fast_hot costs twice as much because it runs at reltol 1e-4, which its whole conversions need (design note on the step control at fast_hot). The target of 300 s is missed. The first cut took 1588 s, and every attempt since is in the converter run-time document. The model converts 112,000 to 122,000 inputs a second on one thread (`model` in the same run).
 
 The benches run trapezoidal integration at trtol 7 and xmu 0.45 with a 10 ns step ceiling, at reltol 1e-3 at tt and slow_cold and 1e-4 at fast_hot, with forced steps across every judged strobe, across the rising clock edge where the logic takes that decision and from the chop request to past the chopper swap. They start from an idle run at their corner, print the held output at the end of cycle 64 and the word an ideal SAR makes of it, and count the decisions that disagree with the comparator input, as the comparators latched them and as ss_control registered them. A quantizer decision is judged against its comparator's own threshold, measured in the same bench with the run's mismatch draw at the common mode of its strobe. Whole conversions at ±0.9 and ±0.6 of full scale with these settings read within one count of the tight references at every corner (converter run-time document), and `make reference` and `make reference-finer` rerun them.
 
-The whole `.ci/run` took 96 minutes on 8 cores, with the trim's 24 conversions, the model at three corners in its own bench and beside each `convert`, and the stock flow in it, against the 60 minutes aimed at. The trim bench starts only once the conversions listed before it in the specification are under way, and its three batches of eight conversions then run one after the other, so it sets the end of the run. The limit for a CI run is 120 minutes.
+The whole `.ci/run` took 4173 s (70 minutes) of wall time on 8 cores and used 27,344 CPU seconds, as `.ci/run` prints at its end (user and system time of every process it started and waited for). That is more than twice the 12,000 CPU-s that a two-core machine could finish in about 100 minutes, so on two cores this CI would not finish within its 120 minutes. The limit for a CI run is 120 minutes.
 
 ## Getting started
 

@@ -72,31 +72,31 @@ The interstage gain G = Cs/Ci is trimmed by adding units of 5 fF to Ci, which is
 
 The code is found on a tester by the trim procedure (`find_code` in `sound_step/trim.py`, described on the trim page). It reads words at eight DC inputs on either side of the coarse transition beside 0 V (11.43 mV), four sub-count offsets on each side, and takes the seam step from their means. It starts at code −8, picks a code from that step and the designed sensitivity, confirms it with a second reading, fits a line through its readings and reads the code nearest the line's zero before taking it. It takes two to four readings, 16 to 32 conversions, and about a millisecond of converter time. The procedure is run at 27 °C and 1.8 V, and the code is then held over temperature and supply.
 
-On transistors at tt the procedure read −5.6 counts at code −8, +0.8 at +1 and 0.0 at 0000, and chose 0000 (`trim` in the CI run of commit ea88083, 24 conversions, no wrong decision). In the error model it chose codes −2 to 0 over 40 mismatch samples and three corners and left every seam step within 0.52 LSB (`model` in the same run).
+On transistors at tt the procedure read −5.6 counts at code −8, +0.8 at +1 and 0.0 at 0000, and chose 0000 (`trim` in the CI run of commit ed6d3d1, 24 conversions, no wrong decision, the same readings as in the CI run of commit ea88083). In the error model of commit ea88083 it chose codes −2 to 0 over 40 mismatch samples and three corners and left every seam step within 0.52 LSB; in the CI run of commit ed6d3d1 every seam step of every sample at every corner stayed within 0.43 LSB after trim (`model`).
 
 ## Results
 
-Every figure in the table below comes from the CI run of commit ea88083 (`.ci/run` on a clean clone, 8 cores), tabulated from its report by `doc/results_table.py`. "Transistors" is the whole converter or its block in ngspice, with ss_ota as its extracted layout (capacitance only) and the other blocks as schematics with junction areas and estimated wire loads. "Model" is the error model (model page), which takes every parameter from block runs at the same corner in the same bench. "Routed layout" is the stock OpenROAD flow of ss_control, timed with its extracted parasitics. Rows marked (own) are the project's checks of its design review and its blocks, the others are the specification's. Limits are the specification's. Figures at four crossed corners are on the crossed-corners page.
+Every figure in the table below comes from the CI run of commit ed6d3d1 (`.ci/run` on a clean clone, 8 cores), tabulated from its report by `doc/results_table.py`. "Transistors" is the whole converter or its block in ngspice, with ss_ota as its extracted layout (capacitance only) and the other blocks as schematics with junction areas and estimated wire loads. "Model" is the error model (model page), which takes every parameter from block runs at the same corner in the same bench. "Routed layout" is the stock OpenROAD flow of ss_control, timed with its extracted parasitics. Rows marked (own) are the project's checks of its design review and its blocks, the others are the specification's. Limits are the specification's. Figures at four crossed corners are on the crossed-corners page.
 
 | Row | Limit | Unit | tt | slow_cold | fast_hot | Source | Status |
 |---|---|---|---|---|---|---|---|
+| trim_seam | ≤ 1 | LSB | 0 |  |  | transistors | met |
 | bias_startup | ≤ 10 | us | 0.183 | 1.23 | 0.13 | transistors | met |
 | ota_pm | ≥ 55 | deg | 63.27 | 65.08 | 62.35 | transistors | met |
 | ota_cm_pm | ≥ 45 | deg | 64.05 | 63.98 | 62.57 | transistors | met |
 | ota_residue_pm | ≥ 45 | deg | 56.03 | 58.1 | 55.19 | transistors | met |
 | ota_dc_gain | ≥ 72 | dB | 114.5 | 113.8 | 113.2 | transistors | met |
-| conv_offset | ±16 | LSB | 0.9 | 0.3 | -4.5 | transistors | met |
-| conv_gain_error | ±2 | % | 0.0651 | 0.0326 | 0.1302 | transistors | met |
-| conv_offset_mismatch | ±16 | LSB | 2.7 (sample 1), 0.9 (sample 2), -0.9 (sample 3), 1.5 (sample 4), 2.1 (sample 5), 4.5 (sample 6), 0.3 (sample 7), 1.5 (sample 8) |  |  | transistors | met |
-| model_agreement | ≤ 8 | LSB | 5.4 | 3 | 13.8 | transistors and model | missed |
-| supply_current | ≤ 100 | uA | 87.7 |  |  | transistors | met |
-| trim_seam | ≤ 1 | LSB | 0 |  |  | transistors | met |
-| model_inl | ≤ 2 | LSB | 0.8487 | 0.7463 | 0.7725 | model | met |
-| model_dnl | ≥ -0.9 | LSB | -0.75 | -0.75 | -0.5 | model | met |
+| conv_offset | ±16 | LSB | 0.9 | 0.3 | 1.2 | transistors | met |
+| conv_gain_error | ±2 | % | 0.0651 | 0.0326 | 0.118 | transistors | met |
+| conv_offset_mismatch | ±16 | LSB | 2.1 (sample 1), 0.9 (sample 2), -0.9 (sample 3), 1.5 (sample 4), 2.1 (sample 5), 4.5 (sample 6), 0.3 (sample 7), 1.5 (sample 8) |  |  | transistors | met |
+| model_agreement | ≤ 8 | LSB | 1.2 | 3 | 3.6 | transistors and model | met |
+| supply_current | ≤ 100 | uA | 87.73 |  |  | transistors | met |
+| model_inl | ≤ 2 | LSB | 0.7625 | 0.7903 | 0.7748 | model | met |
+| model_dnl | ≥ -0.9 | LSB | -0.7499 | -0.7498 | -0.7498 | model | met |
 | model_seam | ≥ 38 |  | 40 | 40 | 40 | model | met |
-| model_seam_untrimmed | ≤ 1 | LSB | 0.2571 | 0.6 | 0.1714 | model | met (stretch) |
+| model_seam_untrimmed | ≤ 1 | LSB | 0.3429 | 0.7714 | 0.3429 | model | met (stretch) |
 | model_noise | ≤ 60 | uVrms | 29.57 (temp=85) | 28.56 (temp=85) | 30.83 (temp=85) | model | met |
-| model_sndr | ≥ 78 | dB | 81.91 | 82.66 | 81.81 | model | met (stretch) |
+| model_sndr | ≥ 78 | dB | 81.97 | 82.5 | 81.67 | model | met (stretch) |
 | logic_failures | ≤ 0 |  | 0 |  |  | RTL | met |
 | logic_checked | ≥ 1000 |  | 1241 |  |  | RTL | met |
 | logic_reset | ≤ 0 |  | 0 |  |  | RTL | met |
@@ -104,15 +104,15 @@ Every figure in the table below comes from the CI run of commit ea88083 (`.ci/ru
 | flow_setup_slack | ≥ 0 | ns | 0.7273 |  |  | routed layout | met |
 | flow_hold_slack | ≥ 0 | ns | 0.2284 |  |  | routed layout | met |
 | integrator_sum_cm (own) | ≤ 120 | mV |  | 73.48 (vincm=0.5), 78.44 (vincm=0.7) |  | transistors | met |
-| cold_start_offset (own) | ±16 | LSB |  | 0.3 | 0.9 | transistors | met |
+| cold_start_offset (own) | ±16 | LSB |  | 0.3 | 1.5 | transistors | met |
 | cmfb_recovery (own) | ≤ 8 | us | 2.184 | 1.18 | 1.671 | transistors | met |
 | convert_decisions (own) | ≤ 0 |  | 0 | 0 | 0 | transistors | met |
 | convert_zero_decisions (own) | ≤ 0 |  | 0 (sample 1), 0 (sample 2), 0 (sample 3), 0 (sample 4), 0 (sample 5), 0 (sample 6), 0 (sample 7), 0 (sample 8) |  |  | transistors | met |
 | convert_cold_decisions (own) | ≤ 0 |  |  | 0 | 0 | transistors | met |
 | trim_decisions (own) | ≤ 0 |  | 0 |  |  | transistors | met |
-| convert_start_cm (own) | ±30 | mV | 11.38 | 7.635 | 14.86 | transistors | met |
+| convert_start_cm (own) | ±30 | mV | 11.38 | 7.635 | 16.72 | transistors | met |
 | convert_start_diff (own) | ±2 | mV | 0.009 | 0.009 | 0.007 | transistors | met |
-| convert_start_drift (own) | ±1 | mV | -0.175 | -0.431 | -0.061 | transistors | met |
+| convert_start_drift (own) | ±1 | mV | -0.175 | -0.431 | -0.078 | transistors | met |
 | switch_in_ron (own) | ≤ 8 | kOhm | 0.1891 | 7.536 | 0.06427 | transistors | met |
 | switch_ron_levels (own) | ≤ 2 | kOhm | 0.4654 | 1.219 | 0.2162 | transistors | met |
 | switch_ron_vrefp (own) | ≤ 2 | kOhm | 0.4654 | 0.8076 | 0.2162 | transistors | met |
@@ -120,6 +120,10 @@ Every figure in the table below comes from the CI run of commit ea88083 (`.ci/ru
 | phase_ph2_delay (own) | ≥ 5, ≤ 15 | ns | 7.781 | 12.49 | 5.681 | transistors | met |
 | phase_ph1e_lead (own) | ≥ 1, ≤ 5 | ns | 2.062 | 3.063 | 1.571 | transistors | met |
 | strongarm_threshold (own) | ≥ 340, ≤ 380 | mV | 363.7 | 363.7 | 363.7 | transistors | met |
+| strongarm_threshold_mismatch (own) | ≥ 0, ≤ 600 | mV | 307.3 to 404.4 (60 values, 30 samples) |  |  | transistors | met |
+| strongarm_threshold_cm_low (own) | ≤ 600 | mV | 550.8 to 648.3 (60 values, 30 samples) |  |  | transistors | missed |
+| strongarm_threshold_cm_high (own) | ≥ 0 | mV | 128.4 to 195.2 (59 values, 30 samples) |  |  | transistors | met |
+| strongarm_threshold_cm_corners (own) | ≤ 600 | mV | 604.4 | 603.5 | 603.1 | transistors | missed |
 | strongarm_decide (own) | ≤ 5 | ns | 1.037 | 1.529 | 0.8311 | transistors | met |
 | sar_comp_offset (own) | ±1 | mV | -0.0136 | -0.008829 | -0.01577 | transistors | met |
 | sar_comp_decide (own) | ≤ 5 | ns | 0.6764 | 1.042 | 0.5145 | transistors | met |
@@ -128,8 +132,8 @@ Every figure in the table below comes from the CI run of commit ea88083 (`.ci/ru
 | ladder_vthn (own) | ≥ 0.615, ≤ 0.625 | V | 0.62, 0.62 | 0.62 | 0.62, 0.62 | transistors | met |
 | cosim_code (own) | ≥ -5900, ≤ -5900 |  | -5900 | -5900 | -5900 | transistors | met |
 | ota_reset_pm (own) | ≥ 40 | deg | 50.94 | 53.24 | 49.79 | transistors | met |
-| ph2_end_even_step (own) | ≤ 0.02 | count | 0.01734 | 0.0002377 | 0.01373 | transistors | met |
-| ph2_end_idle_ripple (own) | ≤ 2 | mV | 1.232 | 1.179 | 1.461 | transistors | met |
+| ph2_end_even_step (own) | ≤ 0.02 | count | 0.004943 | 0.007737 | 0.003063 | transistors | met |
+| ph2_end_idle_ripple (own) | ≤ 2 | mV | 1.228 | 1.329 | 1.497 | transistors | met |
 | ota_pm_sum_cm (own) | ≥ 55 | deg | 63.7 (sum_cm=0.7), 62.85 (sum_cm=0.9) | 65.76 (sum_cm=0.7), 60.52 (sum_cm=0.9) | 62.8 (sum_cm=0.7), 61.98 (sum_cm=0.9) | transistors | met |
 | ota_residue_pm_sum_cm (own) | ≥ 45 | deg | 56.46 (sum_cm=0.7), 55.6 (sum_cm=0.9) | 58.83 (sum_cm=0.7), 53.49 (sum_cm=0.9) | 55.63 (sum_cm=0.7), 54.83 (sum_cm=0.9) | transistors | met |
 | chop_swap_step (own) | ≤ 0.25 | count | 0.07198 | 0.1428 | 0.096 | transistors | met |
@@ -144,16 +148,17 @@ Key figures, from the same run:
 |---|---|---|
 | resolution | 14 bits (dout14), 16-bit word D with 5/3 counts a 14-bit LSB | design |
 | conversion time | 38 µs at 2 MHz | design |
-| offset, untrimmed | −4.5 to +0.9 LSB over corners, −0.9 to +4.5 LSB over 8 mismatch samples | transistors |
-| gain error | +0.03 to +0.13 % | transistors |
-| INL, DNL after trim | 0.85 LSB, −0.75 LSB, worst of 40 samples and three corners | model |
-| seam after trim | within 0.52 LSB in every sample and corner | model |
+| offset, untrimmed | +0.3 to +1.2 LSB over corners, −0.9 to +4.5 LSB over 8 mismatch samples | transistors |
+| gain error | +0.03 to +0.12 % | transistors |
+| INL, DNL after trim | 0.79 LSB, −0.75 LSB, worst of 40 samples and three corners | model |
+| seam after trim | within 0.43 LSB in every sample and corner | model |
 | input-referred noise at 85 °C | 28.6 to 30.8 µVrms, estimated from .noise and kT/C | model |
-| SNDR, −1 dBFS, 109 Hz | 81.8 to 82.7 dB | model |
+| SNDR, −1 dBFS, 109 Hz | 81.7 to 82.5 dB | model |
 | supply current, VDDA, tt | 87.7 µA | transistors |
+| model against transistors, ±0.9 of full scale | 1.2, 3.0 and 3.6 LSB at tt, slow_cold and fast_hot | model and transistors |
 | logic timing | 0.73 ns setup and 0.23 ns hold slack at the worse corner | routed layout |
 
-model_agreement is not met at fast_hot (13.8 LSB against 8) and stays open (design note on the model agreement at fast_hot). Every other row in the table is met.
+Every row of the specification in the table is met. The project's own rows strongarm_threshold_cm_low and strongarm_threshold_cm_corners are not: with its inputs 120 mV below vcm the StrongARM's threshold reads up to 648 mV over 30 samples and 603 to 604 mV without mismatch, against 600 mV, and both stay open (design note on the StrongARM's threshold under mismatch and common mode).
 
 ## Plots
 

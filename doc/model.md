@@ -93,6 +93,8 @@ Every row is still met. The odd part moves the codes at ±0.9 of full scale by N
 
 The transistor codes of the CI run of commit ea88083 (12297 and −12295 at tt, 12292 and −12292 at slow_cold, 12296 and −12312 at fast_hot) are 3.0, 1.2 and 11.4 LSB from the model's codes with the corrected step, against 5.4, 3.0 and 13.8 LSB without it. That comparison mixes runs, and the fast_hot transistor codes came from the fast step control, which the design review of the landed specification (F1) found wrong there. Its tight conversions at fast_hot read 12303 and −12300, 4 and 7 counts (4.2 LSB) from the model's corrected codes. `convert` was not run on this change.
 
+The DAC step in the model then took the reference across Cs's bottom plates as ph2 ends, which the same ph2_end run reads as `dac_ref_v` (0.21 to 0.24 mV below vref with the benches' 20 Ω source, design note on the converter's gain error). In the CI run of commit ed6d3d1 `convert` read the model at 12296 and −12293, 12297 and −12297, and 12301 and −12295 at tt, slow_cold and fast_hot against transistor codes of 12297 and −12295, 12292 and −12292, and 12304 and −12301, so model_agreement is 1.2, 3.0 and 3.6 LSB.
+
 ## Speed and run time
 
 The model converts 63,000 to 67,000 inputs a second on one thread in the CI run (79,000 to 92,000 in earlier single runs on a quieter machine), so the 65,537-point ramp takes about a second after a few seconds of numba compilation. One transistor conversion takes about 620 s of CPU. A whole `model` bench took 226 s of ngspice CPU for the block runs at tt, where one set of runs serves both conditions, and 520 to 530 s at slow_cold and fast_hot, where the trim condition needs a second set, which runs beside the first. The two swap transients take most of each set. The model itself adds about 70 s, mostly the 40 samples' ramps and seam scans. The `ph2_end` run takes 175 s of CPU at tt and 119 to 135 s for each of the two conditions at slow_cold and fast_hot in the `model2` runs of the table above, where the block runs took 318, 541 and 487 s in all. At the default reltol and with 30 reset cycles it took 96 s and 61 to 69 s, and the block runs 214, 360 and 333 s (161, 264 and 349 s without the step). The machine was shared with other work during those runs, so these times move by tens of seconds from run to run. `model_noise` runs only the capacitors, the feedback factor, the OTA noise and the SAR comparator, in about 15 s.
