@@ -521,8 +521,8 @@ def start_figures(values):
     return {"cm": ((p + n) / 2 - vcm) * 1e3, "diff": (p - n) * 1e3, "drift": ((p + n) / 2 - early) * 1e3}
 
 
-def quantizer_thresholds(env, folder, delays):
-    """Each quantizer comparator's threshold against the common mode, with this run's mismatch draw.
+def quantizer_draw(env, folder, delays):
+    """delvto of every StrongARM device in the converter's deck, the run's mismatch draw of the quantizer.
 
     The kit draws mismatch per device in netlist order, so a testbench of the StrongARMs alone gets
     another draw. The converter's deck is therefore loaded once, without an analysis, to print every
@@ -543,35 +543,53 @@ quit 0
 .endc
 .end
 """
-    log, draw_cpu = finish(folder, [run(folder, "draw", text)])["draw"]
+    log, cpu = finish(folder, [run(folder, "draw", text)])["draw"]
     try:
-        draw = thresholds.read_draw(log, devices)
-        template = THRESHOLD_DECK.read_text().split("\n", 1)[1]
-        deck = "* quantizer thresholds with the converter's mismatch draw\n" + header(env) + thresholds.threshold_deck(template, draw)
-    except (OSError, measure.MeasurementError) as error:
+        return thresholds.read_draw(log, devices), cpu
+    except measure.MeasurementError as error:
         raise SystemExit(f"convert: mismatch draw of the quantizer: {error}") from None
-    log, search_cpu = finish(folder, [run(folder, "thresholds", deck)])["thresholds"]
+
+
+def quantizer_thresholds(env, folder, draw, shifts, name="thresholds"):
+    """Each quantizer comparator's threshold against the common mode at the given shifts, with the run's draw."""
+    try:
+        template = THRESHOLD_DECK.read_text().split("\n", 1)[1]
+        deck = "* quantizer thresholds with the converter's mismatch draw\n" + header(env) + \
+            thresholds.threshold_deck(template, draw, shifts)
+    except (OSError, measure.MeasurementError) as error:
+        raise SystemExit(f"convert: threshold testbench: {error}") from None
+    log, cpu = finish(folder, [run(folder, name, deck)])[name]
     try:
         levels = thresholds.read_thresholds(log)
     except measure.MeasurementError as error:
         raise SystemExit(f"convert: quantizer thresholds: {error}") from None
-    return levels, draw_cpu + search_cpu
+    print(f"# quantizer thresholds with this run's draw, taps {levels.taps * 1e3:.1f} mV apart, in {cpu:.0f} s of CPU:")
+    for shift, hi, lo in zip(levels.shifts, levels.hi, levels.lo):
+        print(f"#   common mode {shift * 1e3:+.0f} mV off vcm: hi {hi * 1e3:.1f} mV, lo {lo * 1e3:.1f} mV")
+    return levels, cpu
+
+
+def strobe_thresholds(env, folder, draw, values, cycles, name):
+    """The thresholds at the grid points that bracket the common mode of every judged strobe of the runs."""
+    try:
+        observed = [shift for item in values for shift in decisions.strobe_shifts(item, cycles["quantizer"])]
+        shifts = thresholds.shifts_for(observed)
+    except measure.MeasurementError as error:
+        raise SystemExit(f"convert: common mode at the strobes: {error}") from None
+    return quantizer_thresholds(env, folder, draw, shifts, name)
 
 
 def prepare(env, folder):
-    """The levels in the run folder, the strobe timing and the quantizer thresholds at the corner and sample."""
+    """The levels in the run folder, the strobe timing and the quantizer's mismatch draw at the corner and sample."""
     (folder / "levels.spice").write_text(levels_text(folder))
     delays, swap = strobe_timing(env, folder)
     print(f"# strobe {delays[0] * 1e9:.2f} ns and SAR strobe {delays[1] * 1e9:.2f} ns after the clock's falling edge, "
           f"chopper swap at {swap[0] * 1e9:.2f} and {swap[1] * 1e9:.2f} ns")
-    levels, cpu = quantizer_thresholds(env, folder, delays)
-    print(f"# quantizer thresholds with this run's draw, taps {levels.taps * 1e3:.1f} mV apart, in {cpu:.0f} s of CPU:")
-    for shift, hi, lo in zip(levels.shifts, levels.hi, levels.lo):
-        print(f"#   common mode {shift * 1e3:+.0f} mV off vcm: hi {hi * 1e3:.1f} mV, lo {lo * 1e3:.1f} mV")
-    return delays, swap, levels, cpu
+    draw, cpu = quantizer_draw(env, folder, delays)
+    return delays, swap, draw, cpu
 
 
-def batch(env, folder, vins, tag, delays, swap, levels, start=WARM_START, seeded=True, settings=None, trim=0, seed="seed"):
+def batch(env, folder, vins, tag, delays, swap, draw, start=WARM_START, seeded=True, settings=None, trim=0, seed="seed"):
     """Whole conversions of the inputs side by side, one ngspice thread each, every decision judged."""
     settings = settings or fast_settings(env)
     cycles = {"quantizer": QUANTIZER_CYCLES, "sar": SAR_CYCLES, "registered": QUANTIZER_CYCLES}
@@ -584,13 +602,17 @@ def batch(env, folder, vins, tag, delays, swap, levels, start=WARM_START, seeded
             for index, (vin, item) in enumerate(zip(vins, chosen))]
     logs = finish(folder, runs)
     high = float(env["vccd"])
-    results = []
-    for (vin, item, (name, (text, cpu))) in zip(vins, chosen, logs.items()):
+    read = []
+    for text, _ in logs.values():
         values = measure.read_values(text, ["tdone", "ivdda", "startp", "startn", "startcm", "earlyp", "earlyn",
                                             "tchop", "tchx", "heldp", "heldn"] + CODE + strobe_names(cycles))
         if abs(values["tdone"] - done_edge) > 0.2 * PERIOD:
             raise SystemExit(f"convert: done rose at {values['tdone'] * 1e6:.3f} us, not {done_edge * 1e6:.3f} us")
         check_strobes(values, start, cycles, delays)
+        read.append(values)
+    levels, search_cpu = strobe_thresholds(env, folder, draw, read, cycles, f"thresholds_{tag.rstrip('_')}")
+    results = []
+    for (vin, item, values, (name, (text, cpu))) in zip(vins, chosen, read, logs.items()):
         moved = check_swap(values, start, swap)
         code = measure.code_from_levels([values[bit] for bit in CODE], high)
         try:
@@ -629,7 +651,7 @@ def batch(env, folder, vins, tag, delays, swap, levels, start=WARM_START, seeded
         results.append({"vin": vin, "code": code, "current": -values["ivdda"], "wrong": len(found),
                         "registered": len(registered), "start": figures, "cpu": cpu, "trim": trim,
                         "coarse": coarse, "held_u": held, "unrounded": unrounded, "ideal_sar": ideal,
-                        "settings": item["name"]})
+                        "settings": item["name"], "share": search_cpu / len(vins)})
     return results
 
 
@@ -642,8 +664,9 @@ def threshold_span(quantizer, prefix):
 
 
 def summary(results, overhead, started):
-    """CPU a conversion with the seeds' share, wrong decisions and the start figures over all the conversions."""
-    total = overhead + sum(item["cpu"] for item in results)
+    """CPU a conversion with its share of the seeds and threshold searches, wrong decisions and the start figures
+    over all the conversions."""
+    total = overhead + sum(item["cpu"] + item["share"] for item in results)
     print(f"# cpu {total:.0f} s in all for {len(results)} conversions, wall {time.time() - started:.0f} s")
     print(f"cpu_per_conversion_s = {total / len(results):.0f}")
     print(f"latched_wrong_decisions = {sum(item['wrong'] for item in results)}")
@@ -657,7 +680,7 @@ def summary(results, overhead, started):
 def convert(env, folder, vins, tag, cold=False, settings=None, trim=0):
     """Run one conversion for each input side by side, one ngspice thread each."""
     started = time.time()
-    delays, swap, levels, overhead = prepare(env, folder)
+    delays, swap, draw, overhead = prepare(env, folder)
     if cold:
         start = COLD_START
     else:
@@ -665,7 +688,7 @@ def convert(env, folder, vins, tag, cold=False, settings=None, trim=0):
         cpu, nodes = idle_seed(env, folder, delays, trim)
         overhead += cpu
         print(f"# idle run seeded {nodes} nodes in {cpu:.0f} s of CPU")
-    results = batch(env, folder, vins, tag, delays, swap, levels, start, not cold, settings, trim)
+    results = batch(env, folder, vins, tag, delays, swap, draw, start, not cold, settings, trim)
     summary(results, overhead, started)
     return results
 
@@ -735,7 +758,7 @@ def full_scale(env, folder, vref):
 
 def window(env, folder):
     """The first 8 cycles of a conversion at +0.9 of full scale, with fast and tight step control side by side."""
-    delays, _, levels, _ = prepare(env, folder)
+    delays, _, draw, _ = prepare(env, folder)
     idle_seed(env, folder, delays)
     start = WARM_START
     stop = start + WINDOW_CYCLES * PERIOD
@@ -746,9 +769,12 @@ def window(env, folder):
     logs = finish(folder, runs)
     high = float(env["vccd"])
     seen = {}
+    read = {label: measure.read_values(logs[f"window_{label}"][0], ["endp", "endn"] + strobe_names(cycles))
+            for label in settings}
+    levels, _ = strobe_thresholds(env, folder, draw, list(read.values()), cycles, "thresholds_window")
     for label, item in settings.items():
         text, cpu = logs[f"window_{label}"]
-        values = measure.read_values(text, ["endp", "endn"] + strobe_names(cycles))
+        values = read[label]
         values["endu"] = values["endp"] - values["endn"]
         check_strobes(values, start, cycles, delays)
         found, quantizer, _ = judge(values, cycles, high, levels)
@@ -774,13 +800,13 @@ def reference(env, folder, inputs, pairs):
     started = time.time()
     trimmed_at = model_runs(env, folder) if at_trim_condition(env) else trim_condition_runs(env, folder)
     found = model_trim(trimmed_at)
-    delays, swap, levels, overhead = prepare(env, folder)
+    delays, swap, draw, overhead = prepare(env, folder)
     cpu, nodes = idle_seed(env, folder, delays, found.code)
     overhead += cpu
     print(f"# idle run seeded {nodes} nodes in {cpu:.0f} s of CPU")
     vins = [vin for vin in inputs for _ in pairs]
     chosen = [item for _ in inputs for item in pairs]
-    results = batch(env, folder, vins, "ref", delays, swap, levels, trim=found.code, settings=chosen)
+    results = batch(env, folder, vins, "ref", delays, swap, draw, trim=found.code, settings=chosen)
     worst = 0
     for at in range(0, len(results), len(pairs)):
         first, second = results[at:at + len(pairs)]

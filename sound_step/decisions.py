@@ -52,6 +52,15 @@ def quantizer_decisions(values, cycles, thresholds):
     return decisions
 
 
+def strobe_shifts(values, cycles):
+    """Common mode of the integrator's outputs off vcm at each quantizer strobe."""
+    shifts = []
+    for cycle in cycles:
+        outp, outn, _, _, vcm, _, _ = (_value(values, name) for name in quantizer_names(cycle))
+        shifts.append((outp + outn) / 2 - vcm)
+    return shifts
+
+
 def sar_decisions(values, cycles):
     """sar_q asks tpn above tpp."""
     decisions = []

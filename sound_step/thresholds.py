@@ -12,11 +12,12 @@ COMPARATORS = ("hi", "lo")
 WINDOW_V = (0.05, 0.95)
 EDGE_V = 1e-3
 MARKER = "set num_threads=1"
-# Common-mode shifts from vcm at which the converter's thresholds are measured. The threshold is close
-# to linear in the shift, and 40 mV apart the linear reading between points is within about 2 mV. The
-# idle common mode under mismatch spread 47 mV (sigma) over 16 samples of ota_cm_start, and the
-# strobes sit 10 to 16 mV below it, so the span reaches -200 mV to keep a low sample inside it.
-SHIFTS_V = (-0.2, -0.16, -0.12, -0.08, -0.04, 0.0, 0.04, 0.08, 0.12, 0.16)
+# The thresholds are measured after the conversions, at the common-mode shifts from vcm on a 40 mV grid
+# that bracket every strobe of the run. The threshold is close to linear in the shift, and 40 mV apart
+# the linear reading between points is within about 2 mV. A strobe that lies beyond 0.4 V of vcm means
+# the integrator has lost its common mode, and no search is made.
+GRID_V = 0.04
+REACH_V = 0.4
 
 _DRAW = re.compile(r"^@m\.(\S+)\[delvto\]\s*=\s*(\S+)", re.M | re.I)
 
@@ -64,7 +65,23 @@ def read_draw(text, devices):
     return draw
 
 
-def threshold_deck(template, draw, shifts=SHIFTS_V):
+def shifts_for(observed, grid=GRID_V):
+    """Grid points that bracket every observed common-mode shift, two at least, in rising order."""
+    values = [float(value) for value in observed]
+    if not values:
+        raise MeasurementError("no common-mode shift to bracket")
+    if not all(math.isfinite(value) for value in values):
+        raise MeasurementError("a common-mode shift is not a finite number")
+    if max(abs(value) for value in values) > REACH_V:
+        raise MeasurementError(f"a strobe sat {max(values, key=abs) * 1e3:+.1f} mV off vcm, beyond "
+                               f"{REACH_V * 1e3:.0f} mV")
+    low = math.floor(min(values) / grid + 1e-9)
+    high = math.ceil(max(values) / grid - 1e-9)
+    high = max(high, low + 1)
+    return tuple(round(index * grid, 9) for index in range(low, high + 1))
+
+
+def threshold_deck(template, draw, shifts):
     """The threshold testbench with the converter's draw altered into both comparators before any analysis,
     searched at the given common-mode shifts."""
     lines = template.splitlines()

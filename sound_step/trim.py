@@ -22,6 +22,11 @@ SENSITIVITY = digital.COARSE_WEIGHT / (FIXED_UNITS + MIDDLE_UNITS)
 BRACKET_COUNTS = 48
 OFFSETS = (0.0, 0.25, 0.5, 0.75)
 
+# The far code's reading only gives the sign and size of a large step and one end of the line, so
+# it takes two offsets a point. Its grain of 0.8 counts at 8 codes from the crossing moves the line's
+# zero by about a tenth of a code, while the readings near zero keep the quarter count.
+FAR_OFFSETS = (0.0, 0.5)
+
 # A point is read to a quarter count, and the slope correction scales the difference of two points
 # by 256 / (256 - 96), so a step reads in grains of 0.4 counts. A code whose step reads within half a
 # code less half a grain of zero is the best one. Otherwise the next code toward zero is read too and
@@ -69,12 +74,12 @@ def nominal_transition(vref):
     return high
 
 
-def points(transition_volts, vref):
-    """The 8 inputs of one measurement: four sub-count offsets below the transition, then four above."""
+def points(transition_volts, vref, offsets=OFFSETS):
+    """The inputs of one measurement: the sub-count offsets below the transition, then the same above."""
     count = vref / COUNTS_PER_VREF
     below = transition_volts - BRACKET_COUNTS * count
     above = transition_volts + BRACKET_COUNTS * count
-    return [below + offset * count for offset in OFFSETS] + [above + offset * count for offset in OFFSETS]
+    return [below + offset * count for offset in offsets] + [above + offset * count for offset in offsets]
 
 
 def _words(words, inputs, code):
@@ -102,21 +107,26 @@ def _check(transition_volts, vref):
         raise TrimError(f"vref must be positive, got {vref}")
 
 
-def _step(convert, transition_volts, code, vref):
-    inputs = points(transition_volts, vref)
+def _read(convert, transition_volts, code, vref, offsets):
+    """Words at the points of the given offsets, below the transition and above it."""
+    inputs = points(transition_volts, vref, offsets)
     words = _words(convert(inputs, code), inputs, code)
-    half = len(OFFSETS)
-    below = sum(words[:half]) / half
-    above = sum(words[half:]) / half
-    apart = (inputs[half] - inputs[0]) * COUNTS_PER_VREF / vref
+    half = len(offsets)
+    return words[:half], words[half:]
+
+
+def _seam(code, below, above):
+    """Seam step in counts from the words of both points at one code."""
+    apart = 2 * BRACKET_COUNTS
+    difference = sum(above) / len(above) - sum(below) / len(below)
 
     # Slope correction. Between transitions the word follows the input with the fine part's own
     # gain 1 + e, and the seam step is -256 e, so both come out of the one difference.
     weight = digital.COARSE_WEIGHT
-    step = weight * (above - below - apart) / (weight - apart)
+    step = weight * (difference - apart) / (weight - apart)
     if abs(step) > STEP_LIMIT:
-        raise TrimError(f"code {code}: the seam step reads {step:+.2f} counts (words {words}), beyond any trim; "
-                        f"check that the points at {inputs[0]:+.6f} and {inputs[half]:+.6f} V straddle one transition")
+        raise TrimError(f"code {code}: the seam step reads {step:+.2f} counts (words {below} below and {above} above), "
+                        f"beyond any trim; check that the points straddle one transition")
     return step
 
 
@@ -140,7 +150,7 @@ def crossing(steps):
 def measure_step(convert, transition_volts, code, *, vref):
     """Seam step in counts at one trim code, from 8 conversions in one call of convert."""
     _check(transition_volts, vref)
-    return _step(convert, transition_volts, code, vref)
+    return _seam(code, *_read(convert, transition_volts, code, vref, OFFSETS))
 
 
 def find_code(convert, transition_volts, *, vref, sensitivity=SENSITIVITY, codes=CODES, expected=0):
@@ -153,19 +163,35 @@ def find_code(convert, transition_volts, *, vref, sensitivity=SENSITIVITY, codes
     if not codes or not all(isinstance(code, numbers.Integral) and not isinstance(code, bool) for code in codes):
         raise TrimError(f"codes must be integers, got {codes!r}")
     steps = {}
+    read = {}
 
-    def measure(code):
-        steps[code] = _step(convert, transition_volts, code, vref)
+    def measure(code, offsets=OFFSETS):
+        taken = read.get(code, {"below": [], "above": [], "offsets": []})
+        missing = [offset for offset in offsets if offset not in taken["offsets"]]
+        if not missing:
+            return steps[code]
+        more_below, more_above = _read(convert, transition_volts, code, vref, missing)
+        taken = {"below": taken["below"] + more_below, "above": taken["above"] + more_above,
+                 "offsets": taken["offsets"] + missing}
+        read[code] = taken
+        steps[code] = _seam(code, taken["below"], taken["above"])
         return steps[code]
 
-    # From the far code
+    def pick(far_step):
+        target = far - far_step / sensitivity
+        if not codes[0] - RANGE_SLACK <= target <= codes[-1] + RANGE_SLACK:
+            raise TrimError(f"the seam step of {far_step:+.2f} counts at code {far} asks for code {target:+.1f}, "
+                            f"outside the trim range {codes[0]}..{codes[-1]}")
+        return min(codes, key=lambda candidate: (abs(candidate - target), candidate))
+
+    # From the far code. A pick near the far code leaves the line short, so the far reading is then
+    # completed to every offset before the pick is taken again.
     far = max(codes, key=lambda code: abs(code - expected))
-    far_step = measure(far)
-    target = far - far_step / sensitivity
-    if not codes[0] - RANGE_SLACK <= target <= codes[-1] + RANGE_SLACK:
-        raise TrimError(f"the seam step of {far_step:+.2f} counts at code {far} asks for code {target:+.1f}, "
-                        f"outside the trim range {codes[0]}..{codes[-1]}")
-    code = min(codes, key=lambda candidate: (abs(candidate - target), candidate))
+    far_step = measure(far, FAR_OFFSETS)
+    code = pick(far_step)
+    if abs(code - far) < CHECK_SPAN:
+        far_step = measure(far)
+        code = pick(far_step)
 
     # Confirmation
     if code not in steps:
@@ -188,4 +214,5 @@ def find_code(convert, transition_volts, *, vref, sensitivity=SENSITIVITY, codes
         measure(best)
     chosen = min(steps, key=lambda candidate: (abs(candidate - crossing(steps)), abs(candidate - expected), candidate))
     return Result(code=chosen, far_code=far, far_step=far_step, step=steps[chosen],
-                  conversions=len(steps) * 2 * len(OFFSETS), steps=dict(steps))
+                  conversions=sum(2 * len(taken["offsets"]) for taken in read.values()),
+                  steps=dict(steps))

@@ -108,4 +108,4 @@ def test_thresholds_without_a_strongarm_in_the_netlist_stop(tmp_path):
     env = {"netlist": str(netlist), "header": str(tmp_path / "header.spice"), "vdd": "1.8", "vref": "1.2",
            "vccd": "1.8", "vincm": "0.6"}
     with pytest.raises(SystemExit, match="StrongARM"):
-        bench.quantizer_thresholds(env, tmp_path, (20e-9, 20e-9))
+        bench.quantizer_draw(env, tmp_path, (20e-9, 20e-9))

@@ -267,3 +267,14 @@ def test_a_code_the_registered_bits_cannot_make_fails():
     for code in (128, 2, -1, 256):
         with pytest.raises(measure.MeasurementError):
             decisions.last_bit(code, steps, register, HIGH)
+
+
+def test_strobe_common_mode_is_read_off_the_tap():
+    values = {"qp3": 1.05, "qn3": 0.51, "qtp3": 0.98, "qtn3": 0.62, "qc3": 0.8, "qh3": 1.8, "ql3": 0.0,
+              "qp4": 0.62, "qn4": 0.94, "qtp4": 0.98, "qtn4": 0.62, "qc4": 0.8, "qh4": 0.0, "ql4": 0.0}
+    assert decisions.strobe_shifts(values, [3, 4]) == pytest.approx([-0.02, -0.02])
+    values["qc4"] = 0.77
+    assert decisions.strobe_shifts(values, [4, 3]) == pytest.approx([0.01, -0.02])
+    del values["qc3"]
+    with pytest.raises(measure.MeasurementError):
+        decisions.strobe_shifts(values, [3])

@@ -80,9 +80,9 @@ def test_alters_go_before_the_first_analysis():
 
 def test_a_template_without_its_marks_fails():
     with pytest.raises(MeasurementError):
-        thresholds.threshold_deck("op\nset shifts = ( 0 )\n", {})
+        thresholds.threshold_deck("op\nset shifts = ( 0 )\n", {}, (0.0, 0.04))
     with pytest.raises(MeasurementError):
-        thresholds.threshold_deck(TEMPLATE.replace("set shifts", "set points"), {})
+        thresholds.threshold_deck(TEMPLATE.replace("set shifts", "set points"), {}, (0.0, 0.04))
 
 
 def test_thresholds_between_and_at_the_points():
@@ -114,3 +114,20 @@ def test_missing_garbled_or_unbracketed_thresholds_fail(old, new):
 def test_a_single_point_fails():
     with pytest.raises(MeasurementError):
         thresholds.read_thresholds("taps_mv = 360\nshift_mv_0 = 0\nhi_mv_0 = 360\nlo_mv_0 = 360\n")
+
+
+@pytest.mark.parametrize("observed, expected", [
+    ([-0.013, -0.021, -0.005], (-0.04, 0.0)),
+    ([-0.021, -0.013, -0.005], (-0.04, 0.0)),
+    ([0.05, -0.09], (-0.12, -0.08, -0.04, 0.0, 0.04, 0.08)),
+    ([0.0], (0.0, 0.04)),
+    ([0.04, 0.04], (0.04, 0.08)),
+])
+def test_shifts_bracket_every_strobe_on_the_grid(observed, expected):
+    assert thresholds.shifts_for(observed) == pytest.approx(expected, abs=1e-12)
+
+
+@pytest.mark.parametrize("observed", [[], [float("nan")], [0.01, 0.45], [-0.41]])
+def test_no_shifts_for_a_lost_or_missing_common_mode(observed):
+    with pytest.raises(MeasurementError):
+        thresholds.shifts_for(observed)

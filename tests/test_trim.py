@@ -9,12 +9,14 @@ COUNT = VREF / 2**14
 TRANSITION = 0.36 / 31.5
 
 
-def converter(error, transition=TRANSITION, offset=0.3, unit=1.0, calls=None):
+def converter(error, transition=TRANSITION, offset=0.3, unit=1.0, calls=None, sizes=None):
     """Words of a converter whose fine part is off by `error` at code 0, with one coarse transition."""
 
     def convert(inputs, code):
         if calls is not None:
             calls.append(code)
+        if sizes is not None:
+            sizes.append(len(inputs))
         gain = (1 + error) * 400 / (400 + unit * code)
         words = []
         for vin in inputs:
@@ -32,15 +34,38 @@ def seam(error, code, unit=1.0):
 
 @pytest.mark.parametrize("error, code", [(0.01, 4), (-0.015, -6), (0.0, 0), (0.0175, 7)])
 def test_code_and_step(error, code):
-    calls = []
-    result = trim.find_code(converter(error, calls=calls), TRANSITION, vref=VREF)
+    calls, sizes = [], []
+    result = trim.find_code(converter(error, calls=calls, sizes=sizes), TRANSITION, vref=VREF)
     assert result.code == code
     assert result.far_code == -8
     assert calls[0] == -8
-    assert result.far_step == pytest.approx(seam(error, -8), abs=0.4)
+    assert result.far_step == pytest.approx(seam(error, -8), abs=0.8)
     assert result.step == pytest.approx(seam(error, code), abs=0.4)
     assert abs(result.step) < 0.7
-    assert result.conversions == 8 * len(calls)
+    assert result.conversions == sum(sizes)
+
+
+def test_far_code_is_read_on_fewer_inputs():
+    sizes = []
+
+    def convert(inputs, code):
+        sizes.append((code, len(inputs)))
+        return converter(0.01)(inputs, code)
+
+    trim.find_code(convert, TRANSITION, vref=VREF)
+    assert sizes[0] == (-8, 2 * len(trim.FAR_OFFSETS))
+    assert sizes[1][0] != -8
+    assert 2 * len(trim.FAR_OFFSETS) < 2 * len(trim.OFFSETS)
+    assert all(size == 2 * len(trim.OFFSETS) for _, size in sizes[1:])
+
+
+def test_far_reading_is_completed_when_the_pick_is_near_it():
+    calls, sizes = [], []
+    result = trim.find_code(converter(-0.015, calls=calls, sizes=sizes), TRANSITION, vref=VREF)
+    assert calls[:2] == [-8, -8]
+    assert sizes[:2] == [4, 4]
+    assert result.code == -6
+    assert result.conversions == sum(sizes)
 
 
 def test_step_has_the_seam_sign():
@@ -60,12 +85,12 @@ def test_transition_shifted_inside_the_bracket():
 
 
 def test_confirmation_moves_when_the_units_are_smaller():
-    calls = []
-    result = trim.find_code(converter(0.01, unit=0.8, calls=calls), TRANSITION, vref=VREF)
+    calls, sizes = [], []
+    result = trim.find_code(converter(0.01, unit=0.8, calls=calls, sizes=sizes), TRANSITION, vref=VREF)
     assert result.code == 5
     assert calls[:2] == [-8, 3]
     assert calls[-1] == 5
-    assert result.conversions == 8 * len(calls)
+    assert result.conversions == sum(sizes) == 4 + 8 * (len(calls) - 1)
     assert abs(result.step) < 0.3
 
 
@@ -74,8 +99,9 @@ def test_moves_are_bounded_and_the_code_is_read():
         for error in (-0.012, -0.004, 0.003, 0.011):
             calls = []
             result = trim.find_code(converter(error, unit=unit, calls=calls), TRANSITION, vref=VREF)
-            assert len(calls) <= 2 + trim.MOVES + 1
-            assert len(set(calls)) == len(calls)
+            assert len(calls) <= 3 + trim.MOVES + 1
+            assert len(set(calls[1:])) == len(calls) - 1
+            assert calls[0] == -8
             assert result.code in calls
             assert result.step == pytest.approx(seam(error, result.code, unit=unit), abs=0.4)
 
@@ -115,9 +141,9 @@ def test_gain_beyond_the_range_raises():
     (lambda words: words[:6], "6 words for 8 inputs"),
     (lambda words: words[:3] + [float(words[3]) + 0.5] + words[4:], "not an integer"),
     (lambda words: words[:2] + [math.nan] + words[3:], "nan"),
-    (lambda words: words[:5] + [str(words[5])] + words[6:], "not an integer"),
+    (lambda words: words[:2] + [str(words[2])] + words[3:], "not an integer"),
     (lambda words: words[:1] + [True] + words[2:], "not an integer"),
-    (lambda words: words[:7] + [1 << 16], "outside 16 bits"),
+    (lambda words: words[:-1] + [1 << 16], "outside 16 bits"),
     (lambda words: 12, "not a list"),
 ])
 def test_garbled_readings_raise(reply, message):

@@ -2,7 +2,7 @@
 
 The interstage gain G = Cs/Ci sets how the SAR's fine code joins the coarse count. Cs is 200 units of 5 fF and Ci is 392 fixed units plus 8 + t trim units, where t is the two's complement code on `trim3…trim0`, so G is exactly 0.5 at t = 0 when every unit is equal. If the fine part is off by a fraction e, the word D rises with a slope of 1 + e between coarse transitions and jumps by −256·e counts at each of them. That jump is the seam step, and the trim makes it smaller than one LSB (5/3 count). One code adds one unit to the 400 of Ci, so it moves the seam step by 256/400 = 0.64 counts (0.38 LSB), and a larger code lowers G. The range of −8 to +7 covers G from 2.0 % high to 1.7 % low.
 
-A tester sees only D, so the procedure finds the code from words read on either side of one coarse transition. It is `find_code` in the `sound_step.trim` module, which calls the tester (or a bench) once for each measurement with eight inputs and one trim code.
+A tester sees only D, so the procedure finds the code from words read on either side of one coarse transition. It is `find_code` in the `sound_step.trim` module, which calls the tester (or a bench) once for each measurement with its inputs and one trim code.
 
 ## The transition
 
@@ -27,15 +27,17 @@ in counts, taking the slope from the same e as the seam. Each point is read in g
 
 ## Picking and confirming the code
 
-1. Measure the step at the code farthest from the expected one. With the expected code 0 that is −8, where G is 2 % high, so the step is large and its sign is sure.
-2. Pick the code that the designed sensitivity of 0.64 counts a code puts nearest to zero step, t = −8 − step/0.64. A target more than one code outside −8 to +7 fails the part.
+1. Measure the step at the code farthest from the expected one, with two offsets a point (0 and ½ of a count, four conversions). With the expected code 0 that is −8, where G is 2 % high, so the step is large and its sign is sure.
+2. Pick the code that the designed sensitivity of 0.64 counts a code puts nearest to zero step, t = −8 − step/0.64. A target more than one code outside −8 to +7 fails the part. When the pick lies less than four codes from −8, the far code is read again at ¼ and ¾ of a count, which completes its four offsets, and the pick is taken again from the full reading.
 3. Measure the step at the picked code. When the two codes are four or more apart, the step must have moved by 0.64 counts a code within a factor of 1.5 either way. Otherwise the procedure stops, since the points most likely missed the transition or the trim pins are not reaching the bank.
 4. Fit a line through every reading so far, in 1/(1 − step/256) against the code. That quantity is the fine part's gain, which is 400/(400 + u·t) times its error for a trim unit u, so it is straight in the code whatever u is. The far code's large step then weighs against the grain of the reading near zero.
 5. Read the code nearest the line's crossing, if it has not been read, and fit again, at most three times. Keep the read code nearest the crossing.
 
 A reading is good to a grain, so a rule that keeps the smaller of two neighbouring readings settles one code from the best whenever both sit near half a code. In the error model that left seam steps of up to 0.86 count and closed one-count dout14 codes (design note on the trimmed seam and DNL). The line uses the far reading as well, and on a synthetic converter with a trim unit 10 % off the chosen code's seam is never more than 0.26 count worse than the best code's.
 
-The procedure takes two to four measurements (16 to 32 conversions), and the run at tt below took three. A conversion takes 76 cycles and the next start may follow one cycle after `done`, so eight conversions take 0.31 ms at 2 MHz and the whole trim 0.62 to 1.23 ms of converter time. The tester's DC source must settle at each of the eight inputs of a measurement, and that settling, not the converter, sets the test time.
+The far reading only fixes the sign, the first pick and one end of the line, so its half-count offsets cost little. Its grain of 0.8 counts at eight codes from the crossing moves the line's zero by about a tenth of a code, while every reading near zero keeps the quarter count. On the error model's 40 mismatch samples at fast_hot's trim condition (block runs of the `model` bench on commit ea88083, scratch script), the procedure with the far reading at two offsets chose the same code as with four in every sample, and took 17.4 conversions on average against 21.2 (20 at most against 24).
+
+The procedure takes two to five measurements, 12 to 36 conversions, and on the error model almost every part takes three (20 conversions). A part whose code lies within four codes of −8 reads the far code twice. A conversion takes 76 cycles and the next start may follow one cycle after `done`, so eight conversions take 0.31 ms at 2 MHz and the whole trim 0.5 to 1.4 ms of converter time. The tester's DC source must settle at each input of a measurement, and that settling, not the converter, sets the test time.
 
 ## Transistor bench
 
