@@ -5,6 +5,8 @@ from dataclasses import dataclass, field, replace
 
 import numpy as np
 from numba import njit
+from scipy import fft, integrate, optimize, signal
+from scipy.optimize import elementwise
 
 from sound_step import digital, trim
 
@@ -122,7 +124,7 @@ def error_table(params):
         raise ModelError("the OTA gain table holds a gain that is not a positive number")
     grid = np.linspace(outputs[0], outputs[-1], 801)
     inverse = np.interp(grid, outputs, 1 / gains)
-    error = np.concatenate([[0.0], np.cumsum(0.5 * (inverse[1:] + inverse[:-1]) * np.diff(grid))])
+    error = integrate.cumulative_trapezoid(inverse, grid, initial=0.0)
     return grid, error - np.interp(0.0, grid, error)
 
 
@@ -131,14 +133,16 @@ def damping(phase_margin):
     if not 0 < phase_margin < 90:
         return 1.0
 
-    def margin(zeta):
-        return math.degrees(math.atan(2 * zeta / math.sqrt(math.sqrt(1 + 4 * zeta**4) - 2 * zeta**2)))
+    def excess(zeta):
+        return math.degrees(math.atan(2 * zeta / math.sqrt(math.sqrt(1 + 4 * zeta**4) - 2 * zeta**2))) - phase_margin
 
+    # Margins beyond the bracket (above 76.3 deg or below 0.11 deg) keep its end.
     low, high = 1e-3, 1.0
-    for _ in range(60):
-        middle = 0.5 * (low + high)
-        low, high = (middle, high) if margin(middle) < phase_margin else (low, middle)
-    return 0.5 * (low + high)
+    if excess(high) <= 0:
+        return high
+    if excess(low) >= 0:
+        return low
+    return optimize.brentq(excess, low, high, xtol=1e-15)
 
 
 def settling(params):
@@ -195,11 +199,8 @@ def sampled_noise(frequencies, density, period, split=4e6, signs=None):
     grid = np.concatenate([np.geomspace(low, 1e4, 400, endpoint=False), np.arange(1e4, split, 50.0)])
     power = np.exp(np.interp(np.log(grid), np.log(frequencies), 2 * np.log(density)))
     signs = chop_signs() if signs is None else np.asarray(signs, float)
-    times = np.arange(1, COARSE_CYCLES + 1) * period
-    response = np.zeros(grid.size)
-    for start in range(0, grid.size, 4096):
-        chunk = grid[start:start + 4096]
-        response[start:start + 4096] = np.abs(np.exp(2j * np.pi * np.outer(chunk, times)) @ signs) ** 2
+    _, sum_response = signal.freqz(signs, worN=grid, fs=1 / period)
+    response = np.abs(sum_response) ** 2
     below = np.trapezoid(power * response, grid)
     above_frequencies = frequencies[frequencies >= split]
     above_power = density[frequencies >= split] ** 2
@@ -447,14 +448,15 @@ def transitions(params, trim_code=0, low=-1.0, high=1.0):
     grid = np.linspace(low, high, 20001)
     coarse = run(params, grid, trim_code).coarse
     where = np.nonzero(np.diff(coarse))[0]
-    below, above = grid[where].copy(), grid[where + 1].copy()
-    below_count = coarse[where]
-    for _ in range(24):
-        middle = 0.5 * (below + above)
-        same = run(params, middle, trim_code).coarse == below_count
-        below = np.where(same, middle, below)
-        above = np.where(same, above, middle)
-    return 0.5 * (below + above)
+
+    def changed(vins, count):
+        return np.where(run(params, vins, trim_code).coarse == count, -0.5, 0.5)
+
+    found = elementwise.find_root(changed, (grid[where], grid[where + 1]), args=(coarse[where],),
+                                  tolerances={"xatol": 6e-12, "xrtol": 0.0})
+    if not np.all(found.success):
+        raise ModelError("a coarse transition could not be located")
+    return 0.5 * (found.bracket[0] + found.bracket[1])
 
 
 def seam_steps(params, trim_code=0, places=None, spread_counts=16, points=8):
@@ -488,7 +490,7 @@ def sine_record(params, trim_code, seed, amplitude_dbfs=-1.0, frequency=100.0, l
     times = np.arange(length) / rate
     vins = amplitude * np.sin(2 * np.pi * tone * times)
     words = dout14(codes(params, vins, trim_code, seed)).astype(float)
-    spectrum = np.abs(np.fft.rfft(words - words.mean())) ** 2
+    spectrum = np.abs(fft.rfft(words - words.mean())) ** 2
     signal = spectrum[cycles]
     rest = spectrum.sum() - signal
     return {"sndr_db": 10 * math.log10(signal / rest), "tone_hz": tone, "cycles": cycles}

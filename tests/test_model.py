@@ -102,6 +102,30 @@ def test_slewing_leaves_more_of_a_large_step():
     assert abs(large) > 100 * abs(small)
 
 
+def test_error_table_integrates_the_inverse_gain():
+    # 1/A = a + b u gives the error a u + b u^2 / 2, zero at u = 0
+    outputs = np.linspace(-1.2, 1.2, 5)
+    a, b = 1e-4, 2e-5
+    params = replace(ideal(), gain_outputs=outputs, gains=1 / (a + b * outputs))
+    grid, error = model.error_table(params)
+    assert error == pytest.approx(a * grid + b * grid**2 / 2, abs=1e-12)
+
+
+@pytest.mark.parametrize("margin", [30.0, 45.0, 60.0, 65.5, 75.0])
+def test_damping_has_the_phase_margin_of_the_two_pole_loop(margin):
+    # closed form of the two-pole loop: zeta = tan(PM) sqrt(cos PM) / 2
+    angle = math.radians(margin)
+    assert model.damping(margin) == pytest.approx(math.tan(angle) * math.sqrt(math.cos(angle)) / 2, rel=1e-9)
+
+
+def test_transitions_sit_where_the_coarse_count_steps_up():
+    places = model.transitions(ideal())
+    assert places.size > 90 and np.all(np.diff(places) > 0)
+    below = model.run(ideal(), places - 1e-6).coarse
+    above = model.run(ideal(), places + 1e-6).coarse
+    assert np.all(above - below == 1)
+
+
 def test_halving_cs_doubles_the_ktc_noise_power():
     full = ideal()
     half = replace(full, sampling=full.sampling / 2, integration=full.integration / 2, trim_units=full.trim_units / 2)
@@ -124,12 +148,35 @@ def test_white_noise_sampled_with_the_chop_keeps_its_power():
     assert model.sampled_noise(frequencies, density, 500e-9) == pytest.approx(expected, rel=0.03)
 
 
+@pytest.mark.parametrize("signs", [None, np.ones(64)])
+def test_sum_of_64_samples_keeps_white_noise_power_below_the_split(signs):
+    # Over each 2 MHz period of the 500 ns sampling the sum's response integrates to 64 times the period,
+    # so a white density that ends just above the 4 MHz split keeps its whole power.
+    frequencies = np.append(np.geomspace(100, 4e6, 200), 4.1e6)
+    density = np.full(frequencies.size, 1e-8)
+    found = model.sampled_noise(frequencies, density, 500e-9, signs=signs)
+    assert found == pytest.approx(1e-8 * math.sqrt(4.1e6), rel=0.005)
+
+
 def test_chop_takes_out_slow_noise():
     frequencies = np.geomspace(100, 1e9, 321)
     drift = np.hypot(1e-3 / frequencies, 1e-12)
     chopped = model.sampled_noise(frequencies, drift, 500e-9)
     held = model.sampled_noise(frequencies, drift, 500e-9, signs=np.ones(64))
     assert chopped < 0.3 * held
+
+
+def test_sine_sndr_of_the_ideal_converter_is_its_requantization():
+    # At 0 K the ideal converter is noiseless, so the spectrum must give the time-domain ratio of the sine to
+    # the error of dout14 (about 83.9 dB, 0.11 LSB^2 from the count of D and the 0.6 requantization).
+    params = model.nominal(VREF, temperature=-model.CELSIUS)
+    found = model.sine_record(params, 0, seed=3)
+    scale = 0.6 * 2**14 / VREF
+    vins = 10 ** (-1 / 20) * np.sin(2 * np.pi * found["tone_hz"] * np.arange(4096) * 38e-6)
+    error = model.dout14(model.codes(params, vins, 0, seed=3)) - scale * vins
+    assert found["cycles"] == 17
+    assert found["sndr_db"] == pytest.approx(10 * math.log10(np.mean((scale * vins) ** 2) / np.var(error)), abs=0.05)
+    assert found["sndr_db"] == pytest.approx(83.9, abs=0.3)
 
 
 def test_garbled_noise_spectrum_fails():
