@@ -4,7 +4,7 @@ XSCHEMRC := $(PDK_ROOT)/sky130A/libs.tech/xschem/xschemrc
 CELLS := $(basename $(notdir $(wildcard cells/*.sch)))
 NETLISTS := $(CELLS:%=build/cells/%.spice)
 
-.PHONY: all deps netlist rtl layout flow test convert window reference reference-finer crossed clean
+.PHONY: all deps netlist rtl layout flow test convert window reference reference-finer crossed mim-sensitivity clean
 
 all: netlist rtl layout
 
@@ -69,6 +69,12 @@ reference: deps all
 # the tight conversion at +0.9 of full scale against one with a 2 ns step ceiling, fast_hot
 reference-finer: deps all
 	signoff sim signoff/reference/sound_step_reference.toml finer --corner fast_hot --out build/reference/finer
+
+# model_dnl and the seam at tt with the reference library's MIM mismatch card of 2.8 %·µm beside the kit's own,
+# about 10 minutes on one core
+MIM_OUT ?= build/mim-sensitivity
+mim-sensitivity: deps all
+	signoff sim signoff/reference/mim_sensitivity.toml mim_sensitivity --corner tt --out $(MIM_OUT)
 
 # each block's short testbenches at the four crossed corners, outside CI
 CROSSED_BENCHES := bias_startup ladder phase_gen switch_ron strongarm sar_comp ota_dc ota_loop ota_residue ota_cm ota_reset ota_cm_start ota_swap

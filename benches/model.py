@@ -5,6 +5,7 @@ import argparse
 import concurrent.futures
 import sys
 import time
+import tomllib
 from dataclasses import replace
 from pathlib import Path
 
@@ -15,6 +16,7 @@ sys.path.insert(0, str(ROOT))
 
 from sound_step import blocks, model, trim  # noqa: E402
 
+LIMITS = ROOT / "signoff/sound_step.limits.toml"
 SAMPLES = range(1, 41)
 SINE_PERIOD = 38e-6
 SINE_LENGTH = 4096
@@ -36,6 +38,77 @@ def trim_code(params):
 
 class Rejected:
     code, far_code, far_step, step = 0, 0, float("nan"), float("nan")
+
+
+def mismatch_samples(corner, trimmed_at, mismatch, units, vins):
+    """Linearity and seam of every mismatch sample at the corner, at the code found at the trim condition."""
+    found = {"inl": 0.0, "dnl": 0.0, "passing": 0, "untrimmed": 0.0, "trimmed": 0.0, "falling": 0, "rejected": 0,
+             "codes": [], "dnl_by_sample": [], "before": [], "after": [], "curves": {}}
+    for seed in SAMPLES:
+        at_corner = model.draw(corner, mismatch, units, seed)
+        at_trim = model.draw(trimmed_at, mismatch, units, seed)
+        result, refused = trim_code(at_trim)
+        found["rejected"] += int(refused is not None)
+        found["codes"].append(result.code)
+        _, before = model.seam_steps(at_corner, 0)
+        _, after = model.seam_steps(at_corner, result.code)
+        found["before"].append(before)
+        found["after"].append(after)
+        line = model.linearity(vins, model.codes(at_corner, vins, result.code))
+        found["inl"] = max(found["inl"], float(np.abs(line["inl"]).max()))
+        if line["dnl"].min() < found["dnl"] or not found["curves"]:
+            found["curves"] = {"worst_levels": line["levels"], "worst_inl": line["inl"], "worst_dnl": line["dnl"],
+                               "worst_seed": seed}
+        found["dnl"] = min(found["dnl"], float(line["dnl"].min()))
+        found["dnl_by_sample"].append(float(line["dnl"].min()))
+        found["falling"] = max(found["falling"], line["falling"])
+        found["untrimmed"] = max(found["untrimmed"], float(np.abs(before).max()) / model.LSB_COUNTS)
+        found["trimmed"] = max(found["trimmed"], float(np.abs(after).max()) / model.LSB_COUNTS)
+        found["passing"] += int(np.abs(after).max() <= model.LSB_COUNTS and refused is None)
+    return found
+
+
+def spec_limit(name, side):
+    """A limit of the locked specification's row, which a failure count is taken against."""
+    with open(LIMITS, "rb") as file:
+        rows = [row for row in tomllib.load(file).get("spec", []) if row.get("name") == name]
+    if len(rows) != 1 or side not in rows[0]:
+        raise SystemExit(f"model: {LIMITS.name} has no {side} limit of row {name}")
+    return float(rows[0][side])
+
+
+def mim_sensitivity(env, corner, trimmed_at, mismatch, units, card):
+    """DNL and seam over the mismatch samples, with the kit's MIM card and with another card in % um."""
+    try:
+        present = blocks.kit_mim_card(env["header"])
+        other = blocks.card_mismatch(card / 100)
+    except blocks.BlockError as error:
+        raise SystemExit(f"model: {error}") from None
+    dnl_limit = spec_limit("model_dnl", "min")
+    integrator_side, sar_side = blocks.UNIT_SIDES["integrator"], blocks.UNIT_SIDES["sar"]
+    print(f"# kit card: sw_mm_cmim of {present * 100:.3f} % um as the header's models apply it, "
+          f"{mismatch.integrator_unit * 100:.3f} % (5 fF) and {mismatch.sar_unit * 100:.3f} % (4 fF) a unit measured on "
+          f"{blocks.MISMATCH_UNITS} units each, seed {blocks.MISMATCH_SEED} (the card over the drawn area gives "
+          f"{present / integrator_side * 100:.3f} % and {present / sar_side * 100:.3f} %)")
+    print(f"# {card:g} % um card: {other.integrator_unit * 100:.3f} % (5 fF, {integrator_side} um square) and "
+          f"{other.sar_unit * 100:.3f} % (4 fF, {sar_side} um square) a unit, the card over the drawn area")
+    vins = model.ramp(corner.vref)
+    cards = [("kit", "kit card", mismatch), (f"card{card:g}".replace(".", "p"), f"{card:g} % um card", other)]
+    for prefix, label, spread in cards:
+        found = mismatch_samples(corner, trimmed_at, spread, units, vins)
+        failing = sum(value < dnl_limit for value in found["dnl_by_sample"])
+        print(f"# {label}: trim codes {' '.join(str(code) for code in found['codes'])}")
+        print(f"# {label}: lowest DNL by sample {' '.join(f'{value:+.2f}' for value in found['dnl_by_sample'])} LSB")
+        print(f"# {label}: {failing} of {len(SAMPLES)} samples below the DNL limit of {dnl_limit:+g} LSB, "
+              f"{found['rejected']} rejected by the trim, seam within 1 LSB after trim in {found['passing']}, "
+              f"largest seam step {found['trimmed']:.3f} LSB after trim and {found['untrimmed']:.3f} LSB at code 0")
+        print(f"{prefix}_dnl_min_lsb = {found['dnl']:.4f}")
+        print(f"{prefix}_dnl_failing_count = {failing}")
+        print(f"{prefix}_trim_rejected = {found['rejected']}")
+        print(f"{prefix}_seam_pass_count = {found['passing']}")
+        print(f"{prefix}_seam_trimmed_lsb = {found['trimmed']:.4f}")
+        print(f"{prefix}_seam_untrimmed_lsb = {found['untrimmed']:.4f}")
+        print(f"{prefix}_inl_lsb = {found['inl']:.4f}")
 
 
 def show(params, label):
@@ -79,6 +152,8 @@ def noise_bench(env, folder):
 def main():
     parser = argparse.ArgumentParser()
     parser.add_argument("--noise", action="store_true", help="input-referred noise of one conversion")
+    parser.add_argument("--mim-card", type=float, metavar="PERCENT_UM",
+                        help="DNL and seam with the kit's MIM mismatch card and with this one, in %% um")
     args = parser.parse_args()
     try:
         env = blocks.environment()
@@ -114,6 +189,9 @@ def main():
         show(trimmed_at, "trim condition")
     print(f"# capacitor mismatch of one unit: {mismatch.integrator_unit * 100:.3f} % (5 fF), "
           f"{mismatch.sar_unit * 100:.3f} % (4 fF), seed {blocks.MISMATCH_SEED}")
+    if args.mim_card is not None:
+        mim_sensitivity(env, corner, trimmed_at, mismatch, details["units"], args.mim_card)
+        return
 
     # speed
     vins = model.ramp(corner.vref)
@@ -146,29 +224,13 @@ def main():
               f"{corner.ph2_end_odd / count:+.4f} = {coarse * corner.ph2_end_odd / count:+.2f} counts")
 
     # mismatch samples
-    worst_inl, worst_dnl, passing, untrimmed, trimmed, codes, falling = 0.0, 0.0, 0, 0.0, 0.0, [], 0
-    steps_before, steps_after, rejected = [], [], 0
-    for seed in SAMPLES:
-        at_corner = model.draw(corner, mismatch, details["units"], seed)
-        at_trim = model.draw(trimmed_at, mismatch, details["units"], seed)
-        result, refused = trim_code(at_trim)
-        rejected += int(refused is not None)
-        codes.append(result.code)
-        _, before = model.seam_steps(at_corner, 0)
-        _, after = model.seam_steps(at_corner, result.code)
-        steps_before.append(before)
-        steps_after.append(after)
-        found = model.linearity(vins, model.codes(at_corner, vins, result.code))
-        worst_inl = max(worst_inl, float(np.abs(found["inl"]).max()))
-        if found["dnl"].min() < worst_dnl or "worst_dnl" not in curves:
-            curves.update(worst_levels=found["levels"], worst_inl=found["inl"], worst_dnl=found["dnl"], worst_seed=seed)
-        worst_dnl = min(worst_dnl, float(found["dnl"].min()))
-        falling = max(falling, found["falling"])
-        untrimmed = max(untrimmed, float(np.abs(before).max()) / model.LSB_COUNTS)
-        trimmed = max(trimmed, float(np.abs(after).max()) / model.LSB_COUNTS)
-        passing += int(np.abs(after).max() <= model.LSB_COUNTS and refused is None)
+    samples = mismatch_samples(corner, trimmed_at, mismatch, details["units"], vins)
+    curves.update(samples["curves"])
+    worst_inl, worst_dnl, codes = samples["inl"], samples["dnl"], samples["codes"]
+    passing, untrimmed, trimmed, rejected = samples["passing"], samples["untrimmed"], samples["trimmed"], samples["rejected"]
+    steps_before, steps_after = samples["before"], samples["after"]
     print(f"# {len(SAMPLES)} mismatch samples: trim codes {' '.join(str(code) for code in codes)}")
-    print(f"# the ramp's dout14 steps back at most {falling} times in one sample")
+    print(f"# the ramp's dout14 steps back at most {samples['falling']} times in one sample")
     print(f"# seam steps over {len(model.transitions(corner, nominal.code))} transitions a sample, "
           f"largest {trimmed:.3f} LSB after trim and {untrimmed:.3f} LSB at code 0")
 

@@ -17,6 +17,8 @@ CAP_MODEL = "sky130_fd_pr__cap_mim_m3_1"
 TRIM_CONDITION = {"temp": 27.0, "vdd": 1.8}
 MISMATCH_SEED = 7
 MISMATCH_UNITS = 200
+# side of the square unit of each array, um
+UNIT_SIDES = {"integrator": 1.43, "sar": 1.26}
 GAIN_OUTPUTS = (-1.0, -0.86, -0.7, -0.5, -0.3, -0.1, 0.0, 0.1, 0.3, 0.5, 0.7, 0.86, 1.0)
 QUANTIZER_LEVELS = np.round(np.arange(0.320, 0.4001, 0.0025), 6)
 SAR_LEVELS = np.round(np.arange(-1.2e-3, 1.2001e-3, 0.2e-3), 7)
@@ -606,9 +608,8 @@ def mismatch(context, env):
     instance of its own, because copies made with m share one draw.
     """
     header = mismatch_header(env, context.folder)
-    sizes = {"integrator": 1.43, "sar": 1.26}
     lines, measures, names = [], [], []
-    for kind, width in sizes.items():
+    for kind, width in UNIT_SIDES.items():
         for index in range(MISMATCH_UNITS):
             tag = f"{kind}{index}"
             lines += [f"v{tag} n{tag} 0 dc 0 ac 1", f"x{tag} n{tag} 0 {CAP_MODEL} w={width} l={width} mult=1 m=1"]
@@ -624,13 +625,48 @@ print {' '.join(names)}
 """
     values = context.simulate("mismatch", context.deck("unit capacitor mismatch", body, header=header), names)
     sigma = {}
-    for kind in sizes:
+    for kind in UNIT_SIDES:
         units = np.array([values[f"c_{kind}{index}"] for index in range(MISMATCH_UNITS)])
         spread = float(np.std(units, ddof=1) / np.mean(units))
         if not 1e-5 < spread < 0.2:
             raise BlockError(f"{context.label}: {kind} units spread by {spread:.3g}; the mismatch switch did not act")
         sigma[kind] = spread
     return model.Mismatch(integrator_unit=sigma["integrator"], sar_unit=sigma["sar"])
+
+
+KIT_CARD_LINE = re.compile(r"^\+?\s*sw_mm_cmim\s*=\s*([^\s;]+)", re.M | re.I)
+INCLUDE_LINE = re.compile(r"^\.include\s+\"?([^\"\s]+)\"?", re.M | re.I)
+
+
+def kit_mim_card(header):
+    """The MIM mismatch card that the header's models apply, relative sigma times um.
+
+    The kit's capacitor draws mismatch_factor * sw_mm_cmim / sqrt(w l mult), with sw_mm_cmim set once in
+    the files that the header includes.
+    """
+    found = []
+    for name in INCLUDE_LINE.findall(Path(header).read_text()):
+        try:
+            found += KIT_CARD_LINE.findall((Path(header).parent / name).read_text(errors="replace"))
+        except OSError as error:
+            raise BlockError(f"the header includes {name}, which cannot be read: {error}") from None
+    if len(found) != 1:
+        raise BlockError(f"the header's models set sw_mm_cmim {len(found)} times, not once")
+    try:
+        card = float(found[0])
+    except ValueError:
+        raise BlockError(f"sw_mm_cmim = {found[0]!r} is not a number") from None
+    card *= header_value(header, "mismatch_factor")
+    if not 0 < card < 0.1:
+        raise BlockError(f"the kit's MIM mismatch card reads {card:g}")
+    return card
+
+
+def card_mismatch(card):
+    """Relative sigma of single units of both sizes under a card of relative sigma times um: card / sqrt(w l)."""
+    if not 0 < card < 0.1:
+        raise BlockError(f"a MIM mismatch card of {card:g} is no relative sigma times um")
+    return model.Mismatch(integrator_unit=card / UNIT_SIDES["integrator"], sar_unit=card / UNIT_SIDES["sar"])
 
 
 # Parameters

@@ -257,6 +257,34 @@ def test_mismatch_draw_is_fixed_by_its_seed_and_scaled_by_units():
     assert lsb == pytest.approx(0.003 / math.sqrt(2 * 2), rel=0.15)
 
 
+def test_kit_mim_card_is_read_through_the_header(tmp_path):
+    models = tmp_path / "models_global.spice"
+    models.write_text(".param\n+ sw_mm_lvt = 1.0e-03\n+ sw_mm_cmim = 4.700e-03 ;  MIM capacitor Ca CBCM data\n")
+    header = tmp_path / "header.spice"
+    header.write_text(f"* tt\n.param mismatch_factor=1\n.include {models}\n.temp 27\n")
+    assert blocks.kit_mim_card(header) == pytest.approx(0.0047)
+    header.write_text(f"* tt\n.param mismatch_factor=2\n.include {models}\n")
+    assert blocks.kit_mim_card(header) == pytest.approx(0.0094)
+    header.write_text(f"* tt\n.param mismatch_factor=1\n.include {models}\n.include {models}\n")
+    with pytest.raises(blocks.BlockError):
+        blocks.kit_mim_card(header)
+    header.write_text(f"* tt\n.include {models}\n")
+    with pytest.raises(blocks.BlockError):
+        blocks.kit_mim_card(header)
+    header.write_text(f"* tt\n.param mismatch_factor=1\n.include {tmp_path / 'missing.spice'}\n")
+    with pytest.raises(blocks.BlockError):
+        blocks.kit_mim_card(header)
+
+
+def test_card_gives_the_unit_sigma_over_its_drawn_area():
+    # 2.8 %um over a 1.43 um and a 1.26 um square unit
+    spread = blocks.card_mismatch(0.028)
+    assert spread.integrator_unit == pytest.approx(0.01958, rel=1e-3)
+    assert spread.sar_unit == pytest.approx(0.02222, rel=1e-3)
+    with pytest.raises(blocks.BlockError):
+        blocks.card_mismatch(2.8)
+
+
 def integrate_with_summing_noise(cs, ci, cp, noise, rng, cycles=64, runs=4000):
     """Output of an ideal-OTA integrator at zero input whose OTA noise sits on the summing node.
 
