@@ -44,7 +44,10 @@ results in the README.
        left 40 mV for threshold errors.
      - major
      - OTA linear swing of ±0.55 V per side around vcm.
-     - Not yet: the OTA gain against output swing is a model input, and the model is not built.
+     - ``model`` (row ``model_inl``) and ``convert`` (row ``model_agreement``, the model's codes
+       beside the transistors'). The model's block run ``ota_gain`` reads the OTA's gain at 13
+       differential outputs from −1 to +1 V on the circuit of ``ota_dc``, and every integration
+       takes its summing-node error from the integral of du/A(u) over that table (error model page).
    * - R5
      - Connecting the SAR array to the OTA at the residue cycle dropped the output by up to
        0.9 V and took the summing node below ground.
@@ -64,13 +67,22 @@ results in the README.
      - major
      - The model takes capacitor mismatch from the kit as signoff simulates it, with a recorded
        sensitivity run at 2.8 %·µm.
-     - Not yet: waits for the model.
+     - ``make mim-sensitivity`` (bench ``mim_sensitivity`` in
+       ``signoff/reference/mim_sensitivity.toml``, outside CI): the ``model`` bench's 40 samples at
+       tt, drawn once with the kit's card (0.47 %·µm) and once with 2.8 %·µm. With 2.8 %·µm the
+       model reads a DNL of −1.00 LSB in 9 of 40 samples, model_seam 33 and model_seam_untrimmed
+       1.11 LSB, against −0.75 LSB, 40 and 0.34 LSB with the kit's card. The 4 fF SAR units alone
+       at 2.8 %·µm close a code in 8 samples (error model page, run on commit 4670a2f).
    * - R8
      - A 7 fF trim step exceeds 0.4 % of G at the cap-high corner with mismatch.
      - major
      - Trim step of one 5 fF unit against Ci = 400 units of the same cell (0.25 %), range ±8
        units.
-     - Built in ``ss_integrator``. The model sweep of all 16 codes waits for the model.
+     - Built in ``ss_integrator``. ``model`` (row ``model_seam``): in each of 40 mismatch samples
+       at every corner the trim procedure reads the seam at code −8 and at the codes next to its
+       fitted crossing, and every seam step over full scale must be within one LSB at the chosen
+       code. The bench prints the 40 codes. No sweep of all 16 codes is run. With 2.8 %·µm,
+       ``make mim-sensitivity`` found codes from −4 to +3 at tt and rejected no sample.
    * - R9
      - One noiseless transistor conversion is quantized to a whole count, more than a trim step.
      - major
@@ -91,7 +103,9 @@ results in the README.
      - Cs/Ci mismatch was budgeted at 0.03 % against 0.11 % from the kit card.
      - minor
      - Budget 0.1 % (σ), taken from the kit.
-     - Not yet: waits for the model's untrimmed seam.
+     - ``model`` (row ``model_seam_untrimmed``): the largest seam step at code 0000 over the 40
+       mismatch samples, whose Cs, Ci and trim groups are drawn with the kit's unit sigma.
+       ``make mim-sensitivity`` gives the same figure with 2.8 %·µm, 1.11 LSB at tt.
    * - R13
      - A 5/10 µm transmission gate measures 29 kΩ at 0.9 and 1.0 V at slow_cold (57 kΩ at
        0.95 V), a range that the input and residue switches pass.
@@ -125,7 +139,14 @@ results in the README.
      - major
      - The trim code is found at 27 °C and 1.8 V for each process corner and mismatch sample and
        then held for every after-trim figure at the extremes.
-     - Not yet: a rule for the model and the trim procedure, which are not built.
+     - ``model`` (rows ``model_inl``, ``model_dnl``, ``model_seam`` and ``model_sndr``): a second
+       set of block runs on a copy of the corner's header at 27 °C and 1.8 V gives the model at the
+       trim condition. The nominal converter and each mismatch sample, drawn with the same seed at
+       both conditions, are trimmed at 27 °C and 1.8 V and judged at the corner with that code.
+       ``convert`` (rows
+       ``conv_offset``, ``conv_gain_error`` and ``model_agreement``) converts ±0.9 of full scale on
+       transistors at the code that the trim procedure finds on the model at the trim condition.
+       At tt the corner is the trim condition, and one set of block runs serves both.
    * - S4
      - No configuration holds the drawn OTA to DRC, LVS and the extracted phase margin, so a
        faulty layout could pass.

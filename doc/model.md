@@ -95,9 +95,39 @@ The transistor codes of the CI run of commit ea88083 (12297 and −12295 at tt, 
 
 The DAC step in the model then took the reference across Cs's bottom plates as ph2 ends, which the same ph2_end run reads as `dac_ref_v` (0.21 to 0.24 mV below vref with the benches' 20 Ω source, design note on the converter's gain error). In the CI run of commit ed6d3d1 `convert` read the model at 12296 and −12293, 12297 and −12297, and 12301 and −12295 at tt, slow_cold and fast_hot against transistor codes of 12297 and −12295, 12292 and −12292, and 12304 and −12301, so model_agreement is 1.2, 3.0 and 3.6 LSB.
 
+### With the older MIM mismatch card
+
+The kit that signoff simulates draws a MIM capacitor's mismatch as 0.47 %·µm over the square root of its area (`sw_mm_cmim` of the combined models, with `mismatch_factor` at 1), and the model takes its unit sigma from that draw. The reference library's model of cap_mim_m3_1 uses 2.8 %·µm, about six times more. `make mim-sensitivity` runs the model's mismatch samples at tt under both cards so that the margin of the capacitor-mismatch rows can be seen. It runs the bench `mim_sensitivity` of the configuration `signoff/reference/mim_sensitivity.toml` (`python3 benches/model.py --mim-card 2.8`), outside CI. The block runs are those of the `model` bench. The 40 samples are then drawn twice, once with the unit sigma measured on the kit as for `model` and once with 2.8 %·µm over the drawn area of each unit (1.43 µm and 1.26 µm squares), each sample trimmed as in the `model` bench. The bench reads the kit's card through the header that signoff gives it, and fails when that header's models do not set it exactly once. No kit file is edited.
+
+We take the older card over the drawn area rather than scale the measured sigma by the ratio of the cards, because the combined models widen each side of a unit by 0.15 µm and the reference library takes 0.025 µm off each side. Scaling would have given 1.98 % and 2.02 %. The reference library's own sigma would be about 2 % above the figures used here.
+
+The figures below come from the model, from one run of `make mim-sensitivity MIM_OUT=/work/runs/scipy/mim-sensitivity` on commit 4670a2f at tt (block runs 243 s of CPU).
+
+| Figure | Limit | kit card, 0.47 %·µm | reference-library card, 2.8 %·µm |
+|---|---|---|---|
+| unit sigma of the 5 fF and 4 fF units | | 0.332 % and 0.339 % (measured on 200 units, seed 7) | 1.958 % and 2.222 % |
+| model_dnl (LSB) | ≥ −0.9 | −0.75 | −1.00 |
+| samples with DNL below −0.9 LSB, of 40 | | 0 | 9 |
+| model_seam (samples of 40) | ≥ 38 | 40 | 33 |
+| model_seam_untrimmed (LSB, stretch) | ≤ 1 | 0.34 | 1.11 |
+| largest seam step after trim (LSB) | | 0.34 | 1.46 |
+| model_inl (LSB) | ≤ 2 | 0.76 | 1.66 |
+| trim codes | | −1 and 0 | −4 to +3 |
+| samples rejected by the trim procedure | | 0 | 0 |
+
+With the kit's card the figures are those of the `model` bench at tt in the CI run of commit ed6d3d1. With 2.8 %·µm, 9 of the 40 samples close a dout14 code (DNL −1.00 LSB), about one part in four where the design review stated one part in six (R7), and 7 samples keep a seam step beyond one LSB after trim. Every sample still trims within the range.
+
+The failures come from the SAR array. A scratch script (`/work/runs/scipy/split.py`, outside the repository) ran the bench's own sample loop of commit 4670a2f on the parameters that this run recorded, with 2.8 %·µm on one array at a time. With the 4 fF SAR units alone at 2.8 %·µm, 8 samples closed a code and 33 passed the seam (largest step 1.37 LSB after trim). With Cs, Ci and the trim units alone at 2.8 %·µm, no sample closed a code, all 40 passed the seam, and the untrimmed seam read 0.69 LSB.
+
+## Numerics
+
+The numerical steps outside the conversion loop are scipy's. The summing-node error table is a cumulative trapezoid of 1/A(u) on 801 points (`scipy.integrate.cumulative_trapezoid`). The damping is the root of the two-pole loop's phase-margin relation between ζ of 0.001 and 1 (`scipy.optimize.brentq`), and a margin beyond 76.3° gives ζ = 1. The response of the chopped sum of 64 samples is `scipy.signal.freqz` of the chop's signs on the noise grid. The coarse transitions are located together by `scipy.optimize.elementwise.find_root` to 6 pV, which needs scipy 1.15 or later. The sine's spectrum is `scipy.fft.rfft`. The conversion loop itself is compiled by numba. Each of these steps has a known-answer test in `tests/test_model.py`.
+
 ## Speed and run time
 
 The model converts 63,000 to 67,000 inputs a second on one thread in the CI run (79,000 to 92,000 in earlier single runs on a quieter machine), so the 65,537-point ramp takes about a second after a few seconds of numba compilation. One transistor conversion takes about 620 s of CPU. A whole `model` bench took 226 s of ngspice CPU for the block runs at tt, where one set of runs serves both conditions, and 520 to 530 s at slow_cold and fast_hot, where the trim condition needs a second set, which runs beside the first. The two swap transients take most of each set. The model itself adds about 70 s, mostly the 40 samples' ramps and seam scans. The `ph2_end` run takes 175 s of CPU at tt and 119 to 135 s for each of the two conditions at slow_cold and fast_hot in the `model2` runs of the table above, where the block runs took 318, 541 and 487 s in all. At the default reltol and with 30 reset cycles it took 96 s and 61 to 69 s, and the block runs 214, 360 and 333 s (161, 264 and 349 s without the step). The machine was shared with other work during those runs, so these times move by tens of seconds from run to run. `model_noise` runs only the capacitors, the feedback factor, the OTA noise and the SAR comparator, in about 15 s.
+
+The scipy routines left the speed of the conversion loop unchanged. On the parameters recorded by the `model2-tt` run (with the DAC reference, which that run did not record, 0.24 mV below vref), timed as the bench times its ramp on one thread, the model converted 101,000 to 125,000 inputs a second over 20 repeats on commit c252e01 and 112,000 to 123,000 over 10 repeats on commit 1a8cbd5. The `model` bench at tt (`signoff sim signoff/sound_step.toml model --corner tt` on commit 9f4030f) printed 117,102 conversions a second and the same figures on its rows and codes as the CI run of commit ed6d3d1 at tt.
 
 ## Using the model from another bench
 
