@@ -13,7 +13,7 @@ from pathlib import Path
 ROOT = Path(__file__).resolve().parent.parent
 sys.path.insert(0, str(ROOT))
 
-from sound_step import blocks, decisions, measure, model, thresholds  # noqa: E402
+from sound_step import blocks, decisions, measure, model, slots, thresholds  # noqa: E402
 
 LEVELS = ["ss_integrator", "ss_quantizer", "ss_sar", "ss_analog", "ss_digital", "sound_step"]
 PERIOD = 500e-9
@@ -107,25 +107,32 @@ def levels_text(folder):
 
 
 def run(folder, name, text):
-    """Start ngspice on one deck, one thread."""
+    """Write one deck, which finish then simulates."""
     (folder / f"{name}.sp").write_text(text)
-    log = open(folder / f"{name}.log", "w")
-    process = subprocess.Popen(["ngspice", "-b", f"{name}.sp"], cwd=folder, stdout=log, stderr=subprocess.STDOUT,
-                               env=dict(os.environ, OMP_NUM_THREADS="1"))
-    return name, log, process
+    return name
 
 
-def finish(folder, started):
-    """Wait for the runs; return each log's text and CPU seconds, failing on any ngspice error."""
-    results = {}
-    for name, log, process in started:
-        _, status, usage = os.wait4(process.pid, 0)
-        process.returncode = os.waitstatus_to_exitcode(status)
-        log.close()
-        if process.returncode != 0:
-            raise SystemExit(f"convert: ngspice failed on {name}.sp (exit {process.returncode})")
-        results[name] = ((folder / f"{name}.log").read_text(errors="replace"), usage.ru_utime + usage.ru_stime)
-    return results
+def simulate(folder, name):
+    """ngspice on one deck, one thread, once a simulator slot is free; its log and CPU seconds."""
+    try:
+        with slots.slot():
+            with open(folder / f"{name}.log", "w") as log:
+                process = subprocess.Popen(["ngspice", "-b", f"{name}.sp"], cwd=folder, stdout=log,
+                                           stderr=subprocess.STDOUT, env=dict(os.environ, OMP_NUM_THREADS="1"))
+                _, status, usage = os.wait4(process.pid, 0)
+    except slots.SlotError as error:
+        raise SystemExit(f"convert: {error}") from None
+    code = os.waitstatus_to_exitcode(status)
+    if code != 0:
+        raise SystemExit(f"convert: ngspice failed on {name}.sp (exit {code})")
+    return (folder / f"{name}.log").read_text(errors="replace"), usage.ru_utime + usage.ru_stime
+
+
+def finish(folder, names):
+    """Simulate the decks side by side; return each log's text and CPU seconds, failing on any ngspice error."""
+    with concurrent.futures.ThreadPoolExecutor(max_workers=len(names)) as pool:
+        pending = {name: pool.submit(simulate, folder, name) for name in names}
+        return {name: future.result() for name, future in pending.items()}
 
 
 def header(env):

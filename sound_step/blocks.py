@@ -9,7 +9,7 @@ from pathlib import Path
 
 import numpy as np
 
-from sound_step import measure, model
+from sound_step import measure, model, slots
 
 ROOT = Path(__file__).resolve().parent.parent
 PERIOD = 500e-9
@@ -107,10 +107,13 @@ class Context:
     def simulate(self, name, text, names):
         """Run one deck on one thread and return its named figures; a missing or garbled one raises."""
         (self.folder / f"{name}.sp").write_text(text)
-        with open(self.folder / f"{name}.log", "w") as log:
-            process = subprocess.Popen(["ngspice", "-b", f"{name}.sp"], cwd=self.folder, stdout=log,
-                                       stderr=subprocess.STDOUT, env=dict(os.environ, OMP_NUM_THREADS="1"))
-            _, status, usage = os.wait4(process.pid, 0)
+        try:
+            with slots.slot(), open(self.folder / f"{name}.log", "w") as log:
+                process = subprocess.Popen(["ngspice", "-b", f"{name}.sp"], cwd=self.folder, stdout=log,
+                                           stderr=subprocess.STDOUT, env=dict(os.environ, OMP_NUM_THREADS="1"))
+                _, status, usage = os.wait4(process.pid, 0)
+        except slots.SlotError as error:
+            raise BlockError(f"{self.label}: {error}") from None
         self.seconds[name] = usage.ru_utime + usage.ru_stime
         code = os.waitstatus_to_exitcode(status)
         output = (self.folder / f"{name}.log").read_text(errors="replace")

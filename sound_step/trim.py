@@ -4,6 +4,8 @@ import math
 import numbers
 from dataclasses import dataclass, field
 
+from scipy import optimize, stats
+
 from sound_step import digital
 
 SAMPLING_UNITS = 200
@@ -65,13 +67,8 @@ def nominal_transition(vref):
     low, high = 0.0, 0.1 * vref
     if coarse(low) != 0 or coarse(high) < 1:
         raise TrimError("the ideal loop has no transition from 0 to 1 below 0.1 of vref")
-    for _ in range(50):
-        middle = (low + high) / 2
-        if coarse(middle) >= 1:
-            high = middle
-        else:
-            low = middle
-    return high
+    # The count is a step function, so the root of count - 1/2 is the transition itself.
+    return optimize.bisect(lambda vin: coarse(vin) - 0.5, low, high, xtol=1e-15, rtol=1e-15, maxiter=200)
 
 
 def points(transition_volts, vref, offsets=OFFSETS):
@@ -133,18 +130,13 @@ def _seam(code, below, above):
 def crossing(steps):
     """Code where the line through the readings, in 1 / (1 - step / 256), gives no seam."""
     weight = digital.COARSE_WEIGHT
-    found = sorted(steps.items())
-    codes = [float(code) for code, _ in found]
-    lines = [1 / (1 - step / weight) for _, step in found]
-    count = len(codes)
-    mean_code, mean_line = sum(codes) / count, sum(lines) / count
-    spread = sum((code - mean_code) ** 2 for code in codes)
-    if count < 2 or spread == 0:
+    codes = sorted(steps)
+    if len(codes) < 2:
         raise TrimError("a crossing needs readings at two codes or more")
-    slope = sum((code - mean_code) * (line - mean_line) for code, line in zip(codes, lines)) / spread
-    if slope == 0:
+    line = stats.linregress(codes, [1 / (1 - steps[code] / weight) for code in codes])
+    if line.slope == 0 or not math.isfinite(line.slope):
         raise TrimError("the seam step does not change with the trim code")
-    return mean_code + (1 - mean_line) / slope
+    return (1 - line.intercept) / line.slope
 
 
 def measure_step(convert, transition_volts, code, *, vref):
