@@ -19,10 +19,12 @@ LEVELS = ["ss_integrator", "ss_quantizer", "ss_sar", "ss_analog", "ss_digital", 
 PERIOD = 500e-9
 CYCLES = 76
 # Conversions start 3 cycles into a run that is seeded from the idle state. A cold start begins
-# with every node at 0 V and idles 16 cycles, which the datasheet asks after power-up.
+# with every node at 0 V and idles 16 cycles, which the datasheet asks after power-up. The idle run
+# starts from the CMFB's balance, and 8 cycles of it gave the same codes and start figures as 24 at
+# tt and slow_cold for a third of its CPU.
 WARM_START = 3 * PERIOD
 COLD_START = 16 * PERIOD
-IDLE = 24 * PERIOD
+IDLE = 8 * PERIOD
 WINDOW_CYCLES = 8
 QUANTIZER_CYCLES = range(1, 64)
 SAR_CYCLES = range(66, 76)
@@ -308,7 +310,7 @@ print v({CMFB}.vbcm)
 
 
 def idle_seed(env, folder, delays, trim=0, name="seed"):
-    """Idle the converter in reset for 24 cycles and return every node voltage at the end, which seeds the conversions."""
+    """Idle the converter in reset and return every node voltage at the end, which seeds the conversions."""
     balance = cmfb_balance(env, folder, delays, trim, name.replace("seed", "balance"))
     # No decision of the idle run is read, so it runs without forced time points.
     text = circuit(env, 0.0, WARM_START, FAST, delays, IDLE, hold_reset=True, trim=trim) + f"""

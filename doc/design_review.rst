@@ -191,8 +191,8 @@ the circuits and benches, and no limit was eased.
        level the running CMFB holds. At slow_cold the output common mode was still 1.02 V at
        the end of the reset cycle and the first integrations carried −12 counts.
      - serious
-     - Each bench idles the converter in reset for 24 cycles and starts every conversion from
-       the node voltages at the end of that run.
+     - Each bench idles the converter in reset for 8 cycles (24 at first) and starts every
+       conversion from the node voltages at the end of that run.
      - Rows ``convert_start_cm``, ``convert_start_diff`` and ``convert_start_drift``.
    * - D3
      - One conversion cost 1588 s of CPU, and a whole CI run 81 minutes. Most time points sat

@@ -7,7 +7,7 @@ The transistor conversions (`convert`, `convert_zero`, `convert_cold`) run the w
 Each bench runs three steps at its corner, all through `$SIGNOFF_HEADER` and `$SIGNOFF_NETLIST`.
 
 1. Strobe timing. A 1.5 µs run of ss_phase_gen, its strobe loading both StrongARMs and ss_sar_comp, gives the delay from the clock's falling edge to the strobe and to the SAR comparator's inner strobe (19.87 and 19.97 ns at tt, 31.44 and 31.58 ns at slow_cold).
-2. Idle seed. An operating point gives a first guess of the CMFB control node, and the converter then idles in reset for 24 cycles. Every node voltage at the end is written as `.ic` for the conversions. A cold start skips this step and starts from 0 V with `uic`.
+2. Idle seed. An operating point gives a first guess of the CMFB control node, and the converter then idles in reset for 8 cycles (24 until the CI run-time work; scratch conversions at +0.9 of full scale read 12296 at tt and 12292 at slow_cold either way, with the common mode moving −0.14 and +0.16 mV over the last idle cycle after 8 cycles against −0.18 and −0.43 mV after 24). Every node voltage at the end is written as `.ic` for the conversions. A cold start skips this step and starts from 0 V with `uic`.
 3. Conversions. Each starts from the seed, leaves reset after one cycle and takes its start pulse at 1.5 µs. `convert` runs its two conversions side by side, one ngspice thread each.
 
 The seed matters at slow_cold. There the operating-point guess puts the outputs near the rail, and the output common mode comes down to 118 mV off vcm after 3 µs, 30 mV after 6 µs and 20.1 mV after 12 µs, where the running CMFB holds it (`window` at slow_cold, seed run). The balance sits 20 mV above vcm at slow_cold and 5 mV at tt.

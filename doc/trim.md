@@ -35,9 +35,18 @@ in counts, taking the slope from the same e as the seam. Each point is read in g
 
 A reading is good to a grain, so a rule that keeps the smaller of two neighbouring readings settles one code from the best whenever both sit near half a code. In the error model that left seam steps of up to 0.86 count and closed one-count dout14 codes (design note on the trimmed seam and DNL). The line uses the far reading as well, and on a synthetic converter with a trim unit 10 % off the chosen code's seam is never more than 0.26 count worse than the best code's.
 
-The far reading only fixes the sign, the first pick and one end of the line, so its half-count offsets cost little. Its grain of 0.8 counts at eight codes from the crossing moves the line's zero by about a tenth of a code, while every reading near zero keeps the quarter count. On the error model's 40 mismatch samples at fast_hot's trim condition (block runs of the `model` bench on commit ea88083, scratch script), the procedure with the far reading at two offsets chose the same code as with four in every sample, and took 17.4 conversions on average against 21.2 (20 at most against 24).
+The far reading only fixes the sign, the first pick and one end of the line, so its half-count offsets cost little. Its grain of 0.8 counts at eight codes from the crossing moves the line's zero by about a tenth of a code, while every reading near zero keeps the quarter count. We compared both versions on the error model's 40 mismatch samples, with the block runs at the trim condition of two `model` runs on commit c252e01 (`signoff sim signoff/sound_step.toml model --corner fast_hot` and `--corner tt`) and a scratch script that runs both procedures and then reads the seam step of every code with 64 points a side:
 
-The procedure takes two to five measurements, 12 to 36 conversions, and on the error model almost every part takes three (20 conversions). A part whose code lies within four codes of −8 reads the far code twice. A conversion takes 76 cycles and the next start may follow one cycle after `done`, so eight conversions take 0.31 ms at 2 MHz and the whole trim 0.5 to 1.4 ms of converter time. The tester's DC source must settle at each input of a measurement, and that settling, not the converter, sets the test time.
+| Block runs | Procedure | Conversions, mean (most) | Chosen seam worse than the best code's, mean (most) |
+|---|---|---|---|
+| fast_hot process at 27 °C, 1.8 V | far code on four offsets | 21.2 (24) | 0.08 (0.43) counts |
+| | far code on two offsets | 17.4 (20) | 0.08 (0.43) counts |
+| tt | far code on four offsets | 22.8 (24) | 0.03 (0.25) counts |
+| | far code on two offsets | 21.0 (28) | 0.01 (0.13) counts |
+
+At fast_hot both versions chose the same code in every sample. At tt the far reading's coarser grain sent a few samples to other codes, some better and some worse, and one needed a fourth reading.
+
+The procedure takes two to five measurements, 12 to 36 conversions, and on the error model most parts take three (20 conversions). A part whose code lies within four codes of −8 reads the far code twice. A conversion takes 76 cycles and the next start may follow one cycle after `done`, so eight conversions take 0.31 ms at 2 MHz and the whole trim 0.5 to 1.4 ms of converter time. The tester's DC source must settle at each input of a measurement, and that settling, not the converter, sets the test time.
 
 ## Transistor bench
 
