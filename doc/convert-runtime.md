@@ -64,7 +64,7 @@ The logic registers those decisions at that edge, and the bench reads its bridge
 
 A latched decision is wrong when it disagrees with the sign of an input larger than the overdrive, or when its level is neither low nor high. A registered step is wrong when no pair of hi and lo allowed by the two inputs makes it, so a zero step is right when both inputs are below −10 mV or when either one lies within ±10 mV. The code must equal 256·N + 2·U + b0 − 512, where N is the sum of the registered steps, U the value of sar_up and b0 is 0 or 1. The bench takes b0 from that equation and judges it against the input of cycle 75. A registered line that reads between the rails, a selection with other than one line high, or a code that no b0 can make stops the bench, because then the bench has misread a bit.
 
-Δhi and Δlo are each comparator's own threshold less the tap difference, at the common mode of the strobe, cm = (outp + outn)/2 − vcm. Mismatch and the common mode move the differential-difference threshold by tens of millivolts (design review F3), so the bench measures both once for each run folder, before its conversions. It loads the converter's deck without an analysis and prints delvto of every StrongARM device, which is where the kit puts each device's mismatch draw, and then runs the `strongarm_threshold` testbench with those values altered into its two comparators. The testbench bisects each threshold to 0.6 mV at common-mode shifts of −120 to +120 mV in 40 mV steps, and the bench reads between them linearly. A strobe whose common mode lies outside that span, or a draw or threshold that cannot be read, stops the bench. The 10 mV overdrive covers the bisection (0.3 mV), the linear reading (2.1 mV at most, against points 10 mV apart in mismatch sample 50001) and the difference between the testbench's 1 kOhm and 1 pF source and the converter's own output and sister comparator (see the design note on the quantizer threshold under mismatch). Transient decisions in ngspice are noiseless, so comparator noise takes no share of it. The SAR's is three times the comparator's 5 mV (sigma) offset under mismatch. `wrong_decisions` is the count of latched and registered decisions over the bench's conversions that are wrong, and the bench also prints the two parts (`latched_wrong_decisions`, `registered_wrong_decisions`), each conversion's closest calls and the registered bits that differ from the latched levels. A measure that fails, or a value that is missing or not a number, stops the bench. The check is `sound_step/decisions.py`.
+Δhi and Δlo are each comparator's own threshold less the tap difference, at the common mode of the strobe, cm = (outp + outn)/2 − vcm. Mismatch and the common mode move the differential-difference threshold by tens of millivolts (design review F3), so the bench measures both for each batch of conversions, once they have run. Before them it loads the converter's deck without an analysis and prints delvto of every StrongARM device, which is where the kit puts each device's mismatch draw. After them it runs the `strongarm_threshold` testbench with those values altered into its two comparators, at the common-mode shifts on a 40 mV grid that bracket every judged strobe of the batch (two or three points, −40 and 0 mV in the conversions at tt), and reads between them linearly. The testbench bisects each threshold to 0.44 mV. A strobe more than 0.4 V off vcm, or a draw or threshold that cannot be read, stops the bench. Searching only the bracketing points took the threshold run from 158 s of CPU (ten points from −200 to +160 mV) to 27 s at tt. The 10 mV overdrive covers the bisection (0.3 mV), the linear reading (2.1 mV at most, against points 10 mV apart in mismatch sample 50001) and the difference between the testbench's 1 kOhm and 1 pF source and the converter's own output and sister comparator (see the design note on the quantizer threshold under mismatch). Transient decisions in ngspice are noiseless, so comparator noise takes no share of it. The SAR's is three times the comparator's 5 mV (sigma) offset under mismatch. `wrong_decisions` is the count of latched and registered decisions over the bench's conversions that are wrong, and the bench also prints the two parts (`latched_wrong_decisions`, `registered_wrong_decisions`), each conversion's closest calls and the registered bits that differ from the latched levels. A measure that fails, or a value that is missing or not a number, stops the bench. The check is `sound_step/decisions.py`.
 
 ## Results on the drawn OTA
 
@@ -178,6 +178,34 @@ At the earlier settings a fast conversion took 14,000 to 17,000 accepted and abo
 Points in the strobe span are cheap, because only the comparators move there: going from 8 to 23 breakpoints a strobe added 38% of the points but only 11% of the analysis time. With 0.5 ns between breakpoints the span takes about 60 points a cycle. The idle seed costs another 100 to 140 s of CPU a bench, which the two conversions of `convert` share.
 
 The SAR's switches and drivers and the trim, about half of the transistors, are static in the coarse cycles and still cost their full load time at every iteration. The first cut fed every control line through ss_dbuf into ss_swdrv, two buffers in series. The logic's bridges now drive the switch drivers directly, the static lines of the SAR and the trim use ss_swbuf (two inverters, 4 transistors), and the SAR's parking lines, gated by tracking, use ss_swgate (NAND and inverter, 6 transistors). ss_swdrv stays on the clocked lines of the integrator and on the SAR's tracking line, which drives 23 switches. That took the converter from 986 to 650 transistors.
+
+## CI run time
+
+CI has 120 minutes and may get only two cores, so its CPU total must stay near 12,000 s. The CI run of commit ed6d3d1 used 27,344 CPU-s on 8 cores, and its landing run on the next commit stopped `convert` at fast_hot after 50 minutes: 40 transistor conversions ran beside one another with more ngspice processes than cores, and a conversion that takes 293 s alone took 590 to 650 s there. The benches now share one set of simulator slots (below), and these cuts were made:
+
+| Change | Before | After |
+|---|---|---|
+| threshold search after the conversions, at the grid points that bracket the strobes | 158 s of CPU a batch | 27 s at tt |
+| idle seed of 8 cycles | 78 s at tt, 197 s at fast_hot | 25 s at tt |
+| far trim reading on two offsets a point (trim document) | 24 conversions at tt | 20 expected |
+| simulator slots, as many as cores, for every ngspice run of a command bench | up to about 20 processes on 8 cores | at most 8, plus short deck benches |
+
+`.ci/run` exports `SOUND_STEP_SLOTS` as a folder of lock files and a count, and each ngspice run of `convert`, `trim` and the model's block runs holds one lock while it runs (`sound_step/slots.py`). A batch of conversions therefore runs as slots free up, and on two cores two processes run at a time. signoff gets half the cores as jobs, at least two, so that short deck benches run beside the command benches.
+
+Step-control changes were tried on whole conversions at +0.9 of full scale and kept only where they cost no accuracy. Each row is one scratch conversion through `signoff sim` of a scratch configuration on commit c252e01 that calls the bench's own functions, trim code 0, seeded by 8 idle cycles, several of them side by side on the 8 cores, so CPU compares only within a group.
+
+| Corner, change | Code | Coarse loop, word before the SAR | CPU (s) | Result |
+|---|---|---|---|---|
+| tt, present settings | 12296 | 12296.81 | 315 | reference of the group |
+| tt, breakpoints 0.75 ns apart | 12296 | 12296.80 | 247 (another group) | 7% saved against 266 s; not taken, because 1 ns fails |
+| tt, breakpoints 1 ns apart | 12281 | 12296.79 | 257 | 3 latched and 3 registered wrong decisions |
+| tt, abstol 1e-11 | 12296 | 12296.79 | 305 | no gain |
+| tt, vntol 1e-5 | 12296 | 12296.73 | 286 | 0.08 count moved for 9%; not taken |
+| tt, xtrtol 10 | 12297 | 12297.45 | 264 | 0.64 count moved; would need the tight comparison at every corner again |
+| fast_hot, reltol 3e-4, ±0.9 | 12304, −12301 | 12304.56, −12300.46 | 464, 460 | one count from the tight codes 12303 and −12300 |
+| fast_hot, reltol 5e-4, ±0.9 | 12244, −12299 | 12244.22, −12298.73 | 378, 366 | +0.9 lost 141 mV of output in the integration before strobe 63 with every decision right |
+
+The fast_hot runs at 3e-4 and 5e-4 were seeded by 24 idle cycles. At reltol 5e-4 the output drifted from the 3e-4 run by about 0.06 mV a cycle, and then stepped 141 mV in one integration, where no decision or DAC step differs. A failure of that kind does not grow smoothly with the tolerance, so one setting agreeing at two inputs says little about its neighbours, and fast_hot keeps reltol 1e-4, which agreed with the tight runs at ±0.9 and ±0.6.
 
 ## Attempts
 
