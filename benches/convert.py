@@ -71,6 +71,8 @@ REGENERATION = 2.5e-9
 CHOP_REQUEST = -PERIOD / 2
 CHOP_CYCLE = 32
 CHOP = "xdut.xanalog.ota_chop"
+# The retimed chop line is read in every cycle up to the last SAR cycle, after which the request falls.
+CHOP_CHECKED = range(1, decisions.CHOP_LAST_CYCLE + 1)
 CHOP_INPUT = "xdut.xanalog.ota_chx"
 # The integrator holds its last output through the sampling phase of cycle 64, before the residue cycle.
 HELD_CYCLE = 64
@@ -397,11 +399,14 @@ def conversion(env, vin, start, settings, delays, cycles, seeded, stop=None, swa
         f"meas tran earlyn find v({OUTN}) at={before - PERIOD:.6e}",
     ]
     measures += strobe_measures(start, cycles, delays, vdd) + registered_measures(start, cycles)
+    measures += chop_measures(start, cycles)
+    if cycles["chop"]:
+        saves += [CHOP]
     swap_points = None
     if swap is not None:
         moment = start + CHOP_CYCLE * PERIOD + PERIOD / 2
         swap_points = (moment, chop_window(swap))
-        saves += [CHOP, CHOP_INPUT]
+        saves += [CHOP_INPUT] + ([] if cycles["chop"] else [CHOP])
         measures += [f"meas tran tchop when v({CHOP})={vdd / 2:.4g} rise=1 td={moment:.6e}",
                      f"meas tran tchx when v({CHOP_INPUT})={vdd / 2:.4g} rise=1 td={moment:.6e}"]
     if whole:
@@ -460,7 +465,19 @@ def strobe_names(cycles):
         names += decisions.step_names(cycle)
     if cycles["sar"]:
         names += decisions.register_names()
+    for cycle in cycles["chop"]:
+        names += decisions.chop_names(cycle)
     return names
+
+
+def chop_measures(start, cycles):
+    """The retimed chop line 150 ns into each cycle, after the delayed strobe has fallen, and 2 ns before its end."""
+    lines = []
+    for cycle in cycles["chop"]:
+        middle, end = decisions.chop_names(cycle)
+        lines += [f"meas tran {middle} find v({CHOP}) at={start + cycle * PERIOD + 150e-9:.6e}",
+                  f"meas tran {end} find v({CHOP}) at={start + (cycle + 1) * PERIOD - 2e-9:.6e}"]
+    return lines
 
 
 def judge(values, cycles, high, levels):
@@ -601,7 +618,7 @@ def prepare(env, folder):
 def batch(env, folder, vins, tag, delays, swap, draw, start=WARM_START, seeded=True, settings=None, trim=0, seed="seed"):
     """Whole conversions of the inputs side by side, one ngspice thread each, every decision judged."""
     settings = settings or fast_settings(env)
-    cycles = {"quantizer": QUANTIZER_CYCLES, "sar": SAR_CYCLES, "registered": QUANTIZER_CYCLES}
+    cycles = {"quantizer": QUANTIZER_CYCLES, "sar": SAR_CYCLES, "registered": QUANTIZER_CYCLES, "chop": CHOP_CHECKED}
     done_edge = start + CYCLES * PERIOD
     chosen = settings if isinstance(settings, list) else [settings] * len(vins)
     if len(chosen) != len(vins):
@@ -629,6 +646,10 @@ def batch(env, folder, vins, tag, delays, swap, draw, start=WARM_START, seeded=T
             registered, count, steps = judge_registered(values, cycles, high, levels, code)
         except measure.MeasurementError as error:
             raise SystemExit(f"convert: {name}: {error}") from None
+        try:
+            swapped = decisions.wrong_chop_states(values, cycles["chop"], high)
+        except measure.MeasurementError as error:
+            raise SystemExit(f"convert: {name}: {error}") from None
         figures = start_figures(values)
         stats = run_statistics(text)
         near = [decisions.closest_call(quantizer, prefix) for prefix in ("hi", "lo")] + [decisions.closest_call(sar)]
@@ -651,6 +672,7 @@ def batch(env, folder, vins, tag, delays, swap, draw, start=WARM_START, seeded=T
         print(f"#   {count} registered bits, coarse count {sum(step.step for step in steps):+d}, {len(registered)} wrong"
               + "".join(f"; {item}" for item in registered))
         print(f"#   registered unlike the latched level: {', '.join(differing(values, cycles, steps, high)) or 'none'}")
+        print(f"#   chopper off its state: {', '.join(swapped) or 'none'}")
         print(f"#   held u at the end of cycle {HELD_CYCLE} {held * 1e3:+.3f} mV, word {unrounded:.2f} before the SAR, "
               f"{ideal} from an ideal SAR; the coarse loop is {unrounded - measure.ideal_code(vin, vref):+.2f} counts "
               f"off ideal and the SAR {code - ideal:+d} off an ideal SAR")
@@ -658,7 +680,7 @@ def batch(env, folder, vins, tag, delays, swap, draw, start=WARM_START, seeded=T
               f"{stats['iterations'] / stats['accepted']:.2f} iterations a point, "
               f"load {100 * stats['load'] / stats['analysis']:.0f}% of the analysis")
         results.append({"vin": vin, "code": code, "current": -values["ivdda"], "wrong": len(found),
-                        "registered": len(registered), "start": figures, "cpu": cpu, "trim": trim,
+                        "registered": len(registered), "chop": len(swapped), "start": figures, "cpu": cpu, "trim": trim,
                         "coarse": coarse, "held_u": held, "unrounded": unrounded, "ideal_sar": ideal,
                         "settings": item["name"], "share": search_cpu / len(vins)})
     return results
@@ -681,6 +703,7 @@ def summary(results, overhead, started):
     print(f"latched_wrong_decisions = {sum(item['wrong'] for item in results)}")
     print(f"registered_wrong_decisions = {sum(item['registered'] for item in results)}")
     print(f"wrong_decisions = {sum(item['wrong'] + item['registered'] for item in results)}")
+    print(f"chop_wrong_states = {sum(item['chop'] for item in results)}")
     print(f"start_cm_mv = {max((item['start']['cm'] for item in results), key=abs):.3f}")
     print(f"start_diff_mv = {max((item['start']['diff'] for item in results), key=abs):.3f}")
     print(f"start_drift_mv = {max((item['start']['drift'] for item in results), key=abs):.3f}")
@@ -771,7 +794,8 @@ def window(env, folder):
     idle_seed(env, folder, delays)
     start = WARM_START
     stop = start + WINDOW_CYCLES * PERIOD
-    cycles = {"quantizer": range(1, WINDOW_CYCLES), "sar": range(0), "registered": range(1, WINDOW_CYCLES - 1)}
+    cycles = {"quantizer": range(1, WINDOW_CYCLES), "sar": range(0), "registered": range(1, WINDOW_CYCLES - 1),
+              "chop": range(1, WINDOW_CYCLES)}
     settings = {"fast": fast_settings(env), "tight": TIGHT}
     runs = [run(folder, f"window_{label}", conversion(env, 0.9, start, item, delays, cycles, True, stop))
             for label, item in settings.items()]
@@ -788,7 +812,7 @@ def window(env, folder):
         check_strobes(values, start, cycles, delays)
         found, quantizer, _ = judge(values, cycles, high, levels)
         registered, _, _ = judge_registered(values, cycles, high, levels)
-        found += registered
+        found += registered + decisions.wrong_chop_states(values, cycles["chop"], high)
         stats = run_statistics(text)
         span = (stop) * 1e6
         bits = "".join("1" if decision.level > high / 2 else "0" for decision in quantizer)

@@ -215,3 +215,43 @@ def _allowed(drive, overdrive):
     if drive < -overdrive:
         return (0,)
     return (0, 1)
+
+
+# chopper state
+
+# ss_chop retimes the chop request with a flip-flop clocked by the delayed strobe. The request rises
+# in cycle 32 and the swap follows that cycle's strobe, so the retimed line must be low through
+# cycle 31 and in the first half of cycle 32, and high from the end of cycle 32 to the end of cycle 75.
+# A latch that leaves its state in a quiet time step swaps the amplifier where no swap belongs.
+CHOP_CYCLE = 32
+CHOP_LAST_CYCLE = 75
+
+
+def chop_names(cycle):
+    """The retimed chop line 150 ns after the rising edge and 2 ns before the next one."""
+    return [f"chm{cycle}", f"che{cycle}"]
+
+
+def chop_expected(cycle):
+    """Levels (0 or 1) the retimed chop line must hold at the two reads of a cycle."""
+    if not 1 <= cycle <= CHOP_LAST_CYCLE:
+        raise MeasurementError(f"cycle {cycle} has no expected chopper state")
+    if cycle < CHOP_CYCLE:
+        return (0, 0)
+    if cycle == CHOP_CYCLE:
+        return (0, 1)
+    return (1, 1)
+
+
+def wrong_chop_states(values, cycles, high):
+    """Reads of the retimed chop line that sit between the rails or on the wrong rail."""
+    if not high > 0:
+        raise MeasurementError("the logic level must be positive")
+    found = []
+    for cycle in cycles:
+        for name, expected in zip(chop_names(cycle), chop_expected(cycle)):
+            level = _value(values, name)
+            if expected == 1 and level > 0.8 * high or expected == 0 and level < 0.2 * high:
+                continue
+            found.append(f"{name} {level:.2f} V")
+    return found

@@ -109,3 +109,12 @@ def test_thresholds_without_a_strongarm_in_the_netlist_stop(tmp_path):
            "vccd": "1.8", "vincm": "0.6"}
     with pytest.raises(SystemExit, match="StrongARM"):
         bench.quantizer_draw(env, tmp_path, (20e-9, 20e-9))
+
+
+def test_chopper_reads_fall_after_the_delayed_strobe_and_before_the_next_edge():
+    times = times_of(bench.chop_measures(START, {"chop": [31, 65]}))
+    assert times["chm65"] == pytest.approx(START + 65 * PERIOD + 150e-9)
+    assert times["che65"] == pytest.approx(START + 66 * PERIOD - 2e-9)
+    assert times["chm31"] < START + 31.5 * PERIOD < times["che31"]
+    assert set(times) == {"chm31", "che31", "chm65", "che65"}
+    assert list(bench.CHOP_CHECKED) == list(range(1, 76))

@@ -278,3 +278,40 @@ def test_strobe_common_mode_is_read_off_the_tap():
     del values["qc3"]
     with pytest.raises(measure.MeasurementError):
         decisions.strobe_shifts(values, [3])
+
+
+def chop_values(cycles, flipped=(), level=None):
+    values = {}
+    for cycle in cycles:
+        for name, expected in zip(decisions.chop_names(cycle), decisions.chop_expected(cycle)):
+            values[name] = (1 - expected if name in flipped else expected) * HIGH
+    if level is not None:
+        values[level[0]] = level[1]
+    return values
+
+
+def test_chopper_held_in_every_cycle():
+    cycles = range(1, 76)
+    assert decisions.wrong_chop_states(chop_values(cycles), cycles, HIGH) == []
+    assert decisions.chop_expected(31) == (0, 0)
+    assert decisions.chop_expected(32) == (0, 1)
+    assert decisions.chop_expected(65) == (1, 1)
+
+
+def test_a_chopper_that_swaps_back_is_caught_in_either_direction():
+    cycles = range(1, 76)
+    found = decisions.wrong_chop_states(chop_values(cycles, flipped=("chm65",)), cycles, HIGH)
+    assert found == ["chm65 0.00 V"]
+    found = decisions.wrong_chop_states(chop_values(cycles, flipped=("che12", "chm32")), cycles, HIGH)
+    assert found == ["che12 1.80 V", "chm32 1.80 V"]
+    found = decisions.wrong_chop_states(chop_values(cycles, level=("che40", 0.9)), cycles, HIGH)
+    assert found == ["che40 0.90 V"]
+
+
+def test_chopper_reads_missing_or_outside_the_conversion_fail():
+    with pytest.raises(measure.MeasurementError):
+        decisions.wrong_chop_states({"chm3": 0.0}, [3], HIGH)
+    with pytest.raises(measure.MeasurementError):
+        decisions.chop_expected(76)
+    with pytest.raises(measure.MeasurementError):
+        decisions.wrong_chop_states(chop_values([5], level=("chm5", float("nan"))), [5], HIGH)

@@ -104,7 +104,7 @@ make convert          # the model's block runs, then one transistor conversion a
 make test             # the Python and RTL tests
 ```
 
-CI runs `bash .ci/run`, which also installs missing system packages, builds the netlists, the logic and the OTA's layout, runs `make test` and then `signoff run` on every configuration in `signoff/` (`sound_step.toml`, kind models, and `ss_ota.toml`, kind analog), and prints `signoff/pending`. It gives signoff half the cores as jobs, at least two, and every ngspice run of the command benches one of as many simulator slots as there are cores (`SOUND_STEP_SLOTS`), so that no more simulators than cores run at once and a two-core machine runs two at a time (converter run-time document).
+CI runs `bash .ci/run`, which also installs missing system packages, builds the netlists, the logic and the OTA's layout, runs `make test` and then `signoff run` on every configuration in `signoff/` (`sound_step.toml`, kind models, and `ss_ota.toml`, kind analog), and prints `signoff/pending`. It gives signoff a job for every core, at least two, and every ngspice run of the command benches one of as many simulator slots as there are cores (`SOUND_STEP_SLOTS`), so that the command benches never run more simulators than cores and a two-core machine runs two at a time (converter run-time document).
 
 Longer runs are make targets outside CI: `make reference` compares whole conversions at ±0.9 and ±0.6 of full scale with the fast and the tight step control at the three corners (about two hours on 8 cores), `make reference-finer` reruns the tight one at fast_hot with a 2 ns step ceiling, `make window` compares the first 8 cycles, `make mim-sensitivity` runs the model's DNL and seam at tt with the older 2.8 %·µm MIM card (model page), and `make crossed` runs each block's short testbenches at four crossed corners. `make flow` hardens ss_control with the stock OpenROAD flow and redraws its picture (page on the stock flow). CI runs the same flow in the `flow` bench.
 

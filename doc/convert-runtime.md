@@ -190,7 +190,7 @@ CI has 120 minutes and may get only two cores, so its CPU total must stay near 1
 | far trim reading on two offsets a point (trim document) | 24 conversions at tt | 20 expected |
 | simulator slots, as many as cores, for every ngspice run of a command bench | up to about 20 processes on 8 cores | at most 8, plus short deck benches |
 
-`.ci/run` exports `SOUND_STEP_SLOTS` as a folder of lock files and a count, and each ngspice run of `convert`, `trim` and the model's block runs holds one lock while it runs (`sound_step/slots.py`). A batch of conversions therefore runs as slots free up, and on two cores two processes run at a time. signoff gets half the cores as jobs, at least two, so that short deck benches run beside the command benches.
+`.ci/run` exports `SOUND_STEP_SLOTS` as a folder of lock files and a count, and each ngspice run of `convert`, `trim` and the model's block runs holds one lock while it runs (`sound_step/slots.py`). A batch of conversions therefore runs as slots free up, and on two cores two processes run at a time. signoff gets a job for every core, at least two, because most command benches run only one or two simulators. Deck benches, which signoff runs itself, hold no slot, so they can add a few processes beside the command benches.
 
 Step-control changes were tried on whole conversions at +0.9 of full scale and kept only where they cost no accuracy. Each row is one scratch conversion through `signoff sim` of a scratch configuration on commit c252e01 that calls the bench's own functions, trim code 0, seeded by 8 idle cycles, several of them side by side on the 8 cores, so CPU compares only within a group.
 
