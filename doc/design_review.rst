@@ -407,6 +407,16 @@ the circuits and benches, and no limit was eased.
        mismatch).
      - ``strongarm_threshold_cm_low`` and ``strongarm_threshold_cm_corners``, open in
        ``signoff/pending``.
+   * - F8
+     - Found while cutting CI's run time: in the trim bench at tt one conversion of eight at code
+       0 read 203 where its neighbours read 206 and 207. ss_chop's retimed chop line fell in one
+       7.4 ns step in the residue cycle, with the request high, so the amplifier swapped back and
+       forth while the SAR array tracked the residue, which arrived 7.7 mV low.
+     - serious
+     - Not fixed. Every converter bench reads the retimed chop line twice a cycle and counts the
+       reads off their state (design note on the chop line flipping in the residue cycle).
+     - ``convert_chop_state``, ``convert_zero_chop_state``, ``convert_cold_chop_state`` and
+       ``trim_chop_state``.
    * - M4
      - The ph2_end testbench and D8 took the part of the ph2-end step that follows d for an
        interstage-gain error that the trim takes up. It is an error ε of the DAC step. With the
