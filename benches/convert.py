@@ -73,6 +73,12 @@ CHOP_CYCLE = 32
 CHOP = "xdut.xanalog.ota_chop"
 # The retimed chop line is read in every cycle up to the last SAR cycle, after which the request falls.
 CHOP_CHECKED = range(1, decisions.CHOP_LAST_CYCLE + 1)
+# In the residue and SAR cycles the integrator is quiet, and steps of several nanoseconds across an
+# edge of ss_chop's delayed strobe flipped its flip-flop in cycles 65 and 67 of two trim conversions.
+# Those cycles get forced steps across both edges, and one cycle's edges are checked against them.
+RETIME = "xdut.xanalog.xchop.dstb"
+RETIMED_CYCLES = range(64, decisions.CHOP_LAST_CYCLE + 1)
+RETIME_CHECKED = 70
 CHOP_INPUT = "xdut.xanalog.ota_chx"
 # The integrator holds its last output through the sampling phase of cycle 64, before the residue cycle.
 HELD_CYCLE = 64
@@ -165,17 +171,19 @@ vreq req 0 pwl(0 0 {PERIOD + 0.8e-9:.4g} 0 {PERIOD + 0.85e-9:.4g} {{vdd}})
 xchop vdda 0 req stb chop chop_b chd chx ss_chop
 .control
 set num_threads=1
-save v(clk) v(stb) v(xsar.stbi) v(chop) v(chx)
+save v(clk) v(stb) v(xsar.stbi) v(chop) v(chx) v(xchop.dstb)
 tran 0.02n {3 * PERIOD:.4g} 0 0.1n
 meas tran tstb when v(stb)={vdd / 2:.4g} rise=2
 meas tran tstbi when v(xsar.stbi)={vdd / 2:.4g} rise=2
 meas tran tchop when v(chop)={vdd / 2:.4g} rise=1
 meas tran tchx when v(chx)={vdd / 2:.4g} rise=1
+meas tran tdrise when v(xchop.dstb)={vdd / 2:.4g} rise=1 td={PERIOD + PERIOD / 2:.4g}
+meas tran tdfall when v(xchop.dstb)={vdd / 2:.4g} fall=1 td={2 * PERIOD:.4g}
 .endc
 .end
 """
     results = finish(folder, [run(folder, "strobe", text)])
-    values = measure.read_values(results["strobe"][0], ["tstb", "tstbi", "tchop", "tchx"])
+    values = measure.read_values(results["strobe"][0], ["tstb", "tstbi", "tchop", "tchx", "tdrise", "tdfall"])
     fall = PERIOD + PERIOD / 2
     delays = (values["tstb"] - fall, values["tstbi"] - fall)
     if not all(5e-9 < delay < 0.2 * PERIOD for delay in delays):
@@ -183,7 +191,26 @@ meas tran tchx when v(chx)={vdd / 2:.4g} rise=1
     swap = (values["tchop"] - fall, values["tchx"] - fall)
     if not all(delays[0] < delay < PERIOD / 2 for delay in swap):
         raise SystemExit(f"convert: chopper swap at {swap[0] * 1e9:.2f} and {swap[1] * 1e9:.2f} ns is not inside the strobe")
-    return delays, swap
+    retime = (values["tdrise"] - fall, values["tdfall"] - 2 * PERIOD)
+    if not (delays[0] < retime[0] < PERIOD / 2 and 0 < retime[1] < PERIOD / 2):
+        raise SystemExit(f"convert: ss_chop's delayed strobe rose {retime[0] * 1e9:.2f} ns after a falling edge and fell "
+                         f"{retime[1] * 1e9:.2f} ns after a rising edge")
+    return delays, swap, retime
+
+
+def retime_span(delay):
+    """Earliest and latest edge of ss_chop's delayed strobe that its breakpoints cover, after the clock edge."""
+    return delay - max(4e-9, 0.1 * delay), delay + max(4e-9, 0.1 * delay)
+
+
+def retime_windows(start, retime):
+    """Forced steps across both edges of ss_chop's delayed strobe in the quiet cycles from 64 on."""
+    rise, fall = (retime_span(delay) for delay in retime)
+    windows = []
+    for cycle in RETIMED_CYCLES:
+        edge = start + cycle * PERIOD
+        windows += [(edge + fall[0], edge + fall[1]), (edge + PERIOD / 2 + rise[0], edge + PERIOD / 2 + rise[1])]
+    return windows
 
 
 def swap_span(swap):
@@ -203,9 +230,10 @@ def strobe_span(delays):
     return first - max(3e-9, 0.15 * first), last + max(3e-9, 0.15 * last)
 
 
-def breakpoints(settings, delays, falls, rises, swap=None):
+def breakpoints(settings, delays, falls, rises, swap=None, windows=()):
     """A PWL source whose corners sit across each strobe after the given falling clock edges, across
-    the given rising edges and across the chopper swap; it drives a resistor that touches no circuit node."""
+    the given rising edges, across the chopper swap and over the given windows; it drives a resistor
+    that touches no circuit node."""
     early, late = strobe_span(delays)
     count = int((late + REGENERATION - early) / settings["spacing"]) + 1
     strobe = [early + settings["spacing"] * step for step in range(count + 1)]
@@ -216,6 +244,9 @@ def breakpoints(settings, delays, falls, rises, swap=None):
         moment, (early, late) = swap
         count = int((late - early) / settings["spacing"]) + 1
         times += [moment + early + settings["spacing"] * step for step in range(count + 1)]
+    for early, late in windows:
+        count = int((late - early) / settings["spacing"]) + 1
+        times += [early + settings["spacing"] * step for step in range(count + 1)]
     times = sorted(set(round(moment, 14) for moment in times))
     pairs = [f"{moment:.7e} {index % 2}" for index, moment in enumerate(times)]
     lines = [" ".join(pairs[at:at + 8]) for at in range(0, len(pairs), 8)]
@@ -240,7 +271,7 @@ def trim_lines(code):
     return "\n".join(f"rtrim{bit} trim{bit} {'vccd' if bits >> bit & 1 else '0'} 1k" for bit in range(3, -1, -1))
 
 
-def circuit(env, vin, start, settings, delays, stop, hold_reset=False, falls=(), rises=(), swap=None, trim=0):
+def circuit(env, vin, start, settings, delays, stop, hold_reset=False, falls=(), rises=(), swap=None, windows=(), trim=0):
     """The converter with its bench: supplies, input, clock, reset, start and trim through real sources."""
     reset = "0" if hold_reset else f"pwl(0 0 {PERIOD:.4g} 0 {PERIOD + 1e-9:.4g} {{vccd}})"
     if hold_reset:
@@ -281,7 +312,7 @@ xdut vdda 0 vccd 0 vinp vinn vrefp vrefn clk rst_n start trim3 trim2 trim1 trim0
 + {' '.join(CODE)} dout13 dout12 dout11 dout10 dout9 dout8 dout7 dout6 dout5 dout4 dout3 dout2 dout1 dout0 sound_step
 
 {"* forced time points across every judged strobe, the clock edges that take it and the chopper swap" if falls else ""}
-{breakpoints(settings, delays, falls, rises, swap) if falls else ""}
+{breakpoints(settings, delays, falls, rises, swap, windows) if falls else ""}
 .options klu
 """
 
@@ -378,7 +409,7 @@ def registered_measures(start, cycles):
     return lines
 
 
-def conversion(env, vin, start, settings, delays, cycles, seeded, stop=None, swap=None, trim=0, seed="seed"):
+def conversion(env, vin, start, settings, delays, cycles, seeded, stop=None, swap=None, retime=None, trim=0, seed="seed"):
     """A conversion deck that measures the code, the supply current, the start state and every strobe."""
     vdd = float(env["vdd"])
     done_edge = start + CYCLES * PERIOD
@@ -409,6 +440,13 @@ def conversion(env, vin, start, settings, delays, cycles, seeded, stop=None, swa
         saves += [CHOP_INPUT] + ([] if cycles["chop"] else [CHOP])
         measures += [f"meas tran tchop when v({CHOP})={vdd / 2:.4g} rise=1 td={moment:.6e}",
                      f"meas tran tchx when v({CHOP_INPUT})={vdd / 2:.4g} rise=1 td={moment:.6e}"]
+    windows = []
+    if retime is not None:
+        windows = retime_windows(start, retime)
+        edge = start + RETIME_CHECKED * PERIOD
+        saves += [RETIME]
+        measures += [f"meas tran tdfall when v({RETIME})={vdd / 2:.4g} fall=1 td={edge:.6e}",
+                     f"meas tran tdrise when v({RETIME})={vdd / 2:.4g} rise=1 td={edge + PERIOD / 2:.6e}"]
     if whole:
         measures += [f"meas tran tdone when v(done)={float(env['vccd']) / 2:.4g} rise=1",
                      f"meas tran ivdda avg i(vvdda) from={start:.4g} to={done_edge:.4g}"]
@@ -421,7 +459,7 @@ def conversion(env, vin, start, settings, delays, cycles, seeded, stop=None, swa
                      f"meas tran endn find v({OUTN}) at={stop - 1e-9:.6e}"]
     initial = f'.include "{seed}.ic"' if seeded else ""
     return circuit(env, vin, start, settings, delays, stop, falls=falling_edges(start, cycles),
-                   rises=rising_edges(start, cycles), swap=swap_points, trim=trim) + f"""
+                   rises=rising_edges(start, cycles), swap=swap_points, windows=windows, trim=trim) + f"""
 .save {' '.join(f'v({node})' for node in saves)} i(vvdda)
 {initial}
 .control
@@ -441,6 +479,17 @@ def check_strobes(values, start, cycles, delays):
         if not early <= offset <= late:
             raise SystemExit(f"convert: the strobe of cycle {cycle} rose {offset * 1e9:.3f} ns after the clock's falling edge, "
                              f"outside the breakpoints at {early * 1e9:.3f} to {late * 1e9:.3f} ns")
+
+
+def check_retime(values, start, retime):
+    """Both edges of ss_chop's delayed strobe in the checked cycle must fall inside their breakpoints."""
+    edge = start + RETIME_CHECKED * PERIOD
+    for name, moment, delay in (("tdrise", edge + PERIOD / 2, retime[0]), ("tdfall", edge, retime[1])):
+        early, late = retime_span(delay)
+        offset = values[name] - moment
+        if not early <= offset <= late:
+            raise SystemExit(f"convert: ss_chop's delayed strobe ({name}) moved {offset * 1e9:.3f} ns after its clock edge "
+                             f"in cycle {RETIME_CHECKED}, outside the breakpoints at {early * 1e9:.3f} to {late * 1e9:.3f} ns")
 
 
 def check_swap(values, start, swap):
@@ -608,15 +657,17 @@ def strobe_thresholds(env, folder, draw, values, cycles, name):
 def prepare(env, folder):
     """The levels in the run folder, the strobe timing and the quantizer's mismatch draw at the corner and sample."""
     (folder / "levels.spice").write_text(levels_text(folder))
-    delays, swap = strobe_timing(env, folder)
+    delays, swap, retime = strobe_timing(env, folder)
     print(f"# strobe {delays[0] * 1e9:.2f} ns and SAR strobe {delays[1] * 1e9:.2f} ns after the clock's falling edge, "
-          f"chopper swap at {swap[0] * 1e9:.2f} and {swap[1] * 1e9:.2f} ns")
+          f"chopper swap at {swap[0] * 1e9:.2f} and {swap[1] * 1e9:.2f} ns; ss_chop's delayed strobe rises "
+          f"{retime[0] * 1e9:.2f} ns after the falling edge and falls {retime[1] * 1e9:.2f} ns after the rising edge")
     draw, cpu = quantizer_draw(env, folder, delays)
-    return delays, swap, draw, cpu
+    return delays, (swap, retime), draw, cpu
 
 
-def batch(env, folder, vins, tag, delays, swap, draw, start=WARM_START, seeded=True, settings=None, trim=0, seed="seed"):
+def batch(env, folder, vins, tag, delays, chopper, draw, start=WARM_START, seeded=True, settings=None, trim=0, seed="seed"):
     """Whole conversions of the inputs side by side, one ngspice thread each, every decision judged."""
+    swap, retime = chopper
     settings = settings or fast_settings(env)
     cycles = {"quantizer": QUANTIZER_CYCLES, "sar": SAR_CYCLES, "registered": QUANTIZER_CYCLES, "chop": CHOP_CHECKED}
     done_edge = start + CYCLES * PERIOD
@@ -624,6 +675,7 @@ def batch(env, folder, vins, tag, delays, swap, draw, start=WARM_START, seeded=T
     if len(chosen) != len(vins):
         raise SystemExit("convert: one set of step-control settings per input")
     runs = [run(folder, f"{tag}{index}", conversion(env, vin, start, item, delays, cycles, seeded, swap=swap,
+                                                     retime=retime,
                                                      trim=trim, seed=seed))
             for index, (vin, item) in enumerate(zip(vins, chosen))]
     logs = finish(folder, runs)
@@ -631,10 +683,12 @@ def batch(env, folder, vins, tag, delays, swap, draw, start=WARM_START, seeded=T
     read = []
     for text, _ in logs.values():
         values = measure.read_values(text, ["tdone", "ivdda", "startp", "startn", "startcm", "earlyp", "earlyn",
-                                            "tchop", "tchx", "heldp", "heldn"] + CODE + strobe_names(cycles))
+                                            "tchop", "tchx", "tdrise", "tdfall", "heldp", "heldn"] + CODE +
+                                     strobe_names(cycles))
         if abs(values["tdone"] - done_edge) > 0.2 * PERIOD:
             raise SystemExit(f"convert: done rose at {values['tdone'] * 1e6:.3f} us, not {done_edge * 1e6:.3f} us")
         check_strobes(values, start, cycles, delays)
+        check_retime(values, start, retime)
         read.append(values)
     levels, search_cpu = strobe_thresholds(env, folder, draw, read, cycles, f"thresholds_{tag.rstrip('_')}")
     results = []
@@ -712,7 +766,7 @@ def summary(results, overhead, started):
 def convert(env, folder, vins, tag, cold=False, settings=None, trim=0):
     """Run one conversion for each input side by side, one ngspice thread each."""
     started = time.time()
-    delays, swap, draw, overhead = prepare(env, folder)
+    delays, chopper, draw, overhead = prepare(env, folder)
     if cold:
         start = COLD_START
     else:
@@ -720,7 +774,7 @@ def convert(env, folder, vins, tag, cold=False, settings=None, trim=0):
         cpu, nodes = idle_seed(env, folder, delays, trim)
         overhead += cpu
         print(f"# idle run seeded {nodes} nodes in {cpu:.0f} s of CPU")
-    results = batch(env, folder, vins, tag, delays, swap, draw, start, not cold, settings, trim)
+    results = batch(env, folder, vins, tag, delays, chopper, draw, start, not cold, settings, trim)
     summary(results, overhead, started)
     return results
 
@@ -833,13 +887,13 @@ def reference(env, folder, inputs, pairs):
     started = time.time()
     trimmed_at = model_runs(env, folder) if at_trim_condition(env) else trim_condition_runs(env, folder)
     found = model_trim(trimmed_at)
-    delays, swap, draw, overhead = prepare(env, folder)
+    delays, chopper, draw, overhead = prepare(env, folder)
     cpu, nodes = idle_seed(env, folder, delays, found.code)
     overhead += cpu
     print(f"# idle run seeded {nodes} nodes in {cpu:.0f} s of CPU")
     vins = [vin for vin in inputs for _ in pairs]
     chosen = [item for _ in inputs for item in pairs]
-    results = batch(env, folder, vins, "ref", delays, swap, draw, trim=found.code, settings=chosen)
+    results = batch(env, folder, vins, "ref", delays, chopper, draw, trim=found.code, settings=chosen)
     worst = 0
     for at in range(0, len(results), len(pairs)):
         first, second = results[at:at + len(pairs)]

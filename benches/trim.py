@@ -38,7 +38,7 @@ def main():
     except trim.TrimError as error:
         raise SystemExit(f"trim: {error}") from None
     print(f"# nominal transition from coarse count 0 to 1 at {transition * 1e3:.4f} mV")
-    delays, swap, draw, overhead = bench.prepare(env, folder)
+    delays, chopper, draw, overhead = bench.prepare(env, folder)
     results = []
 
     def convert(inputs, code):
@@ -47,7 +47,7 @@ def main():
         cpu, nodes = bench.idle_seed(env, folder, delays, code, seed)
         overhead += cpu
         print(f"# trim code {code:+d}: idle run seeded {nodes} nodes in {cpu:.0f} s of CPU")
-        found = bench.batch(env, folder, inputs, f"trim_{label(code)}_", delays, swap, draw, trim=code, seed=seed)
+        found = bench.batch(env, folder, inputs, f"trim_{label(code)}_", delays, chopper, draw, trim=code, seed=seed)
         check_bracket(found, code)
         results.extend(found)
         return [item["code"] for item in found]

@@ -413,8 +413,10 @@ the circuits and benches, and no limit was eased.
        7.4 ns step in the residue cycle, with the request high, so the amplifier swapped back and
        forth while the SAR array tracked the residue, which arrived 7.7 mV low.
      - serious
-     - Not fixed. Every converter bench reads the retimed chop line twice a cycle and counts the
-       reads off their state (design note on the chop line flipping in the residue cycle).
+     - Forced steps 0.5 ns apart across both edges of ss_chop's delayed strobe in cycles 64 to
+       75, and every converter bench reads the retimed chop line twice a cycle and counts the
+       reads off their state (design note on the chop line flipping in the residue cycle). The
+       circuit is unchanged.
      - ``convert_chop_state``, ``convert_zero_chop_state``, ``convert_cold_chop_state`` and
        ``trim_chop_state``.
    * - M4

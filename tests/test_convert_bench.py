@@ -118,3 +118,31 @@ def test_chopper_reads_fall_after_the_delayed_strobe_and_before_the_next_edge():
     assert times["chm31"] < START + 31.5 * PERIOD < times["che31"]
     assert set(times) == {"chm31", "che31", "chm65", "che65"}
     assert list(bench.CHOP_CHECKED) == list(range(1, 76))
+
+
+def test_delayed_strobe_windows_cover_both_edges_of_the_quiet_cycles():
+    retime = (83e-9, 38e-9)
+    windows = bench.retime_windows(START, retime)
+    assert len(windows) == 2 * len(bench.RETIMED_CYCLES)
+    fall = START + 65 * PERIOD + 38e-9
+    rise = START + 67 * PERIOD + PERIOD / 2 + 83e-9
+    assert any(early < fall < late for early, late in windows)
+    assert any(early < rise < late for early, late in windows)
+    assert not any(early < START + 40 * PERIOD + 38e-9 < late for early, late in windows)
+    assert bench.retime_span(38e-9) == pytest.approx((34e-9, 42e-9))
+    assert bench.retime_span(83e-9) == pytest.approx((74.7e-9, 91.3e-9))
+    text = bench.breakpoints(bench.FAST, (20e-9, 20.1e-9), [], [], windows=windows[:1])
+    corners = [float(item) for item in re.findall(r"\d\.\d+e[-+]\d+", text)]
+    assert min(corners) == pytest.approx(windows[0][0], abs=1e-12)
+    assert max(corners) >= windows[0][1] - 1e-12
+    assert max(b - a for a, b in zip(corners, corners[1:])) <= bench.FAST["spacing"] + 1e-12
+
+
+def test_a_delayed_strobe_outside_its_window_stops_the_bench():
+    retime = (83e-9, 38e-9)
+    edge = START + bench.RETIME_CHECKED * PERIOD
+    good = {"tdrise": edge + PERIOD / 2 + 84e-9, "tdfall": edge + 37e-9}
+    bench.check_retime(good, START, retime)
+    for name, moment in (("tdfall", edge + 45e-9), ("tdrise", edge + PERIOD / 2 + 70e-9)):
+        with pytest.raises(SystemExit, match=name):
+            bench.check_retime(dict(good, **{name: moment}), START, retime)

@@ -66,7 +66,7 @@ A latched decision is wrong when it disagrees with the sign of an input larger t
 
 Δhi and Δlo are each comparator's own threshold less the tap difference, at the common mode of the strobe, cm = (outp + outn)/2 − vcm. Mismatch and the common mode move the differential-difference threshold by tens of millivolts (design review F3), so the bench measures both for each batch of conversions, once they have run. Before them it loads the converter's deck without an analysis and prints delvto of every StrongARM device, which is where the kit puts each device's mismatch draw. After them it runs the `strongarm_threshold` testbench with those values altered into its two comparators, at the common-mode shifts on a 40 mV grid that bracket every judged strobe of the batch (two or three points, −40 and 0 mV in the conversions at tt), and reads between them linearly. The testbench bisects each threshold to 0.44 mV. A strobe more than 0.4 V off vcm, or a draw or threshold that cannot be read, stops the bench. Searching only the bracketing points took the threshold run from 158 s of CPU (ten points from −200 to +160 mV) to 27 s at tt. The 10 mV overdrive covers the bisection (0.3 mV), the linear reading (2.1 mV at most, against points 10 mV apart in mismatch sample 50001) and the difference between the testbench's 1 kOhm and 1 pF source and the converter's own output and sister comparator (see the design note on the quantizer threshold under mismatch). Transient decisions in ngspice are noiseless, so comparator noise takes no share of it. The SAR's is three times the comparator's 5 mV (sigma) offset under mismatch. `wrong_decisions` is the count of latched and registered decisions over the bench's conversions that are wrong, and the bench also prints the two parts (`latched_wrong_decisions`, `registered_wrong_decisions`), each conversion's closest calls and the registered bits that differ from the latched levels. A measure that fails, or a value that is missing or not a number, stops the bench. The check is `sound_step/decisions.py`.
 
-The chopper's state is read the same way. ss_chop's retimed chop line must be low until the swap in cycle 32 and high from the end of that cycle to the end of cycle 75, and the bench reads it 150 ns into each cycle and 2 ns before its end. Reads between the rails or on the wrong rail are printed for each conversion and counted as `chop_wrong_states`, which is not part of `wrong_decisions` (design note on the chop line flipping in the residue cycle).
+The chopper's state is read the same way. ss_chop's retimed chop line must be low until the swap in cycle 32 and high from the end of that cycle to the end of cycle 75, and the bench reads it 150 ns into each cycle and 2 ns before its end. Reads between the rails or on the wrong rail are printed for each conversion and counted as `chop_wrong_states`, which is not part of `wrong_decisions`. In the residue and SAR cycles (64 to 75) the bench also forces steps across both edges of ss_chop's delayed strobe, whose times the timing run measures, and it checks the edges of cycle 70 against them (design note on the chop line flipping in the residue cycle).
 
 ## Results on the drawn OTA
 

@@ -10,6 +10,8 @@ The procedure therefore read the seam at code 0 as −1.2 counts, where the runs
 
 ## Fix
 
-Not fixed in the circuit or in the step control. Every converter bench now reads the retimed chop line 150 ns into each cycle, after the delayed strobe has fallen, and 2 ns before the cycle ends, and counts the reads that are off the state that the request and the swap of cycle 32 set (`wrong_chop_states` in `sound_step/decisions.py`, rows `convert_chop_state`, `convert_zero_chop_state`, `convert_cold_chop_state` and `trim_chop_state`). A swap that starts and ends between two reads is not caught.
+The converter benches measure both edges of ss_chop's delayed strobe in their timing run and force steps 0.5 ns apart across each of them in cycles 64 to 75, over ±4 ns (or a tenth of the edge's delay, if larger) around the edge. In those cycles the integrator is quiet, so the steps grew to several nanoseconds across the edge. One cycle's edges are measured in every conversion and must fall inside their windows. The two failing trim decks, built again with these steps from the same seeds (scratch folder, signoff's start-up file), read 206 and 109 with the chop line in its state in every cycle; the second one had read 109 before as well, its flip falling in cycle 67 after the residue was sampled. The windows add about 2,800 time points to a conversion, a seventh.
 
-Two fixes are open. The flip-flop could be clocked only when the request differs from its output, so that its clock does not move in the 74 cycles that have no swap; that changes ss_chop and its timing rows. Forced steps over the delayed strobe's fall in every cycle would add about a fifth to a conversion's time points.
+Every converter bench also reads the retimed chop line 150 ns into each cycle, after the delayed strobe has fallen, and 2 ns before the cycle ends, and counts the reads that are off the state that the request and the swap of cycle 32 set (`wrong_chop_states` in `sound_step/decisions.py`, rows `convert_chop_state`, `convert_zero_chop_state`, `convert_cold_chop_state` and `trim_chop_state`). A swap that starts and ends between two reads is not caught. No flip was seen in cycles 1 to 63, where the integration keeps the steps short at the delayed strobe's edges, in the 27 conversions of the CI run that was stopped to add these steps.
+
+A fix in the circuit stays open: the flip-flop could be clocked only when the request differs from its output, so that its clock does not move in the 74 cycles that have no swap. That changes ss_chop and its timing rows.
