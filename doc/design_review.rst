@@ -419,6 +419,20 @@ the circuits and benches, and no limit was eased.
        circuit is unchanged.
      - ``convert_chop_state``, ``convert_zero_chop_state``, ``convert_cold_chop_state`` and
        ``trim_chop_state``.
+   * - M5
+     - CI would not finish on two cores. The landing CI of commit b8e8245 took 93.5 minutes on 8
+       cores for 40 transistor conversions of 470 to 650 s of CPU each, and ``.ci/run`` gave
+       signoff one job on two cores. The landing CI of commit c252e01 stopped ``convert`` at
+       fast_hot after its 50-minute time-out, with more ngspice processes than cores.
+     - serious
+     - Simulator slots, as many as cores, for every ngspice run of the command benches, and a
+       signoff job for every core; the quantizer thresholds searched only at the points that
+       bracket the strobes; an idle seed of 8 cycles; the trim's far reading on two offsets a
+       point (20 conversions at tt instead of 24); time-outs that leave room for waiting on
+       slots (converter run-time document).
+     - The CPU total that ``.ci/run`` prints: 36,215 CPU-s and 82 minutes on 8 cores in the CI
+       run of commit 25c08fe, against the goal of 12,000 CPU-s and 45 minutes. Not met; the
+       machine ran at about half its earlier speed in that run (README).
    * - M4
      - The ph2_end testbench and D8 took the part of the ph2-end step that follows d for an
        interstage-gain error that the trim takes up. It is an error ε of the DAC step. With the

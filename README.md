@@ -13,7 +13,7 @@ Sound-step is a 14-bit extended-range analog-to-digital converter hard macro on 
 
 ## Results
 
-Every figure in the table below comes from the CI run of commit ed6d3d1 (`.ci/run` on a clean clone, 8 cores, empty HOME, `signoff run` of both configurations, table made from its report by `doc/results_table.py`). "Transistors" is the converter or its block in ngspice, with ss_ota as its extracted layout (capacitance only) and the other blocks as schematics with junction areas and estimated wire loads. "Model" is the converter's error model (model page), whose every parameter comes from block runs at the same corner inside the same bench. "Routed layout" is ss_control after the stock OpenROAD flow, timed with its extracted parasitics. Limits are the specification's, and rows marked (own) are the project's checks of its design review and its blocks.
+Every figure in the table below comes from the CI run of commit 25c08fe (`.ci/run` on a clean clone, 8 cores, empty HOME, `signoff run` of both configurations, table made from its report by `doc/results_table.py`). "Transistors" is the converter or its block in ngspice, with ss_ota as its extracted layout (capacitance only) and the other blocks as schematics with junction areas and estimated wire loads. "Model" is the converter's error model (model page), whose every parameter comes from block runs at the same corner inside the same bench. "Routed layout" is ss_control after the stock OpenROAD flow, timed with its extracted parasitics. Limits are the specification's, and rows marked (own) are the project's checks of its design review and its blocks.
 
 | Row | Limit | Unit | tt | slow_cold | fast_hot | Source | Status |
 |---|---|---|---|---|---|---|---|
@@ -24,16 +24,16 @@ Every figure in the table below comes from the CI run of commit ed6d3d1 (`.ci/ru
 | ota_residue_pm | ≥ 45 | deg | 56.03 | 58.1 | 55.19 | transistors | met |
 | ota_dc_gain | ≥ 72 | dB | 114.5 | 113.8 | 113.2 | transistors | met |
 | conv_offset | ±16 | LSB | 0.9 | 0.3 | 1.2 | transistors | met |
-| conv_gain_error | ±2 | % | 0.0651 | 0.0326 | 0.118 | transistors | met |
+| conv_gain_error | ±2 | % | 0.057 | 0.0326 | 0.118 | transistors | met |
 | conv_offset_mismatch | ±16 | LSB | 2.1 (sample 1), 0.9 (sample 2), -0.9 (sample 3), 1.5 (sample 4), 2.1 (sample 5), 4.5 (sample 6), 0.3 (sample 7), 1.5 (sample 8) |  |  | transistors | met |
 | model_agreement | ≤ 8 | LSB | 1.2 | 3 | 3.6 | transistors and model | met |
-| supply_current | ≤ 100 | uA | 87.73 |  |  | transistors | met |
+| supply_current | ≤ 100 | uA | 87.44 |  |  | transistors | met |
 | model_inl | ≤ 2 | LSB | 0.7625 | 0.7903 | 0.7748 | model | met |
 | model_dnl | ≥ -0.9 | LSB | -0.7499 | -0.7498 | -0.7498 | model | met |
 | model_seam | ≥ 38 |  | 40 | 40 | 40 | model | met |
 | model_seam_untrimmed | ≤ 1 | LSB | 0.3429 | 0.7714 | 0.3429 | model | met (stretch) |
 | model_noise | ≤ 60 | uVrms | 29.57 (temp=85) | 28.56 (temp=85) | 30.83 (temp=85) | model | met |
-| model_sndr | ≥ 78 | dB | 81.97 | 82.5 | 81.67 | model | met (stretch) |
+| model_sndr | ≥ 78 | dB | 82.07 | 82.5 | 81.67 | model | met (stretch) |
 | logic_failures | ≤ 0 |  | 0 |  |  | RTL | met |
 | logic_checked | ≥ 1000 |  | 1241 |  |  | RTL | met |
 | logic_reset | ≤ 0 |  | 0 |  |  | RTL | met |
@@ -47,9 +47,9 @@ Every figure in the table below comes from the CI run of commit ed6d3d1 (`.ci/ru
 | convert_zero_decisions (own) | ≤ 0 |  | 0 (sample 1), 0 (sample 2), 0 (sample 3), 0 (sample 4), 0 (sample 5), 0 (sample 6), 0 (sample 7), 0 (sample 8) |  |  | transistors | met |
 | convert_cold_decisions (own) | ≤ 0 |  |  | 0 | 0 | transistors | met |
 | trim_decisions (own) | ≤ 0 |  | 0 |  |  | transistors | met |
-| convert_start_cm (own) | ±30 | mV | 11.38 | 7.635 | 16.72 | transistors | met |
+| convert_start_cm (own) | ±30 | mV | 11.37 | 7.116 | 16.67 | transistors | met |
 | convert_start_diff (own) | ±2 | mV | 0.009 | 0.009 | 0.007 | transistors | met |
-| convert_start_drift (own) | ±1 | mV | -0.175 | -0.431 | -0.078 | transistors | met |
+| convert_start_drift (own) | ±1 | mV | -0.142 | 0.162 | -0.046 | transistors | met |
 | switch_in_ron (own) | ≤ 8 | kOhm | 0.1891 | 7.536 | 0.06427 | transistors | met |
 | switch_ron_levels (own) | ≤ 2 | kOhm | 0.4654 | 1.219 | 0.2162 | transistors | met |
 | switch_ron_vrefp (own) | ≤ 2 | kOhm | 0.4654 | 0.8076 | 0.2162 | transistors | met |
@@ -78,20 +78,24 @@ Every figure in the table below comes from the CI run of commit ed6d3d1 (`.ci/ru
 | chop_before_ph2 (own) | ≥ 50 | ns | 174.1 | 137.9 | 192 | transistors | met |
 | chop_input_lag (own) | ≥ 0.3 | ns | 0.845 | 1.178 | 0.655 | transistors | met |
 | chop_input_break (own) | ≥ 0 | ns | 0.208 | 0.465 | 0.112 | transistors | met |
+| convert_chop_state (own) | ≤ 0 |  | 0 | 0 | 0 | transistors | met |
+| convert_zero_chop_state (own) | ≤ 0 |  | 0 (sample 1), 0 (sample 2), 0 (sample 3), 0 (sample 4), 0 (sample 5), 0 (sample 6), 0 (sample 7), 0 (sample 8) |  |  | transistors | met |
+| convert_cold_chop_state (own) | ≤ 0 |  |  | 0 | 0 | transistors | met |
+| trim_chop_state (own) | ≤ 0 |  | 0 |  |  | transistors | met |
 
 The converter configuration ended in SIGNOFF OPEN: every row of the specification is met, its two planted faults were caught, and the two rows left open are the project's own, strongarm_threshold_cm_low and strongarm_threshold_cm_corners, both in `signoff/pending`. The StrongARM's threshold follows the output common mode at about 2 mV a mV, so with its inputs 120 mV below vcm, where mismatch of the CMFB can put them, it reads 603 to 604 mV without mismatch and up to 648 mV over 30 samples, against the 600 mV that the quantizer threshold budget allows (design notes on the StrongARM's threshold and on the output common mode under mismatch). The drawn OTA's configuration ended in SIGNOFF PASS: DRC clean, LVS matched, ota_pm on the extracted netlist, and its three planted faults caught.
 
-The transistor conversions at ±0.9 of full scale read 12297 and −12295 at tt, 12292 and −12292 at slow_cold and 12304 and −12301 at fast_hot, against an ideal ±12288, at the trim code that the model finds at 27 °C and 1.8 V for each process. The model read 12296 and −12293, 12297 and −12297, and 12301 and −12295, so model_agreement is 1.2, 3.0 and 3.6 LSB. The model now carries the ph2-end charge step and the reference's drop at the DAC's bottom plates, which together make most of the converter's gain error of +0.06 % at tt and +0.12 % at fast_hot (design note on the converter's gain error). Every converter bench decided every judged comparison right, each quantizer decision against its own comparator's threshold measured with the run's mismatch draw. The trim procedure on transistors at tt read the seam at code −8 (−5.6 counts), +1 (+0.8) and 0 (0.0) and chose 0000 (trim page). The model's rows are met at every corner: INL at most 0.79 LSB, DNL no lower than −0.75 LSB, all 40 mismatch samples within one LSB of seam after trim, noise 28.6 to 30.8 µVrms at 85 °C, and SNDR 81.7 to 82.5 dB (stretch). The stock OpenROAD flow routed ss_control with no violation and 0.73 ns of setup and 0.23 ns of hold slack at its worse corner (page on the stock flow). Figures at four crossed corners are on the crossed-corners page. The commits after ed6d3d1 change only documents.
+The transistor conversions at ±0.9 of full scale read 12296 and −12294 at tt, 12292 and −12292 at slow_cold and 12304 and −12301 at fast_hot, against an ideal ±12288, at the trim code that the model finds at 27 °C and 1.8 V for each process. The model read 12296 and −12292, 12297 and −12297, and 12301 and −12295, so model_agreement is 1.2, 3.0 and 3.6 LSB. The model now carries the ph2-end charge step and the reference's drop at the DAC's bottom plates, which together make most of the converter's gain error of +0.06 % at tt and +0.12 % at fast_hot (design note on the converter's gain error). Every converter bench decided every judged comparison right, each quantizer decision against its own comparator's threshold measured with the run's mismatch draw, and ss_chop's retimed chop line held its state in every cycle of every conversion. The trim procedure on transistors at tt read the seam at code −8 (−5.6 counts, on two offsets a point), +1 (+0.8) and 0 (0.0) and chose 0000 in 20 conversions (trim page). The model's rows are met at every corner: INL at most 0.79 LSB, DNL no lower than −0.75 LSB, all 40 mismatch samples within one LSB of seam after trim, noise 28.6 to 30.8 µVrms at 85 °C, and SNDR 81.7 to 82.5 dB (stretch). The stock OpenROAD flow routed ss_control with no violation and 0.73 ns of setup and 0.23 ns of hold slack at its worse corner (page on the stock flow). Figures at four crossed corners are on the crossed-corners page. The commits after 25c08fe change only documents.
 
 The drawn OTA is 445.7 × 98.1 µm (43,862 µm², `ss_ota.area_um2`), pictured in `doc/plots/ss_ota_layout.png`. The datasheet repeats this table with its plots.
 
 ### Run time
 
-In that run one transistor conversion cost 488 s of CPU at tt, 514 s at slow_cold and 1059 s at fast_hot in `convert`, with the shares of the idle seed and of the threshold run, 514 to 590 s in the eight samples of `convert_zero`, 369 and 796 s in `convert_cold` at slow_cold and fast_hot, and 372 s in `trim`, one ngspice thread each and measured inside the bench. fast_hot costs twice as much because it runs at reltol 1e-4, which its whole conversions need (design note on the step control at fast_hot). The target of 300 s is missed. The first cut took 1588 s, and every attempt since is in the converter run-time document. The model converts 112,000 to 122,000 inputs a second on one thread (`model` in the same run).
+In that run one transistor conversion cost 658 s of CPU at tt, 676 s at slow_cold and 1565 s at fast_hot in `convert`, with the shares of the idle seed and of the threshold run, 574 to 699 s in the eight samples of `convert_zero`, 620 and 1356 s in `convert_cold` at slow_cold and fast_hot, and 549 s in `trim`, one ngspice thread each and measured inside the bench. fast_hot costs twice as much because it runs at reltol 1e-4, which its whole conversions need (design note on the step control at fast_hot). These figures are about twice those of a run of the commit before (c558fe0, stopped after 27 conversions to add the forced steps at ss_chop's delayed strobe), where the conversions took 250 to 320 s at tt and 740 to 780 s at fast_hot with eight simulators side by side. The same deck at tt needed about the same Newton iterations in both runs (98,000 and 105,000), but 4.5 ms of device load an iteration in this run against 2.1 ms in that one, so the machine itself ran slower for this run. The target of 300 s is missed. The first cut took 1588 s, and every attempt since is in the converter run-time document. The model converts 109,000 to 116,000 inputs a second on one thread (`model` in the same run).
 
-The benches run trapezoidal integration at trtol 7 and xmu 0.45 with a 10 ns step ceiling, at reltol 1e-3 at tt and slow_cold and 1e-4 at fast_hot, with forced steps across every judged strobe, across the rising clock edge where the logic takes that decision and from the chop request to past the chopper swap. They start from an idle run at their corner, print the held output at the end of cycle 64 and the word an ideal SAR makes of it, and count the decisions that disagree with the comparator input, as the comparators latched them and as ss_control registered them. A quantizer decision is judged against its comparator's own threshold, measured in the same bench with the run's mismatch draw at the common mode of its strobe. Whole conversions at ±0.9 and ±0.6 of full scale with these settings read within one count of the tight references at every corner (converter run-time document), and `make reference` and `make reference-finer` rerun them.
+The benches run trapezoidal integration at trtol 7 and xmu 0.45 with a 10 ns step ceiling, at reltol 1e-3 at tt and slow_cold and 1e-4 at fast_hot, with forced steps across every judged strobe, across the rising clock edge where the logic takes that decision, from the chop request to past the chopper swap and across both edges of ss_chop's delayed strobe in the residue and SAR cycles. They start from an idle run at their corner, print the held output at the end of cycle 64 and the word an ideal SAR makes of it, and count the decisions that disagree with the comparator input, as the comparators latched them and as ss_control registered them. A quantizer decision is judged against its comparator's own threshold, measured in the same bench with the run's mismatch draw at the common mode of its strobe. Whole conversions at ±0.9 and ±0.6 of full scale with these settings read within one count of the tight references at every corner (converter run-time document), and `make reference` and `make reference-finer` rerun them.
 
-The whole `.ci/run` took 4173 s (70 minutes) of wall time on 8 cores and used 27,344 CPU seconds, as `.ci/run` prints at its end (user and system time of every process it started and waited for). That is more than twice the 12,000 CPU-s that a two-core machine could finish in about 100 minutes, so on two cores this CI would not finish within its 120 minutes. The limit for a CI run is 120 minutes.
+The whole `.ci/run` of commit 25c08fe took 4899 s (82 minutes) of wall time on 8 cores and used 36,215 CPU seconds, as `.ci/run` prints at its end (user and system time of every process it started and waited for). It ran 36 transistor conversions (20 in `trim`), against 40 before, with the threshold search cut to the points that bracket the strobes and the idle seed to 8 cycles, and never more than 8 simulators of the command benches at once (simulator slots, converter run-time document). The goal of 12,000 CPU-s, which two cores would finish in about 100 minutes, and of 45 minutes on 8 cores is missed by three times and by 37 minutes, so on two cores this CI would not finish within its 120 minutes. Part of the miss is the machine's slower run above. The limit for a CI run is 120 minutes.
 
 ## Getting started
 

@@ -194,6 +194,8 @@ CI has 120 minutes and may get only two cores, so its CPU total must stay near 1
 
 `.ci/run` exports `SOUND_STEP_SLOTS` as a folder of lock files and a count, and each ngspice run of `convert`, `trim` and the model's block runs holds one lock while it runs (`sound_step/slots.py`). A batch of conversions therefore runs as slots free up, and on two cores two processes run at a time. signoff gets a job for every core, at least two, because most command benches run only one or two simulators. Deck benches, which signoff runs itself, hold no slot, so they can add a few processes beside the command benches.
 
+The CI run of commit 25c08fe, with all of these and the forced steps at ss_chop's delayed strobe (design note on the chop line flipping in the residue cycle), took 4899 s on 8 cores and used 36,215 CPU-s, against the goal of 12,000 CPU-s and 45 minutes. Its conversions cost 549 to 699 s at tt and slow_cold and 1356 to 1565 s at fast_hot. In the run of commit c558fe0 an hour before, stopped after 27 conversions, the same decks less the new forced steps cost 250 to 320 s and 740 to 780 s with as many simulators side by side. The deck of `convert` at tt and +0.9 of full scale took 98,275 Newton iterations and 203 s of device load in that run and 105,197 iterations and 476 s in this one, so most of the difference is the machine's speed, not the work. The deck of the failing trim conversion with the new forced steps took 288 s of analysis (2.0 ms of device load an iteration) beside ten other simulators before that CI run, and 370 s (2.6 ms) alone on the idle machine after it, with the same 104,471 iterations both times.
+
 Step-control changes were tried on whole conversions at +0.9 of full scale and kept only where they cost no accuracy. Each row is one scratch conversion through `signoff sim` of a scratch configuration on commit c252e01 that calls the bench's own functions, trim code 0, seeded by 8 idle cycles, several of them side by side on the 8 cores, so CPU compares only within a group.
 
 | Corner, change | Code | Coarse loop, word before the SAR | CPU (s) | Result |

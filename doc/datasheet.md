@@ -35,7 +35,7 @@ The clock phases are made from `clk` by ss_phase_gen. ph2 (integrate) rises abou
 
 ## Power-up
 
-The clock must run continuously, because the amplifier's switched-capacitor common-mode feedback is refreshed by the clock phases in idle too. After power-up, or after the clock was stopped, 16 idle cycles must pass before the first start. From discharged capacitors the common-mode feedback of the drawn OTA settles within 20 mV in 3.35 µs at −40 °C, 1.39 µs at 27 °C and 1.31 µs at 85 °C (`ota_cm_start`, extracted layout, work tree of commit 46efe2e), inside the 8 µs of 16 cycles, and a conversion started 16 cycles after an all-zero start reads +0.3 LSB at −40 °C (CI run of commit 8b12bef, before the CMFB replica was changed). A start during a conversion is ignored, and the earliest next start is one cycle after `done`.
+The clock must run continuously, because the amplifier's switched-capacitor common-mode feedback is refreshed by the clock phases in idle too. After power-up, or after the clock was stopped, 16 idle cycles must pass before the first start. From discharged capacitors and low outputs the common-mode feedback of the drawn OTA settles within 20 mV of vcm in 1.18 µs at −40 °C, 2.18 µs at 27 °C and 1.67 µs at 85 °C (`ota_cm_start` at slow_cold, tt and fast_hot, extracted layout), inside the 8 µs of 16 cycles, and a conversion at 0 V started 16 cycles after every node was at 0 V reads 0 (+0.3 LSB) at slow_cold and +2 (+1.5 LSB) at fast_hot (`convert_cold`), both in the CI run of commit 25c08fe on the present CMFB replica. A start during a conversion is ignored, and the earliest next start is one cycle after `done`.
 
 ## Ports
 
@@ -70,13 +70,13 @@ The reference input draws about 11 µA (the ladder and the DAC's charge). The in
 
 The interstage gain G = Cs/Ci is trimmed by adding units of 5 fF to Ci, which is built of 392 fixed units of the same cell. The pins `trim3…trim0` are a two's complement code t, and 8 + t units are engaged, so 0000 is the middle of the range. A step of one unit changes G by 0.25 % and the seam step by 0.64 counts, and the range is about ±2 %. A larger code lowers G.
 
-The code is found on a tester by the trim procedure (`find_code` in `sound_step/trim.py`, described on the trim page). It reads words at eight DC inputs on either side of the coarse transition beside 0 V (11.43 mV), four sub-count offsets on each side, and takes the seam step from their means. It starts at code −8, picks a code from that step and the designed sensitivity, confirms it with a second reading, fits a line through its readings and reads the code nearest the line's zero before taking it. It takes two to four readings, 16 to 32 conversions, and about a millisecond of converter time. The procedure is run at 27 °C and 1.8 V, and the code is then held over temperature and supply.
+The code is found on a tester by the trim procedure (`find_code` in `sound_step/trim.py`, described on the trim page). It reads words at DC inputs on either side of the coarse transition beside 0 V (11.43 mV), four sub-count offsets on each side, and takes the seam step from their means. It starts at code −8, read on two offsets a side, picks a code from that step and the designed sensitivity, confirms it with a second reading, fits a line through its readings and reads the code nearest the line's zero before taking it. It takes two to five readings, 12 to 36 conversions (20 for most parts in the error model), and about a millisecond of converter time. The procedure is run at 27 °C and 1.8 V, and the code is then held over temperature and supply.
 
-On transistors at tt the procedure read −5.6 counts at code −8, +0.8 at +1 and 0.0 at 0000, and chose 0000 (`trim` in the CI run of commit ed6d3d1, 24 conversions, no wrong decision, the same readings as in the CI run of commit ea88083). In the error model of commit ea88083 it chose codes −2 to 0 over 40 mismatch samples and three corners and left every seam step within 0.52 LSB; in the CI run of commit ed6d3d1 every seam step of every sample at every corner stayed within 0.43 LSB after trim (`model`).
+On transistors at tt the procedure read −5.6 counts at code −8 (two offsets a point), +0.8 at +1 and 0.0 at 0000, and chose 0000 (`trim` in the CI run of commit 25c08fe, 20 conversions, no wrong decision, the chop line in its state throughout; the same readings as in the CI run of commit ed6d3d1, which read code −8 on four offsets a point in 24 conversions). In the error model of that run every seam step of every one of the 40 mismatch samples at every corner stayed within 0.43 LSB after trim (`model`).
 
 ## Results
 
-Every figure in the table below comes from the CI run of commit ed6d3d1 (`.ci/run` on a clean clone, 8 cores), tabulated from its report by `doc/results_table.py`. "Transistors" is the whole converter or its block in ngspice, with ss_ota as its extracted layout (capacitance only) and the other blocks as schematics with junction areas and estimated wire loads. "Model" is the error model (model page), which takes every parameter from block runs at the same corner in the same bench. "Routed layout" is the stock OpenROAD flow of ss_control, timed with its extracted parasitics. Rows marked (own) are the project's checks of its design review and its blocks, the others are the specification's. Limits are the specification's. Figures at four crossed corners are on the crossed-corners page.
+Every figure in the table below comes from the CI run of commit 25c08fe (`.ci/run` on a clean clone, 8 cores), tabulated from its report by `doc/results_table.py`. "Transistors" is the whole converter or its block in ngspice, with ss_ota as its extracted layout (capacitance only) and the other blocks as schematics with junction areas and estimated wire loads. "Model" is the error model (model page), which takes every parameter from block runs at the same corner in the same bench. "Routed layout" is the stock OpenROAD flow of ss_control, timed with its extracted parasitics. Rows marked (own) are the project's checks of its design review and its blocks, the others are the specification's. Limits are the specification's. Figures at four crossed corners are on the crossed-corners page.
 
 | Row | Limit | Unit | tt | slow_cold | fast_hot | Source | Status |
 |---|---|---|---|---|---|---|---|
@@ -87,16 +87,16 @@ Every figure in the table below comes from the CI run of commit ed6d3d1 (`.ci/ru
 | ota_residue_pm | ≥ 45 | deg | 56.03 | 58.1 | 55.19 | transistors | met |
 | ota_dc_gain | ≥ 72 | dB | 114.5 | 113.8 | 113.2 | transistors | met |
 | conv_offset | ±16 | LSB | 0.9 | 0.3 | 1.2 | transistors | met |
-| conv_gain_error | ±2 | % | 0.0651 | 0.0326 | 0.118 | transistors | met |
+| conv_gain_error | ±2 | % | 0.057 | 0.0326 | 0.118 | transistors | met |
 | conv_offset_mismatch | ±16 | LSB | 2.1 (sample 1), 0.9 (sample 2), -0.9 (sample 3), 1.5 (sample 4), 2.1 (sample 5), 4.5 (sample 6), 0.3 (sample 7), 1.5 (sample 8) |  |  | transistors | met |
 | model_agreement | ≤ 8 | LSB | 1.2 | 3 | 3.6 | transistors and model | met |
-| supply_current | ≤ 100 | uA | 87.73 |  |  | transistors | met |
+| supply_current | ≤ 100 | uA | 87.44 |  |  | transistors | met |
 | model_inl | ≤ 2 | LSB | 0.7625 | 0.7903 | 0.7748 | model | met |
 | model_dnl | ≥ -0.9 | LSB | -0.7499 | -0.7498 | -0.7498 | model | met |
 | model_seam | ≥ 38 |  | 40 | 40 | 40 | model | met |
 | model_seam_untrimmed | ≤ 1 | LSB | 0.3429 | 0.7714 | 0.3429 | model | met (stretch) |
 | model_noise | ≤ 60 | uVrms | 29.57 (temp=85) | 28.56 (temp=85) | 30.83 (temp=85) | model | met |
-| model_sndr | ≥ 78 | dB | 81.97 | 82.5 | 81.67 | model | met (stretch) |
+| model_sndr | ≥ 78 | dB | 82.07 | 82.5 | 81.67 | model | met (stretch) |
 | logic_failures | ≤ 0 |  | 0 |  |  | RTL | met |
 | logic_checked | ≥ 1000 |  | 1241 |  |  | RTL | met |
 | logic_reset | ≤ 0 |  | 0 |  |  | RTL | met |
@@ -110,9 +110,9 @@ Every figure in the table below comes from the CI run of commit ed6d3d1 (`.ci/ru
 | convert_zero_decisions (own) | ≤ 0 |  | 0 (sample 1), 0 (sample 2), 0 (sample 3), 0 (sample 4), 0 (sample 5), 0 (sample 6), 0 (sample 7), 0 (sample 8) |  |  | transistors | met |
 | convert_cold_decisions (own) | ≤ 0 |  |  | 0 | 0 | transistors | met |
 | trim_decisions (own) | ≤ 0 |  | 0 |  |  | transistors | met |
-| convert_start_cm (own) | ±30 | mV | 11.38 | 7.635 | 16.72 | transistors | met |
+| convert_start_cm (own) | ±30 | mV | 11.37 | 7.116 | 16.67 | transistors | met |
 | convert_start_diff (own) | ±2 | mV | 0.009 | 0.009 | 0.007 | transistors | met |
-| convert_start_drift (own) | ±1 | mV | -0.175 | -0.431 | -0.078 | transistors | met |
+| convert_start_drift (own) | ±1 | mV | -0.142 | 0.162 | -0.046 | transistors | met |
 | switch_in_ron (own) | ≤ 8 | kOhm | 0.1891 | 7.536 | 0.06427 | transistors | met |
 | switch_ron_levels (own) | ≤ 2 | kOhm | 0.4654 | 1.219 | 0.2162 | transistors | met |
 | switch_ron_vrefp (own) | ≤ 2 | kOhm | 0.4654 | 0.8076 | 0.2162 | transistors | met |
@@ -141,6 +141,10 @@ Every figure in the table below comes from the CI run of commit ed6d3d1 (`.ci/ru
 | chop_before_ph2 (own) | ≥ 50 | ns | 174.1 | 137.9 | 192 | transistors | met |
 | chop_input_lag (own) | ≥ 0.3 | ns | 0.845 | 1.178 | 0.655 | transistors | met |
 | chop_input_break (own) | ≥ 0 | ns | 0.208 | 0.465 | 0.112 | transistors | met |
+| convert_chop_state (own) | ≤ 0 |  | 0 | 0 | 0 | transistors | met |
+| convert_zero_chop_state (own) | ≤ 0 |  | 0 (sample 1), 0 (sample 2), 0 (sample 3), 0 (sample 4), 0 (sample 5), 0 (sample 6), 0 (sample 7), 0 (sample 8) |  |  | transistors | met |
+| convert_cold_chop_state (own) | ≤ 0 |  |  | 0 | 0 | transistors | met |
+| trim_chop_state (own) | ≤ 0 |  | 0 |  |  | transistors | met |
 
 Key figures, from the same run:
 
@@ -154,7 +158,7 @@ Key figures, from the same run:
 | seam after trim | within 0.43 LSB in every sample and corner | model |
 | input-referred noise at 85 °C | 28.6 to 30.8 µVrms, estimated from .noise and kT/C | model |
 | SNDR, −1 dBFS, 109 Hz | 81.7 to 82.5 dB | model |
-| supply current, VDDA, tt | 87.7 µA | transistors |
+| supply current, VDDA, tt | 87.4 µA | transistors |
 | model against transistors, ±0.9 of full scale | 1.2, 3.0 and 3.6 LSB at tt, slow_cold and fast_hot | model and transistors |
 | logic timing | 0.73 ns setup and 0.23 ns hold slack at the worse corner | routed layout |
 

@@ -54,7 +54,9 @@ The `trim` bench (`benches/trim.py`) runs the procedure at tt on whole transisto
 
 ## Results
 
-Every figure below comes from transistor conversions at tt in the work tree of commit 23fd77c (`signoff sim signoff/sound_step.toml trim --corner tt --out /work/runs/trim-tt`), with ss_ota as its extracted layout (capacitance only) and the other blocks as schematics. The run was held to three cores, so its eight conversions of each measurement shared them.
+In the CI run of commit 25c08fe the bench read code −8 on two offsets a point (words 112 and 113 below, 205 and 205 above, step −5.6 counts), picked +1 (109, 110, 110, 110 below and 206, 206, 206, 207 above, +0.8 counts), read 0 (110, 110, 110, 111 and 206, 206, 206, 207, 0.0 counts) and chose 0000 with `seam_lsb` 0.000, in 20 conversions with no wrong decision and the chop line in its state in every cycle. A conversion cost 549 s of CPU with its share of the seeds and threshold runs, on a machine that ran at about half its earlier speed (README). A scratch run of the same bench on commit e80f65d, before the forced steps at ss_chop's delayed strobe, read one word at code 0 as 203 after a chopper flip in the residue cycle and chose +1 (design note on the chop line flipping in the residue cycle).
+
+The figures below are from an earlier run: every one comes from transistor conversions at tt in the work tree of commit 23fd77c (`signoff sim signoff/sound_step.toml trim --corner tt --out /work/runs/trim-tt`), with ss_ota as its extracted layout (capacitance only) and the other blocks as schematics. The run was held to three cores, so its eight conversions of each measurement shared them.
 
 | Code | Words below (four offsets) | Words above | Seam step (counts) | Measured as |
 |---|---|---|---|---|
